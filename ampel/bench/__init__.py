@@ -1,0 +1,1 @@
+"""Benches: deck rendering, runner and cache."""

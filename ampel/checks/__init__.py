@@ -1,0 +1,5 @@
+"""Own checks on written libraries."""
+
+
+class CheckError(RuntimeError):
+    pass

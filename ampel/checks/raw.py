@@ -1,0 +1,114 @@
+"""Second computation of energy and static power from raw charges"""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+from ampel.bench.render import Bench, edge_decks, static_decks
+from ampel.bench.runner import cache_read, deck_key
+from ampel.checks import CheckError
+from ampel.checks import libtext
+from ampel.kit.corners import corner as corner_named
+from ampel.kit.header import kit_header
+from ampel.pad import load_pad
+
+EDGE_PIN = "DISABLE_PULLUP_H"
+STATE = "pullup_on"
+RELATIVE = 1e-4
+
+
+def _raw(deck, build: Path) -> list[dict[str, float]]:
+    key = deck_key(deck)
+    values = cache_read(key, build / "cache")
+    if values is None:
+        raise CheckError(f"no raw measurements for deck {key[:12]} ({deck.title}); build the library first")
+    return values
+
+
+def _held(bench: Bench, levels: dict[str, int], skip: str | None = None) -> dict[str, float]:
+    volts = {s: bench.supply_voltage(s) for s in bench.pad.supplies}
+    for pin in bench.pad.held_pins():
+        if pin != skip:
+            volts[pin] = bench.pin_high(pin) if levels.get(pin) else 0.0
+    return volts
+
+
+def _close(a: float, b: float, floor: float) -> bool:
+    return abs(a - b) <= max(RELATIVE * max(abs(a), abs(b)), floor)
+
+
+def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
+    pad = load_pad(cell)
+    corner = corner_named(corner_name)
+    header = kit_header(corner_name, kit)
+    bench = Bench(pad, corner, build / "netlist" / f"{cell}.sp", header, kit)
+    library = build / "lib" / corner_name / f"{cell}.lib"
+    if not library.exists():
+        raise CheckError(f"{library} does not exist")
+    text = libtext.cell_body(library.read_text(), cell)
+    energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
+    lines = []
+
+    # static power of the pull-up state, from the sweep's raw currents
+    state = next(s for s in pad.states if s.name == STATE)
+    levels = pad.full_levels(state.levels)
+    static = None
+    for deck in static_decks(bench, pad.sweep(), "function and static sweep"):
+        for point, values in zip(deck.points, _raw(deck, build)):
+            if point == levels:
+                static = sum(v * -values[f"i_{port.lower()}"] for port, v in _held(bench, levels).items())
+    if static is None:
+        raise CheckError(f"state {STATE} is not in the static sweep")
+    when = pad.when(levels)
+    written = [float(libtext.attribute(body, "value")) for _, body in libtext.groups(text, "leakage_power")
+               if libtext.attribute(body, "when") == when]
+    if not written:
+        raise CheckError(f"no leakage_power with when \"{when}\"")
+    written_static = sum(written) * header.leakage_power_unit_w
+    ok = _close(static, written_static, 1e-15)
+    lines.append(f"{'pass' if ok else 'FAIL'} static {STATE}: raw {static:.6g} W, written {written_static:.6g} W")
+
+    # energy of the edge that enables the pull-up
+    entry = next(e for e in pad.input_power if e.pin == EDGE_PIN)
+    deck = edge_decks(bench, entry.pin, None, entry.levels, entry.slews, [], entry.window_ns,
+                      f"{entry.pin} internal power")[0]
+    values, meta = _raw(deck, build)[0], deck.points[0]
+    after = pad.full_levels(entry.levels) | {EDGE_PIN: 0}
+    if after != levels:
+        raise CheckError(f"the falling {EDGE_PIN} edge does not enter state {STATE}")
+    volts = _held(bench, after, skip=EDGE_PIN)
+    start = meta["start_f"] * 1e-9
+    quiet = (meta["end_f"] - meta["tail"]) * 1e-9
+    energies = []
+    for k in range(7):
+        end = values[f"tw{k}_f"]
+        if end > quiet:
+            break
+        energies.append(sum(v * -values[f"q{k}_{p.lower()}_f"] for p, v in volts.items()) - static * (end - start))
+    chosen = next((a for a, b in zip(energies, energies[1:]) if abs(b - a) <= 0.005 * abs(a)), None)
+    if chosen is None:
+        raise CheckError("the raw energies never settle within 0.5 %")
+    pin = libtext.pin_body(text, EDGE_PIN)
+    tables = [body for _, body in libtext.groups(pin, "fall_power")]
+    if not tables:
+        raise CheckError(f"pin {EDGE_PIN} has no fall_power")
+    written_energy = libtext.values(tables[0])[0][0] * energy_unit
+    ok_energy = _close(chosen, written_energy, 1e-19)
+    lines.append(f"{'pass' if ok_energy else 'FAIL'} energy {EDGE_PIN} fall at slew {meta['slew']:g}: "
+                 f"raw {chosen:.6g} J, written {written_energy:.6g} J")
+    return lines
+
+
+def main(args) -> int:
+    print(f"check raw: {args.cell} at {args.corner}")
+    try:
+        lines = check(args.cell, args.corner, args.kit, args.build)
+    except (CheckError, KeyError, StopIteration) as error:
+        print(f"FAIL check raw could not run: {error!r}")
+        return 1
+    for line in lines:
+        print(line)
+    failed = sum(line.startswith("FAIL") for line in lines)
+    print(f"check raw: {len(lines) - failed} passed, {failed} failed")
+    return 1 if failed else 0

@@ -1,0 +1,1 @@
+"""Kit corners, paths and Liberty headers"""

@@ -1,0 +1,172 @@
+"""Kit netlist preparation"""
+
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ESD_NFET = "sky130_fd_pr__esd_nfet_g5v0d10v5"
+METAL_RESISTORS = ("sky130_fd_pr__res_generic_m1", "sky130_fd_pr__res_generic_m2")
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    lines: list[str]
+
+    def statements(self) -> list[str]:
+        """Body lines with '+' continuations joined."""
+        joined: list[str] = []
+        for line in self.lines[1:]:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:].strip()
+            else:
+                joined.append(line)
+        return joined
+
+
+@dataclass
+class Mend:
+    rule: str
+    description: str
+    instances: list[str] = field(default_factory=list)
+
+
+def read_subcircuits(path: Path) -> dict[str, Subcircuit]:
+    subcircuits: dict[str, Subcircuit] = {}
+    current: Subcircuit | None = None
+    for line in Path(path).read_text().splitlines():
+        stripped = line.strip()
+        upper = stripped.upper()
+        if upper.startswith(".SUBCKT"):
+            name = stripped.split()[1]
+            current = Subcircuit(name, [line])
+            subcircuits[name] = current
+        elif current is not None:
+            current.lines.append(line)
+            if upper.startswith(".ENDS"):
+                current = None
+    if not subcircuits:
+        raise NetlistError(f"{path}: no .SUBCKT found")
+    return subcircuits
+
+
+def instance_model(statement: str) -> str | None:
+    """Subcircuit or model name of an X instance, the last token before parameters."""
+    tokens = statement.split()
+    if not tokens or tokens[0][0].upper() != "X":
+        return None
+    plain = [token for token in tokens if "=" not in token]
+    return plain[-1] if len(plain) > 1 else None
+
+
+def closure(subcircuits: dict[str, Subcircuit], top: str) -> list[str]:
+    if top not in subcircuits:
+        raise NetlistError(f"subcircuit {top} is not in the kit netlist")
+    order: list[str] = []
+    pending = [top]
+    while pending:
+        name = pending.pop(0)
+        if name in order:
+            continue
+        order.append(name)
+        for statement in subcircuits[name].statements():
+            model = instance_model(statement.strip())
+            if model in subcircuits and model not in order:
+                pending.append(model)
+    return order
+
+
+def least_width(models_fet: Path, model: str) -> float:
+    """Least wmin in um over the model's bins."""
+    text = Path(models_fet).read_text()
+    widths = []
+    for match in re.finditer(rf"\.model\s+{re.escape(model)}_model\.\d+\s+\w+(.*?)(?=\.model|\.ends|\Z)", text, re.S | re.I):
+        found = re.search(r"wmin\s*=\s*([0-9.eE+-]+)", match.group(1))
+        if found:
+            widths.append(float(found.group(1)) * 1e6)
+    if not widths:
+        raise NetlistError(f"{models_fet}: no wmin for {model}")
+    return min(widths)
+
+
+def _parameter(statement: str, name: str) -> str | None:
+    found = re.search(rf"(?<![\w.]){name}\s*=\s*(\S+)", statement, re.I)
+    return found.group(1) if found else None
+
+
+def _replace_parameter(statement: str, name: str, value: str) -> str:
+    return re.sub(rf"(?<![\w.])({name}\s*=\s*)\S+", lambda m: m.group(1) + value, statement, count=1, flags=re.I)
+
+
+def mend_esd_width(statement: str, least: float) -> str | None:
+    """Raise an ESD nfet below the bin to the least width, keeping w*m."""
+    if instance_model(statement) != ESD_NFET:
+        return None
+    width = float(_parameter(statement, "w"))
+    if width >= least:
+        return None
+    multiplier = float(_parameter(statement, "m") or 1.0)
+    statement = _replace_parameter(statement, "w", f"{least:g}")
+    return _replace_parameter(statement, "m", f"{multiplier * width / least:.9g}")
+
+
+def mend_metal_resistor(statement: str) -> str | None:
+    """Write a metal resistor instantiated as a subcircuit as an R element."""
+    if instance_model(statement) not in METAL_RESISTORS:
+        return None
+    return "R" + statement.lstrip()[1:]
+
+
+def _wrap(statement: str, width: int = 100) -> list[str]:
+    lines, line = [], ""
+    for token in statement.split():
+        if line and len(line) + len(token) + 1 > width:
+            lines.append(line)
+            line = "+ " + token
+        else:
+            line = f"{line} {token}" if line else token
+    lines.append(line)
+    return lines
+
+
+def prepare(cell: str, spice: Path, models_fet: Path, output: Path) -> list[Mend]:
+    subcircuits = read_subcircuits(spice)
+    names = closure(subcircuits, cell)
+    least = least_width(models_fet, ESD_NFET)
+    mends = [
+        Mend("esd_width", f"{ESD_NFET} below its least bin width: w set to {least:g} um, m scaled by w / {least:g}"),
+        Mend("metal_resistor", "sky130_fd_pr__res_generic_m1/_m2 instantiated as X: written as an R element"),
+    ]
+
+    # apply the mend rules
+    body: list[str] = []
+    for name in names:
+        subcircuit = subcircuits[name]
+        body.append(subcircuit.lines[0])
+        for line in subcircuit.statements()[: -1]:
+            changed = None
+            stripped = line.strip()
+            for mend, rule in ((mends[0], lambda s: mend_esd_width(s, least)), (mends[1], mend_metal_resistor)):
+                result = rule(stripped)
+                if result is not None:
+                    mend.instances.append(f"{name}/{stripped.split()[0]}")
+                    changed = result
+                    break
+            body.extend(_wrap(changed) if changed else [line])
+        body.append(subcircuit.statements()[-1])
+        body.append("")
+
+    # write the file with its mend list on top
+    header = [f"* {cell}: subcircuit closure of {spice.name}, written by ampel.kit.netlist", "* mend rules and the instances they changed:"]
+    for mend in mends:
+        header.append(f"*   {mend.rule}: {mend.description}")
+        header.extend(f"*     {instance}" for instance in mend.instances) if mend.instances else header.append("*     (no instance of this pad)")
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join(header + [""] + body) + "\n")
+    return mends

@@ -1,0 +1,5 @@
+"""Measurements from raw ngspice values."""
+
+
+class MeasureError(ValueError):
+    pass

@@ -1,0 +1,66 @@
+"""Static power"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from ampel.measure import MeasureError
+
+STEADY_FRACTION = 0.01
+STEADY_FLOOR_A = 1e-11
+
+
+@dataclass
+class PortPower:
+    port: str
+    volts: float
+    current: float
+
+    @property
+    def power(self) -> float:
+        return self.volts * self.current
+
+
+def port_powers(values: dict[str, float], volts: dict[str, float]) -> list[PortPower]:
+    """V times the current delivered into the pad for every held port."""
+    powers = []
+    for port, voltage in volts.items():
+        key = f"i_{port.lower()}"
+        if key not in values:
+            raise MeasureError(f"no current for port {port}")
+        powers.append(PortPower(port, voltage, -values[key]))
+    return powers
+
+
+def check_steady(values: dict[str, float], ports: list[str], context: str):
+    """The last two tail averages of every source must agree."""
+    for port in ports:
+        last, previous = values[f"i_{port.lower()}"], values[f"iprev_{port.lower()}"]
+        limit = max(STEADY_FRACTION * abs(last), STEADY_FLOOR_A)
+        if abs(last - previous) > limit:
+            raise MeasureError(f"{context}: current of {port} not steady: {previous:.4g} A then {last:.4g} A")
+
+
+def static_power(values: dict[str, float], volts: dict[str, float]) -> float:
+    return sum(p.power for p in port_powers(values, volts))
+
+
+def leakage_by_pg_pin(values: dict[str, float], volts: dict[str, float], supplies: list[str],
+                      pin_rails: dict[str, tuple[str, str]]) -> dict[str, float]:
+    """Split the static power by pg pin.
+
+    A supply's term stays under that supply. A held pin's term goes under its
+    ground when current flows into the pad, and under its power pin when the
+    pad pushes current back into the source.
+    """
+    split: dict[str, float] = {}
+    for entry in port_powers(values, volts):
+        if entry.power == 0.0:
+            continue
+        if entry.port in supplies:
+            pg = entry.port
+        else:
+            power_pin, ground_pin = pin_rails[entry.port]
+            pg = ground_pin if entry.power > 0 else power_pin
+        split[pg] = split.get(pg, 0.0) + entry.power
+    return split

@@ -1,0 +1,256 @@
+Design review
+=============
+
+This table keeps every finding of the reviews of the AMPEL plan and of the
+changes that the first build made to it. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that
+covers it. A row whose part is not built yet says so, and the part stands
+on ``signoff/pending``.
+
+The reviews are: the first review of the plan (rows O, L and B, whose
+cases are in the plan's review document), the second review of the plan
+(rows C), the review of the first build's changes to the method (rows R)
+and what the first build found by simulation (rows W). Runs named
+``build 1`` are ``make sample`` on the commit that adds this file, on the
+8-core development machine.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - O1
+     - gpiov2 DM = 110 falling into 550 pF returned to VSSIO: the discharge bypasses the VSSIO source.
+     - high
+     - Every load is a capacitor to node 0 with a current probe in series.
+     - ``ampel check hand``: the VSSD charge of a falling XRES_H_N edge between the least and greatest load
+       against (C2 - C1) V, bound 5 %. gpiov2 is not built.
+   * - O2
+     - gpiov2 DM = 011 with PAD held high: a sum over supplies misses the 2.2 mW pull-down.
+     - high
+     - Static power sums V I over every held port, PAD included, split by pg pin.
+     - ``ampel check hand``: the xres4v2 pull-up state against VDDIO^2 / R of the kit's poly resistor, bound
+       15 %. ``test_held_pin_into_pad_goes_to_ground`` and ``test_held_pin_back_into_source_goes_to_power``.
+       The pull-down state belongs to gpiov2, which is not built.
+   * - O3
+     - The leakage-subtraction fault adds 0.004 % on xres4v2's PAD edges and hides behind a processed cache.
+     - high
+     - The cache holds raw ngspice values only; ``ampel check raw`` recomputes the DISABLE_PULLUP_H edge that
+       enables the pull-up.
+     - Fault ``energy_keeps_leakage`` in ``signoff/sample.toml``;
+       ``test_cache_reuses_raw_and_processing_reruns``.
+   * - O4
+     - Limits playback that checks only the named limit lets both limit faults pass.
+     - high
+     - Not built: the limits step and its playback stand on ``signoff/pending``.
+     - none yet
+   * - O5
+     - The load index and the load energy differ from what OpenSTA adds.
+     - medium
+     - The load index is the net capacitance; the bench capacitor is the index less the driving pin's written
+       capacitance (XRES_H_N has none); a rising output subtracts V C dV with V of its related_power_pin.
+     - ``test_rising_output_hand_calculation``, ``test_falling_output_subtracts_no_load``.
+   * - O6
+     - OpenSTA has no ``report_lib``.
+     - low
+     - Not built: the round trip stands on ``signoff/pending``.
+     - none yet
+   * - L1, B2
+     - The 1 % window leaves load charge outside the energy.
+     - high
+     - The load term uses the swing reached; the window rule is extended by row W1.
+     - ``test_rising_output_hand_calculation``; build 1.
+   * - L2
+     - Relative bounds fail near zero, and refinement never ends.
+     - high
+     - Energy decks run at reltol 1e-4; the window rule has an absolute floor from the noise run (row R5).
+       Sampled fitting is not built.
+     - ``test_floor_just_inside``, ``test_floor_just_past``; ``ampel noise``.
+   * - L3, B5
+     - RMS from edge integrals where the windows overlap.
+     - high
+     - Not built: limits.
+     - none yet
+   * - L4
+     - One max_capacitance cannot carry per-mode limits.
+     - medium
+     - Not built: limits. XRES_H_N carries the grid's largest net capacitance.
+     - none yet
+   * - L5
+     - Three pads have no kit table.
+     - medium
+     - Not built: ``ampel compare kit``.
+     - none yet
+   * - B1
+     - CI takes about 5 hours on 2 cores.
+     - high
+     - PAD slews end at 25 ns, decks hold 8 points, every CI row is measured.
+     - The CI figures in the CI budget page.
+   * - B3
+     - ngspice processes outgrow memory.
+     - high
+     - Decks save only the vectors they read, destroy each point's plot, and the runner admits workers on the
+       pad's measured peak memory.
+     - Build 1: peak resident memory per deck in ``build/cache/*/usage.json``, recorded in the pad file.
+   * - B4
+     - The whole library takes days.
+     - medium
+     - Not built: ``make lib`` over five pads and three corners.
+     - none yet
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - C1
+     - gpiov2 DM = 110 with its input buffer on: one OUT edge puts the receiver energy into the OUT to PAD,
+       PAD to IN and PAD to IN_H tables, so OpenSTA adds it three times, and each table keeps the other
+       outputs' load energy.
+     - high
+     - Not built (gpiov2). The rule for it is in the method page: subtract the load energy of every output
+       that switches, write the receiver energy once per PAD edge in one table, and take it out of OUT to PAD
+       when the input buffer is on.
+     - ``ampel:case/receiver-energy`` on ``signoff/pending``
+   * - C2
+     - top_sio with VREG_EN: V C dV subtracts 297 pJ where OpenSTA adds C V^2 = 545 pJ for the regulated
+       1.8 V swing.
+     - high
+     - Not built (top_sio). The rule is in the method page: rise_power = dynamic energy + V C (settled swing
+       - dV) - C V^2.
+     - ``ampel:case/regulated-load-energy`` on ``signoff/pending``
+   * - C3
+     - A limit calculation 1000 times too small passes a playback that checks only the first binding limit.
+     - high
+     - Not built (limits). The rule is in the method page: play back each limit at its own limiting load, and
+       plant the factor in the direction that makes the current too small.
+     - ``ampel:case/limit-playback-per-limit`` on ``signoff/pending``
+   * - C4
+     - Toggle rate as cycles where Liberty counts transitions: a 25 MHz signal reads as twice its limit.
+     - medium
+     - Not built (limits). The rule is in the method page: toggle rate is transitions per second, RMS uses half
+       of it, and the periodic run's period is 2 / rate.
+     - ``ampel:case/toggle-rate-transitions`` on ``signoff/pending``
+
+Review of the first build's changes
+-----------------------------------
+
+The reviewer read the specification and the plan, was given the eight
+changes below, and worked cases by hand calculation and one RC run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - R1
+     - Leaving the switching input's source out of the energy drops the current that a pull resistor draws
+       through it: gpiov2 DM = 011 PAD rising loses 2.18 mW times the window, so the window never settles.
+     - high
+     - Fixed: the input source's power is integrated by ngspice and added, and 1/2 C V^2 of the input pin's
+       written capacitance is taken out (added charge on a rising input, returned on a falling one).
+     - ``test_rising_output_hand_calculation``, ``test_input_stored_energy_sign``; build 1.
+   * - R2
+     - ``!(ENABLE_H ^ ENABLE_VDDIO)`` also excludes ENABLE_H low with ENABLE_VDDIO high, which the kit allows
+       for any time and ships leakage for on gpiov2.
+     - high
+     - Fixed: legal is ``ENABLE_VDDIO | !ENABLE_H``. The state that stalled runs with 1 POhm shunts on every
+       node (row W4).
+     - ``test_legal_enables``; build 1 sweeps 96 states.
+   * - R3
+     - The bench raised ENABLE_H before ENABLE_VDDIO, passing through the state that the kit limits to 35 ns.
+     - low
+     - Fixed: ENABLE_VDDIO comes first in the pad's order.
+     - The pad file's ``order``.
+   * - R4
+     - The step-rule check with a 10 ps largest step needs 150,000 points per 1500 ns segment, past the
+       20,000-point stop.
+     - medium
+     - The step-rule check is not built; its limit must come from its span and step when it is.
+     - ``ampel:step-rule`` on ``signoff/pending``
+   * - R5
+     - The 0.5 % window test on values near zero (INP_SEL_H about 6.5 fJ) is decided by solver noise.
+     - medium
+     - Fixed: the bound is the larger of 0.5 % and an absolute floor from the noise run.
+     - ``test_floor_just_inside``, ``test_floor_just_past``; ``ampel noise``.
+   * - R6
+     - The step test bounds one step, not what is still to come: a 20 ns tail leaves 9 % after a 0.44 % step.
+     - low
+     - Fixed: the window is also rejected unless the tail estimated as a geometric series from the next two
+       steps is within the bound.
+     - ``test_tail_slow_shrinking_moves_on``, ``test_tail_fast_shrinking_settles``,
+       ``test_tail_zero_step_then_jump_moves_on``.
+   * - R7
+     - TIE_HI_ESD, TIE_LO_ESD and TIE_WEAK_HI_H left as no signal lose the kit's functions "1" and "0" and
+       TIE_WEAK_HI_H's capacitance.
+     - low
+     - TIE_HI_ESD and TIE_LO_ESD are written with functions "1" and "0". TIE_WEAK_HI_H's capacitance is not
+       measured: charge over swing does not apply through its 5 kOhm pull-up.
+     - ``ampel:capacitance/TIE_WEAK_HI_H`` on ``signoff/pending``
+
+Changes R reviewed and held: the static power of the entered state from the
+static sweep, the slew derate, and abstol 0.1 nA on edge decks.
+
+Found by simulation
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - W1
+     - xres4v2 PAD to XRES_H_N: the plan's 1 % window ends about 160 ns after the edge, and a 50 % longer
+       window moves the written energy by 10 % to 25 %, because the glitch filter's supply current decays
+       over about 1 us (14 uW at 300 ns, 37 nW at 1 us).
+     - high
+     - The window grows by 1.5 from the plan's end until the written value settles (rows R5 and R6), within
+       1500 ns segments.
+     - Trial run of one deck before build 1; ``test_growth_just_inside``, ``test_growth_just_past``.
+   * - W2
+     - The plan's ramp rule divides the grid slew by ``slew_derate_from_library``; Liberty multiplies.
+     - low
+     - The ramp's 20-80 % time is the grid slew times the derate, and measured slews are divided by it.
+       Every kit fd_io file has derate 1.0, so no figure moves.
+     - ``test_ramp_follows_threshold_and_derate``
+   * - W3
+     - ngspice writes warnings to stderr, which landed inside printed value lines when both shared a file,
+       and a valid point failed.
+     - medium
+     - The runner keeps stdout and stderr in separate files and parses stdout only.
+     - Build 1.
+   * - W4
+     - xres4v2 with ENABLE_H low and ENABLE_VDDIO high leaves an input-buffer node undriven; its 10 us static
+       transient did not finish in 5 minutes.
+     - medium
+     - Every deck sets ``rshunt=1e15`` (about 5 pW at 3.3 V over the pad's nodes); the same state then ran in
+       14 s.
+     - Trial run before build 1.
+   * - W5
+     - The kit writes ``(PAD)`` as XRES_H_N's function although INP_SEL_H selects FILT_IN_H; signoff finds its
+       FILT_IN_H arcs against that function.
+     - medium
+     - The function is found from the static sweep of every legal input combination and minimised.
+     - ``test_multiplexer``; build 1's function of XRES_H_N.

@@ -1,0 +1,90 @@
+"""Kit corner tests"""
+
+from pathlib import Path
+
+import pytest
+
+from ampel.kit.corners import CORNERS, corner, fd_io_liberty, fd_io_spice, kit_path, models_lib, pdk_root, temperature_note
+
+
+def report(step):
+    print(f"corners: {step}")
+
+
+def test_corner_table():
+    report("corner table")
+    assert list(CORNERS) == ["tt_tt_025C_1v80_3v30", "ss_ss_100C_1v60_3v00", "ff_ff_n40C_1v95_5v50"]
+    slow = corner("ss_ss_100C_1v60_3v00")
+    assert (slow.section, slow.temperature, slow.vccd, slow.vddio) == ("ss", 100.0, 1.60, 3.00)
+    fast = corner("ff_ff_n40C_1v95_5v50")
+    assert (fast.section, fast.temperature, fast.vccd, fast.vddio) == ("ff", -40.0, 1.95, 5.50)
+
+
+def test_supply_voltages():
+    report("supply voltages of tt")
+    assert corner("tt_tt_025C_1v80_3v30").supply_voltages() == {
+        "VCCD": 1.80, "VCCHIB": 1.80,
+        "VDDIO": 3.30, "VDDIO_Q": 3.30, "VDDA": 3.30, "VSWITCH": 3.30,
+        "VSSD": 0.0, "VSSIO": 0.0, "VSSIO_Q": 0.0, "VSSA": 0.0, "VSS": 0.0,
+    }
+
+
+def test_unknown_corner():
+    report("unknown corner")
+    with pytest.raises(KeyError) as caught:
+        corner("xx_xx_000C_0v00_0v00")
+    assert "xx_xx_000C_0v00_0v00" in str(caught.value)
+    assert "tt_tt_025C_1v80_3v30" in str(caught.value)
+
+
+def test_kit_files():
+    report("kit files")
+    assert models_lib().name == "sky130.lib.spice"
+    assert fd_io_spice().name == "sky130_fd_io.spice"
+    for name in CORNERS:
+        assert fd_io_liberty("sky130_fd_io__top_gpiov2", name).is_file()
+
+
+def test_model_sections():
+    report("model sections")
+    lines = {line.strip() for line in models_lib().read_text().splitlines()}
+    for each in CORNERS.values():
+        assert f".lib {each.section}" in lines
+
+
+def test_missing_kit():
+    report("missing kit")
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        kit_path("nokit")
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        models_lib("nokit")
+
+
+def test_missing_liberty():
+    report("missing Liberty")
+    with pytest.raises(FileNotFoundError, match="xx_xx_000C_0v00_0v00"):
+        fd_io_liberty("sky130_fd_io__top_gpiov2", "xx_xx_000C_0v00_0v00")
+
+
+def test_pdk_root(monkeypatch, tmp_path):
+    report("PDK_ROOT")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert pdk_root() == Path("/opt/pdk")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    assert pdk_root() == tmp_path
+    with pytest.raises(FileNotFoundError, match=str(tmp_path / "sky130A")):
+        kit_path()
+
+
+@pytest.mark.parametrize("temperature", [-40, 125, 25.0])
+def test_temperature_inside(temperature):
+    report(f"temperature {temperature} inside")
+    assert temperature_note(temperature) is None
+
+
+@pytest.mark.parametrize("temperature, shown", [(-40.5, "-40.5"), (125.5, "125.5")])
+def test_temperature_outside(temperature, shown):
+    report(f"temperature {shown} outside")
+    assert temperature_note(temperature) == (
+        f"Temperature {shown} C lies outside -40 C to 125 C, so the device models are extrapolated."
+    )

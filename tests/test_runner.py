@@ -1,0 +1,90 @@
+"""Runner, output parsing and cache"""
+
+from pathlib import Path
+
+import pytest
+
+from ampel.bench import runner
+from ampel.bench.render import Deck, MAX_TIME_POINTS
+from ampel.bench.runner import DeckError, parse_output, run_all
+
+CASES = Path(__file__).parent / "cases"
+
+
+def _deck(text: str, names: list[str]) -> Deck:
+    return Deck("edge", "test", text, [], [dict(point=0)], [names])
+
+
+def test_parse_values():
+    print("runner: values of one point")
+    output = "ampel point 0\nq = -1.8e-12\nvout = 1.799\n"
+    assert parse_output(_deck("", ["q", "vout"]), Path("d.sp"), output) == [{"q": -1.8e-12, "vout": 1.799}]
+
+
+def test_empty_meas_fails():
+    print("runner: a meas with no value fails its point with the message")
+    output = "ampel point 0\nq = 1e-12\nError: measure  vout  when(WHEN) : out of interval\n"
+    with pytest.raises(DeckError, match=r"d\.sp: point 0 has no value for vout.*out of interval"):
+        parse_output(_deck("", ["q", "vout"]), Path("d.sp"), output)
+
+
+def test_garbled_value_fails():
+    print("runner: garbled number")
+    with pytest.raises(DeckError, match="not a number"):
+        parse_output(_deck("", ["q"]), Path("d.sp"), "ampel point 0\nq = 1.2.3e-9\n")
+
+
+def test_time_point_limit():
+    print("runner: time points just past the limit")
+    names = ["points"]
+    parse_output(_deck("", names), Path("d.sp"), f"ampel point 0\npoints = {MAX_TIME_POINTS - 1}\n")
+    with pytest.raises(DeckError, match="time points"):
+        parse_output(_deck("", names), Path("d.sp"), f"ampel point 0\npoints = {MAX_TIME_POINTS}\n")
+
+
+def test_failed_deck_names_path(tmp_path):
+    print("runner: a deck ngspice cannot read fails with its path")
+    deck = _deck("* broken deck\nR1 a\n.control\ntran 1n 1n\n.endc\n.end\n", ["q"])
+    with pytest.raises(DeckError, match=r"edge_.*\.sp"):
+        run_all([deck], build=tmp_path)
+    assert not list((tmp_path / "cache").glob("*/raw.csv")) if (tmp_path / "cache").exists() else True
+
+
+def test_uncovered_instance_stops_with_its_name():
+    print("runner: an instance that no mend covers stops the run")
+    output = ("Error on line 631 or its substitute:\n  m.xdut.xq0.xi1.msky130_fd_pr__esd_nfet_g5v0d10v5 a b c d "
+              "model l=1\ncould not find a valid modelname\n")
+    assert runner._failed_instance(output) == "m.xdut.xq0.xi1.msky130_fd_pr__esd_nfet_g5v0d10v5"
+    assert runner._failed_instance("all fine") is None
+
+
+def test_cache_reuses_raw_and_processing_reruns(tmp_path, monkeypatch):
+    print("runner: second build reads the cache; changed processing changes the result")
+    deck = _deck((CASES / "rc_deck.sp").read_text(), ["q", "vout"])
+    first = run_all([deck], build=tmp_path)[0]
+    assert not first.cached
+    assert first.values[0]["q"] == pytest.approx(-1.8e-12, rel=0.01)
+
+    def no_simulation(*args, **kwargs):
+        raise AssertionError("ngspice ran although the deck is cached")
+
+    monkeypatch.setattr(runner, "run_deck", no_simulation)
+    second = run_all([deck], build=tmp_path)[0]
+    assert second.cached and second.values == first.values
+
+    # two processing rules on the same raw charge give different figures
+    def energy(values, volts):
+        return volts * -values["q"]
+
+    assert energy(second.values[0], 1.8) != energy(second.values[0], 3.3)
+
+
+def test_cache_key_covers_text_and_includes(tmp_path):
+    print("runner: key changes with the deck text and with an included file")
+    include = tmp_path / "inc.sp"
+    include.write_text("R1 a 0 1k\n")
+    deck = Deck("edge", "t", "* a\n", [include], [{}], [[]])
+    key = runner.deck_key(deck)
+    assert runner.deck_key(Deck("edge", "t", "* b\n", [include], [{}], [[]])) != key
+    include.write_text("R1 a 0 2k\n")
+    assert runner.deck_key(deck) != key

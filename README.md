@@ -1,0 +1,60 @@
+# AMPEL
+
+AMPEL (Annotated Macro Power and Electromigration Limits) characterises the
+sky130_fd_io pads of the sky130A PDK with ngspice 45 and writes Liberty that
+OpenSTA and Yosys read: `leakage_power` per `when` state with
+`related_pg_pin`, `internal_power` against input slew and load, the timing
+arcs those groups hang on, and pin capacitances. Every number comes from
+AMPEL's own ngspice runs on the kit's transistor netlists with the models of
+`libs.tech/combined/sky130.lib.spice`; no table is copied from a kit library.
+
+## Set-up
+
+On a fresh machine of the project's kind (Debian with ngspice, OpenSTA, Yosys
+and the sky130A PDK under `$PDK_ROOT`), two commands do all the set-up:
+
+```
+make sample     # installs the package, characterises the CI sample, writes its Liberty
+make test       # installs the package and passes the tests
+```
+
+`make sample` writes `build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_xres4v2.lib`.
+The first run takes about 4 minutes on 8 cores (about 30 CPU minutes of
+ngspice); later runs read the raw measurements from `build/cache/` and take
+seconds.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off of the written libraries |
+| OpenSTA (`sta`), Yosys | called by `signoff` to read the libraries |
+| Python 3.11 with numpy, scipy, scikit-learn, lark, matplotlib, tqdm | the package |
+| pytest, liberty-parser | the tests; liberty-parser reads every written file as a second reader |
+
+Sign-off is `signoff run signoff/sample.toml`. Only its last line
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+stands in `signoff/pending`, which also lists every part of the
+specification that is not built yet. No release is cut while that file holds
+a row.
+
+## Commands
+
+| command | effect |
+|---|---|
+| `ampel netlist CELL` | writes `build/netlist/CELL.sp`, the pad's subcircuit closure with the mend rules applied |
+| `ampel characterise CELL --corner CORNER` | runs the pad's benches and writes `build/lib/CORNER/CELL.lib` and `build/results/CORNER/CELL.json` |
+| `ampel check raw CELL` | recomputes one edge energy and one static power from the raw ngspice charges |
+| `ampel check static CELL` | re-simulates the state that each written `leakage_power` names |
+| `make checks` | both checks on the CI sample |
+| `make signoff` | `signoff run signoff/sample.toml` |
+
+CI (`.ci/run`) installs what it uses, runs `make test`, builds the sample from
+a cold cache, runs `make checks` and `signoff run signoff/sample.toml`, prints
+`signoff/pending` and fails when signoff fails or when an accuracy check
+stands on the pending list.
+
+The user guide is in `doc/`: `doc/method.rst` for the characterisation method
+and its figures, `doc/ci.rst` for the CI budget, and `doc/design_review.rst`
+for the design review table.
