@@ -9,7 +9,7 @@ INSTALLED = build/.installed
 .PHONY: sample test checks signoff clean install
 
 # install the package and its test extra once
-$(INSTALLED): pyproject.toml
+$(INSTALLED):
 	$(PYTHON) -m pip install --quiet ".[test]"
 	mkdir -p build && touch $@
 

@@ -60,6 +60,14 @@ class Bench:
     def pin_high(self, pin: str) -> float:
         return self.supply_voltage(self.pad.pins[pin]["power"])
 
+    def netlist_from_run(self) -> str:
+        """Netlist path as a run folder (BUILD/runs/WORKER) sees BUILD/netlist/CELL.sp.
+
+        A relative path keeps the deck text, and so its cache key, the same in
+        a copy of the project, where signoff's planted faults rebuild.
+        """
+        return f"../../{self.netlist.parent.name}/{self.netlist.name}"
+
     def ports(self) -> list[str]:
         for line in _subckt_header(self.netlist, self.pad.cell):
             return line
@@ -68,7 +76,7 @@ class Bench:
     # common deck text
     def _fields(self, title: str, options: str = STATIC_OPTIONS, reltol: str | None = None) -> dict:
         return dict(cell=self.pad.cell, corner=self.corner.name, title=title, max_points=MAX_TIME_POINTS,
-                    models=models_lib(self.kit), section=self.corner.section, netlist=self.netlist.resolve(),
+                    models=models_lib(self.kit), section=self.corner.section, netlist=self.netlist_from_run(),
                     temperature=f"{self.corner.temperature:g}", reltol=reltol or self.reltol, itl1=ITL1, itl4=ITL4,
                     options=options)
 
@@ -209,8 +217,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             lines.append(f"let ptot = {bench.source_voltage_expr(sources, state)} + pinput")
             for edge, start in (("r", rise0), ("f", fall0)):
                 end = start + window_ns
-                body = _edge_measures(edge, start, end, tail, ramp, related, output, vin, vout, sources, state,
-                                      thresholds, bench)
+                body = _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, thresholds)
                 lines += body[0]
                 names += body[1]
                 optional += body[2]
@@ -231,7 +238,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     return decks
 
 
-def _edge_measures(edge, start, end, tail, ramp, related, output, vin, vout, sources, state, thresholds, bench):
+def _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, thresholds):
     # the crossings of the output's other direction may not exist, so they are optional
     lines, names, optional = [], [], []
     quiet = end - tail
@@ -297,10 +304,6 @@ def _edge_measures(edge, start, end, tail, ramp, related, output, vin, vout, sou
             lines.append(f"meas tran v{k}_end_{edge} find v({output}) at=$&{limit}")
             names += [f"q{k}_load_{edge}", f"v{k}_end_{edge}"]
     return lines, names, optional
-
-
-def output_crossings(edge: str) -> list[str]:
-    return [f"t{label}_{direction}_{edge}" for label in ("out", "lo", "hi") for direction in ("rise", "fall")]
 
 
 # capacitance bench

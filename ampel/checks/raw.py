@@ -12,6 +12,7 @@ from ampel.checks import libtext
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.pad import load_pad
+from ampel.spec import limits
 
 EDGE_PIN = "DISABLE_PULLUP_H"
 STATE = "pullup_on"
@@ -80,16 +81,37 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     volts = _held(bench, after, skip=EDGE_PIN)
     start = meta["start_f"] * 1e-9
     quiet = (meta["end_f"] - meta["tail"]) * 1e-9
+    pin = libtext.pin_body(text, EDGE_PIN)
+    capacitance = libtext.attribute(pin, "fall_capacitance")
+    if capacitance is None:
+        raise CheckError(f"pin {EDGE_PIN} has no fall_capacitance")
+
+    # falling input: the pin's capacitance gives back 1/2 C V^2
+    returned = 0.5 * float(capacitance) * header.capacitance_unit_f * bench.pin_high(EDGE_PIN) ** 2
+    floor = limits()["bounds"]["energy_window_j"]
     energies = []
     for k in range(7):
         end = values[f"tw{k}_f"]
         if end > quiet:
             break
-        energies.append(sum(v * -values[f"q{k}_{p.lower()}_f"] for p, v in volts.items()) - static * (end - start))
-    chosen = next((a for a, b in zip(energies, energies[1:]) if abs(b - a) <= 0.005 * abs(a)), None)
+        delivered = sum(v * -values[f"q{k}_{p.lower()}_f"] for p, v in volts.items()) + values[f"e{k}_input_f"]
+        energies.append(delivered - static * (end - start) + returned)
+
+    # first window whose next step and estimated tail stay within the bound
+    chosen = None
+    for k in range(len(energies) - 1):
+        bound = max(0.005 * abs(energies[k]), floor)
+        step = energies[k + 1] - energies[k]
+        tail = 0.0
+        if k + 2 < len(energies):
+            following = abs(energies[k + 2] - energies[k + 1])
+            ratio = following / abs(step) if step else (0.0 if following == 0 else 2.0)
+            tail = abs(step) / (1 - ratio) if ratio < 1 else float("inf")
+        if abs(step) <= bound and tail <= bound:
+            chosen = energies[k]
+            break
     if chosen is None:
         raise CheckError("the raw energies never settle within 0.5 %")
-    pin = libtext.pin_body(text, EDGE_PIN)
     tables = [body for _, body in libtext.groups(pin, "fall_power")]
     if not tables:
         raise CheckError(f"pin {EDGE_PIN} has no fall_power")

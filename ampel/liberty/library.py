@@ -40,7 +40,7 @@ def _templates(library: Group, size_1: int, size_2: int):
             group.add(Complex("index_2", [_index(range(1, size_2 + 1))]))
 
 
-def build_library(name: str, header, cells: list[tuple[dict, object]]) -> Group:
+def build_library(name: str, header, cells: list[tuple[dict, object]], leakage_floor_w: float) -> Group:
     """Library group with the kit's header and one cell per (results, pad)."""
     library = Group("library", [quoted(name)])
     for statement in header.statements:
@@ -55,11 +55,11 @@ def build_library(name: str, header, cells: list[tuple[dict, object]]) -> Group:
         note = temperature_note(results["temperature"])
         if note:
             library.add(Attribute("comment", quoted(note)))
-        library.add(build_cell(results, pad))
+        library.add(build_cell(results, pad, leakage_floor_w))
     return library
 
 
-def build_cell(results: dict, pad) -> Group:
+def build_cell(results: dict, pad, leakage_floor_w: float) -> Group:
     cell = Group("cell", [quoted(results["cell"])])
     cell.add(Attribute("area", number(cell_area(results["cell"], results["kit"]))))
     cell.add(Attribute("is_macro_cell", "true"))
@@ -76,11 +76,12 @@ def build_cell(results: dict, pad) -> Group:
         pg.add(Attribute("voltage_name", supply))
         pg.add(Attribute("pg_type", pg_type))
 
-    # leakage per state and pg pin
-    count = 0
+    # leakage per state and pg pin; a pg pin whose power is within the class
+    # noise floor carries no current (the node shunts alone give fW)
     for state in states:
         for pg, power in sorted(state["by_pg"].items()):
-            count += 1
+            if abs(power) <= leakage_floor_w:
+                continue
             group = cell.add(Group("leakage_power", []))
             group.add(Attribute("when", quoted(state["when"])))
             group.add(Attribute("related_pg_pin", pg))

@@ -1,0 +1,233 @@
+Characterising a pad
+====================
+
+AMPEL turns a pad of the kit's ``sky130_fd_io.spice`` into a Liberty cell
+with ngspice 45 and the models of ``libs.tech/combined/sky130.lib.spice``.
+The power method is the one of *Power Calculation and Modeling in Deep
+Submicron* (section 4.1): the static power of a state is the power of the
+state just entered, and the dynamic energy of an edge is the energy
+captured during the transition less that static power times the
+transition's time.
+
+You run one pad at one corner with::
+
+    ampel characterise sky130_fd_io__top_xres4v2 --corner tt_tt_025C_1v80_3v30
+
+``--sample`` limits the run to the CI sample that the pad file names. The
+run writes ``build/lib/CORNER/CELL.lib`` and ``build/results/CORNER/CELL.json``
+(every figure with the window and static power behind it), and prints each
+arc or table that it left out, with the reason.
+
+What a run does
+---------------
+
+#. ``ampel.kit.netlist`` copies the pad's subcircuit closure into
+   ``build/netlist/CELL.sp`` and applies the mend rules. Each rule and the
+   instances it changed are listed at the top of that file. signoff
+   simulates the same file.
+#. The header of the kit's ``sky130_fd_io__top_gpiov2`` Liberty of the
+   corner gives the units, thresholds, ``slew_derate_from_library``,
+   ``nom_*``, ``operating_conditions`` and ``voltage_map``, which are written
+   unchanged. ``default_fanout_load`` is dropped because OpenSTA warns about it.
+#. The decks are rendered from ``decks/`` and the pad file, eight sweep
+   points to a deck, and run one ngspice process per core, one thread each.
+   A deck whose hash (its text, its netlist and the ngspice version) is in
+   ``build/cache/`` is not run again. The cache holds raw ngspice values
+   only, so all processing below runs on every build.
+#. The raw values are turned into figures, and the Liberty tree is written.
+
+.. list-table:: Deck templates
+   :header-rows: 1
+
+   * - template
+     - sweep
+     - raw values
+   * - ``static.sp``
+     - every legal combination of the logic inputs, applied in the pad's
+       order, 10 us to settle
+     - each held source's current averaged over the last two 100 ns,
+       each output's level
+   * - ``edge.sp``
+     - input slew and load of one arc or input pin, a rising and a falling
+       edge in segments of ``window_ns``
+     - delay and slew crossings, charge of every held source, the switching
+       input's energy and the load's charge at seven window ends
+   * - ``capacitance.sp``
+     - one ramp from 10 % to 90 % of the pin's rail, up and down, on each pin
+       that the pad file lists
+     - the pin source's charge
+
+Every load is a capacitor to node 0 with a current probe in series, so a
+falling output's discharge flows through the ground supply's source.
+Edge decks run at reltol 1e-4 and abstol 0.1 nA, static decks at reltol
+1e-3; the noise run below gives the reason. Every deck stops a point at
+20,000 accepted time points, and such a point fails.
+
+Functions and static power
+--------------------------
+
+The static sweep gives both the output functions and the static power of
+every state. An output is read as 0 or 1 when it settles within 10 % of a
+rail; anywhere else the run stops. The function is the minimised sum of
+products over the legal rows, the illegal rows being don't-cares. A pad file
+states the legal combinations in signoff's syntax: for xres4v2,
+``ENABLE_VDDIO | !ENABLE_H``, because the kit allows ENABLE_H high with
+ENABLE_VDDIO low for 35 ns only.
+
+The static power of a state is the sum over every held port (supplies and
+held signal pins, PAD among them) of V times the current delivered into the
+pad. Each source's last two 100 ns averages must agree within 1 % or 10 pA.
+The power is written as one ``leakage_power`` per state and per pg pin
+whose share exceeds the class bound: a supply's share under that supply, a
+held pin's share under its ground pin when current flows into the pad and
+under its power pin when it flows back. ``cell_leakage_power`` is the mean
+over the written states.
+
+Dynamic energy
+--------------
+
+An edge's energy sums V Q over the held sources and the switching input's
+own energy (ngspice integrates its V I). It subtracts the entered state's
+static power times the window, and 1/2 C V^2 of the input pin's written
+capacitance, which OpenSTA counts as switching power of the input net. A
+rising output also subtracts V C dV, with V the output's related_power_pin,
+C the net capacitance of the table point and dV the swing reached. A table's
+load index is the net capacitance, the bench capacitor being the index less
+the driving pin's written capacitance (XRES_H_N has none).
+
+The window starts with the input ramp. Its first end is where the output is
+within 1 % of its swing and the power is within 1 % of its peak deviation
+from the segment's tail. The window then grows by 1.5 until the written value
+moves by at most 0.5 % (or the class floor ``energy_window_j``) and the tail
+still to come, estimated as a geometric series from the next two steps, is
+within the same bound. A point that never settles fails, and its arc or table
+is left out. xres4v2 needs this because its glitch filter's supply current
+decays over about 1 us, long after the output has switched.
+
+Delay and slew are read at the header's thresholds. The input ramp's time
+between the slew thresholds is the index slew times
+``slew_derate_from_library``, and a measured slew is written divided by it.
+
+Pin capacitance is the charge of the pin's source over the swing, rise and
+fall apart, with the pad's base levels held. ``capacitance`` is their mean.
+
+Checks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - what it compares
+   * - ``ampel check raw CELL``
+     - the DISABLE_PULLUP_H edge that enables the pull-up with PULLUP_H held
+       low, and the pull-up state's static power, recomputed from the raw
+       cache in the check's own lines, against the written Liberty
+   * - ``ampel check static CELL``
+     - every written ``leakage_power`` state, simulated again from its
+       ``when``, within 1 % or ``leakage_w``
+   * - ``ampel check hand CELL``
+     - the pull-up state against VDDIO^2 / R of the kit's poly resistor
+       (bound 15 %), and the VSSD charge of a falling XRES_H_N edge between
+       the least and greatest load against (C2 - C1) V (bound 5 %)
+   * - ``ampel noise CELL``
+     - static power and input-pin energies between reltol 1e-3 and 1e-4, the
+       source of the class bounds in ``spec/limits.toml``
+
+Two planted faults in ``signoff/sample.toml`` prove the first two checks:
+``tests/faults/energy_keeps_leakage.patch`` and
+``tests/faults/pullup_when_swapped.patch``. Each copy of the project reuses
+the cached raw values, so a fault costs only the processing.
+
+Figures
+-------
+
+The figures below come from sample run 1: ``make sample`` and
+``make checks`` on the commit that adds this page, at
+``tt_tt_025C_1v80_3v30`` on the 8-core development machine. The kit's
+figures are those of ``sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``,
+read for comparison only.
+
+.. list-table:: sky130_fd_io__top_xres4v2, sample run 1
+   :header-rows: 1
+
+   * - figure
+     - AMPEL
+     - kit
+   * - function of XRES_H_N
+     - ``(!INP_SEL_H & PAD) | (FILT_IN_H & INP_SEL_H)``
+     - ``(PAD)``
+   * - leakage, kit state 1 (EN_VDDIO_SIG_H low)
+     - 2.702 nW
+     - 1.866 nW
+   * - leakage, kit state 2 (EN_VDDIO_SIG_H high)
+     - 2.606 nW
+     - 2.194 nW
+   * - leakage, pull-up on, PULLUP_H held low
+     - 2.291 mW
+     - none
+   * - leakage, PAD low
+     - 1.898 nW
+     - none
+   * - PAD to XRES_H_N cell_rise, 0.01 ns, 0.01 pF
+     - 162.8 ns
+     - 186.1 ns
+   * - PAD to XRES_H_N cell_fall, 0.01 ns, 0.01 pF
+     - 152.7 ns
+     - 177.2 ns
+   * - PAD to XRES_H_N rise_power, 0.01 ns, 0.01 pF
+     - 17.41 pJ
+     - 14.69 pJ
+   * - PAD to XRES_H_N fall_power, 0.01 ns, 0.01 pF
+     - 12.17 pJ
+     - 8.94 pJ
+   * - DISABLE_PULLUP_H rise_power, 0.01 and 1.5 ns
+     - 0.746, 4.147 pJ
+     - 0.798, 3.670 pJ
+   * - DISABLE_PULLUP_H fall_power, 0.01 and 1.5 ns
+     - -0.049, -3.274 pJ
+     - -0.005, -2.689 pJ
+   * - PAD capacitance
+     - 0.2387 pF
+     - 0.9324 pF
+   * - DISABLE_PULLUP_H capacitance
+     - 0.01083 pF
+     - 0.01832 pF
+   * - pull-up state against VDDIO^2 / R (R = 48.2 ohm x 100 squares)
+     - +1.4 %
+     -
+   * - VSSD charge of a falling edge, 0.01 to 2.72256 pF, against C V
+     - -0.1 %
+     -
+
+The kit's pad tables were characterised from its own netlists with
+parasitics, which the kit's ``sky130_fd_io.spice`` lacks; the PAD
+capacitance in particular comes out a quarter of the kit's. No check compares
+AMPEL with the kit yet: ``ampel compare kit`` is not built.
+
+The class bounds come from noise run 1, ``ampel noise
+sky130_fd_io__top_xres4v2`` on the same commit: the static power of the 96
+legal states moved by at most 1.04e-11 W between reltol 1e-3 and 1e-4 (at
+the pull-up state), and the input-pin energy nearest zero (ENABLE_VDDIO fall
+at 0.26 ns, 8.9 fJ) by 1.14e-16 J. The largest input-pin energy spread was
+9.6e-14 J on 1.9 pJ (EN_VDDIO_SIG_H rise), which is why edge decks stay at
+reltol 1e-4. The static sweep at reltol 1e-4 took 53.6 CPU minutes and at
+1e-3 17 CPU minutes.
+
+Rules for parts not built yet
+-----------------------------
+
+These rules come from the second review of the plan and apply when the
+parts are built; each part stands on ``signoff/pending``.
+
+* gpiov2 with its input buffer on: subtract the load energy of every output
+  that switches, write the receiver energy once per PAD edge in one table,
+  and take it out of OUT to PAD.
+* A regulated output (top_sio with VREG_EN): rise_power is the dynamic energy
+  plus V C (settled swing - dV) less C V^2, with V the related_power_pin's
+  voltage.
+* Limits playback: play back each limit (peak current, RMS current, slew) at
+  its own limiting load and require that limit met there; the planted
+  factor of 1000 makes the current too small.
+* Toggle rate: transitions per second throughout; the RMS formula uses half
+  of it, and the periodic bench's period is 2 / rate.
