@@ -114,7 +114,9 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
         raise CheckError("the raw energies never settle within 0.5 %")
     tables = [body for _, body in libtext.groups(pin, "fall_power")]
     if not tables:
-        raise CheckError(f"pin {EDGE_PIN} has no fall_power")
+        lines.append(f"FAIL energy {EDGE_PIN} fall at slew {meta['slew']:g}: raw {chosen:.6g} J, "
+                     f"written none (the library left the table out)")
+        return lines
     written_energy = libtext.values(tables[0])[0][0] * energy_unit
     ok_energy = _close(chosen, written_energy, 1e-19)
     lines.append(f"{'pass' if ok_energy else 'FAIL'} energy {EDGE_PIN} fall at slew {meta['slew']:g}: "
