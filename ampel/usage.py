@@ -21,7 +21,7 @@ def usage(cache: Path) -> dict:
 
 def main() -> int:
     figures = usage(Path(sys.argv[1] if len(sys.argv) > 1 else "build/cache"))
-    print(f"{figures['cpu_min']:.1f} min over {figures['decks']} decks, peak {figures['peak_mb']:.0f} MB")
+    print(f"{figures['cpu_min']:.1f} CPU min over {figures['decks']} decks, peak {figures['peak_mb']:.0f} MB")
     return 0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
 from ampel.bench.runner import cache_read, deck_key
-from ampel.checks import CheckError, libtext
+from ampel.checks import CheckError, report, libtext
 from ampel.kit.corners import corner as corner_named, kit_path
 from ampel.kit.header import kit_header
 from ampel.kit.netlist import read_subcircuits
@@ -93,14 +93,4 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
 
 
 def main(args) -> int:
-    print(f"check hand: {args.cell} at {args.corner}")
-    try:
-        lines = check(args.cell, args.corner, args.kit, args.build)
-    except (CheckError, KeyError, StopIteration, ValueError) as error:
-        print(f"FAIL check hand could not run: {error!r}")
-        return 1
-    for line in lines:
-        print(line)
-    failed = sum(line.startswith("FAIL") for line in lines)
-    print(f"check hand: {len(lines) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report("hand", args, lambda: check(args.cell, args.corner, args.kit, args.build))

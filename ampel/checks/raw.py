@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks, static_decks
 from ampel.bench.runner import cache_read, deck_key
-from ampel.checks import CheckError
+from ampel.checks import CheckError, report
 from ampel.checks import libtext
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
@@ -125,14 +125,4 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
 
 
 def main(args) -> int:
-    print(f"check raw: {args.cell} at {args.corner}")
-    try:
-        lines = check(args.cell, args.corner, args.kit, args.build)
-    except (CheckError, KeyError, StopIteration) as error:
-        print(f"FAIL check raw could not run: {error!r}")
-        return 1
-    for line in lines:
-        print(line)
-    failed = sum(line.startswith("FAIL") for line in lines)
-    print(f"check raw: {len(lines) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report("raw", args, lambda: check(args.cell, args.corner, args.kit, args.build))

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, static_decks
 from ampel.bench.runner import DeckError, run_all
-from ampel.checks import CheckError, libtext
+from ampel.checks import CheckError, libtext, report
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.pad import load_pad
@@ -70,15 +70,5 @@ def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) ->
 
 def main(args) -> int:
     from ampel.spec import limits
-    print(f"check static: {args.cell} at {args.corner}")
-    try:
-        floor = limits()["bounds"]["leakage_w"]
-        lines = check(args.cell, args.corner, args.kit, args.build, floor)
-    except (CheckError, KeyError) as error:
-        print(f"FAIL check static could not run: {error!r}")
-        return 1
-    for line in lines:
-        print(line)
-    failed = sum(line.startswith("FAIL") for line in lines)
-    print(f"check static: {len(lines) - failed} passed, {failed} failed")
-    return 1 if failed else 0
+    return report("static", args, lambda: check(args.cell, args.corner, args.kit, args.build,
+                                                 limits()["bounds"]["leakage_w"]))
