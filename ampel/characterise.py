@@ -15,7 +15,8 @@ from ampel.kit.netlist import prepare
 from ampel.measure import MeasureError
 from ampel.measure.capacitance import pin_capacitance
 from ampel.measure.energy import edge_energy
-from ampel.measure.function import evaluate, level, minimise
+from ampel.logic import evaluate
+from ampel.measure.function import level, minimise
 from ampel.measure.static import check_steady, leakage_by_pg_pin, static_power
 from ampel.measure.timing import delay_and_slew
 from ampel.pad import Pad, load_pad
@@ -31,17 +32,6 @@ def prepare_netlist(cell: str, kit: str = "sky130A", build: Path = BUILD) -> Pat
     models_fet = kit_path(kit) / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
     prepare(cell, fd_io_spice(kit), models_fet, output)
     return output
-
-
-def held_volts(bench: Bench, levels: dict[str, int], exclude: tuple[str, ...] = ()) -> dict[str, float]:
-    """Voltage of every bench source that holds a port."""
-    volts = {}
-    for source in bench.held_sources(exclude=exclude):
-        if source in bench.pad.supplies:
-            volts[source] = bench.supply_voltage(source)
-        else:
-            volts[source] = bench.pin_high(source) if levels.get(source) else 0.0
-    return volts
 
 
 def state_key(pad: Pad, levels: dict[str, int]) -> tuple:
@@ -87,7 +77,7 @@ def _arc(pad: Pad, bench: Bench, arc, results, statics: dict, capacitance: dict,
                 quiet = (meta[f"end_{edge}"] - meta["tail"]) * 1e-9
                 try:
                     direction, delay, slew = delay_and_slew(values, edge, header.slew_derate, output_volts)
-                    energy = edge_energy(values, held_volts(bench, levels, (arc.related,)), edge, start, quiet,
+                    energy = edge_energy(values, bench.held_volts(levels, (arc.related,)), edge, start, quiet,
                                          entered, direction == "rise", output_volts,
                                          meta["load"] * header.capacitance_unit_f,
                                          **_input(bench, arc.related, edge, capacitance, header, floor))
@@ -128,7 +118,7 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacita
                 levels[entry.pin] = after
                 entered = _entered(pad, statics, levels)
                 try:
-                    energy = edge_energy(values, held_volts(bench, levels, (entry.pin,)), edge,
+                    energy = edge_energy(values, bench.held_volts(levels, (entry.pin,)), edge,
                                          meta[f"start_{edge}"] * 1e-9, (meta[f"end_{edge}"] - meta["tail"]) * 1e-9,
                                          entered, **_input(bench, entry.pin, edge, capacitance, header, floor))
                 except MeasureError as error:
@@ -160,8 +150,9 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     sweep = pad.sweep()
     decks = {"static": static_decks(bench, sweep, "function and static sweep")}
     for index, arc in enumerate(pad.arcs if "arcs" in parts else []):
+        title = f"{arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
         decks[f"arc{index}"] = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews, arc.loads,
-                                          arc.window_ns, f"{arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}")
+                                          arc.window_ns, title)
     for index, entry in enumerate(pad.input_power if "inputs" in parts else []):
         decks[f"input{index}"] = edge_decks(bench, entry.pin, None, entry.levels, entry.slews, [], entry.window_ns,
                                             f"{entry.pin} internal power")
@@ -182,7 +173,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             key = state_key(pad, levels)
             context = f"state {pad.when(levels)}"
             check_steady(values, bench.held_sources(), context)
-            volts = held_volts(bench, levels)
+            volts = bench.held_volts(levels)
             outputs = {o: level(values[f"v_{o.lower()}"], bench.pin_high(o), context) for o in pad.outputs}
             statics[key] = dict(levels=levels, power=static_power(values, volts), outputs=outputs,
                                 by_pg=leakage_by_pg_pin(values, volts, list(pad.supplies),
@@ -230,8 +221,8 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         except MeasureError as error:
             misses.append(dict(kind="input_power", name=entry.pin, reason=str(error)))
 
-    report = dict(cell=cell, corner=corner_name, kit=kit, sample=sample, temperature=corner.temperature, functions=functions,
-                  states=states, arcs=arcs, inputs=inputs, capacitance=capacitance, misses=misses,
+    report = dict(cell=cell, corner=corner_name, kit=kit, sample=sample, temperature=corner.temperature,
+                  functions=functions, states=states, arcs=arcs, inputs=inputs, capacitance=capacitance, misses=misses,
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,
                              capacitance_f=header.capacitance_unit_f),
                   statics=[dict(levels=v["levels"], power_w=v["power"], outputs=v["outputs"], by_pg=v["by_pg"])

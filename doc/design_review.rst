@@ -10,9 +10,9 @@ on ``signoff/pending``.
 The reviews are: the first review of the plan (rows O, L and B, whose
 cases are in the plan's review document), the second review of the plan
 (rows C), the review of the first build's changes to the method (rows R)
-and what the first build found by simulation (rows W). Runs named
-``build 1`` are ``make sample`` on the commit that adds this file, on the
-8-core development machine.
+and what the first build found by simulation (rows W). CI run 1 is
+``bash .ci/run`` in a fresh clone of commit 27f9f81 on the 8-core
+development machine; trial runs are single decks run outside make before it.
 
 Review of the plan
 ------------------
@@ -66,7 +66,7 @@ Review of the plan
      - The 1 % window leaves load charge outside the energy.
      - high
      - The load term uses the swing reached; the window rule is extended by row W1.
-     - ``test_rising_output_hand_calculation``; build 1.
+     - ``test_rising_output_hand_calculation``; CI run 1.
    * - L2
      - Relative bounds fail near zero, and refinement never ends.
      - high
@@ -98,7 +98,7 @@ Review of the plan
      - high
      - Decks save only the vectors they read, destroy each point's plot, and the runner admits workers on the
        pad's measured peak memory.
-     - Build 1: peak resident memory per deck in ``build/cache/*/usage.json``, recorded in the pad file.
+     - CI run 1: peak resident memory per deck in ``build/cache/*/usage.json``, recorded in the pad file.
    * - B4
      - The whole library takes days.
      - medium
@@ -150,7 +150,7 @@ Review of the first build's changes
 -----------------------------------
 
 The reviewer read the specification and the plan, was given the eight
-changes below, and worked cases by hand calculation and one RC run.
+changes below, and worked cases with hand calculations and one RC run.
 
 .. list-table::
    :header-rows: 1
@@ -167,14 +167,14 @@ changes below, and worked cases by hand calculation and one RC run.
      - high
      - Fixed: the input source's power is integrated by ngspice and added, and 1/2 C V^2 of the input pin's
        written capacitance is taken out (added charge on a rising input, returned on a falling one).
-     - ``test_rising_output_hand_calculation``, ``test_input_stored_energy_sign``; build 1.
+     - ``test_rising_output_hand_calculation``, ``test_input_stored_energy_sign``; CI run 1.
    * - R2
      - ``!(ENABLE_H ^ ENABLE_VDDIO)`` also excludes ENABLE_H low with ENABLE_VDDIO high, which the kit allows
        for any time and ships leakage for on gpiov2.
      - high
      - Fixed: legal is ``ENABLE_VDDIO | !ENABLE_H``. The state that stalled runs with 1 POhm shunts on every
        node (row W4).
-     - ``test_legal_enables``; build 1 sweeps 96 states.
+     - ``test_legal_enables``; CI run 1 sweeps 96 states.
    * - R3
      - The bench raised ENABLE_H before ENABLE_VDDIO, passing through the state that the kit limits to 35 ns.
      - low
@@ -202,11 +202,12 @@ changes below, and worked cases by hand calculation and one RC run.
      - TIE_HI_ESD, TIE_LO_ESD and TIE_WEAK_HI_H left as no signal lose the kit's functions "1" and "0" and
        TIE_WEAK_HI_H's capacitance.
      - low
-     - TIE_HI_ESD and TIE_LO_ESD are written with functions "1" and "0". TIE_WEAK_HI_H's capacitance is not
-       measured: charge over swing does not apply through its 5 kOhm pull-up.
+     - Fixed in part: TIE_HI_ESD and TIE_LO_ESD are outputs of the static sweep, whose levels give the
+       functions "1" and "0" that are written. TIE_WEAK_HI_H's capacitance is not measured: charge over swing
+       does not apply through its 5 kOhm pull-up.
      - ``ampel:capacitance/TIE_WEAK_HI_H`` on ``signoff/pending``
 
-Changes R reviewed and held: the static power of the entered state from the
+The reviewer found no fault in three changes: the static power of the entered state from the
 static sweep, the slew derate, and abstol 0.1 nA on edge decks.
 
 Found by simulation
@@ -228,7 +229,7 @@ Found by simulation
      - high
      - The window grows by 1.5 from the plan's end until the written value settles (rows R5 and R6), within
        1500 ns segments.
-     - Trial run of one deck before build 1; ``test_growth_just_inside``, ``test_growth_just_past``.
+     - Trial run of one deck before CI run 1; ``test_growth_just_inside``, ``test_growth_just_past``.
    * - W2
      - The plan's ramp rule divides the grid slew by ``slew_derate_from_library``; Liberty multiplies.
      - low
@@ -240,17 +241,17 @@ Found by simulation
        and a valid point failed.
      - medium
      - The runner keeps stdout and stderr in separate files and parses stdout only.
-     - Build 1.
+     - CI run 1.
    * - W4
      - xres4v2 with ENABLE_H low and ENABLE_VDDIO high leaves an input-buffer node undriven; its 10 us static
        transient did not finish in 5 minutes.
      - medium
      - Every deck sets ``rshunt=1e15`` (about 5 pW at 3.3 V over the pad's nodes); the same state then ran in
        14 s.
-     - Trial run before build 1.
+     - Trial run before CI run 1.
    * - W5
      - The kit writes ``(PAD)`` as XRES_H_N's function although INP_SEL_H selects FILT_IN_H; signoff finds its
        FILT_IN_H arcs against that function.
      - medium
      - The function is found from the static sweep of every legal input combination and minimised.
-     - ``test_multiplexer``; build 1's function of XRES_H_N.
+     - ``test_multiplexer``; CI run 1's function of XRES_H_N.

@@ -142,13 +142,13 @@ the cached raw values, so a fault costs only the processing.
 Figures
 -------
 
-The figures below come from sample run 1: ``make sample`` and
-``make checks`` on the commit that adds this page, at
-``tt_tt_025C_1v80_3v30`` on the 8-core development machine. The kit's
+The figures below come from CI run 1: ``bash .ci/run`` in a fresh clone
+of commit 27f9f81 on the 8-core development machine, whose ``make sample``
+and ``make checks`` built and checked the sample at ``tt_tt_025C_1v80_3v30``. The kit's
 figures are those of ``sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``,
 read for comparison only.
 
-.. list-table:: sky130_fd_io__top_xres4v2, sample run 1
+.. list-table:: sky130_fd_io__top_xres4v2, CI run 1
    :header-rows: 1
 
    * - figure
@@ -157,6 +157,9 @@ read for comparison only.
    * - function of XRES_H_N
      - ``(!INP_SEL_H & PAD) | (FILT_IN_H & INP_SEL_H)``
      - ``(PAD)``
+   * - functions of TIE_HI_ESD and TIE_LO_ESD
+     - ``1``, ``0``
+     - ``1``, ``0``
    * - leakage, kit state 1 (EN_VDDIO_SIG_H low)
      - 2.702 nW
      - 1.866 nW
@@ -206,7 +209,8 @@ capacitance in particular comes out a quarter of the kit's. No check compares
 AMPEL with the kit yet: ``ampel compare kit`` is not built.
 
 The class bounds come from noise run 1, ``ampel noise
-sky130_fd_io__top_xres4v2`` on the same commit: the static power of the 96
+sky130_fd_io__top_xres4v2`` on the development machine before commit
+dbc09c4, with the same decks: the static power of the 96
 legal states moved by at most 1.04e-11 W between reltol 1e-3 and 1e-4 (at
 the pull-up state), and the input-pin energy nearest zero (ENABLE_VDDIO fall
 at 0.26 ns, 8.9 fJ) by 1.14e-16 J. The largest input-pin energy spread was

@@ -5,7 +5,8 @@ from itertools import product
 import pytest
 
 from ampel.measure import MeasureError
-from ampel.measure.function import evaluate, level, minimise
+from ampel.logic import evaluate
+from ampel.measure.function import level, minimise
 
 
 def report(step):

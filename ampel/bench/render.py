@@ -68,9 +68,20 @@ class Bench:
         """
         return f"../../{self.netlist.parent.name}/{self.netlist.name}"
 
+    def node(self, pin: str) -> str:
+        """Bench node of a pin; an open pin's node carries the prefix open_."""
+        return f"open_{pin}" if pin in self.pad.open else pin
+
     def ports(self) -> list[str]:
-        for line in _subckt_header(self.netlist, self.pad.cell):
-            return line
+        lines = Path(self.netlist).read_text().splitlines()
+        for index, line in enumerate(lines):
+            if line.upper().startswith(".SUBCKT") and line.split()[1] == self.pad.cell:
+                tokens = line.split()[2:]
+                for following in lines[index + 1:]:
+                    if not following.startswith("+"):
+                        break
+                    tokens += following[1:].split()
+                return [t for t in tokens if "=" not in t]
         raise ValueError(f"{self.netlist}: no .SUBCKT {self.pad.cell}")
 
     # common deck text
@@ -84,37 +95,32 @@ class Bench:
         return "\n".join(f"V{name} {name} 0 {self.supply_voltage(name):g}" for name in self.pad.supplies)
 
     def instance_text(self) -> str:
-        nodes = [port for port in self.ports()]
+        nodes = self.ports()
         for port in nodes:
             if port not in self.pad.supplies and port not in self.pad.pins and port not in self.pad.open:
                 raise ValueError(f"{self.pad.path}: port {port} of {self.pad.cell} is neither supply, pin nor open")
-        named = [f"open_{port}" if port in self.pad.open else port for port in nodes]
+        named = [self.node(port) for port in nodes]
         return "Xdut " + " ".join(named) + f" {self.pad.cell}"
 
     def held_sources(self, exclude: tuple[str, ...] = ()) -> list[str]:
         """Every bench source that holds a port: supplies then held pins."""
         return list(self.pad.supplies) + [p for p in self.pad.held_pins() if p not in exclude]
 
-    def source_voltage_expr(self, sources: list[str], levels: dict[str, int]) -> str:
-        """Power into the pad, sum of V times the current delivered."""
-        terms = []
-        for source in sources:
-            volts = self.supply_voltage(source) if source in self.pad.supplies else (self.pin_high(source) if levels.get(source) else 0.0)
-            if volts:
-                terms.append(f"{volts:g}*(-i(V{source}))")
+    def held_volts(self, levels: dict[str, int], exclude: tuple[str, ...] = ()) -> dict[str, float]:
+        """Voltage of every bench source that holds a port, at the given pin levels."""
+        volts = {}
+        for source in self.held_sources(exclude=exclude):
+            if source in self.pad.supplies:
+                volts[source] = self.supply_voltage(source)
+            else:
+                volts[source] = self.pin_high(source) if levels.get(source) else 0.0
+        return volts
+
+    def power_expression(self, sources: list[str], levels: dict[str, int]) -> str:
+        """ngspice expression of the power delivered into the pad, sum of V times current."""
+        volts = self.held_volts(levels)
+        terms = [f"{volts[s]:g}*(-i(V{s}))" for s in sources if volts[s]]
         return " + ".join(terms) if terms else "0*time"
-
-
-def _subckt_header(netlist: Path, cell: str):
-    lines = Path(netlist).read_text().splitlines()
-    for index, line in enumerate(lines):
-        if line.upper().startswith(".SUBCKT") and line.split()[1] == cell:
-            tokens = line.split()[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                tokens += following[1:].split()
-            yield [t for t in tokens if "=" not in t]
 
 
 def chunks(items: list, size: int = MAX_POINTS) -> list[list]:
@@ -155,7 +161,8 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list
                 lines.append(f"meas tran iprev_{source.lower()} avg i(V{source}) from={_ns(tstop - 2 * TAIL_NS)} to={_ns(tstop - TAIL_NS)}")
                 names += [f"i_{source.lower()}", f"iprev_{source.lower()}"]
             for output in pad.outputs:
-                lines.append(f"meas tran v_{output.lower()} avg v({output}) from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
+                lines.append(f"meas tran v_{output.lower()} avg v({bench.node(output)}) "
+                             f"from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
                 names.append(f"v_{output.lower()}")
             lines += _print(names)
             lines.append("destroy all")
@@ -163,7 +170,7 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list
         text = template.format(**bench._fields(title, reltol=bench.static_reltol), supplies=bench.supplies_text(),
                                held="\n".join(f"V{pin} {pin} 0 PWL(0 0 1n 0)" for pin in held),
                                instance=bench.instance_text(),
-                               saved=" ".join(f"i(V{s})" for s in sources) + " " + " ".join(f"v({o})" for o in pad.outputs),
+                               saved=" ".join(f"i(V{s})" for s in sources) + " " + " ".join(f"v({bench.node(o)})" for o in pad.outputs),
                                points="\n".join(lines))
         decks.append(Deck("static", title, text, [bench.netlist], group, expected))
     return decks
@@ -214,7 +221,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             lines.append(f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(window_ns / 200.0)}")
             lines.append("let points = length(time)")
             lines.append(f"let pinput = v({related})*(-i(V{related}))")
-            lines.append(f"let ptot = {bench.source_voltage_expr(sources, state)} + pinput")
+            lines.append(f"let ptot = {bench.power_expression(sources, state)} + pinput")
             for edge, start in (("r", rise0), ("f", fall0)):
                 end = start + window_ns
                 body = _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, thresholds)

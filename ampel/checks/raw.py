@@ -27,14 +27,6 @@ def _raw(deck, build: Path) -> list[dict[str, float]]:
     return values
 
 
-def _held(bench: Bench, levels: dict[str, int], skip: str | None = None) -> dict[str, float]:
-    volts = {s: bench.supply_voltage(s) for s in bench.pad.supplies}
-    for pin in bench.pad.held_pins():
-        if pin != skip:
-            volts[pin] = bench.pin_high(pin) if levels.get(pin) else 0.0
-    return volts
-
-
 def _close(a: float, b: float, floor: float) -> bool:
     return abs(a - b) <= max(RELATIVE * max(abs(a), abs(b)), floor)
 
@@ -58,7 +50,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     for deck in static_decks(bench, pad.sweep(), "function and static sweep"):
         for point, values in zip(deck.points, _raw(deck, build)):
             if point == levels:
-                static = sum(v * -values[f"i_{port.lower()}"] for port, v in _held(bench, levels).items())
+                static = sum(v * -values[f"i_{port.lower()}"] for port, v in bench.held_volts(levels).items())
     if static is None:
         raise CheckError(f"state {STATE} is not in the static sweep")
     when = pad.when(levels)
@@ -78,7 +70,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     after = pad.full_levels(entry.levels) | {EDGE_PIN: 0}
     if after != levels:
         raise CheckError(f"the falling {EDGE_PIN} edge does not enter state {STATE}")
-    volts = _held(bench, after, skip=EDGE_PIN)
+    volts = bench.held_volts(after, exclude=(EDGE_PIN,))
     start = meta["start_f"] * 1e-9
     quiet = (meta["end_f"] - meta["tail"]) * 1e-9
     pin = libtext.pin_body(text, EDGE_PIN)

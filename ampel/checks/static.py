@@ -59,8 +59,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) ->
 
     lines = []
     for (when, levels), values in zip(states.items(), simulated):
-        volts = {s: bench.supply_voltage(s) for s in pad.supplies}
-        volts |= {p: (bench.pin_high(p) if levels.get(p) else 0.0) for p in held}
+        volts = bench.held_volts(levels)
         total = sum(v * -values[f"i_{p.lower()}"] for p, v in volts.items())
         stated = sum(written[when].values())
         ok = abs(total - stated) <= max(RELATIVE * abs(total), floor_w)

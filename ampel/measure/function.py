@@ -82,15 +82,3 @@ def minimise(names: list[str], table: dict[tuple, int], dont_care=()) -> str:
     if len(products) == 1:
         return products[0]
     return " | ".join(f"({p})" if "&" in p else p for p in products)
-
-
-def evaluate(expression: str, levels: dict[str, int]) -> int:
-    """Evaluate a minimised sum of products for one input vector."""
-    if expression in ("0", "1"):
-        return int(expression)
-    for product in expression.split("|"):
-        product = product.strip().strip("()")
-        if all((levels[lit[1:]] == 0) if lit.startswith("!") else (levels[lit] == 1)
-               for lit in (part.strip() for part in product.split("&"))):
-            return 1
-    return 0

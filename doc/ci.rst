@@ -1,0 +1,66 @@
+CI budget
+=========
+
+CI runs ``.ci/run`` on a fresh clone. It installs what it uses, runs
+``make test``, builds the sample from a cold cache with ``make sample``,
+runs ``make checks``, runs ``signoff run signoff/sample.toml`` with its two
+planted faults, prints ``signoff/pending``, and fails when signoff fails or
+when an accuracy check stands on the pending list as a missed figure.
+
+The CI sample is ``sky130_fd_io__top_xres4v2`` at ``tt_tt_025C_1v80_3v30``:
+the static sweep (96 legal states, which gives the functions and the four
+written leakage states), PAD to XRES_H_N with INP_SEL_H low and both enables
+high (7 x 7 points), the DISABLE_PULLUP_H edges (7 slews) and the pin
+capacitances. The other three PAD to XRES_H_N states, FILT_IN_H to XRES_H_N
+and the other input pins are in the pad file and are built without
+``--sample``; they are not in CI.
+
+Each row below prints as ``== ROW: figure`` in the CI log and is collected in
+``build/ci-figures.txt``.
+
+.. list-table:: Measured CI rows
+   :header-rows: 1
+
+   * - row
+     - budget
+     - 2 cores (CI run 2)
+     - 8 cores (CI run 1)
+   * - install (packages already present)
+     -
+     - INSTALL2
+     - 8 s
+   * - tests (``make test``)
+     - 5 min
+     - TESTS2
+     - 2 s
+   * - sample, wall
+     -
+     - SAMPLE2
+     - 162 s
+   * - sample, ngspice CPU
+     - 40 CPU min
+     - CPU2
+     - 16.4 CPU min over 28 decks
+   * - own checks
+     -
+     - CHECKS2
+     - 54 s
+   * - signoff with its faults
+     - 20 min
+     - SIGNOFF2
+     - 296 s
+   * - whole run
+     - 60 min
+     - TOTAL2
+     - 8 min 43 s
+
+CI run 1 is ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the
+8-core development machine. CI run 2 is ``taskset -c 0,1 bash .ci/run`` in a
+fresh clone of commit 45191dc on the same machine, so the runner and signoff
+see two cores. Both ended in ``SIGNOFF PASS``. The peak resident memory of one
+ngspice process was 134 MB.
+
+The static sweep is the largest share of the sample: at reltol 1e-4 it took
+53.6 CPU minutes, over the whole budget, and at reltol 1e-3 17 CPU minutes
+with its static power within 10 pW of the 1e-4 run (noise run 1 in *Characterising a pad*). A part that overruns its row is cut from the sample, never
+from the checks.

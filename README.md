@@ -19,9 +19,9 @@ make test       # installs the package and passes the tests
 ```
 
 `make sample` writes `build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_xres4v2.lib`.
-The first run takes about 4 minutes on 8 cores (about 30 CPU minutes of
-ngspice); later runs read the raw measurements from `build/cache/` and take
-seconds.
+A cold run takes about 3 minutes on 8 cores and 16 CPU minutes of ngspice
+(*CI budget* gives the measured figures); later runs read the raw
+measurements from `build/cache/` and take seconds.
 
 ## Tools the project needs
 
@@ -32,6 +32,9 @@ seconds.
 | OpenSTA (`sta`), Yosys | called by `signoff` to read the libraries |
 | Python 3.11 with numpy, scipy, scikit-learn, lark, matplotlib, tqdm | the package |
 | pytest, liberty-parser | the tests; liberty-parser reads every written file as a second reader |
+
+Every package that the specification names is served by PyPI, so none is
+replaced.
 
 Sign-off is `signoff run signoff/sample.toml`. Only its last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
@@ -47,6 +50,8 @@ a row.
 | `ampel characterise CELL --corner CORNER` | runs the pad's benches and writes `build/lib/CORNER/CELL.lib` and `build/results/CORNER/CELL.json` |
 | `ampel check raw CELL` | recomputes one edge energy and one static power from the raw ngspice charges |
 | `ampel check static CELL` | re-simulates the state that each written `leakage_power` names |
+| `ampel check hand CELL` | the pull-up state against V^2/R and a falling edge's ground charge against C V |
+| `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
 | `make checks` | both checks on the CI sample |
 | `make signoff` | `signoff run signoff/sample.toml` |
 
@@ -55,6 +60,6 @@ a cold cache, runs `make checks` and `signoff run signoff/sample.toml`, prints
 `signoff/pending` and fails when signoff fails or when an accuracy check
 stands on the pending list.
 
-The user guide is in `doc/`: `doc/method.rst` for the characterisation method
-and its figures, `doc/ci.rst` for the CI budget, and `doc/design_review.rst`
-for the design review table.
+The user guide lives in `doc/`: *Characterising a pad* gives the method and
+its figures, *CI budget* the measured CI rows, and *Design review* the review
+table.
