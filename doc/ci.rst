@@ -27,31 +27,31 @@ Each row below prints as ``== ROW: figure`` in the CI log and is collected in
      - 8 cores (CI run 1)
    * - install (packages already present)
      -
-     - INSTALL2
+     - 10 s
      - 8 s
    * - tests (``make test``)
      - 5 min
-     - TESTS2
+     - 3 s
      - 2 s
    * - sample, wall
      -
-     - SAMPLE2
+     - 510 s
      - 162 s
    * - sample, ngspice CPU
      - 40 CPU min
-     - CPU2
+     - 16.8 CPU min over 28 decks
      - 16.4 CPU min over 28 decks
    * - own checks
      -
-     - CHECKS2
+     - 52 s
      - 54 s
    * - signoff with its faults
      - 20 min
-     - SIGNOFF2
+     - 313 s
      - 296 s
    * - whole run
      - 60 min
-     - TOTAL2
+     - 14 min 50 s
      - 8 min 43 s
 
 CI run 1 is ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the
@@ -62,5 +62,6 @@ ngspice process was 134 MB.
 
 The static sweep is the largest share of the sample: at reltol 1e-4 it took
 53.6 CPU minutes, over the whole budget, and at reltol 1e-3 17 CPU minutes
-with its static power within 10 pW of the 1e-4 run (noise run 1 in *Characterising a pad*). A part that overruns its row is cut from the sample, never
-from the checks.
+with its static power within 10 pW of the 1e-4 run (noise run 1 in
+*Characterising a pad*). A part that overruns its row is cut from the sample,
+never from the checks.
