@@ -34,6 +34,12 @@ def test_garbled_value_fails():
         parse_output(_deck("", ["q"]), Path("d.sp"), "ampel point 0\nq = 1.2.3e-9\n")
 
 
+def test_nan_fails():
+    print("runner: a value printed as nan fails")
+    with pytest.raises(DeckError, match="not a number"):
+        parse_output(_deck("", ["q"]), Path("d.sp"), "ampel point 0\nq = nan\n")
+
+
 def test_time_point_limit():
     print("runner: time points just past the limit")
     names = ["points"]

@@ -5,6 +5,7 @@ from __future__ import annotations
 import csv
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -74,9 +75,12 @@ def parse_output(deck: Deck, path: Path, output: str, messages: str = "") -> lis
         if found and current is not None:
             name, text = found.group(1).lower(), found.group(2)
             try:
-                values[current][name] = float(text)
+                number = float(text)
             except ValueError:
-                raise DeckError(f"{path}: point {current}: {name} = {text!r} is not a number") from None
+                number = math.nan
+            if not math.isfinite(number):
+                raise DeckError(f"{path}: point {current}: {name} = {text!r} is not a number")
+            values[current][name] = number
     errors = [line.strip() for line in (messages or output).splitlines()
               if re.search(r"^error|failed|aborted|timestep too small|interrupted|condition met", line.strip(), re.I)]
     for index, (names, found) in enumerate(zip(deck.expected, values)):
@@ -96,7 +100,8 @@ def _failed_instance(output: str) -> str | None:
     return None
 
 
-def run_deck(deck: Deck, key: str, folder: Path) -> list[dict[str, float]]:
+def run_deck(deck: Deck, key: str, folder: Path) -> tuple[list[dict[str, float]], dict]:
+    """Run one deck in its worker's folder; its values and the process's CPU time and peak memory."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{deck.kind}_{key[:12]}.sp"
     path.write_text(deck.text)
@@ -109,15 +114,15 @@ def run_deck(deck: Deck, key: str, folder: Path) -> list[dict[str, float]]:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
                                    stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text()
     messages = errors.read_text() + output
     instance = _failed_instance(messages)
     if instance:
         raise DeckError(f"{path}: instance {instance} fails in ngspice and no mend rule covers it")
-    if process.returncode != 0:
+    if returncode != 0:
         tail = " | ".join(messages.strip().splitlines()[-4:])
-        raise DeckError(f"{path}: ngspice exited with {process.returncode}: {tail}")
+        raise DeckError(f"{path}: ngspice exited with {returncode}: {tail}")
     values = parse_output(deck, path, output, messages)
     return values, dict(cpu_s=usage.ru_utime + usage.ru_stime, peak_mb=usage.ru_maxrss / 1024)
 
