@@ -60,8 +60,10 @@ Review of the plan
    * - O6
      - OpenSTA has no ``report_lib``.
      - low
-     - Not built: the round trip stands on ``signoff/pending``.
-     - none yet
+     - The round trip runs ``report_lib_cell`` on every cell of each kit file and of its copy, drops the line
+       that names the file, and requires equal text; files with xres4v2 also compare ``report_checks`` of a
+       one-pad netlist.
+     - ``make roundtrip`` in CI over 627 files; ``test_xres4v2_round_trip``.
    * - L1, B2
      - The 1 % window leaves load charge outside the energy.
      - high

@@ -49,7 +49,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     header = kit_header(corner_name, kit)
     netlist = build / "netlist" / f"{cell}.sp"
     bench = Bench(pad, corner, netlist, header, kit)
-    library = build / "lib" / corner_name / f"{cell}.lib"
+    library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
     text = libtext.cell_body(library.read_text(), cell)

@@ -32,7 +32,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) ->
     pad = load_pad(cell)
     header = kit_header(corner_name, kit)
     bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell}.sp", header, kit)
-    library = build / "lib" / corner_name / f"{cell}.lib"
+    library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
     text = libtext.cell_body(library.read_text(), cell)

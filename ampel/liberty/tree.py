@@ -84,3 +84,46 @@ def number(value: float, digits: int = 7) -> str:
 
 def values_row(values) -> str:
     return quoted(", ".join(number(float(v)) for v in values))
+
+
+def _same_value(a: str, b: str) -> bool:
+    """Values as written are equal, or equal as numbers."""
+    if a == b:
+        return True
+    try:
+        return float(unquote(a)) == float(unquote(b))
+    except ValueError:
+        return False
+
+
+def _same_values(a: str, b: str) -> bool:
+    """Quoted number lists such as "1, 2.0" compare item by item as floats."""
+    if _same_value(a, b):
+        return True
+    left, right = unquote(a).replace("\\", " ").split(","), unquote(b).replace("\\", " ").split(",")
+    return len(left) == len(right) and all(_same_value(x.strip(), y.strip()) for x, y in zip(left, right))
+
+
+def difference(a, b, path: str = "") -> str | None:
+    """First difference between two trees, in order, or None when they are equal."""
+    if type(a) is not type(b):
+        return f"{path}: {type(a).__name__} against {type(b).__name__}"
+    if isinstance(a, Attribute):
+        if a.name != b.name or not _same_value(a.value, b.value):
+            return f"{path}: {a.name} : {a.value} against {b.name} : {b.value}"
+        return None
+    if isinstance(a, Complex):
+        if a.name != b.name or len(a.values) != len(b.values) or not all(
+                _same_values(x, y) for x, y in zip(a.values, b.values)):
+            return f"{path}: {a.name} ({', '.join(a.values)[:60]}) against {b.name} ({', '.join(b.values)[:60]})"
+        return None
+    here = f"{path}/{a.kind}({', '.join(a.args)})"
+    if a.kind != b.kind or len(a.args) != len(b.args) or not all(_same_value(x, y) for x, y in zip(a.args, b.args)):
+        return f"{here}: group {b.kind}({', '.join(b.args)})"
+    if len(a.body) != len(b.body):
+        return f"{here}: {len(a.body)} statements against {len(b.body)}"
+    for left, right in zip(a.body, b.body):
+        found = difference(left, right, here)
+        if found:
+            return found
+    return None

@@ -18,7 +18,12 @@ make sample     # installs the package, characterises the CI sample, writes its 
 make test       # installs the package and passes the tests
 ```
 
-`make sample` writes `build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_xres4v2.lib`.
+`make sample` writes the cell to `build/cells/tt_tt_025C_1v80_3v30/` and merges
+it into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
+
+The round-trip proof is split for time: `make test` round-trips one kit file
+with its peer check, and `make roundtrip` (a CI row of its own) reads every
+one of the kit's 627 sky130_fd_io Liberty files.
 A cold run takes about 3 minutes on 8 cores and 16 CPU minutes of ngspice
 (*CI budget* gives the measured figures); later runs read the raw
 measurements from `build/cache/` and take seconds.
@@ -54,12 +59,14 @@ a row.
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
 | `make checks` | both checks on the CI sample |
 | `make signoff` | `signoff run signoff/sample.toml` |
+| `ampel merge`, `subset`, `scale`, `edit` | Liberty edits on whole files (*Liberty commands*) |
+| `make roundtrip` | reads, writes and reads back every kit sky130_fd_io Liberty, with OpenSTA and liberty-parser on each copy |
 
-CI (`.ci/run`) installs what it uses, runs `make test`, builds the sample from
-a cold cache, runs `make checks` and `signoff run signoff/sample.toml`, prints
+CI (`.ci/run`) installs what it uses, runs `make test`, runs `make roundtrip`,
+builds the sample from a cold cache, runs `make checks` and `signoff run signoff/sample.toml`, prints
 `signoff/pending` and fails when signoff fails or when an accuracy check
 stands on the pending list.
 
 The user guide lives in `doc/`: *Characterising a pad* gives the method and
-its figures, *CI budget* the measured CI rows, and *Design review* the review
-table.
+its figures, *Liberty commands* the reader, the edits and the round trip,
+*CI budget* the measured CI rows, and *Design review* the review table.
