@@ -2,7 +2,7 @@ CI budget
 =========
 
 CI runs ``.ci/run`` on a fresh clone. It installs what it uses, runs
-``make test``, builds the sample from a cold cache with ``make sample``,
+``make test`` and ``make roundtrip``, builds the sample from a cold cache with ``make sample``,
 runs ``make checks``, runs ``signoff run signoff/sample.toml`` with its two
 planted faults, prints ``signoff/pending``, and fails when signoff fails or
 when an accuracy check stands on the pending list as a missed figure.
@@ -33,6 +33,10 @@ Each row below prints as ``== ROW: figure`` in the CI log and is collected in
      - 5 min
      - 3 s
      - 2 s
+   * - round trip (``make roundtrip``, added after runs 1 and 2)
+     -
+     - 68 s (same clone as run 4, two cores)
+     - 23 s (CI run 4)
    * - sample, wall
      -
      - 510 s
@@ -57,7 +61,9 @@ Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 CI run 1 is ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the
 8-core development machine. CI run 2 is ``taskset -c 0,1 bash .ci/run`` in a
 fresh clone of commit 45191dc on the same machine, so the runner and signoff
-see two cores. Both ended in ``SIGNOFF PASS``. The peak resident memory of one
+see two cores. CI run 4 is ``bash .ci/run`` with an empty HOME in a fresh
+clone of commit a7d97d4 on the 8-core machine, the first with the round
+trip; it took 9 min 26 s in all. All three ended in ``SIGNOFF PASS``. The peak resident memory of one
 ngspice process was 134 MB.
 
 The static sweep is the largest share of the sample: at reltol 1e-4 it took

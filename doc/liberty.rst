@@ -76,7 +76,7 @@ The proof is split for time: ``make test`` holds a round trip of the xres4v2
 tt file with its peer check and the failure of one malformed file, and CI
 runs ``make roundtrip`` over the whole set as a row of its own.
 
-.. list-table:: Round-trip figures, CI run 4 (commit of this page, 8 cores)
+.. list-table:: Round-trip figures, CI run 4 (fresh clone of commit a7d97d4, 8 cores)
    :header-rows: 1
 
    * - figure
@@ -91,5 +91,7 @@ runs ``make roundtrip`` over the whole set as a row of its own.
      - 19
    * - listed misses (unreadable kit files)
      - 40
-   * - ``make roundtrip`` wall time
-     - ROUNDTRIP_TIME
+   * - ``make roundtrip`` wall time, 8 cores
+     - 23 s
+   * - ``make roundtrip`` wall time, 2 cores (``taskset -c 0,1`` in the same clone)
+     - 68 s
