@@ -37,13 +37,14 @@ names the command that made it.
    * - ``ampel edit IN.lib --set PATH=VALUE -o OUT.lib``
      - sets one simple attribute, adding it where it is absent
 
-For example, to double the rise energies of the sample and check a pin's
-load limit by hand in the result::
+For example, to double the rise energies of the sample, set a pin's load
+limit in the result, take one cell out of a kit file and merge a corner's
+cells::
 
     ampel scale build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib \
-        --attribute rise_power --factor 2 -o /tmp/doubled.lib
-    ampel edit /tmp/doubled.lib \
-        --set "cell(sky130_fd_io__top_xres4v2)/pin(XRES_H_N)/max_capacitance=2.5" -o /tmp/limited.lib
+        --attribute rise_power --factor 2 -o doubled.lib
+    ampel edit doubled.lib \
+        --set "cell(sky130_fd_io__top_xres4v2)/pin(XRES_H_N)/max_capacitance=2.5" -o limited.lib
     ampel subset kit.lib --cell sky130_fd_io__top_xres4v2 -o xres.lib
     ampel merge build/cells/tt_tt_025C_1v80_3v30/*.lib -o pads.lib
 

@@ -1,6 +1,5 @@
 """Liberty accessors"""
 
-import importlib.util
 
 import pytest
 
@@ -142,7 +141,6 @@ def test_garbled_inputs_fail():
         pin(top, "DM[3]")
 
 
-@pytest.mark.skipif(importlib.util.find_spec("ampel.liberty.reader") is None, reason="no Liberty reader yet")
 def test_kit_gpiov2_in_place():
     report("kit gpiov2 Liberty read in place")
     from ampel.kit.corners import fd_io_liberty

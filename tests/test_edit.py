@@ -217,7 +217,7 @@ def test_files_round_trip(tmp_path):
     first = write_library(pad_library("xres", ["sky130_fd_io__top_xres4v2"]), tmp_path / "xres.lib")
     second = write_library(pad_library("gpio", ["sky130_fd_io__top_gpiov2"]), tmp_path / "gpio.lib")
 
-    merged = read_library(merge_files(first, second, tmp_path / "pads.lib"))
+    merged = read_library(merge_files([first, second], tmp_path / "pads.lib"))
     assert merged.args == [quoted("pads")] and len(cell_names(merged)) == 2
     part = read_library(subset_file(tmp_path / "pads.lib", tmp_path / "gpio_only.lib", ["sky130_fd_io__top_gpiov2"]))
     assert cell_names(part) == ["sky130_fd_io__top_gpiov2"]
@@ -234,7 +234,7 @@ def test_files_missing_or_garbled(tmp_path):
     with pytest.raises(FileNotFoundError):
         scale_file(missing, tmp_path / "out.lib", "rise_power", 2)
     with pytest.raises(FileNotFoundError):
-        merge_files(missing, missing, tmp_path / "out.lib")
+        merge_files([missing, missing], tmp_path / "out.lib")
 
     garbled = tmp_path / "garbled.lib"
     garbled.write_text('library (pads) {\n  time_unit : "1ns"\n  cell (a) {\n')

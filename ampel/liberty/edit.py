@@ -289,10 +289,15 @@ def _read(path) -> Group:
     return read_library(path)
 
 
-def merge_files(first, second, output, name: str | None = None) -> Path:
+def merge_files(sources: list, output, name: str | None = None) -> Path:
+    """Merge one or more library files in order; a single file is only renamed."""
     output = Path(output)
-    merged = merge(_read(first), _read(second), name or output.stem)
-    return write_library(merged, output, f"Merged by ampel from {Path(first).name} and {Path(second).name}")
+    name = name or output.stem
+    merged = _read(sources[0])
+    for source in sources[1:]:
+        merged = merge(merged, _read(source), name)
+    merged.args = [quoted(name)]
+    return write_library(merged, output, f"Merged by ampel from {', '.join(Path(s).name for s in sources)}")
 
 
 def subset_file(source, output, cells: list[str]) -> Path:
