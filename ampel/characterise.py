@@ -17,6 +17,7 @@ from ampel.measure.capacitance import pin_capacitance
 from ampel.measure.energy import edge_energy
 from ampel.logic import evaluate
 from ampel.measure.function import level, minimise
+from ampel.measure.leakage import leakage_classes
 from ampel.measure.static import check_steady, leakage_by_pg_pin, static_power
 from ampel.measure.timing import delay_and_slew
 from ampel.pad import Pad, load_pad
@@ -177,7 +178,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             outputs = {o: level(values[f"v_{o.lower()}"], bench.pin_high(o), context) for o in pad.outputs}
             statics[key] = dict(levels=levels, power=static_power(values, volts), outputs=outputs,
                                 by_pg=leakage_by_pg_pin(values, volts, list(pad.supplies),
-                                                        {p: (v["power"], v["ground"]) for p, v in pad.pins.items()}),
+                                                        {p: v["power"] for p, v in pad.pins.items()}),
                                 deck=result.key)
     functions = {}
     for output in pad.outputs:
@@ -188,7 +189,16 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             if evaluate(functions[output], entry["levels"]) != entry["outputs"][output]:
                 raise MeasureError(f"function {functions[output]} of {output} disagrees with the sweep")
 
-    # leakage states
+    # leakage classes, partitioning the whole input space
+    power_pins = [pg for pg, kind in pad.supplies.items() if kind.endswith("power")]
+    classes = leakage_classes(pad.logic_inputs, statics, power_pins, state_key(pad, pad.base),
+                              limits()["bounds"]["leakage_w"])
+    leakage = [dict(when=c.when, power_w=c.power_w, least_w=c.least_w, greatest_w=c.greatest_w, spread=c.spread,
+                    shares=c.shares, folded=c.folded,
+                    members=[pad.when(dict(zip(pad.logic_inputs, key)), pad.logic_inputs) for key in c.members])
+               for c in classes]
+
+    # named states
     states = []
     for state in pad.states:
         levels = pad.full_levels(state.levels)
@@ -221,8 +231,15 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         except MeasureError as error:
             misses.append(dict(kind="input_power", name=entry.pin, reason=str(error)))
 
-    report = dict(cell=cell, corner=corner_name, kit=kit, sample=sample, temperature=corner.temperature,
-                  functions=functions, states=states, arcs=arcs, inputs=inputs, capacitance=capacitance, misses=misses,
+    # edge points whose transient ran a second time with a shorter largest step
+    retried = [dict(deck=result.deck.title, slew=meta["slew"], load=meta["load"])
+               for name, group in by_group.items() if name.startswith(("arc", "input"))
+               for result in group for meta, values in zip(result.deck.points, result.values)
+               if values.get("retries")]
+
+    report = dict(cell=cell, corner=corner_name, retried=retried, kit=kit, sample=sample, temperature=corner.temperature,
+                  functions=functions, states=states, leakage=leakage,
+                  base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs, capacitance=capacitance, misses=misses,
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,
                              capacitance_f=header.capacitance_unit_f),
                   statics=[dict(levels=v["levels"], power_w=v["power"], outputs=v["outputs"], by_pg=v["by_pg"])

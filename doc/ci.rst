@@ -4,16 +4,19 @@ CI budget
 CI runs ``.ci/run`` on a fresh clone. It installs what it uses, runs
 ``make test`` and ``make roundtrip``, builds the sample from a cold cache with ``make sample``,
 runs ``make checks``, runs ``signoff run signoff/sample.toml`` with its two
-planted faults, prints ``signoff/pending``, and fails when signoff fails or
+planted faults and its ``[[rebuilt]]`` comparison with the committed sample
+library, prints ``signoff/pending``, and fails when signoff fails or
 when an accuracy check stands on the pending list as a missed figure.
 
 The CI sample is ``sky130_fd_io__top_xres4v2`` at ``tt_tt_025C_1v80_3v30``:
-the static sweep (96 legal states, which gives the functions and the four
-written leakage states), PAD to XRES_H_N with INP_SEL_H low and both enables
-high (7 x 7 points), the DISABLE_PULLUP_H edges (7 slews) and the pin
-capacitances. The other three PAD to XRES_H_N states, FILT_IN_H to XRES_H_N
-and the other input pins are in the pad file and are built without
-``--sample``; they are not in CI.
+the static sweep (96 legal states, which gives the functions and the eight
+leakage classes), PAD to XRES_H_N with INP_SEL_H low and both enables
+high (7 x 7 points), FILT_IN_H to XRES_H_N (7 x 7), the DISABLE_PULLUP_H
+edges (7 slews) and the pin capacitances. The other three PAD to XRES_H_N
+states, the two INP_SEL_H to XRES_H_N arcs and the other input pins are in
+the pad file and are built by ``make samples`` into the committed whole-pad
+library; ``make checks`` simulates the INP_SEL_H arcs in every side state
+against that library.
 
 Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 ``build/ci-figures.txt``.

@@ -9,8 +9,9 @@ on ``signoff/pending``.
 
 The reviews are: the first review of the plan (rows O, L and B, whose
 cases are in the plan's review document), the second review of the plan
-(rows C), the review of the first build's changes to the method (rows R)
-and what the first build found by simulation (rows W). CI run 1 is
+(rows C), the review of leakage as OpenSTA reads it (rows S), the review of
+the first build's changes to the method (rows R), the review of the leakage
+build's changes (rows D) and what the builds found by simulation (rows W). CI run 1 is
 ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the 8-core
 development machine; trial runs are single decks run outside make before it.
 
@@ -148,6 +149,73 @@ Second review of the plan
        of it, and the periodic run's period is 2 / rate.
      - ``ampel:case/toggle-rate-transitions`` on ``signoff/pending``
 
+Leakage as OpenSTA reads it
+---------------------------
+
+The first landed library put its leakage where OpenSTA does not read it, so
+the static power rules of the plan were revised and reviewed again. S1 and S2
+came from ``report_power`` runs on the landed library, S3 to S7 from the
+review of the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - S1
+     - ``cell_leakage_power`` was the mean of four states (572.9 uW, raised by the 2.29 mW pull-up state).
+       OpenSTA charges it wherever no ``when`` covers the input space, once per power pg pin, so a one-pad
+       netlist with the pull-up disabled reported 1.703 mW for a state that draws 2.70 nW.
+     - high
+     - Fixed: leakage classes whose ``when`` expressions cover every combination of the logic inputs once on
+       each power pg pin, and ``cell_leakage_power`` as the base state's total.
+     - ``ampel check sta-leakage`` in ``make checks``: every class within 1 % of ngspice, duty 0.5 and each
+       input held within 1 %; ``test_partition_of_every_combination``, ``test_gap_charges_fallback_and_fails``.
+   * - S2
+     - A group under a ground pg pin is not read: with the fallback at 0, kit state 1 gave 1.803 nW against
+       2.702 nW written, the held PAD's 0.899 nW under VSSIO being dropped.
+     - high
+     - Fixed: a held pin's share goes under its ``related_power_pin`` whatever its sign.
+     - ``test_held_pin_into_pad_goes_to_power``, ``test_no_share_under_a_ground_pin``,
+       ``test_ground_group_fails``.
+   * - S3
+     - gpiov2 in a resistive pull mode with PAD driven against the pull: PAD floats unless it is held, and
+       the state reads a few nW instead of about 2.2 mW.
+     - high
+     - Not built (gpiov2). The plan holds PAD where it is driven only through its 5 kOhm pull.
+     - ``ampel:pad/sky130_fd_io__top_gpiov2`` on ``signoff/pending``
+   * - S4
+     - OpenSTA reads an inout pin's ``internal_power`` a second time as its input power (30 uW for one 15 pJ
+       group at 1e6 transitions/s).
+     - medium
+     - Not built (gpiov2). The library keeps Liberty's meaning, and the double reading will stand on the
+       pending list with both figures.
+     - ``ampel:pad/sky130_fd_io__top_gpiov2`` on ``signoff/pending``
+   * - S5
+     - A sample of one gpiov2 mode leaves 15/16 of the input space to the fallback (39.8 nW against 7.0 nW in
+       a test cell), while a one-state check still passes; an overlapping cover gave -187.5 nW.
+     - high
+     - Fixed for xres4v2: the CI sample sweeps all 96 legal states, so every class is simulated, and the
+       check compares duty 0.5 with the weighted sum. gpiov2's named classes are not built.
+     - ``test_gap_charges_fallback_and_fails``, ``test_overlap_fails``, ``test_gap_and_overlap_are_found``
+   * - S6
+     - The kit's gpiov2 timing index already holds its PAD capacitance, its power index does not.
+     - medium
+     - Not built (gpiov2 and ``ampel compare kit``).
+     - ``ampel:compare-kit`` on ``signoff/pending``
+   * - S7
+     - ``"A"`` at 100 nW with ``"!A"`` at 0 nW gave 550 nW: a group of zero or less is a hole. xres4v2 has
+       a VCCHIB share of -0.26 nW with PAD low.
+     - high
+     - Fixed: a carried pin whose share is zero or negative is written with 1 fW, and its share less the
+       token goes to the class's largest share, so the class total is kept.
+     - ``test_negative_share_moves_to_largest``, ``test_share_at_or_below_zero_refused``,
+       ``test_gap_with_zero_group_fails``
+
 Review of the first build's changes
 -----------------------------------
 
@@ -212,6 +280,60 @@ changes below, and worked cases with hand calculations and one RC run.
 The reviewer found no fault in three changes: the static power of the entered state from the
 static sweep, the slew derate, and abstol 0.1 nA on edge decks.
 
+Review of the leakage build's changes
+-------------------------------------
+
+The reviewer read the specification and the plan, was given the eight
+choices that the leakage build made (class rule, partition, shares, held pin
+shares, ``cell_leakage_power``, the two leakage checks and the transient
+retry), and worked cases on the written xres4v2 library, on small test
+libraries in OpenSTA and on toy ngspice decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - D1
+     - Two states of 1.00 and 1.04 nW form one class, written at 1.02 nW. The member nearest the mean is
+       2 % from what OpenSTA reads, so ``check sta-leakage`` fails a library that follows the class rule.
+     - medium
+     - Kept: the 1 % comparison of one state per class is the bound for what a user sees, and such a
+       failure is a real 2 % error, so the class must then be split. At tt every xres4v2 class passes, the
+       largest distance being 0.17 %.
+     - ``test_spread_class_fails_member_comparison``
+   * - D2
+     - State 1000110 (2.35 nW) moved into the 1.32 nW class passed both checks: the half-space runs are
+       dominated by the pull-up class or dilute the error to 0.75 %, and ``check static`` simulates only the
+       first and last member.
+     - medium
+     - Fixed: ``check sta-leakage`` reads every legal state through OpenSTA (96 runs) and compares each with
+       its own simulation within 5 % or ``leakage_w``.
+     - ``test_state_in_wrong_class_fails``, ``test_worst_state_named_in_both_orders``
+   * - D3
+     - The specification judges leakage by one absolute bound per class (``leakage_w``, 10.4 pW), while a
+       5 % class writes 75 of the 96 states more than that from their own simulation, worst 64.9 pW (2.4 %)
+       at 1011111, and each pull-up state by its share of the class spread.
+     - medium
+     - Kept: the 5 % class rule is the plan's. The worst state error is printed by ``check sta-leakage``
+       and the miss stands on ``signoff/pending``.
+     - ``ampel:leakage/state-error`` on ``signoff/pending``
+   * - D4
+     - A retry that also stops short was accepted: ngspice's ``avg``, ``integ`` and ``max`` cut ``to=`` at
+       the end of the plot without an error.
+     - medium
+     - Fixed: every edge point prints its last time point, and a point that ends short of its stop fails.
+       Retried points are listed in the results and on the terminal.
+     - ``test_retry_that_stops_short_fails``, ``test_missing_last_time_fails``
+
+The reviewer found no fault in the partition (every combination covered once on each power pin, and a
+single class written as ``when : "1"`` read cleanly), the shares and the 1 fW token, the held pin shares and
+``cell_leakage_power``.
+
 Found by simulation
 -------------------
 
@@ -257,3 +379,34 @@ Found by simulation
      - medium
      - The function is found from the static sweep of every legal input combination and minimised.
      - ``test_multiplexer``; CI run 1's function of XRES_H_N.
+   * - W6
+     - The sample library's function of XRES_H_N names INP_SEL_H and FILT_IN_H, yet the library had only the
+       PAD arc, and the pad file had no INP_SEL_H arc at all. signoff only notes a missing arc for Liberty
+       models.
+     - medium
+     - INP_SEL_H to XRES_H_N is characterised with ``when`` PAD & !FILT_IN_H (negative unate) and !PAD &
+       FILT_IN_H (positive unate) and written in the whole-pad library. The CI sample carries PAD and
+       FILT_IN_H (row W8 gives the reason), and ``ampel check arcs`` fails on an implied arc that is neither
+       written nor listed as ``ampel:arc/CELL/FROM-TO``.
+     - ``test_missing_arc_not_listed_fails``, ``test_every_implied_arc_written_or_listed``; ``make checks``.
+   * - W7
+     - INP_SEL_H falling at 0.01 ns into 2.72714 pF: ngspice stopped with "Timestep too small" at 2.02001 us
+       and the point had no falling-edge values. ``gmin=1e-11``, ``method=trap`` or a 1 ns largest step each
+       finished it; the first two change every deck.
+     - medium
+     - A transient that stops short runs once more with a tenth of the largest step, and its raw values say
+       so (one point of the CI sample).
+     - ``test_short_transient_runs_again``, ``test_retry_that_stops_short_fails``; the CI sample.
+   * - W8
+     - signoff's own arcs run of INP_SEL_H falling in 10 ps into 0.165141 pF stopped with "Timestep too small"
+       in four side states, on its second try too, and the error took the cell's whole arcs item with it.
+       The same point ran alone, and at 0.1 ns or more in the same deck, without fault, and only
+       ``method=trap`` finished it in place; signoff's own ``.option`` line sets gear after the project's
+       ``[spice]`` options.
+     - medium
+     - The CI sample leaves the INP_SEL_H arcs out, and they stand on ``signoff/pending`` as a ``tool:`` row.
+       The stand-in is ``ampel check side-states``, which simulates both INP_SEL_H arcs at 10 ps in each of
+       their 12 legal side states with the project's benches and compares each delay with the whole-pad
+       library within 5 % or 2 ps.
+     - ``ampel check side-states`` in ``make checks``; side-state trial run: delays within 0.01 ns across
+       five side states.

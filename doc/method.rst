@@ -61,7 +61,10 @@ Every load is a capacitor to node 0 with a current probe in series, so a
 falling output's discharge flows through the ground supply's source.
 Edge decks run at reltol 1e-4 and abstol 0.1 nA, static decks at reltol
 1e-3; the noise run below gives the reason. Every deck stops a point at
-20,000 accepted time points, and such a point fails.
+20,000 accepted time points, and such a point fails. An edge point whose
+transient stops short of its end, as ngspice does on "Timestep too small", is
+run once more with a tenth of the largest internal step, and its raw values
+record the retry (``retries`` is 1). A point that still stops short fails.
 
 Functions and static power
 --------------------------
@@ -77,11 +80,39 @@ ENABLE_VDDIO low for 35 ns only.
 The static power of a state is the sum over every held port (supplies and
 held signal pins, PAD among them) of V times the current delivered into the
 pad. Each source's last two 100 ns averages must agree within 1 % or 10 pA.
-The power is written as one ``leakage_power`` per state and per pg pin
-whose share exceeds the class bound: a supply's share under that supply, a
-held pin's share under its ground pin when current flows into the pad and
-under its power pin when it flows back. ``cell_leakage_power`` is the mean
-over the written states.
+A supply's share belongs to that supply, and a held pin's share to the pin's
+``related_power_pin`` whatever its sign, because OpenSTA reads no
+``leakage_power`` group under a ground pg pin.
+
+Leakage classes
+---------------
+
+OpenSTA charges ``cell_leakage_power`` for every part of the input space
+that no ``when`` of a power pg pin covers, once for each such pin, and it
+treats a group of zero or less as uncovered. The leakage is therefore
+written as classes whose ``when`` expressions cover every combination of the
+logic inputs exactly once, illegal combinations included, on every power pg
+pin that carries a group.
+
+#. The legal states are sorted by static power. A class opens at its least
+   member and takes each following state within 5 % of it (of the smaller
+   value) or within ``leakage_w``, the class bound of ``spec/limits.toml``.
+#. Each class's ``when`` is minimised with its members on, every other legal
+   state off and the illegal combinations that no class has taken yet as
+   don't-cares. A class takes the illegal combinations that its expression
+   covers. The class of the pad's base state goes last and takes the rest.
+#. A class is written with the mean of its members, split per power pg pin
+   as the mean of each member's share. A power pg pin carries a group in
+   every class when its share exceeds ``leakage_w`` in any class. The share
+   of any other pin is added to the class's largest share.
+#. Where a carried pin's share is zero or negative, the pin is written with
+   1 fW and its share, less that token, is added to the class's largest
+   share, so the class total is kept.
+
+``cell_leakage_power`` is the total of the pad's base state, for tools that
+read no ``when``. ``ampel characterise`` prints each class with its mean,
+its spread (range over mean) and its number of states, and the results file
+lists the members.
 
 Dynamic energy
 --------------
@@ -121,15 +152,29 @@ Checks
      - what it compares
    * - ``ampel check raw CELL``
      - the DISABLE_PULLUP_H edge that enables the pull-up with PULLUP_H held
-       low, and the pull-up state's static power, recomputed from the raw
+       low, and the mean of the pull-up state's class, recomputed from the raw
        cache in the check's own lines, against the written Liberty
    * - ``ampel check static CELL``
-     - every written ``leakage_power`` state, simulated again from its
-       ``when``, within 1 % or ``leakage_w``
+     - the first and last legal state under each written class ``when``,
+       simulated again, against the class value within 5 % or ``leakage_w``
+   * - ``ampel check sta-leakage CELL``
+     - OpenSTA's ``report_power`` on a one-pad netlist: one state of every
+       class (the member nearest the class mean, each input at duty 0 or 1)
+       against its simulated static power within 1 % or ``leakage_w``, and
+       OpenSTA's default duty 0.5, then each input held low and high with the
+       others at 0.5, against the average over those combinations (simulated
+       power for a legal one, the written value for an illegal one). A group
+       under a ground pg pin and a gap or overlap found by the project's own
+       ``when`` evaluator fail as well.
    * - ``ampel check hand CELL``
      - the pull-up state against VDDIO^2 / R of the kit's poly resistor
-       (bound 15 %), and the VSSD charge of a falling XRES_H_N edge between
-       the least and greatest load against (C2 - C1) V (bound 5 %)
+       (bound 15 %), as written and as OpenSTA reports it, and the VSSD charge
+       of a falling XRES_H_N edge between the least and greatest load against
+       (C2 - C1) V (bound 5 %)
+   * - ``ampel check arcs CELL``
+     - every input in the support of a written output function has a timing
+       arc in the library, or its arc stands on ``signoff/pending`` as
+       ``ampel:arc/CELL/FROM-TO``; a row for an arc that is written fails
    * - ``ampel noise CELL``
      - static power and input-pin energies between reltol 1e-3 and 1e-4, the
        source of the class bounds in ``spec/limits.toml``
@@ -217,6 +262,90 @@ at 0.26 ns, 8.9 fJ) by 1.14e-16 J. The largest input-pin energy spread was
 9.6e-14 J on 1.9 pJ (EN_VDDIO_SIG_H rise), which is why edge decks stay at
 reltol 1e-4. The static sweep at reltol 1e-4 took 53.6 CPU minutes and at
 1e-3 17 CPU minutes.
+
+Whole pad at tt
+---------------
+
+``make samples`` writes ``lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``
+from a run of the whole pad file: the static sweep, the four PAD to XRES_H_N
+states, FILT_IN_H and the two INP_SEL_H arcs (7 x 7 points each), the input
+pins' own tables and the pin capacitances. It also copies the CI sample's
+merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
+signoff holds against every CI build. Whole-pad run 1 is that target on the
+8-core development machine, on the tree of the commit that added it.
+
+.. list-table:: Whole-pad run 1
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - decks, ngspice CPU time
+     - 74 decks, 50.3 CPU min (static 15.8, edge 33.0, capacitance 1.6)
+   * - peak resident memory of one ngspice process
+     - 135 MB
+   * - points run again with a tenth of the largest step
+     - one: INP_SEL_H falling at 0.01 ns into 2.72714 pF with PAD high
+   * - tables left out
+     - ENABLE_H internal power: its falling edge at 0.01 ns never settles in
+       2000 ns (steps of 3 % to 5 % each), listed on ``signoff/pending``
+   * - INP_SEL_H to XRES_H_N at 0.01 ns, 0.01 pF
+     - 161.5 ns rise and 149.1 ns fall with PAD high, 160.4 ns and 150.1 ns
+       with FILT_IN_H high
+
+.. list-table:: Leakage classes of sky130_fd_io__top_xres4v2, whole-pad run 1
+   :header-rows: 1
+
+   * - class
+     - mean
+     - spread
+     - states
+     - states named by
+   * - 1
+     - 1.321 nW
+     - 1.69 %
+     - 6
+     - ENABLE_H, PAD and EN_VDDIO_SIG_H low, XRES_H_N low
+   * - 2
+     - 1.608 nW
+     - 2.66 %
+     - 12
+     - EN_VDDIO_SIG_H high, XRES_H_N low
+   * - 3
+     - 1.712 nW
+     - 0.20 %
+     - 3
+     - INP_SEL_H and PAD high, FILT_IN_H low, EN_VDDIO_SIG_H low
+   * - 4
+     - 1.907 nW
+     - 0.87 %
+     - 3
+     - ENABLE_H high, PAD low, XRES_H_N low
+   * - 5
+     - 2.353 nW
+     - 0.30 %
+     - 2
+     - FILT_IN_H and INP_SEL_H high, ENABLE_H and PAD low
+   * - 6
+     - 2.652 nW
+     - 4.77 %
+     - 21
+     - XRES_H_N high through PAD, or through FILT_IN_H with EN_VDDIO_SIG_H or PAD high
+   * - 7
+     - 2.940 nW
+     - 0.00 %
+     - 1
+     - ENABLE_H, FILT_IN_H and INP_SEL_H high, PAD low
+   * - 8
+     - 2.291 mW
+     - 0.00 %
+     - 48
+     - DISABLE_PULLUP_H low, PULLUP_H held at 0 V
+
+Classes 1 to 7 have the pull-up disabled. The ``when`` of each class is in
+the library. ``cell_leakage_power`` is the
+base state's 2.702 nW. ``ampel check sta-leakage`` reads every class through
+OpenSTA within 0.17 % of its member nearest the class mean, and every legal
+state within 2.39 % of its own simulation (at 1011111, class 6).
 
 Rules for parts not built yet
 -----------------------------

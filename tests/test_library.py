@@ -1,11 +1,12 @@
 """Liberty cell from results"""
 
+import pytest
+
 from ampel.liberty.library import build_cell
 from ampel.liberty.writer import format_group
 from ampel.pad import load_pad
 
 CELL = "sky130_fd_io__top_xres4v2"
-FLOOR = 1e-11
 
 
 def _arc(loads, slews):
@@ -15,9 +16,10 @@ def _arc(loads, slews):
                 fall_power=grid)
 
 
-def _results(arcs, by_pg):
-    return dict(cell=CELL, kit="sky130A", temperature=25.0, functions={"XRES_H_N": "PAD"},
-                states=[dict(when="PAD", power_w=sum(by_pg.values()), by_pg=by_pg)], arcs=arcs, inputs=[],
+def _results(arcs, shares, low=None):
+    leakage = [dict(when="PAD", shares=shares), dict(when="!PAD", shares=low or {"VDDIO": 1e-9})]
+    return dict(cell=CELL, kit="sky130A", temperature=25.0, functions={"XRES_H_N": "PAD"}, leakage=leakage,
+                base_power_w=sum(shares.values()), arcs=arcs, inputs=[],
                 capacitance={"PAD": dict(rise=0.2, fall=0.3)}, units=dict(leakage_w=1e-9))
 
 
@@ -30,22 +32,30 @@ def test_limits_pick_least_load_and_greatest_slew():
     pad = load_pad(CELL)
     small, large = _arc([0.01, 1.0], [0.01, 25.0]), _arc([0.01, 2.7], [0.01, 4.0])
     for arcs in ([small, large], [large, small]):
-        text = format_group(build_cell(_results(arcs, {"VDDIO": 1e-9}), pad, FLOOR))
+        text = format_group(build_cell(_results(arcs, {"VDDIO": 1e-9}), pad))
         assert "max_capacitance : 1;" in _pin(text, "XRES_H_N")
         assert "max_transition : 25;" in _pin(text, "PAD")
 
 
-def test_leakage_floor_just_inside_and_past():
-    print("library: a pg pin's share at the floor is dropped, just above it is written")
+def test_leakage_groups_per_class_and_pin():
+    print("library: one group per class and pg pin, cell_leakage_power the base state's total")
     pad = load_pad(CELL)
-    text = format_group(build_cell(_results([_arc([0.01], [0.01])],
-                                            {"VDDIO": 2e-9, "VCCD": FLOOR, "VDDA": FLOOR * 1.01}), pad, FLOOR))
-    assert "related_pg_pin : VDDIO;" in text and "related_pg_pin : VDDA;" in text
-    assert "related_pg_pin : VCCD;" not in text
+    text = format_group(build_cell(_results([_arc([0.01], [0.01])], {"VDDIO": 2e-9, "VCCD": 1e-15},
+                                            {"VDDIO": 1e-9, "VCCD": 3e-12}), pad))
+    assert text.count("leakage_power ()") == 4
+    assert "cell_leakage_power : 2.000001;" in text
+    assert "when : \"!PAD\";\n    related_pg_pin : VCCD;\n    value : 0.003;" in text
+
+
+@pytest.mark.parametrize("share", [0.0, -1e-12])
+def test_share_at_or_below_zero_refused(share):
+    print(f"library: a share of {share:g} W is refused, OpenSTA would charge the fallback there")
+    with pytest.raises(ValueError, match="not above zero"):
+        build_cell(_results([_arc([0.01], [0.01])], {"VDDIO": 2e-9, "VCCD": share}), load_pad(CELL))
 
 
 def test_capacitance_mean_and_edges():
     print("library: capacitance is the mean of unequal rise and fall")
-    text = format_group(build_cell(_results([_arc([0.01], [0.01])], {"VDDIO": 1e-9}), load_pad(CELL), FLOOR))
+    text = format_group(build_cell(_results([_arc([0.01], [0.01])], {"VDDIO": 1e-9}), load_pad(CELL)))
     pin = _pin(text, "PAD")
     assert "capacitance : 0.25;" in pin and "rise_capacitance : 0.2;" in pin and "fall_capacitance : 0.3;" in pin

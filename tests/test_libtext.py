@@ -4,7 +4,6 @@ import pytest
 
 from ampel.checks import CheckError
 from ampel.checks import libtext
-from ampel.checks.static import when_levels
 
 TEXT = """library (demo) {
   time_unit : "1ns";
@@ -116,34 +115,3 @@ def test_no_values():
     report("table without values")
     with pytest.raises(CheckError):
         libtext.values("cell_rise (t) { index_1 (\"0.1\"); }")
-
-
-# when levels
-def test_when_levels():
-    report("when levels")
-    assert when_levels("!A & B", ["A", "B", "C"]) == {"A": 0, "B": 1}
-    assert when_levels("A&!B&!C", ["A", "B", "C"]) == {"A": 1, "B": 0, "C": 0}
-    assert when_levels("OE_N", ["OE_N"]) == {"OE_N": 1}
-
-
-def test_when_double_negation():
-    report("when with a doubled negation")
-    try:
-        levels = when_levels("!!A & B", ["A", "B"])
-    except CheckError:
-        return
-    assert levels == {"A": 1, "B": 1}
-
-
-@pytest.mark.parametrize("when", ["A & D", "!D", "A & B | C", "A & ", "A & (B)"])
-def test_when_unknown_or_garbled(when):
-    report(f"when {when!r}")
-    with pytest.raises(CheckError):
-        when_levels(when, ["A", "B", "C"])
-
-
-@pytest.mark.parametrize("when", ["A & A", "A & !A", "!B & C & B"])
-def test_when_repeated_pin(when):
-    report(f"when {when!r}")
-    with pytest.raises(CheckError, match="twice"):
-        when_levels(when, ["A", "B", "C"])

@@ -94,3 +94,37 @@ def test_cache_key_covers_text_and_includes(tmp_path):
     assert runner.deck_key(Deck("edge", "t", "* b\n", [include], [{}], [[]])) != key
     include.write_text("R1 a 0 2k\n")
     assert runner.deck_key(deck) != key
+
+
+def _rc_transient(extra: str) -> str:
+    from ampel.bench.render import _transient
+    lines = "\n".join(_transient(0.01, 20.0, 1.0))
+    return ("* RC bench for the transient retry\nVin in 0 PWL(0 0 1n 0 2n 1.8)\nR1 in out 1k\nC1 out 0 1p\n"
+            f".control\nset num_threads=1\n{extra}\necho \"ampel point 0\"\n{lines}\n"
+            "let points = length(time)\nprint retries\nprint points\nprint tlast\n.endc\n.end\n")
+
+
+def _retry_deck(extra: str, tstop_ns: float | None) -> Deck:
+    meta = dict(point=0) if tstop_ns is None else dict(point=0, tstop_ns=tstop_ns)
+    return Deck("edge", "test", _rc_transient(extra), [], [meta], [["retries", "points", "tlast"]])
+
+
+@pytest.mark.parametrize("extra, retries", [("", 0), ("stop when time > 10n", 1)])
+def test_short_transient_runs_again(tmp_path, extra, retries):
+    print(f"runner: a transient {'stopped at 10 ns' if retries else 'that reaches its end'} -> retries {retries}")
+    values = run_all([_retry_deck(extra, None)], build=tmp_path)[0].values[0]
+    assert values["retries"] == retries
+
+
+def test_retry_that_stops_short_fails(tmp_path):
+    print("runner: a retry that stops short as well fails its point; one that reaches 20 ns passes")
+    assert run_all([_retry_deck("", 20.0)], build=tmp_path)[0].values[0]["tlast"] == pytest.approx(20e-9)
+    with pytest.raises(DeckError, match=r"stopped at 1\.0\d*e-08 s of 20 ns after 1 retries"):
+        run_all([_retry_deck("stop when time > 10n", 20.0)], build=tmp_path)
+
+
+def test_missing_last_time_fails(tmp_path):
+    print("runner: a point with an end but no printed last time fails")
+    deck = Deck("edge", "test", (CASES / "rc_deck.sp").read_text(), [], [dict(point=0, tstop_ns=20.0)], [["q"]])
+    with pytest.raises(DeckError, match="stopped at 0 s"):
+        run_all([deck], build=tmp_path)

@@ -7,7 +7,7 @@ from ampel.measure.static import (STEADY_FLOOR_A, STEADY_FRACTION, check_steady,
                                   static_power)
 
 SUPPLIES = ["VDDIO", "VCCD", "VSSD"]
-RAILS = {"A": ("VCCD", "VSSD"), "B": ("VDDIO", "VSSIO")}
+RELATED_POWER = {"A": "VCCD", "B": "VDDIO"}
 VOLTS = {"VDDIO": 3.3, "VCCD": 1.8, "VSSD": 0.0, "A": 1.8, "B": 3.3}
 
 
@@ -31,30 +31,35 @@ def test_static_power_sum():
     assert powers["B"] == pytest.approx(-0.099e-6, rel=1e-12)
 
 
-# sign routing of held pins
-def test_held_pin_into_pad_goes_to_ground():
+# held pins go under their related_power_pin
+def test_held_pin_into_pad_goes_to_power():
     report("A into the pad, B back into its source")
-    split = leakage_by_pg_pin(currents(-0.1e-6, 0.03e-6), VOLTS, SUPPLIES, RAILS)
-    assert set(split) == {"VDDIO", "VCCD", "VSSD"}
-    assert split["VSSD"] == pytest.approx(1.8 * 0.1e-6, rel=1e-12)
+    split = leakage_by_pg_pin(currents(-0.1e-6, 0.03e-6), VOLTS, SUPPLIES, RELATED_POWER)
+    assert set(split) == {"VDDIO", "VCCD"}
+    assert split["VCCD"] == pytest.approx(1.8 * 0.5e-6 + 1.8 * 0.1e-6, rel=1e-12)
     assert split["VDDIO"] == pytest.approx(3.3 * 2.0e-6 - 3.3 * 0.03e-6, rel=1e-12)
-    assert split["VCCD"] == pytest.approx(1.8 * 0.5e-6, rel=1e-12)
 
 
 def test_held_pin_back_into_source_goes_to_power():
     report("A back into its source, B into the pad")
-    split = leakage_by_pg_pin(currents(0.1e-6, -0.03e-6), VOLTS, SUPPLIES, RAILS)
-    assert set(split) == {"VDDIO", "VCCD", "VSSIO"}
+    split = leakage_by_pg_pin(currents(0.1e-6, -0.03e-6), VOLTS, SUPPLIES, RELATED_POWER)
+    assert set(split) == {"VDDIO", "VCCD"}
     assert split["VCCD"] == pytest.approx(1.8 * 0.5e-6 - 1.8 * 0.1e-6, rel=1e-12)
-    assert split["VSSIO"] == pytest.approx(3.3 * 0.03e-6, rel=1e-12)
-    assert split["VDDIO"] == pytest.approx(3.3 * 2.0e-6, rel=1e-12)
+    assert split["VDDIO"] == pytest.approx(3.3 * 2.0e-6 + 3.3 * 0.03e-6, rel=1e-12)
+
+
+def test_no_share_under_a_ground_pin():
+    report("a held pin with no power current still lands on its power pin")
+    values = {"i_vddio": 0.0, "i_vccd": 0.0, "i_vssd": 1e-6, "i_a": 0.0, "i_b": -2e-4}
+    split = leakage_by_pg_pin(values, VOLTS, SUPPLIES, RELATED_POWER)
+    assert split == {"VDDIO": pytest.approx(3.3 * 2e-4, rel=1e-12)}
 
 
 def test_split_adds_up():
     report("split adds up to the total")
     for a_current, b_current in ((-0.1e-6, 0.03e-6), (0.1e-6, -0.03e-6)):
         values = currents(a_current, b_current)
-        split = leakage_by_pg_pin(values, VOLTS, SUPPLIES, RAILS)
+        split = leakage_by_pg_pin(values, VOLTS, SUPPLIES, RELATED_POWER)
         assert sum(split.values()) == pytest.approx(static_power(values, VOLTS), rel=1e-12)
 
 
@@ -65,7 +70,7 @@ def test_missing_current():
     with pytest.raises(MeasureError):
         static_power(values, VOLTS)
     with pytest.raises(MeasureError):
-        leakage_by_pg_pin(values, VOLTS, SUPPLIES, RAILS)
+        leakage_by_pg_pin(values, VOLTS, SUPPLIES, RELATED_POWER)
 
 
 # steadiness

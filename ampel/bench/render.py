@@ -29,6 +29,7 @@ STATIC_OPTIONS = "method=gear rshunt=1e15"
 # Newton iterations, for charges a thousand times below the energies' resolution.
 EDGE_OPTIONS = "method=gear abstol=1e-10 rshunt=1e15"
 WINDOWS = 7
+RETRY_STEP_DIVISOR = 10
 
 
 @dataclass
@@ -135,6 +136,22 @@ def _print(names: list[str]) -> list[str]:
     return [f"print {name}" for name in names]
 
 
+def _transient(step: float, tstop: float, largest: float) -> list[str]:
+    """A transient that stops short (timestep too small) runs again with a tenth of the largest step.
+
+    The retry count and the last time point are printed with the point; the
+    runner fails a point whose retry stops short as well.
+    """
+    return [f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
+            "let retries = 0",
+            f"if time[length(time) - 1] < {tstop * (1 - 1e-9) * 1e-9:.12g}",
+            "destroy all",
+            f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
+            "let retries = 1",
+            "end",
+            "let tlast = time[length(time) - 1]"]
+
+
 # static bench
 def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list[Deck]:
     pad = bench.pad
@@ -208,7 +225,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     for group in chunks(points):
         lines, expected = [], []
         for index, (slew, load) in enumerate(group):
-            names, optional = ["points"], []
+            names, optional = ["points", "retries", "tlast"], []
             ramp = ramp_ns(bench, slew)
             rise0, fall0 = lead, lead + window_ns
             tstop = lead + 2 * window_ns
@@ -218,7 +235,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             if output:
                 lines.append(f"alter Cload = {load * cap_scale:.6g}")
             step = max(ramp / 50.0, 1e-4)
-            lines.append(f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(window_ns / 200.0)}")
+            lines += _transient(step, tstop, window_ns / 200.0)
             lines.append("let points = length(time)")
             lines.append(f"let pinput = v({related})*(-i(V{related}))")
             lines.append(f"let ptot = {bench.power_expression(sources, state)} + pinput")
@@ -240,7 +257,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                                ramp=f"V{related} {related} 0 PWL(0 0 1n 0)", loads=loads_text,
                                instance=bench.instance_text(), saved=" ".join(saved), points="\n".join(lines))
         meta = [dict(slew=s, load=l, start_r=lead, start_f=lead + window_ns, end_r=lead + window_ns,
-                     end_f=lead + 2 * window_ns, tail=tail) for s, l in group]
+                     end_f=lead + 2 * window_ns, tail=tail, tstop_ns=lead + 2 * window_ns) for s, l in group]
         decks.append(Deck("edge", title, text, [bench.netlist], meta, expected))
     return decks
 

@@ -90,6 +90,11 @@ def parse_output(deck: Deck, path: Path, output: str, messages: str = "") -> lis
             raise DeckError(f"{path}: point {index} has no value for {', '.join(missing[:8])}: ngspice: {message}")
         if found.get("points", 0) >= MAX_TIME_POINTS:
             raise DeckError(f"{path}: point {index} stopped at the limit of {MAX_TIME_POINTS} time points")
+        end = deck.points[index].get("tstop_ns") if index < len(deck.points) else None
+        if end is not None and found.get("tlast", 0.0) < end * 1e-9 * (1 - 1e-9):
+            message = "; ".join(errors[:6]) or "no message"
+            raise DeckError(f"{path}: point {index} stopped at {found.get('tlast', 0.0):.6g} s of {end:g} ns "
+                            f"after {found.get('retries', 0):g} retries: ngspice: {message}")
     return values
 
 

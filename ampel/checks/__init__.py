@@ -10,7 +10,7 @@ def report(name: str, args, check) -> int:
     print(f"check {name}: {args.cell} at {args.corner}")
     try:
         lines = check()
-    except (CheckError, KeyError, StopIteration, ValueError, FileNotFoundError) as error:
+    except (CheckError, LookupError, StopIteration, ValueError, OSError) as error:
         print(f"FAIL check {name} could not run: {error!r}")
         return 1
     for line in lines:

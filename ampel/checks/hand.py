@@ -8,9 +8,11 @@ from pathlib import Path
 from ampel.bench.render import Bench, edge_decks
 from ampel.bench.runner import cache_read, deck_key
 from ampel.checks import CheckError, report, libtext
+from ampel.checks.sta_leakage import run_sta
 from ampel.kit.corners import corner as corner_named, kit_path
 from ampel.kit.header import kit_header
 from ampel.kit.netlist import read_subcircuits
+from ampel.logic import evaluate
 from ampel.pad import load_pad
 
 WEAK_PULLUP = "sky130_fd_io__com_xres_weak_pu"
@@ -60,13 +62,17 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     vddio = corner.supply_voltages()["VDDIO"]
     hand = vddio ** 2 / resistance
     state = next(s for s in pad.states if s.name == "pullup_on")
-    when = pad.when(pad.full_levels(state.levels))
+    levels = pad.full_levels(state.levels)
     written = sum(float(libtext.attribute(body, "value")) for _, body in libtext.groups(text, "leakage_power")
-                  if libtext.attribute(body, "when") == when) * header.leakage_power_unit_w
-    error = (written - hand) / hand
-    ok = abs(error) <= PULLUP_BOUND
-    lines.append(f"{'pass' if ok else 'FAIL'} pull-up state: written {written * 1e3:.4g} mW, "
-                 f"V^2/R = {vddio:g}^2 / {resistance:.0f} ohm = {hand * 1e3:.4g} mW ({error:+.1%}, bound {PULLUP_BOUND:.0%})")
+                  if evaluate(libtext.attribute(body, "when"), levels)) * header.leakage_power_unit_w
+    duties = {name: levels[name] for name in pad.logic_inputs}
+    seen = run_sta(library, cell, pad.logic_inputs, {"pull-up": duties},
+                   build / "checks" / corner_name / cell / "hand")["pull-up"]
+    for source, figure in (("written", written), ("OpenSTA", seen)):
+        error = (figure - hand) / hand
+        ok = abs(error) <= PULLUP_BOUND
+        lines.append(f"{'pass' if ok else 'FAIL'} pull-up state, {source}: {figure * 1e3:.4g} mW, V^2/R = "
+                     f"{vddio:g}^2 / {resistance:.0f} ohm = {hand * 1e3:.4g} mW ({error:+.1%}, bound {PULLUP_BOUND:.0%})")
 
     # VSSD charge of a falling XRES_H_N edge against C V
     arc = pad.arcs[0]

@@ -11,6 +11,7 @@ from ampel.checks import CheckError, report
 from ampel.checks import libtext
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
+from ampel.logic import evaluate
 from ampel.pad import load_pad
 from ampel.spec import limits
 
@@ -25,6 +26,18 @@ def _raw(deck, build: Path) -> list[dict[str, float]]:
     if values is None:
         raise CheckError(f"no raw measurements for deck {key[:12]} ({deck.title}); build the library first")
     return values
+
+
+def raw_static_powers(pad, corner_name: str, kit: str, build: Path) -> dict[tuple, float]:
+    """Static power of every swept state, by its logic input levels, from the raw cache."""
+    bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{pad.cell}.sp", kit_header(corner_name, kit),
+                  kit)
+    powers = {}
+    for deck in static_decks(bench, pad.sweep(), "function and static sweep"):
+        for levels, values in zip(deck.points, _raw(deck, build)):
+            key = tuple(levels[name] for name in pad.logic_inputs)
+            powers[key] = sum(v * -values[f"i_{port.lower()}"] for port, v in bench.held_volts(levels).items())
+    return powers
 
 
 def _close(a: float, b: float, floor: float) -> bool:
@@ -43,24 +56,24 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     lines = []
 
-    # static power of the pull-up state, from the sweep's raw currents
+    # pull-up state's class: the mean of its members' raw static power
     state = next(s for s in pad.states if s.name == STATE)
     levels = pad.full_levels(state.levels)
-    static = None
-    for deck in static_decks(bench, pad.sweep(), "function and static sweep"):
-        for point, values in zip(deck.points, _raw(deck, build)):
-            if point == levels:
-                static = sum(v * -values[f"i_{port.lower()}"] for port, v in bench.held_volts(levels).items())
+    powers = raw_static_powers(pad, corner_name, kit, build)
+    static = powers.get(tuple(levels[name] for name in pad.logic_inputs))
     if static is None:
         raise CheckError(f"state {STATE} is not in the static sweep")
-    when = pad.when(levels)
-    written = [float(libtext.attribute(body, "value")) for _, body in libtext.groups(text, "leakage_power")
-               if libtext.attribute(body, "when") == when]
-    if not written:
-        raise CheckError(f"no leakage_power with when \"{when}\"")
-    written_static = sum(written) * header.leakage_power_unit_w
-    ok = _close(static, written_static, 1e-15)
-    lines.append(f"{'pass' if ok else 'FAIL'} static {STATE}: raw {static:.6g} W, written {written_static:.6g} W")
+    groups = [(libtext.attribute(body, "when"), float(libtext.attribute(body, "value")))
+              for _, body in libtext.groups(text, "leakage_power")]
+    whens = sorted({when for when, _ in groups if evaluate(when, levels)})
+    if len(whens) != 1:
+        raise CheckError(f"state {STATE} falls under {len(whens)} written classes, not one")
+    members = [power for key, power in powers.items() if evaluate(whens[0], dict(zip(pad.logic_inputs, key)))]
+    mean = sum(members) / len(members)
+    written_static = sum(value for when, value in groups if when == whens[0]) * header.leakage_power_unit_w
+    ok = _close(mean, written_static, 1e-15)
+    lines.append(f"{'pass' if ok else 'FAIL'} static {STATE}: raw mean of its class's {len(members)} states "
+                 f"{mean:.6g} W (the state {static:.6g} W), written {written_static:.6g} W")
 
     # energy of the edge that enables the pull-up
     entry = next(e for e in pad.input_power if e.pin == EDGE_PIN)

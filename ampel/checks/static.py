@@ -1,8 +1,7 @@
-"""Re-simulation of every written leakage state"""
+"""Re-simulation of every written leakage class"""
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 from ampel.bench.render import Bench, static_decks
@@ -10,22 +9,38 @@ from ampel.bench.runner import DeckError, run_all
 from ampel.checks import CheckError, libtext, report
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
+from ampel.logic import evaluate
 from ampel.pad import load_pad
 
-RELATIVE = 0.01
+CLASS_FRACTION = 0.05
 
 
-def when_levels(when: str, pins: list[str]) -> dict[str, int]:
-    """Levels of a `when` that is a product of pin literals."""
-    levels = {}
-    for literal in (part.strip() for part in when.split("&")):
-        name = literal[1:].strip() if literal.startswith("!") else literal
-        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_\[\]]*", name) or name not in pins:
-            raise CheckError(f"when \"{when}\": {literal!r} is not a pin literal of the cell")
-        if name in levels:
-            raise CheckError(f"when \"{when}\" names {name} twice")
-        levels[name] = 0 if literal.startswith("!") else 1
-    return levels
+def written_classes(text: str, unit_w: float) -> dict[str, dict[str, float]]:
+    """Written leakage by `when`, then by pg pin, in W."""
+    written: dict[str, dict[str, float]] = {}
+    for _, body in libtext.groups(text, "leakage_power"):
+        when, pg, value = (libtext.attribute(body, key) for key in ("when", "related_pg_pin", "value"))
+        if None in (when, pg, value):
+            raise CheckError(f"leakage_power group lacks when, related_pg_pin or value: {body.strip()[:80]}")
+        try:
+            written.setdefault(when, {})[pg] = float(value) * unit_w
+        except ValueError:
+            raise CheckError(f"leakage_power value {value!r} is not a number") from None
+    if not written:
+        raise CheckError("the library has no leakage_power group")
+    return written
+
+
+def ends(when: str, states: list[dict[str, int]]) -> list[dict[str, int]]:
+    """First and last swept state that a `when` names."""
+    members = [levels for levels in states if evaluate(when, levels)]
+    if not members:
+        raise CheckError(f"no legal state satisfies \"{when}\"")
+    return [members[0]] if len(members) == 1 else [members[0], members[-1]]
+
+
+def agree(a: float, b: float, floor_w: float) -> bool:
+    return abs(a - b) <= max(CLASS_FRACTION * min(abs(a), abs(b)), floor_w)
 
 
 def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) -> list[str]:
@@ -35,22 +50,12 @@ def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) ->
     library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
-    text = libtext.cell_body(library.read_text(), cell)
+    written = written_classes(libtext.cell_body(library.read_text(), cell), header.leakage_power_unit_w)
 
-    # written groups by state
-    written: dict[str, dict[str, float]] = {}
-    for _, body in libtext.groups(text, "leakage_power"):
-        when, pg, value = (libtext.attribute(body, key) for key in ("when", "related_pg_pin", "value"))
-        if None in (when, pg, value):
-            raise CheckError(f"leakage_power group lacks when, related_pg_pin or value: {body.strip()[:80]}")
-        written.setdefault(when, {})[pg] = float(value) * header.leakage_power_unit_w
-    if not written:
-        raise CheckError("the library has no leakage_power group")
-
-    # re-simulate each named state
-    held = pad.held_pins()
-    states = {when: pad.full_levels(when_levels(when, held)) for when in written}
-    decks = static_decks(bench, list(states.values()), "check static")
+    # re-simulate the first and last state of each class
+    sweep = pad.sweep()
+    chosen = [(when, levels) for when in written for levels in ends(when, sweep)]
+    decks = static_decks(bench, [levels for _, levels in chosen], "check static")
     try:
         results = run_all(decks, pad.peak_memory_mb, build, label="check static")
     except DeckError as error:
@@ -58,12 +63,12 @@ def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) ->
     simulated = [values for result in results for values in result.values]
 
     lines = []
-    for (when, levels), values in zip(states.items(), simulated):
-        volts = bench.held_volts(levels)
-        total = sum(v * -values[f"i_{p.lower()}"] for p, v in volts.items())
+    for (when, levels), values in zip(chosen, simulated):
+        total = sum(v * -values[f"i_{p.lower()}"] for p, v in bench.held_volts(levels).items())
         stated = sum(written[when].values())
-        ok = abs(total - stated) <= max(RELATIVE * abs(total), floor_w)
-        lines.append(f"{'pass' if ok else 'FAIL'} {when}: simulated {total:.6g} W, written {stated:.6g} W")
+        ok = agree(total, stated, floor_w)
+        lines.append(f"{'pass' if ok else 'FAIL'} {pad.when(levels, pad.logic_inputs)}: simulated {total:.6g} W, "
+                     f"written {stated:.6g} W for \"{when}\"")
     return lines
 
 

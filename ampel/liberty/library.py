@@ -40,7 +40,7 @@ def _templates(library: Group, size_1: int, size_2: int):
             group.add(Complex("index_2", [_index(range(1, size_2 + 1))]))
 
 
-def build_library(name: str, header, cells: list[tuple[dict, object]], leakage_floor_w: float) -> Group:
+def build_library(name: str, header, cells: list[tuple[dict, object]]) -> Group:
     """Library group with the kit's header and one cell per (results, pad)."""
     library = Group("library", [quoted(name)])
     for statement in header.statements:
@@ -55,11 +55,11 @@ def build_library(name: str, header, cells: list[tuple[dict, object]], leakage_f
         note = temperature_note(results["temperature"])
         if note:
             library.add(Attribute("comment", quoted(note)))
-        library.add(build_cell(results, pad, leakage_floor_w))
+        library.add(build_cell(results, pad))
     return library
 
 
-def build_cell(results: dict, pad, leakage_floor_w: float) -> Group:
+def build_cell(results: dict, pad) -> Group:
     cell = Group("cell", [quoted(results["cell"])])
     cell.add(Attribute("area", number(cell_area(results["cell"], results["kit"]))))
     cell.add(Attribute("is_macro_cell", "true"))
@@ -67,8 +67,7 @@ def build_cell(results: dict, pad, leakage_floor_w: float) -> Group:
     cell.add(Attribute("dont_use", "true"))
     cell.add(Attribute("dont_touch", "true"))
     leakage_unit = results["units"]["leakage_w"]
-    states = results["states"]
-    cell.add(Attribute("cell_leakage_power", number(sum(s["power_w"] for s in states) / len(states) / leakage_unit)))
+    cell.add(Attribute("cell_leakage_power", number(results["base_power_w"] / leakage_unit)))
 
     # supplies
     for supply, pg_type in pad.supplies.items():
@@ -76,14 +75,13 @@ def build_cell(results: dict, pad, leakage_floor_w: float) -> Group:
         pg.add(Attribute("voltage_name", supply))
         pg.add(Attribute("pg_type", pg_type))
 
-    # leakage per state and pg pin; a pg pin whose power is within the class
-    # noise floor carries no current (the node shunts alone give fW)
-    for state in states:
-        for pg, power in sorted(state["by_pg"].items()):
-            if abs(power) <= leakage_floor_w:
-                continue
+    # leakage classes: on each power pg pin their `when`s cover the input space once
+    for leakage in results["leakage"]:
+        for pg, power in sorted(leakage["shares"].items()):
+            if power <= 0:
+                raise ValueError(f"leakage share of {pg} under \"{leakage['when']}\" is {power:g} W, not above zero")
             group = cell.add(Group("leakage_power", []))
-            group.add(Attribute("when", quoted(state["when"])))
+            group.add(Attribute("when", quoted(leakage["when"])))
             group.add(Attribute("related_pg_pin", pg))
             group.add(Attribute("value", number(power / leakage_unit)))
 

@@ -98,4 +98,7 @@ def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, st
                 continue
         energy, written_energy, window, load = written[k]
         return Edge(energy, written_energy, window, k, step / abs(value) if value else 0.0, static_power, load)
-    raise MeasureError(f"edge {edge}: written energy did not settle within 0.5 % before the segment's quiet tail")
+    moves = [f"{(b[1] - a[1]) / abs(a[1]):+.2%}" if a[1] else "n/a" for a, b in zip(written, written[1:])]
+    raise MeasureError(f"edge {edge}: written energy did not settle within 0.5 % before the segment's quiet tail "
+                       f"(window steps {', '.join(moves) or 'none'}; last written "
+                       f"{written[-1][1] if written else float('nan'):.4g} J)")

@@ -46,21 +46,17 @@ def static_power(values: dict[str, float], volts: dict[str, float]) -> float:
 
 
 def leakage_by_pg_pin(values: dict[str, float], volts: dict[str, float], supplies: list[str],
-                      pin_rails: dict[str, tuple[str, str]]) -> dict[str, float]:
+                      related_power: dict[str, str]) -> dict[str, float]:
     """Split the static power by pg pin.
 
-    A supply's term stays under that supply. A held pin's term goes under its
-    ground when current flows into the pad, and under its power pin when the
-    pad pushes current back into the source.
+    A supply's term stays under that supply, a held pin's term goes under the
+    pin's related_power_pin whatever its sign. OpenSTA reads no group under a
+    ground pg pin, so a held pin's current into a pull-down would be lost there.
     """
     split: dict[str, float] = {}
     for entry in port_powers(values, volts):
         if entry.power == 0.0:
             continue
-        if entry.port in supplies:
-            pg = entry.port
-        else:
-            power_pin, ground_pin = pin_rails[entry.port]
-            pg = ground_pin if entry.power > 0 else power_pin
+        pg = entry.port if entry.port in supplies else related_power[entry.port]
         split[pg] = split.get(pg, 0.0) + entry.power
     return split

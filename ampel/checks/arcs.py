@@ -1,0 +1,65 @@
+"""Arcs that the written functions imply"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+from ampel.checks import CheckError, report
+from ampel.liberty import access
+from ampel.liberty.reader import read_library
+from ampel.liberty.tree import unquote
+from ampel.pending import rows
+
+PENDING = Path("signoff/pending")
+
+
+def arc_key(cell: str, source: str, output: str) -> str:
+    return f"ampel:arc/{cell}/{source}-{output}"
+
+
+def implied(cell) -> list[tuple[str, str, bool]]:
+    """(input, output, present) for every input in the support of an output's function."""
+    found = []
+    for name, pin in access.pins(cell).items():
+        function = pin.attribute("function")
+        if function is None:
+            continue
+        related = {part for timing in access.timings(pin)
+                   for part in unquote(timing.attribute("related_pin") or "").split()}
+        for source in access.When(function).pins():
+            found.append((source, name, source in related))
+    return found
+
+
+def compare(library: Path, cell_name: str, pending_text: str) -> list[str]:
+    """Each implied arc is written or listed."""
+    cell = access.cell(read_library(library), cell_name)
+    listed = {key for key, _ in rows(pending_text)}
+    lines = []
+    for source, output, present in implied(cell):
+        key = arc_key(cell_name, source, output)
+        if present and key in listed:
+            lines.append(f"pass arc {source} to {output} is written; its row {key} is for a library that leaves "
+                         f"it out")
+        elif present:
+            lines.append(f"pass arc {source} to {output} is written")
+        elif key in listed:
+            lines.append(f"listed arc {source} to {output} is left out and stands on the pending list as {key}")
+        else:
+            lines.append(f"FAIL arc {source} to {output} is implied by the function, left out and not listed ({key})")
+    if not lines:
+        raise CheckError(f"cell {cell_name} has no output function")
+    return lines
+
+
+def check(cell: str, corner_name: str, build: Path, pending: Path) -> list[str]:
+    library = build / "cells" / corner_name / f"{cell}.lib"
+    if not library.exists():
+        raise CheckError(f"{library} does not exist")
+    if not pending.exists():
+        raise CheckError(f"pending list {pending} does not exist")
+    return compare(library, cell, pending.read_text())
+
+
+def main(args) -> int:
+    return report("arcs", args, lambda: check(args.cell, args.corner, args.build, args.pending))

@@ -1,0 +1,280 @@
+"""OpenSTA's leakage against the simulated static power"""
+
+from __future__ import annotations
+
+import itertools
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from ampel.checks import CheckError, report
+from ampel.liberty import access
+from ampel.liberty.reader import read_library
+from ampel.liberty.tree import Group, unquote
+
+RELATIVE = 0.01
+CLASS_FRACTION = 0.05
+STA_RUNS = 256
+INSTANCE = "dut"
+MARK = "ampel-run"
+UNIT = re.compile(r"\s*([0-9.eE+-]+)\s*([fpnum]?)W\s*")
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+FIGURES = re.compile(rf"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+{INSTANCE}\s*$")
+KNOWN = (re.compile(r"^\s*Internal\s+Switching\s+Leakage\s+Total\s*$"),
+         re.compile(r"^\s*Power\s+Power\s+Power\s+Power \(Watts\)\s*$"),
+         re.compile(r"^-+$"), re.compile(r"^\s*$"))
+
+
+@dataclass
+class Written:
+    """A cell's leakage groups on its power pg pins, in W."""
+
+    cell: str
+    groups: dict[str, list[tuple[access.When, float]]]
+    ground: list[str]
+    fallback_w: float
+
+
+def leakage_unit(library: Group) -> float:
+    text = library.attribute("leakage_power_unit")
+    match = UNIT.fullmatch(unquote(text or ""))
+    if not match:
+        raise CheckError(f"leakage_power_unit {text!r} is not a unit of W")
+    return float(match.group(1)) * PREFIXES[match.group(2)]
+
+
+def written_leakage(library: Group, cell_name: str) -> Written:
+    cell = access.cell(library, cell_name)
+    unit = leakage_unit(library)
+    kinds = {name: group.attribute("pg_type") or "" for name, group in access.pg_pins(cell).items()}
+    groups: dict[str, list] = {}
+    ground = []
+    for group in access.leakage_powers(cell):
+        pg, value, condition = group.attribute("related_pg_pin"), group.attribute("value"), access.when(group, cell)
+        if pg is None or value is None or condition is None:
+            raise CheckError(f"cell {cell_name}: a leakage_power group lacks related_pg_pin, value or when")
+        pg = unquote(pg)
+        if pg not in kinds:
+            raise CheckError(f"leakage_power under {pg}, which is not a pg_pin of {cell_name}")
+        if "ground" in kinds[pg]:
+            ground.append(f"{pg} when \"{condition.text}\"")
+            continue
+        groups.setdefault(pg, []).append((condition, float(value) * unit))
+    fallback = cell.attribute("cell_leakage_power")
+    return Written(cell_name, groups, ground, float(fallback) * unit if fallback is not None else 0.0)
+
+
+def partition_faults(written: Written, inputs: list[str]) -> list[str]:
+    """Combinations where a power pg pin has no true group, or more than one."""
+    faults = []
+    for pg, groups in sorted(written.groups.items()):
+        for bits in itertools.product((0, 1), repeat=len(inputs)):
+            levels = dict(zip(inputs, bits))
+            true = sum(condition.evaluate(levels) for condition, _ in groups)
+            if true != 1:
+                state = " & ".join(n if b else f"!{n}" for n, b in levels.items())
+                faults.append(f"{pg}: {true} groups true at {state}")
+    return faults
+
+
+def written_power(written: Written, levels: dict[str, int]) -> float:
+    """Leakage that the written groups give a combination, each power pg pin's one true group."""
+    total = 0.0
+    for pg, groups in written.groups.items():
+        values = [value for condition, value in groups if condition.evaluate(levels)]
+        if len(values) != 1:
+            raise CheckError(f"{pg} has {len(values)} true groups at {levels}")
+        total += values[0]
+    return total
+
+
+def netlist(cell: str, inputs: list[str]) -> str:
+    """One pad whose logic inputs are top-level ports in0, in1, ..."""
+    ports = [f"in{index}" for index in range(len(inputs))]
+    connections = ", ".join(f".{pin}({port})" for pin, port in zip(inputs, ports))
+    return (f"// one {cell}, logic inputs as ports\nmodule one_pad ({', '.join(ports)});\n"
+            f"  input {', '.join(ports)};\n  {cell} {INSTANCE} ({connections});\nendmodule\n")
+
+
+def sta_script(library: Path, verilog: Path, runs: dict[str, dict[int, float] | None]) -> str:
+    """Tcl that reports the pad's power once per run; a run with no levels keeps OpenSTA's defaults."""
+    lines = [f"read_liberty {library}", f"read_verilog {verilog}", "link_design one_pad",
+             "create_clock -name virtual -period 10"]
+    for name, duties in runs.items():
+        for index, duty in (duties or {}).items():
+            lines.append(f"set_power_activity -input_ports in{index} -activity 0 -duty {duty}")
+        lines.append(f"puts \"{MARK} {name}\"")
+        lines.append(f"report_power -instances [get_cells {INSTANCE}] -digits 6")
+    return "\n".join(lines) + "\n"
+
+
+def parse_report(text: str, names: list[str]) -> dict[str, float]:
+    """Leakage of each run; any line that is not part of a report fails."""
+    found: dict[str, float] = {}
+    current = None
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.startswith(MARK + " "):
+            current = line[len(MARK) + 1:].strip()
+            continue
+        figures = FIGURES.match(line)
+        if figures and current is not None and current not in found:
+            try:
+                found[current] = float(figures.group(3))
+            except ValueError:
+                raise CheckError(f"OpenSTA line {number}: leakage {figures.group(3)!r} is not a number") from None
+            continue
+        if not any(pattern.match(line) for pattern in KNOWN):
+            raise CheckError(f"OpenSTA line {number} is not part of a power report: {line.strip()[:100]}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CheckError(f"OpenSTA printed no leakage for {', '.join(missing)}")
+    return found
+
+
+def run_sta(library: Path, cell: str, inputs: list[str], runs: dict[str, dict[str, float] | None], folder: Path,
+            sta: str = "sta") -> dict[str, float]:
+    """OpenSTA's leakage of the pad in W, one figure per run of input duties."""
+    if shutil.which(sta) is None:
+        raise CheckError(f"OpenSTA ({sta}) is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    verilog = folder / "one_pad.v"
+    verilog.write_text(netlist(cell, inputs))
+    indexed = {name: None if levels is None else {inputs.index(pin): level for pin, level in levels.items()}
+               for name, levels in runs.items()}
+    script = folder / "leakage.tcl"
+    script.write_text(sta_script(Path(library).resolve(), verilog.resolve(), indexed))
+    try:
+        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                              timeout=600)
+    except subprocess.TimeoutExpired:
+        raise CheckError("OpenSTA did not finish in 600 s") from None
+    (folder / "sta.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CheckError(f"OpenSTA exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
+    return parse_report(done.stdout + done.stderr, list(runs))
+
+
+def _bits(key: tuple) -> str:
+    return "".join(str(bit) for bit in key)
+
+
+def member_nearest_mean(condition: access.When, inputs: list[str], simulated: dict[tuple, float]) -> tuple:
+    """The simulated state under a `when` whose power is nearest the mean of all such states."""
+    members = [key for key in simulated if condition.evaluate(dict(zip(inputs, key)))]
+    if not members:
+        raise CheckError(f"no simulated state satisfies \"{condition.text}\"")
+    mean = sum(simulated[key] for key in members) / len(members)
+    return min(sorted(members), key=lambda key: abs(simulated[key] - mean))
+
+
+def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, float], bound_w: float,
+            folder: Path, sta: str = "sta") -> list[str]:
+    """OpenSTA's leakage per written class and at duty 0.5, against the simulated static power.
+
+    The runs at duty 0.5 with one input held show a gap or an overlap in a
+    part of the space that a large class would hide at plain duty 0.5.
+
+    simulated maps each legal combination of `inputs` to its static power in W.
+    Combinations it lacks are illegal and take the written value.
+    """
+    written = written_leakage(read_library(library), cell)
+    if not written.groups:
+        raise CheckError(f"cell {cell} has no leakage_power group under a power pg pin")
+    lines = [f"FAIL group under ground pg pin {name}: OpenSTA does not read it" for name in written.ground]
+    lines += [f"FAIL partition {fault}" for fault in partition_faults(written, inputs)[:10]]
+
+    # one member of every written class
+    classes = []
+    for pg, groups in sorted(written.groups.items()):
+        for condition, _ in groups:
+            if condition.text not in [c.text for c in classes]:
+                classes.append(condition)
+    spaces = half_spaces(inputs)
+    runs: dict[str, dict[str, float] | None] = {
+        name: None if held is None else {pin: held.get(pin, 0.5) for pin in inputs} for name, held in spaces.items()}
+    members = {}
+    for index, condition in enumerate(classes, 1):
+        key = member_nearest_mean(condition, inputs, simulated)
+        members[f"class {index}"] = key
+        runs[f"class {index}"] = dict(zip(inputs, key))
+    for key in sorted(simulated):
+        runs[f"state {_bits(key)}"] = dict(zip(inputs, key))
+    if len(runs) > STA_RUNS:
+        raise CheckError(f"{len(runs)} OpenSTA runs asked for, more than {STA_RUNS}")
+    figures = run_sta(library, cell, inputs, runs, folder, sta)
+
+    for name, key in members.items():
+        state = " & ".join(n if b else f"!{n}" for n, b in zip(inputs, key))
+        reference, found = simulated[key], figures[name]
+        ok = abs(found - reference) <= max(RELATIVE * abs(reference), bound_w)
+        lines.append(f"{'pass' if ok else 'FAIL'} {name} at {state}: OpenSTA {found:.6g} W, "
+                     f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
+
+    # every legal state against its own simulation, by the class rule
+    worst, outside = None, []
+    for key in sorted(simulated):
+        found, reference = figures[f"state {_bits(key)}"], simulated[key]
+        error = abs(found - reference)
+        if worst is None or error / abs(reference) > worst[0]:
+            worst = (error / abs(reference), key, found, reference)
+        if error > max(CLASS_FRACTION * min(abs(found), abs(reference)), bound_w):
+            outside.append(f"FAIL state {_bits(key)} outside its class: OpenSTA {found:.6g} W, "
+                           f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
+    lines += outside
+    if worst is not None and not outside:
+        lines.append(f"pass all {len(simulated)} legal states within {CLASS_FRACTION:.0%} or {bound_w:.3g} W of "
+                     f"their simulation, worst {worst[0]:.2%} at {_bits(worst[1])}")
+
+    # duty 0.5 on every input, then with one input held; each combination weighs alike
+    for name, held in half_spaces(inputs).items():
+        expected, counted, illegal = 0.0, 0, 0
+        for bits in itertools.product((0, 1), repeat=len(inputs)):
+            levels = dict(zip(inputs, bits))
+            if any(levels[pin] != level for pin, level in (held or {}).items()):
+                continue
+            counted += 1
+            if bits in simulated:
+                expected += simulated[bits]
+            else:
+                illegal += 1
+                try:
+                    expected += written_power(written, levels)
+                except CheckError as error:
+                    lines.append(f"FAIL {name}: illegal combination not covered once: {error}")
+                    return lines
+        expected /= counted
+        found = figures[name]
+        ok = abs(found - expected) <= max(RELATIVE * abs(expected), bound_w)
+        lines.append(f"{'pass' if ok else 'FAIL'} {name}: OpenSTA {found:.6g} W, expected {expected:.6g} W "
+                     f"({(found - expected) / expected:+.2%}; {counted - illegal} simulated states, "
+                     f"{illegal} illegal combinations at their written value)")
+    return lines
+
+
+def half_spaces(inputs: list[str]) -> dict[str, dict[str, int] | None]:
+    """OpenSTA's default duty 0.5, then each input held low and high with the others at 0.5."""
+    runs: dict[str, dict[str, int] | None] = {"duty 0.5": None}
+    for pin in inputs:
+        for level in (0, 1):
+            runs[f"duty 0.5, {pin}={level}"] = {pin: level}
+    return runs
+
+
+def check(cell: str, corner_name: str, kit: str, build: Path, bound_w: float) -> list[str]:
+    from ampel.checks.raw import raw_static_powers
+    from ampel.pad import load_pad
+    pad = load_pad(cell)
+    library = build / "cells" / corner_name / f"{cell}.lib"
+    if not library.exists():
+        raise CheckError(f"{library} does not exist")
+    simulated = raw_static_powers(pad, corner_name, kit, build)
+    return compare(library, cell, pad.logic_inputs, simulated, bound_w,
+                   build / "checks" / corner_name / cell / "sta_leakage")
+
+
+def main(args) -> int:
+    from ampel.spec import limits
+    return report("sta-leakage", args, lambda: check(args.cell, args.corner, args.kit, args.build,
+                                                      limits()["bounds"]["leakage_w"]))

@@ -1,0 +1,138 @@
+"""Leakage classes and their partition"""
+
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+from ampel.logic import evaluate
+from ampel.measure import MeasureError
+from ampel.measure.function import minimise
+
+CLASS_FRACTION = 0.05
+
+# OpenSTA 3.1.0 charges cell_leakage_power wherever a pin's group is zero or
+# negative, so such a share is moved to the class's largest share and the pin
+# keeps this token, taken from that same share to keep the total.
+TOKEN_W = 1e-15
+
+
+@dataclass
+class LeakageClass:
+    members: list[tuple]
+    when: str = ""
+    power_w: float = 0.0
+    least_w: float = 0.0
+    greatest_w: float = 0.0
+    shares: dict[str, float] = field(default_factory=dict)
+    folded: list[str] = field(default_factory=list)
+
+    @property
+    def spread(self) -> float:
+        """Members' range over the class mean."""
+        return (self.greatest_w - self.least_w) / abs(self.power_w) if self.power_w else 0.0
+
+
+def agree(a: float, b: float, bound_w: float, fraction: float = CLASS_FRACTION) -> bool:
+    """Within the fraction of the smaller magnitude, or within the absolute bound."""
+    return abs(a - b) <= max(fraction * min(abs(a), abs(b)), bound_w)
+
+
+def group_states(powers: dict[tuple, float], bound_w: float) -> list[list[tuple]]:
+    """Classes of states, each opened by its least member and closed at the first state that disagrees with it."""
+    ordered = sorted(powers, key=lambda key: (powers[key], key))
+    classes: list[list[tuple]] = []
+    for key in ordered:
+        if classes and agree(powers[classes[-1][0]], powers[key], bound_w):
+            classes[-1].append(key)
+        else:
+            classes.append([key])
+    return classes
+
+
+def partition(names: list[str], classes: list[list[tuple]], last: int) -> list[str]:
+    """One `when` per class, together covering every combination of the inputs exactly once.
+
+    Classes are minimised in order with the unassigned illegal combinations as
+    don't-cares; each takes the illegal ones its expression covers. The class
+    at index `last` goes last and takes every illegal one still free.
+    """
+    legal = {key for members in classes for key in members}
+    space = list(itertools.product((0, 1), repeat=len(names)))
+    if len(legal) != sum(len(members) for members in classes) or not legal <= set(space):
+        raise MeasureError("leakage classes overlap or name states outside the input space")
+    free = [key for key in space if key not in legal]
+    order = [index for index in range(len(classes)) if index != last] + [last]
+    whens: dict[int, str] = {}
+    for index in order:
+        members = set(classes[index])
+        taken = [key for key in space if key not in legal and key not in free]
+        table = {key: int(key in members) for key in legal}
+        table.update(dict.fromkeys(taken, 0))
+        if index == last:
+            table.update(dict.fromkeys(free, 1))
+            free = []
+        whens[index] = minimise(names, table, free)
+        covered = {key for key in free if evaluate(whens[index], dict(zip(names, key)))}
+        free = [key for key in free if key not in covered]
+    return [whens[index] for index in range(len(classes))]
+
+
+def class_shares(members: list[tuple], by_pg: dict[tuple, dict[str, float]], carried: list[str]) -> dict[str, float]:
+    """Mean share of each carried power pg pin, with every other pin's share added to the largest."""
+    shares = {pg: 0.0 for pg in carried}
+    loose = 0.0
+    for key in members:
+        for pg, power in by_pg[key].items():
+            if pg in shares:
+                shares[pg] += power / len(members)
+            else:
+                loose += power / len(members)
+    if not shares:
+        raise MeasureError("no power pg pin carries leakage")
+    largest = max(sorted(shares), key=lambda pg: shares[pg])
+    shares[largest] += loose
+    return shares
+
+
+def settle_shares(shares: dict[str, float]) -> tuple[dict[str, float], list[str]]:
+    """Move shares at or below zero to the largest, leaving the token; the total is kept."""
+    largest = max(sorted(shares), key=lambda pg: shares[pg])
+    settled, folded = dict(shares), []
+    for pg in sorted(shares):
+        if pg != largest and settled[pg] <= 0.0:
+            settled[largest] += settled[pg] - TOKEN_W
+            settled[pg] = TOKEN_W
+            folded.append(pg)
+    if settled[largest] <= 0.0:
+        raise MeasureError(f"class total {sum(shares.values()):.4g} W leaves no positive share for {largest}")
+    return settled, folded
+
+
+def leakage_classes(names: list[str], statics: dict[tuple, dict], power_pins: list[str], base: tuple,
+                    bound_w: float) -> list[LeakageClass]:
+    """Classes of the static sweep, their partition of the input space and their shares per power pg pin.
+
+    statics maps each legal combination of `names` to its `power` and `by_pg`
+    split. A power pg pin is carried when its mean share in some class is
+    above the bound; the shares of the others go to each class's largest.
+    """
+    if base not in statics:
+        raise MeasureError(f"the base state {base} is not in the static sweep")
+    powers = {key: entry["power"] for key, entry in statics.items()}
+    by_pg = {key: entry["by_pg"] for key, entry in statics.items()}
+    groups = group_states(powers, bound_w)
+    last = next(index for index, members in enumerate(groups) if base in members)
+    whens = partition(names, groups, last)
+
+    means = [{pg: sum(by_pg[key].get(pg, 0.0) for key in members) / len(members) for pg in power_pins}
+             for members in groups]
+    carried = [pg for pg in power_pins if any(mean[pg] > bound_w for mean in means)]
+    found = []
+    for members, when in zip(groups, whens):
+        total = sum(powers[key] for key in members) / len(members)
+        shares, folded = settle_shares(class_shares(members, by_pg, carried))
+        found.append(LeakageClass(members=sorted(members), when=when, power_w=total,
+                                  least_w=min(powers[key] for key in members),
+                                  greatest_w=max(powers[key] for key in members), shares=shares, folded=folded))
+    return found

@@ -1,0 +1,139 @@
+"""OpenSTA leakage check tests"""
+
+from pathlib import Path
+
+import pytest
+
+from ampel.checks import CheckError
+from ampel.checks.sta_leakage import compare, parse_report, partition_faults, written_leakage
+from ampel.liberty.reader import read_library
+
+CASES = Path(__file__).parent / "cases"
+INPUTS = ["A", "B"]
+BOUND = 1e-11
+
+# VDD and VDDQ each partition on A; the states draw 110 nW with A high, 25 nW with A low
+GOOD = [("A", "VDD", 100), ("!A", "VDD", 20), ("A", "VDDQ", 10), ("!A", "VDDQ", 5)]
+SIMULATED = {(0, 0): 25e-9, (0, 1): 25e-9, (1, 0): 110e-9, (1, 1): 110e-9}
+
+
+def report(step):
+    print(f"check sta-leakage: {step}")
+
+
+def library(tmp_path, groups, fallback=1000):
+    text = (CASES / "two_input_leakage.lib").read_text()
+    body = "\n".join(f'    leakage_power () {{\n      when : "{when}";\n      related_pg_pin : {pg};\n'
+                     f'      value : {value};\n    }}' for when, pg, value in groups)
+    text = text.replace("/* LEAKAGE */", body.strip()).replace("cell_leakage_power : 1000;",
+                                                                f"cell_leakage_power : {fallback};")
+    path = tmp_path / "two_input.lib"
+    path.write_text(text)
+    return path
+
+
+def run(tmp_path, groups, simulated=SIMULATED, sta="sta", fallback=1000):
+    return compare(library(tmp_path, groups, fallback), "T", INPUTS, simulated, BOUND, tmp_path / "sta", sta)
+
+
+def failed(lines):
+    return [line for line in lines if line.startswith("FAIL")]
+
+
+def test_partition_passes(tmp_path):
+    report("a partition on two power pins reads back as simulated")
+    lines = run(tmp_path, GOOD)
+    assert lines and not failed(lines)
+    assert any("at !A & !B: OpenSTA 2.5e-08 W" in line for line in lines)
+    assert any("at A & !B: OpenSTA 1.1e-07 W" in line for line in lines)
+
+
+def test_ground_group_fails(tmp_path):
+    report("the VDDQ share written under the ground pin VSS fails")
+    lines = run(tmp_path, [(w, "VSS" if pg == "VDDQ" else pg, v) for w, pg, v in GOOD])
+    assert any("ground pg pin VSS" in line for line in failed(lines))
+    assert any(line.startswith("FAIL class") for line in lines)
+
+
+def test_gap_charges_fallback_and_fails(tmp_path):
+    report("VDD without its !A group: OpenSTA charges cell_leakage_power there")
+    lines = run(tmp_path, [g for g in GOOD if g[:2] != ("!A", "VDD")])
+    assert any(line.startswith("FAIL partition VDD: 0 groups") for line in lines)
+    assert any(line.startswith("FAIL duty 0.5") for line in lines)
+
+
+def test_gap_with_zero_group_fails(tmp_path):
+    report("a group of 0 nW is a gap to OpenSTA 3.1.0")
+    lines = run(tmp_path, [("!A", "VDD", 0) if g[:2] == ("!A", "VDD") else g for g in GOOD],
+                {(0, 0): 5e-9, (0, 1): 5e-9, (1, 0): 110e-9, (1, 1): 110e-9})
+    assert any(line.startswith("FAIL class") and "at !A & !B" in line for line in lines)
+
+
+def test_overlap_fails(tmp_path):
+    report("a third VDD group on A & B overlaps")
+    lines = run(tmp_path, GOOD + [("A & B", "VDD", 7)])
+    assert any(line.startswith("FAIL partition VDD: 2 groups") for line in lines)
+
+
+def test_missing_sta_fails(tmp_path):
+    report("no OpenSTA on PATH")
+    with pytest.raises(CheckError, match="not on PATH"):
+        run(tmp_path, GOOD, sta="nosta-ampel")
+
+
+def test_unparsed_line_fails(tmp_path):
+    report("a report line that is not part of a power report")
+    fake = tmp_path / "fake_sta"
+    fake.write_text("#!/bin/sh\necho 'ampel-run duty 0.5'\necho 'Warning: no leakage here'\n")
+    fake.chmod(0o755)
+    with pytest.raises(CheckError, match="not part of a power report"):
+        run(tmp_path, GOOD, sta=str(fake))
+
+
+def test_garbled_figure_fails():
+    report("a garbled leakage figure and a missing run")
+    with pytest.raises(CheckError, match="not a number"):
+        parse_report("ampel-run duty 0.5\n 0.0 0.0 1.2x-09 1.2e-09 dut\n", ["duty 0.5"])
+    with pytest.raises(CheckError, match="no leakage for class 1"):
+        parse_report("ampel-run duty 0.5\n 0.0 0.0 1.2e-09 1.2e-09 dut\n", ["duty 0.5", "class 1"])
+
+
+def test_missing_state_fails(tmp_path):
+    report("no simulated state under a written class")
+    with pytest.raises(CheckError, match="no simulated state"):
+        run(tmp_path, GOOD, {(0, 0): 25e-9, (0, 1): 25e-9})
+
+
+def test_partition_faults_gap_and_overlap(tmp_path):
+    report("the project's evaluator finds the gap and the overlap")
+    good = written_leakage(read_library(library(tmp_path, GOOD)), "T")
+    assert partition_faults(good, INPUTS) == []
+    gap = written_leakage(read_library(library(tmp_path, GOOD[1:])), "T")
+    assert len(partition_faults(gap, INPUTS)) == 2
+    overlap = written_leakage(read_library(library(tmp_path, GOOD + [("B", "VDDQ", 1)])), "T")
+    assert len(partition_faults(overlap, INPUTS)) == 2
+
+
+def test_state_in_wrong_class_fails(tmp_path):
+    report("a state simulated at 60 nW written in the 110 nW class")
+    lines = run(tmp_path, GOOD, {(0, 0): 25e-9, (0, 1): 25e-9, (1, 0): 110e-9, (1, 1): 60e-9})
+    assert any(line.startswith("FAIL state 11 outside its class") for line in lines)
+
+
+@pytest.mark.parametrize("off", [((1, 0), (1, 1)), ((1, 1), (1, 0))])
+def test_worst_state_named_in_both_orders(tmp_path, off):
+    report(f"states {off[0]} 3 % and {off[1]} 1 % from what OpenSTA reads: the worst is {off[0]}")
+    simulated = dict(SIMULATED)
+    simulated[off[0]] = 110e-9 / 1.03
+    simulated[off[1]] = 110e-9 / 1.01
+    lines = run(tmp_path, GOOD, simulated)
+    summary = next(line for line in lines if line.startswith("pass all 4 legal states"))
+    assert summary.endswith("at " + "".join(map(str, off[0])))
+
+
+def test_spread_class_fails_member_comparison(tmp_path):
+    report("a class of 25 and 26 nW written at 25.5 nW: its nearest member is 2 % off, past the 1 % bound")
+    lines = run(tmp_path, [("A", "VDD", 100), ("!A", "VDD", 20.5), ("A", "VDDQ", 10), ("!A", "VDDQ", 5)],
+                {(0, 0): 25e-9, (0, 1): 26e-9, (1, 0): 110e-9, (1, 1): 110e-9})
+    assert any(line.startswith("FAIL class") and "at !A & !B" in line for line in lines)
+    assert any(line.startswith("pass all 4 legal states") for line in lines)

@@ -52,12 +52,15 @@ a row.
 | command | effect |
 |---|---|
 | `ampel netlist CELL` | writes `build/netlist/CELL.sp`, the pad's subcircuit closure with the mend rules applied |
-| `ampel characterise CELL --corner CORNER` | runs the pad's benches and writes `build/lib/CORNER/CELL.lib` and `build/results/CORNER/CELL.json` |
-| `ampel check raw CELL` | recomputes one edge energy and one static power from the raw ngspice charges |
-| `ampel check static CELL` | re-simulates the state that each written `leakage_power` names |
-| `ampel check hand CELL` | the pull-up state against V^2/R and a falling edge's ground charge against C V |
+| `ampel characterise CELL --corner CORNER` | runs the pad's benches and writes `build/cells/CORNER/CELL.lib` (or `--output FILE`) and `build/results/CORNER/CELL.json` |
+| `ampel check raw CELL` | recomputes one edge energy and one leakage class from the raw ngspice charges |
+| `ampel check static CELL` | re-simulates two states of each written leakage class |
+| `ampel check sta-leakage CELL` | OpenSTA's `report_power` leakage of the pad against the simulated static power, per class and at duty 0.5 |
+| `ampel check hand CELL` | the pull-up state against V^2/R (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
+| `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` |
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
-| `make checks` | both checks on the CI sample |
+| `make checks` | every check above on the CI sample |
+| `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2 pad at tt |
 | `make signoff` | `signoff run signoff/sample.toml` |
 | `ampel merge`, `subset`, `scale`, `edit` | Liberty edits on whole files (*Liberty commands*) |
 | `make roundtrip` | reads, writes and reads back every kit sky130_fd_io Liberty, with OpenSTA and liberty-parser on each copy |
