@@ -8,8 +8,9 @@ INSTALLED = build/.installed
 
 .PHONY: sample samples test checks roundtrip signoff clean install
 
-# install the package and its test extra once
-$(INSTALLED):
+# install the package and its test extra, again whenever a source or data file changes
+SOURCES := pyproject.toml $(shell find ampel pads decks spec -type f -not -name '*.pyc' 2>/dev/null)
+$(INSTALLED): $(SOURCES)
 	$(PYTHON) -m pip install --quiet ".[test]"
 	mkdir -p build && touch $@
 

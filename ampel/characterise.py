@@ -11,7 +11,7 @@ from ampel.bench.render import Bench, capacitance_decks, edge_decks, static_deck
 from ampel.bench.runner import BUILD, run_all
 from ampel.kit.corners import corner as corner_named, fd_io_spice, kit_path
 from ampel.kit.header import kit_header
-from ampel.kit.netlist import prepare
+from ampel.kit.netlist import kit_ports, prepare
 from ampel.measure import MeasureError
 from ampel.measure.capacitance import pin_capacitance
 from ampel.measure.energy import edge_energy
@@ -20,7 +20,8 @@ from ampel.measure.function import level, minimise
 from ampel.measure.leakage import leakage_classes
 from ampel.measure.static import check_steady, leakage_by_pg_pin, static_power
 from ampel.measure.timing import delay_and_slew
-from ampel.pad import Pad, load_pad
+from ampel.kit.verilog import port_directions
+from ampel.pad import Pad, check_ports, load_pad
 from ampel.spec import limits
 
 
@@ -132,18 +133,29 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacita
                 rise_power=[p["power_r"] for p in points], fall_power=[p["power_f"] for p in points])
 
 
+def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
+    """Arcs and input pin tables of the pad file that the CI sample does not run."""
+    kept = [(arc.related, arc.pin, tuple(sorted(arc.levels.items()))) for arc in sampled.arcs]
+    left = [dict(kind="arc", name=f"{arc.related} to {arc.pin} when {whole.when(arc.levels, list(arc.levels))}")
+            for arc in whole.arcs if (arc.related, arc.pin, tuple(sorted(arc.levels.items()))) not in kept]
+    pins = [entry.pin for entry in sampled.input_power]
+    return left + [dict(kind="input_power", name=entry.pin) for entry in whole.input_power if entry.pin not in pins]
+
+
 PARTS = ("arcs", "inputs")
 
 
 def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path = BUILD, reltol: dict | None = None,
                  parts: tuple[str, ...] = PARTS, tag: str = "", sample: bool = False) -> dict:
-    pad = load_pad(cell)
-    if sample:
-        pad = pad.sampled()
+    whole = load_pad(cell)
+    cell = whole.cell
+    pad = whole.sampled() if sample else whole
+    check_ports(pad, kit_ports(cell, fd_io_spice(kit)), port_directions(cell, kit))
     corner = corner_named(corner_name)
     header = kit_header(corner_name, kit)
     netlist = prepare_netlist(cell, kit, build)
     bench = Bench(pad, corner, netlist, header, kit, **(reltol or {}))
+    left_out = sample_left_out(whole, pad) if sample else []
     time_unit = header.time_unit_s
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
 
@@ -237,7 +249,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
                for result in group for meta, values in zip(result.deck.points, result.values)
                if values.get("retries")]
 
-    report = dict(cell=cell, corner=corner_name, retried=retried, kit=kit, sample=sample, temperature=corner.temperature,
+    report = dict(cell=cell, corner=corner_name, retried=retried, left_out=left_out, kit=kit, sample=sample, temperature=corner.temperature,
                   functions=functions, states=states, leakage=leakage,
                   base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs, capacitance=capacitance, misses=misses,
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,

@@ -8,8 +8,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ampel.logic import evaluate
-
-PADS = Path(__file__).resolve().parent.parent / "pads"
+from ampel.resources import pads_folder
 
 
 class PadError(ValueError):
@@ -92,59 +91,232 @@ class Pad:
         return " & ".join(name if levels[name] else f"!{name}" for name in names)
 
 
-def _require(table: dict, key: str, where: str):
+KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capacitance", "settle_ns", "legal",
+              "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power"}
+PG_TYPES = ("primary_power", "primary_ground")
+DIRECTIONS = ("input", "output", "inout")
+PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog"}
+
+
+class _Source:
+    """Lines of a pad file, to name the line of a key in an error."""
+
+    def __init__(self, path: Path, text: str):
+        self.path = path
+        self.sections: list[tuple[str | None, int, int]] = []
+        self.lines = text.splitlines()
+        counts: dict[str, int] = {}
+        self.sections.append((None, 0, 1))
+        for number, line in enumerate(self.lines, 1):
+            header = line.strip()
+            if header.startswith("[[") and header.endswith("]]"):
+                name = header[2:-2].strip()
+                self.sections.append((name, counts.get(name, 0), number))
+                counts[name] = counts.get(name, 0) + 1
+            elif header.startswith("[") and header.endswith("]"):
+                self.sections.append((header[1:-1].strip(), 0, number))
+
+    def line(self, key: str | None, table: str | None = None, index: int = 0) -> int:
+        """Line of `key` in the table (or the index-th entry of an array of tables); the table's header otherwise."""
+        for position, (name, entry, first) in enumerate(self.sections):
+            if name != table or entry != index:
+                continue
+            last = self.sections[position + 1][2] if position + 1 < len(self.sections) else len(self.lines) + 1
+            for number in range(first, last):
+                text = self.lines[number - 1].split("#", 1)[0]
+                if key and (text.lstrip().startswith(f"{key} ") or text.lstrip().startswith(f"{key}=")
+                            or f" {key} =" in text or f"{{{key} =" in text or f"{{ {key} =" in text):
+                    return number
+            return first
+        return 1
+
+    def error(self, message: str, key: str | None = None, table: str | None = None, index: int = 0) -> PadError:
+        label = ".".join(part for part in (f"{table}[{index}]" if table in ("arc", "state", "input_power") else table,
+                                           key) if part)
+        return PadError(f"{self.path}:{self.line(key, table, index)}: {label or 'file'}: {message}")
+
+
+def _require(table: dict, key: str, source: _Source, section: str | None = None, index: int = 0):
     if key not in table:
-        raise PadError(f"{where}: missing '{key}'")
+        raise source.error(f"missing '{key}'", key, section, index)
     return table[key]
 
 
+def _numbers(values, key: str, source: _Source, section: str, index: int, least: float = 0.0) -> list[float]:
+    """A rising list of numbers above `least`."""
+    try:
+        numbers = [float(value) for value in values]
+    except (TypeError, ValueError):
+        raise source.error(f"{values!r} is not a list of numbers", key, section, index) from None
+    if not numbers:
+        raise source.error("is empty", key, section, index)
+    if any(number <= least for number in numbers):
+        raise source.error(f"{values} holds a value at or below {least:g}", key, section, index)
+    if sorted(set(numbers)) != numbers:
+        raise source.error(f"{values} does not rise", key, section, index)
+    return numbers
+
+
+def _positive(value, key: str, source: _Source, section: str | None = None, index: int = 0,
+              allow_zero: bool = False) -> float:
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise source.error(f"{value!r} is not a number", key, section, index) from None
+    if number < 0 or (number == 0 and not allow_zero) or number != number:
+        raise source.error(f"{value!r} must be {'zero or more' if allow_zero else 'above zero'}", key, section,
+                           index)
+    return number
+
+
 def load_pad(cell_or_path: str | Path) -> Pad:
+    """Read a pad file and check it: known keys and pins, directions, levels, numbers in range."""
     path = Path(cell_or_path)
     if not path.suffix:
-        path = PADS / f"{cell_or_path}.toml"
+        path = pads_folder() / f"{cell_or_path}.toml"
     if not path.exists():
         raise FileNotFoundError(f"pad file {path} does not exist")
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    where = str(path)
+    text = path.read_text()
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise PadError(f"{path}: not valid TOML: {error}") from None
+    source = _Source(path, text)
+    for key in data:
+        if key not in KNOWN_KEYS:
+            raise source.error("is not a pad file key", key)
 
-    pins = _require(data, "pins", where)
+    # supplies and pins
+    supplies = _require(data, "supplies", source)
+    for name, kind in supplies.items():
+        if kind not in PG_TYPES:
+            raise source.error(f"pg_type {kind!r} is not one of {', '.join(PG_TYPES)}", name, "supplies")
+    pins = _require(data, "pins", source)
     for name, pin in pins.items():
+        if not isinstance(pin, dict):
+            raise source.error("must be a table of direction, power and ground", name, "pins")
         for key in ("direction", "power", "ground"):
-            _require(pin, key, f"{where}: pin {name}")
-    supplies = _require(data, "supplies", where)
-    for name, pin in pins.items():
-        for key in ("power", "ground"):
-            if pin[key] not in supplies:
-                raise PadError(f"{where}: pin {name} names supply {pin[key]}, which is not a supply")
+            if key not in pin:
+                raise source.error(f"missing '{key}'", name, "pins")
+        unknown = sorted(set(pin) - PIN_KEYS)
+        if unknown:
+            raise source.error(f"unknown key {', '.join(unknown)}", name, "pins")
+        if pin["direction"] not in DIRECTIONS:
+            raise source.error(f"direction {pin['direction']!r} is not one of {', '.join(DIRECTIONS)}", name, "pins")
+        for key, kind in (("power", "primary_power"), ("ground", "primary_ground")):
+            if supplies.get(pin[key]) != kind:
+                raise source.error(f"{key} {pin[key]!r} is not a {kind} supply", name, "pins")
+    open_pins = list(data.get("open", []))
+    for name in open_pins:
+        if name in supplies:
+            raise source.error(f"{name} is open, yet also a supply", "open")
+    held = [name for name, pin in pins.items() if pin["direction"] in ("input", "inout") and name not in open_pins]
 
-    base = _require(data, "base", where)
-    known = set(pins)
+    def names(key: str, allowed: list[str], what: str) -> list[str]:
+        found = list(_require(data, key, source))
+        for name in found:
+            if name not in allowed:
+                raise source.error(f"{name} is not {what}", key)
+        return found
 
-    def checked(levels: dict, context: str) -> dict[str, int]:
+    logic_inputs = names("logic_inputs", held, "an input or inout pin")
+    outputs = names("outputs", [name for name, pin in pins.items() if pin["direction"] == "output"], "an output pin")
+    order = names("order", held, "an input or inout pin")
+    capacitance = list(data.get("capacitance", []))
+    for name in capacitance:
+        if name not in held:
+            raise source.error(f"{name} is not an input or inout pin", "capacitance")
+
+    def checked(levels, section: str | None, index: int = 0, key: str = "levels") -> dict[str, int]:
+        if not isinstance(levels, dict):
+            raise source.error("must be a table of pin levels", key, section, index)
         for name, level in levels.items():
-            if name not in known:
-                raise PadError(f"{where}: {context} names pin {name}, which the pad does not have")
-            if level not in (0, 1):
-                raise PadError(f"{where}: {context} sets {name} to {level}, not 0 or 1")
+            if name not in pins:
+                raise source.error(f"names pin {name}, which the pad does not have", key, section, index)
+            if name not in held:
+                raise source.error(f"sets {name}, which no bench source holds", key, section, index)
+            if level not in (0, 1) or isinstance(level, bool):
+                raise source.error(f"sets {name} to {level!r}, not 0 or 1", key, section, index)
         return dict(levels)
 
-    checked(base, "base")
-    states = [State(_require(s, "name", where), checked(_require(s, "levels", where), f"state {s['name']}"))
-              for s in data.get("state", [])]
+    # held levels
+    base = _require(data, "base", source)
+    if not isinstance(base, dict):
+        raise source.error("must be a table of pin levels", None, "base")
+    for name, level in base.items():
+        if name not in held:
+            raise source.error(f"{name} is not a held input or inout pin of the pad", name, "base")
+        if level not in (0, 1) or isinstance(level, bool):
+            raise source.error(f"sets {name} to {level!r}, not 0 or 1", name, "base")
+    missing = [name for name in held if name not in base]
+    if missing:
+        raise source.error(f"no base level for {', '.join(missing)}", None, "base")
+
+    legal = str(data.get("legal", "1"))
+    try:
+        evaluate(legal, dict.fromkeys(pins, 0))
+    except ValueError as error:
+        raise source.error(str(error), "legal") from None
+
+    # states, arcs and input pins
+    states = []
+    for index, entry in enumerate(data.get("state", [])):
+        states.append(State(str(_require(entry, "name", source, "state", index)),
+                            checked(_require(entry, "levels", source, "state", index), "state", index)))
     arcs = []
-    for entry in data.get("arc", []):
-        arc = Arc(entry["related"], entry["pin"], checked(entry.get("levels", {}), f"arc {entry['related']}"),
-                  [float(v) for v in entry["slews"]], [float(v) for v in entry["loads"]], float(entry["window_ns"]))
-        if sorted(arc.slews) != arc.slews or sorted(arc.loads) != arc.loads:
-            raise PadError(f"{where}: arc {arc.related} to {arc.pin}: grid indices must rise")
-        arcs.append(arc)
-    inputs = [InputPower(e["pin"], checked(e.get("levels", {}), f"input_power {e['pin']}"),
-                         [float(v) for v in e["slews"]], float(e["window_ns"])) for e in data.get("input_power", [])]
+    for index, entry in enumerate(data.get("arc", [])):
+        related = _require(entry, "related", source, "arc", index)
+        pin = _require(entry, "pin", source, "arc", index)
+        if related not in logic_inputs:
+            raise source.error(f"{related} is not a logic input", "related", "arc", index)
+        if pin not in outputs:
+            raise source.error(f"{pin} is not an output", "pin", "arc", index)
+        arcs.append(Arc(related, pin, checked(entry.get("levels", {}), "arc", index),
+                        _numbers(_require(entry, "slews", source, "arc", index), "slews", source, "arc", index),
+                        _numbers(_require(entry, "loads", source, "arc", index), "loads", source, "arc", index),
+                        _positive(_require(entry, "window_ns", source, "arc", index), "window_ns", source, "arc",
+                                  index)))
+    inputs = []
+    for index, entry in enumerate(data.get("input_power", [])):
+        pin = _require(entry, "pin", source, "input_power", index)
+        if pin not in held:
+            raise source.error(f"{pin} is not an input or inout pin", "pin", "input_power", index)
+        inputs.append(InputPower(pin, checked(entry.get("levels", {}), "input_power", index),
+                                 _numbers(_require(entry, "slews", source, "input_power", index), "slews", source,
+                                          "input_power", index),
+                                 _positive(_require(entry, "window_ns", source, "input_power", index), "window_ns",
+                                           source, "input_power", index)))
+
+    # CI sample
+    sample = data.get("sample", {})
+    for position in sample.get("arcs", []):
+        if not isinstance(position, int) or not 0 <= position < len(arcs):
+            raise source.error(f"arc position {position!r} is not one of 0 to {len(arcs) - 1}", "sample")
+    for name in sample.get("input_power", []):
+        if name not in [entry.pin for entry in inputs]:
+            raise source.error(f"{name} has no input_power entry", "sample")
+
     return Pad(
-        cell=_require(data, "cell", where), supplies=supplies, pins=pins, open=list(data.get("open", [])),
-        logic_inputs=list(_require(data, "logic_inputs", where)), outputs=list(_require(data, "outputs", where)),
-        order=list(_require(data, "order", where)), base=base, states=states, arcs=arcs, input_power=inputs,
-        capacitance=list(data.get("capacitance", [])), settle_ns=float(data.get("settle_ns", 600)),
-        peak_memory_mb=float(data.get("peak_memory_mb", 0)), legal=str(data.get("legal", "1")),
-        sample=dict(data.get("sample", {})), path=path)
+        cell=str(_require(data, "cell", source)), supplies=supplies, pins=pins, open=open_pins,
+        logic_inputs=logic_inputs, outputs=outputs, order=order, base=base, states=states, arcs=arcs,
+        input_power=inputs, capacitance=capacitance,
+        settle_ns=_positive(data.get("settle_ns", 600), "settle_ns", source),
+        peak_memory_mb=_positive(data.get("peak_memory_mb", 0), "peak_memory_mb", source, allow_zero=True),
+        legal=legal, sample=dict(sample), path=path)
+
+
+def check_ports(pad: Pad, ports: list[str], directions: dict[str, str] | None = None):
+    """The pad file against the prepared netlist's ports and, where given, the kit's port directions."""
+    source = _Source(pad.path, Path(pad.path).read_text())
+    for name in list(pad.pins) + list(pad.supplies) + pad.open:
+        if name not in ports:
+            table = "pins" if name in pad.pins else "supplies" if name in pad.supplies else None
+            raise source.error(f"{name} is not a port of {pad.cell} in the prepared netlist",
+                               name if table else "open", table)
+    for port in ports:
+        if port not in pad.pins and port not in pad.supplies and port not in pad.open:
+            raise source.error(f"port {port} of {pad.cell} is neither a pin, a supply nor open", None, "pins")
+    for name, direction in (directions or {}).items():
+        if name in pad.pins and pad.pins[name]["direction"] != direction:
+            raise source.error(f"direction {pad.pins[name]['direction']} where the kit's Verilog says {direction}",
+                               name, "pins")

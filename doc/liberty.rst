@@ -19,7 +19,8 @@ Edits
 -----
 
 Each edit reads and writes whole files, and the written file's first line
-names the command that made it.
+names the command that made it. A failed edit writes nothing, and its message
+starts with the file it read.
 
 .. list-table::
    :header-rows: 1
@@ -27,15 +28,30 @@ names the command that made it.
    * - command
      - effect
    * - ``ampel merge A.lib B.lib -o C.lib``
-     - one library with the cells of all inputs; every header statement must
-       agree, and a clash names the attribute and both values
+     - one library with the cells of all inputs; the merged file keeps each
+       input's leading comments, so a sample stays marked as one
    * - ``ampel subset IN.lib --cell NAME -o OUT.lib``
-     - the named cells with the library header
+     - the named cells with the library header, and only the templates and
+       bus types that those cells use
    * - ``ampel scale IN.lib --attribute KIND --factor F -o OUT.lib``
      - multiplies every table of a group kind (``rise_power``) or every simple
-       attribute of a name (``cell_leakage_power``), and nothing else
+       attribute of a name (``cell_leakage_power``), and nothing else; each
+       number keeps at least the significant digits it had (7 or more)
    * - ``ampel edit IN.lib --set PATH=VALUE -o OUT.lib``
-     - sets one simple attribute, adding it where it is absent
+     - sets one simple attribute, adding it where it is absent; an attribute
+       that Liberty does not define for that group is refused, with the
+       nearest known names, unless ``--new`` is given
+
+Merge pairs header statements by key, not by place. Simple attributes must
+agree by name, ``voltage_map`` lines by supply name, and groups such as
+``operating_conditions`` by kind and name. A ``voltage_map`` that only one
+input has is added, and ``date``, ``revision`` and ``comment`` are taken
+from the first input. ``define`` statements are keyed by the attribute and
+the group they define; equal ones are kept once, and a clash names both
+values. Of the 325 pairs of kit cell files at ``tt_tt_025C_1v80_3v30``, 52
+merge and 273 are refused for a real difference (such as ``nom_voltage``,
+``default_max_transition`` or a cell that both hold), each message naming
+both values (``tests/test_edit_kit.py``).
 
 For example, to double the rise energies of the sample, set a pin's load
 limit in the result, take one cell out of a kit file and merge a corner's

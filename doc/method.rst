@@ -14,9 +14,40 @@ You run one pad at one corner with::
     ampel characterise sky130_fd_io__top_xres4v2 --corner tt_tt_025C_1v80_3v30
 
 ``--sample`` limits the run to the CI sample that the pad file names. The
-run writes ``build/lib/CORNER/CELL.lib`` and ``build/results/CORNER/CELL.json``
-(every figure with the window and static power behind it), and prints each
-arc or table that it left out, with the reason.
+run writes ``build/cells/CORNER/CELL.lib`` (or the file that ``--output``
+names) and ``build/results/CORNER/CELL.json`` (every figure with the window
+and static power behind it). It prints each arc or table that it left out,
+with the reason, and says the same in the library's first lines: a
+``--sample`` library lists the arcs and input pins of the pad file that the
+sample does not run, and ``ampel merge`` carries those lines into the merged
+file. ``--jobs N`` caps the number of ngspice processes, which is otherwise
+one per core where memory allows.
+
+The pad files travel with the installed package, so ``ampel`` works from any
+folder. ``--pads DIR`` reads them from another folder, and a path to a pad
+file may stand in place of the pad's name.
+
+Pad files
+---------
+
+A pad file is checked before any deck is rendered, and an error names the
+file, the line and the key (for example ``pads/CELL.toml:34: arc[0].loads``).
+
+* Every key is one that the pad file format knows, and the file is valid TOML.
+* Every pin and supply is a port of the pad's subcircuit in the kit netlist,
+  every port is a pin, a supply or open, and every pin's direction is the one
+  that the kit's ``sky130_fd_io__blackbox_pp.v`` gives it.
+* Logic inputs, the static order and the capacitance pins are held inputs or
+  inouts, outputs are outputs, and every held pin has a base level of 0 or 1.
+* States, arcs and input pin tables name known pins at 0 or 1, their slews
+  and loads are above zero and rise, and windows, ``settle_ns`` and
+  ``peak_memory_mb`` are in range.
+* The ``legal`` expression reads, and the CI sample names existing arcs and
+  input pins.
+
+``ampel pad CELL`` runs these checks alone. When a deck fails, the runner's
+message leads with ngspice's own reason (such as "Timestep too small")
+ahead of the measurements that then had no value.
 
 What a run does
 ---------------

@@ -31,10 +31,17 @@ def test_supply_voltages():
 
 def test_unknown_corner():
     report("unknown corner")
-    with pytest.raises(KeyError) as caught:
+    with pytest.raises(ValueError) as caught:
         corner("xx_xx_000C_0v00_0v00")
-    assert "xx_xx_000C_0v00_0v00" in str(caught.value)
+    assert str(caught.value).startswith("unknown corner xx_xx_000C_0v00_0v00;")
     assert "tt_tt_025C_1v80_3v30" in str(caught.value)
+
+
+def test_unset_pdk_root(monkeypatch):
+    report("PDK_ROOT unset names what to set")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(FileNotFoundError, match="PDK_ROOT is not set"):
+        kit_path()
 
 
 def test_kit_files():
@@ -68,8 +75,6 @@ def test_missing_liberty():
 
 def test_pdk_root(monkeypatch, tmp_path):
     report("PDK_ROOT")
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    assert pdk_root() == Path("/opt/pdk")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     assert pdk_root() == tmp_path
     with pytest.raises(FileNotFoundError, match=str(tmp_path / "sky130A")):

@@ -128,3 +128,25 @@ def test_missing_last_time_fails(tmp_path):
     deck = Deck("edge", "test", (CASES / "rc_deck.sp").read_text(), [], [dict(point=0, tstop_ns=20.0)], [["q"]])
     with pytest.raises(DeckError, match="stopped at 0 s"):
         run_all([deck], build=tmp_path)
+
+
+def test_ngspice_reason_leads_the_message():
+    print("runner: 'Timestep too small' leads the message ahead of the measures that failed after it")
+    messages = "\n".join([" meas tran tin_f when v(a)=1.65 fall=1 failed!"] * 8 +
+                         ["doAnalyses: TRAN:  Timestep too small; time = 2.02e-06, timestep = 1.25e-20",
+                          "tran simulation(s) aborted"])
+    with pytest.raises(DeckError, match=r"ngspice: doAnalyses: TRAN:  Timestep too small.*; tran simulation"):
+        parse_output(_deck("", ["q"]), Path("d.sp"), "ampel point 0\n", messages)
+
+
+def test_jobs_cap_workers():
+    print("runner: --jobs 1 caps the workers at one, --jobs -1 is refused")
+    try:
+        runner.use_jobs(1)
+        assert runner.workers(0) == 1 and runner.workers(134) == 1
+        runner.use_jobs(0)
+        assert runner.workers(0) >= 1
+        with pytest.raises(ValueError, match="--jobs -1"):
+            runner.use_jobs(-1)
+    finally:
+        runner.use_jobs(0)

@@ -7,8 +7,8 @@ from pathlib import Path
 
 from ampel.kit.corners import Corner, models_lib
 from ampel.pad import Pad
+from ampel.resources import data_folder
 
-DECKS = Path(__file__).resolve().parents[2] / "decks"
 MAX_POINTS = 8
 RELTOL = "1e-4"
 
@@ -159,7 +159,7 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list
     order = [p for p in pad.order if p in held] + [p for p in held if p not in pad.order]
     tstop = 10.0 + 20.0 * len(order) + pad.settle_ns
     sources = bench.held_sources()
-    template = (DECKS / "static.sp").read_text()
+    template = (data_folder("decks") / "static.sp").read_text()
     decks = []
     for group in chunks(combos):
         lines, expected = [], []
@@ -219,7 +219,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     lead = 20.0
     tail = min(TAIL_NS, window_ns / 4)
     cap_scale = bench.header.capacitance_unit_f
-    template = (DECKS / "edge.sp").read_text()
+    template = (data_folder("decks") / "edge.sp").read_text()
     points = [(slew, load) for slew in slews for load in (loads or [0.0])]
     decks = []
     for group in chunks(points):
@@ -333,7 +333,7 @@ def _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, 
 # capacitance bench
 def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2.0, settle: float = 8.0) -> list[Deck]:
     pad = bench.pad
-    template = (DECKS / "capacitance.sp").read_text()
+    template = (data_folder("decks") / "capacitance.sp").read_text()
     held_all = pad.held_pins()
     decks = []
     for pin in pins:

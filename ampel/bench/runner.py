@@ -81,8 +81,7 @@ def parse_output(deck: Deck, path: Path, output: str, messages: str = "") -> lis
             if not math.isfinite(number):
                 raise DeckError(f"{path}: point {current}: {name} = {text!r} is not a number")
             values[current][name] = number
-    errors = [line.strip() for line in (messages or output).splitlines()
-              if re.search(r"^error|failed|aborted|timestep too small|interrupted|condition met", line.strip(), re.I)]
+    errors = ngspice_errors(messages or output)
     for index, (names, found) in enumerate(zip(deck.expected, values)):
         missing = [name for name in names if name not in found]
         if missing:
@@ -96,6 +95,19 @@ def parse_output(deck: Deck, path: Path, output: str, messages: str = "") -> lis
             raise DeckError(f"{path}: point {index} stopped at {found.get('tlast', 0.0):.6g} s of {end:g} ns "
                             f"after {found.get('retries', 0):g} retries: ngspice: {message}")
     return values
+
+
+SEVERE = re.compile(r"timestep too small|aborted|singular matrix|no convergence|stepping failed|error on line|"
+                    r"could not find|unknown subckt|too few nodes|interrupted", re.I)
+NOTED = re.compile(r"^error|failed|condition met", re.I)
+
+
+def ngspice_errors(messages: str) -> list[str]:
+    """ngspice's own error lines, the ones that stop a run ahead of a measure that then fails."""
+    lines = [line.strip() for line in messages.splitlines() if line.strip()]
+    severe = [line for line in lines if SEVERE.search(line)]
+    noted = [line for line in lines if NOTED.search(line) and line not in severe]
+    return list(dict.fromkeys(severe + noted))
 
 
 def _failed_instance(output: str) -> str | None:
@@ -126,7 +138,7 @@ def run_deck(deck: Deck, key: str, folder: Path) -> tuple[list[dict[str, float]]
     if instance:
         raise DeckError(f"{path}: instance {instance} fails in ngspice and no mend rule covers it")
     if returncode != 0:
-        tail = " | ".join(messages.strip().splitlines()[-4:])
+        tail = " | ".join(ngspice_errors(messages)[:4] or messages.strip().splitlines()[-4:])
         raise DeckError(f"{path}: ngspice exited with {returncode}: {tail}")
     values = parse_output(deck, path, output, messages)
     return values, dict(cpu_s=usage.ru_utime + usage.ru_stime, peak_mb=usage.ru_maxrss / 1024)
@@ -159,8 +171,21 @@ def cache_write(key: str, cache: Path, deck: Deck, values: list[dict[str, float]
     temporary.replace(folder / "raw.csv")
 
 
+_jobs = 0
+
+
+def use_jobs(jobs: int):
+    """At most this many ngspice processes at once; 0 means one per core."""
+    global _jobs
+    if jobs < 0:
+        raise ValueError(f"--jobs {jobs}: give a count of processes, or 0 for one per core")
+    _jobs = jobs
+
+
 def workers(peak_memory_mb: float) -> int:
     cores = len(os.sched_getaffinity(0))
+    if _jobs:
+        cores = min(cores, _jobs)
     if peak_memory_mb <= 0:
         return cores
     available = 0

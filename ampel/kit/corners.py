@@ -6,7 +6,6 @@ import os
 from dataclasses import dataclass
 from pathlib import Path
 
-DEFAULT_PDK_ROOT = "/opt/pdk"
 DEFAULT_KIT = "sky130A"
 MODEL_TEMPERATURE_RANGE = (-40.0, 125.0)
 
@@ -47,7 +46,7 @@ CORNERS: dict[str, Corner] = {
 
 def corner(name: str) -> Corner:
     if name not in CORNERS:
-        raise KeyError(f"unknown corner {name!r}; known corners: {', '.join(CORNERS)}")
+        raise CornerError(f"unknown corner {name}; known corners: {', '.join(CORNERS)}")
     return CORNERS[name]
 
 
@@ -58,8 +57,16 @@ def temperature_note(temperature: float) -> str | None:
     return f"Temperature {temperature:g} C lies outside {low:g} C to {high:g} C, so the device models are extrapolated."
 
 
+class CornerError(ValueError):
+    pass
+
+
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise FileNotFoundError("PDK_ROOT is not set: set it to the folder that holds the sky130A kit, "
+                                "for example `export PDK_ROOT=/opt/pdk`")
+    return Path(root)
 
 
 def _existing(path: Path, what: str) -> Path:

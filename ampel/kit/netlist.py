@@ -56,6 +56,23 @@ def read_subcircuits(path: Path) -> dict[str, Subcircuit]:
     return subcircuits
 
 
+def subcircuit_ports(subcircuit: Subcircuit) -> list[str]:
+    tokens = subcircuit.lines[0].split()[2:]
+    for line in subcircuit.lines[1:]:
+        if not line.startswith("+"):
+            break
+        tokens += line[1:].split()
+    return [token for token in tokens if "=" not in token]
+
+
+def kit_ports(cell: str, spice: Path) -> list[str]:
+    """Ports of a pad's subcircuit in the kit netlist, which the prepared netlist keeps."""
+    subcircuit = read_subcircuits(spice).get(cell)
+    if subcircuit is None:
+        raise NetlistError(f"subcircuit {cell} is not in the kit netlist {spice}")
+    return subcircuit_ports(subcircuit)
+
+
 def instance_model(statement: str) -> str | None:
     """Subcircuit or model name of an X instance, the last token before parameters."""
     tokens = statement.split()

@@ -33,11 +33,15 @@ def format_group(group: Group) -> str:
     return "\n".join(_lines(group, 0)) + "\n"
 
 
-def write_library(library: Group, path: Path, first_line: str | None = None) -> Path:
+def write_library(library: Group, path: Path, first_line: str | list[str] | None = None) -> Path:
+    """Write the library, each line of first_line as a comment line ahead of it."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     text = format_group(library)
-    if first_line:
-        text = f"/* {first_line} */\n" + text
+    lines = [first_line] if isinstance(first_line, str) else list(first_line or [])
+    for line in reversed(lines):
+        if "*/" in line:
+            raise ValueError(f"comment line {line!r} would end the comment early")
+        text = f"/* {line} */\n" + text
     path.write_text(text)
     return path

@@ -11,7 +11,8 @@ AMPEL's own ngspice runs on the kit's transistor netlists with the models of
 ## Set-up
 
 On a fresh machine of the project's kind (Debian with ngspice, OpenSTA, Yosys
-and the sky130A PDK under `$PDK_ROOT`), two commands do all the set-up:
+and the sky130A PDK under `$PDK_ROOT`, which must be set, for example
+`export PDK_ROOT=/opt/pdk`), two commands do all the set-up:
 
 ```
 make sample     # installs the package, characterises the CI sample, writes its Liberty
@@ -24,7 +25,7 @@ it into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
 one of the kit's 627 sky130_fd_io Liberty files.
-A cold run takes about 3 minutes on 8 cores and 16 CPU minutes of ngspice
+A cold `make sample` takes about 5 minutes on 8 cores and 28 CPU minutes of ngspice
 (*CI budget* gives the measured figures); later runs read the raw
 measurements from `build/cache/` and take seconds.
 
@@ -49,26 +50,36 @@ a row.
 
 ## Commands
 
+`make` installs the `ampel` command, which carries the pad files, the deck
+templates and `spec/limits.toml`, so it works from any folder and writes its
+`build/` folder there. Options go before the command: `--build DIR` moves the
+build folder, `--pads DIR` reads pad files from another folder (a pad file's
+path may also stand in place of `CELL`), and `--jobs N` caps the ngspice
+processes, which are otherwise one per core.
+
 | command | effect |
 |---|---|
+| `ampel pad CELL` | checks the pad file against the kit netlist's ports and the kit Verilog's directions, in a second and before any run |
 | `ampel netlist CELL` | writes `build/netlist/CELL.sp`, the pad's subcircuit closure with the mend rules applied |
 | `ampel characterise CELL --corner CORNER` | runs the pad's benches and writes `build/cells/CORNER/CELL.lib` (or `--output FILE`) and `build/results/CORNER/CELL.json` |
 | `ampel check raw CELL` | recomputes one edge energy and one leakage class from the raw ngspice charges |
 | `ampel check static CELL` | re-simulates two states of each written leakage class |
 | `ampel check sta-leakage CELL` | OpenSTA's `report_power` leakage of the pad against the simulated static power, per class and at duty 0.5 |
 | `ampel check hand CELL` | the pull-up state against V^2/R (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
-| `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` |
+| `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` (`--pending FILE` from another folder) |
+| `ampel check side-states CELL --related PIN --library FILE` | the arcs from PIN at their first slew in every side state that their `when` leaves free, against the library |
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
 | `make checks` | every check above on the CI sample |
 | `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2 pad at tt |
 | `make signoff` | `signoff run signoff/sample.toml` |
-| `ampel merge`, `subset`, `scale`, `edit` | Liberty edits on whole files (*Liberty commands*) |
+| `ampel merge`, `subset`, `scale`, `edit` | Liberty edits on whole files; `edit --new` adds an attribute that Liberty does not define (*Liberty commands*) |
 | `make roundtrip` | reads, writes and reads back every kit sky130_fd_io Liberty, with OpenSTA and liberty-parser on each copy |
 
 CI (`.ci/run`) installs what it uses, runs `make test`, runs `make roundtrip`,
-builds the sample from a cold cache, runs `make checks` and `signoff run signoff/sample.toml`, prints
-`signoff/pending` and fails when signoff fails or when an accuracy check
-stands on the pending list.
+builds the sample from a cold cache, runs `make checks`, runs `ampel pad` and
+`ampel check arcs` with the installed command from an empty folder, runs
+`signoff run signoff/sample.toml`, prints `signoff/pending` and fails when
+signoff fails or when an accuracy check stands on the pending list.
 
 The user guide lives in `doc/`: *Characterising a pad* gives the method and
 its figures, *Liberty commands* the reader, the edits and the round trip,
