@@ -249,9 +249,10 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
                for result in group for meta, values in zip(result.deck.points, result.values)
                if values.get("retries")]
 
-    report = dict(cell=cell, corner=corner_name, retried=retried, left_out=left_out, kit=kit, sample=sample, temperature=corner.temperature,
+    report = dict(cell=cell, corner=corner_name, kit=kit, sample=sample, temperature=corner.temperature,
                   functions=functions, states=states, leakage=leakage,
-                  base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs, capacitance=capacitance, misses=misses,
+                  base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs,
+                  capacitance=capacitance, misses=misses, left_out=left_out, retried=retried,
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,
                              capacitance_f=header.capacitance_unit_f),
                   statics=[dict(levels=v["levels"], power_w=v["power"], outputs=v["outputs"], by_pg=v["by_pg"])

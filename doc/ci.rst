@@ -26,48 +26,60 @@ Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 
    * - row
      - budget
-     - 2 cores (CI run 2)
-     - 8 cores (CI run 1)
+     - 2 cores (CI run 6)
+     - 8 cores (CI run 5)
    * - install (packages already present)
      -
+     - 9 s
      - 10 s
-     - 8 s
    * - tests (``make test``)
      - 5 min
-     - 3 s
-     - 2 s
-   * - round trip (``make roundtrip``, added after runs 1 and 2)
+     - 9 s
+     - 6 s
+   * - round trip (``make roundtrip``)
      -
-     - 68 s (same clone as run 4, two cores)
-     - 23 s (CI run 4)
+     - 85 s
+     - 28 s
    * - sample, wall
      -
-     - 510 s
-     - 162 s
+     - 565 s
+     - 299 s
    * - sample, ngspice CPU
      - 40 CPU min
-     - 16.8 CPU min over 28 decks
-     - 16.4 CPU min over 28 decks
-   * - own checks
+     - 18.5 CPU min over 35 decks
+     - 27.5 CPU min over 35 decks
+   * - own checks (``make checks``)
      -
-     - 52 s
-     - 54 s
+     - 304 s
+     - 233 s
+   * - installed command from an empty folder
+     -
+     - 0 s
+     -
    * - signoff with its faults
      - 20 min
-     - 313 s
-     - 296 s
+     - 1544 s (25 min 44 s), over its row
+     - 1198 s
    * - whole run
      - 60 min
-     - 14 min 50 s
-     - 8 min 43 s
+     - 41 min 56 s
+     - about 30 min (sum of its rows)
 
-CI run 1 is ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the
-8-core development machine. CI run 2 is ``taskset -c 0,1 bash .ci/run`` in a
-fresh clone of commit 45191dc on the same machine, so the runner and signoff
-see two cores. CI run 4 is ``bash .ci/run`` with an empty HOME in a fresh
-clone of commit a7d97d4 on the 8-core machine, the first with the round
-trip; it took 9 min 26 s in all. All three ended in ``SIGNOFF PASS``. The peak resident memory of one
-ngspice process was 134 MB.
+CI run 5 is ``bash .ci/run`` with an empty HOME in a fresh clone of commit
+23c3481 on the 8-core development machine, while other work shared the
+machine. CI run 6 is ``taskset -c 0,1 bash .ci/run`` with an empty HOME in a
+fresh clone of commit 9c50996 on the same machine, so the runner and signoff
+see two cores. Both ended in ``SIGNOFF OPEN`` with only the rows of
+``signoff/pending`` open, and CI passed. The peak resident memory of one
+ngspice process was 134 MB. The CPU time of the same decks reads higher on
+the loaded 8-core machine than on two cores.
+
+signoff overruns its 20-minute row on two cores. Its arcs check took 1306 s,
+of which 10 minutes is its leakage run waiting out its time-out (the
+``tool:`` row for ``leakage/run`` on ``signoff/pending``), and the FILT_IN_H
+arc added side-state runs that retry after "Timestep too small" at 10 ps.
+The overrun stands on ``signoff/pending`` as ``ampel:budget/signoff``; the
+whole run stays inside 60 minutes.
 
 The static sweep is the largest share of the sample: at reltol 1e-4 it took
 53.6 CPU minutes, over the whole budget, and at reltol 1e-3 17 CPU minutes

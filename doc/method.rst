@@ -141,7 +141,19 @@ pin that carries a group.
    share, so the class total is kept.
 
 ``cell_leakage_power`` is the total of the pad's base state, for tools that
-read no ``when``. ``ampel characterise`` prints each class with its mean,
+read no ``when``.
+
+OpenSTA 3.1.0 takes a Verilog tie (``1'b1``, ``1'b0``) on a pad input as
+duty 0.5 wherever a ``when`` also names an input that is not tied, so a
+netlist that ties the pull-up off still reads half of the 2.29 mW pull-up
+class. Give every tied logic input its level with ``set_power_activity``
+before ``report_power``, for example::
+
+    set_power_activity -pins [get_pins reset_pad/DISABLE_PULLUP_H] -activity 0 -duty 1
+
+``report_power`` on ``tests/cases/one_pad.v`` then gives 2.279 nW, the
+classes' figure with PAD at duty 0.5, against 1.146 mW without it. The
+case stands on ``signoff/pending`` until OpenSTA reads the ties. ``ampel characterise`` prints each class with its mean,
 its spread (range over mean) and its number of states, and the results file
 lists the members.
 
@@ -303,7 +315,9 @@ states, FILT_IN_H and the two INP_SEL_H arcs (7 x 7 points each), the input
 pins' own tables and the pin capacitances. It also copies the CI sample's
 merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
 signoff holds against every CI build. Whole-pad run 1 is that target on the
-8-core development machine, on the tree of the commit that added it.
+8-core development machine, on the tree of commit 23c3481, with the CI
+sample's decks already in the cache (the CPU time below counts every deck of
+the run).
 
 .. list-table:: Whole-pad run 1
    :header-rows: 1
@@ -311,7 +325,9 @@ signoff holds against every CI build. Whole-pad run 1 is that target on the
    * - figure
      - value
    * - decks, ngspice CPU time
-     - 74 decks, 50.3 CPU min (static 15.8, edge 33.0, capacitance 1.6)
+     - 74 decks, 50.3 CPU min (static 15.8, edge 33.0, capacitance 1.6),
+       counted on the loaded 8-core machine, where the CI sample's decks
+       read 27.5 CPU min against 18.5 on two cores
    * - peak resident memory of one ngspice process
      - 135 MB
    * - points run again with a tenth of the largest step

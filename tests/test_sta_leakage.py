@@ -137,3 +137,32 @@ def test_spread_class_fails_member_comparison(tmp_path):
                 {(0, 0): 25e-9, (0, 1): 26e-9, (1, 0): 110e-9, (1, 1): 110e-9})
     assert any(line.startswith("FAIL class") and "at !A & !B" in line for line in lines)
     assert any(line.startswith("pass all 4 legal states") for line in lines)
+
+
+ROOT = Path(__file__).resolve().parent.parent
+TIED_ROW = "ampel:sta-leakage/tied-inputs"
+
+
+def test_tied_pad_in_a_netlist(tmp_path):
+    report("report_power on tests/cases/one_pad.v, whose pad has its logic inputs tied and PAD on a port")
+    import subprocess
+    from ampel.checks.sta_leakage import written_power
+    from ampel.pad import load_pad
+    from ampel.pending import rows
+    library = ROOT / "lib" / "sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib"
+    script = tmp_path / "tied.tcl"
+    script.write_text(f"read_liberty {library}\nread_verilog {CASES / 'one_pad.v'}\nlink_design one_pad\n"
+                      f"read_sdc {CASES / 'one_pad.sdc'}\nreport_power -instances [get_cells reset_pad] -digits 6\n")
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    found = float(done.stdout.strip().splitlines()[-1].split()[2])
+
+    # the ties of one_pad.v, PAD at OpenSTA's default duty 0.5
+    written = written_leakage(read_library(library), "sky130_fd_io__top_xres4v2")
+    tied = dict(INP_SEL_H=0, FILT_IN_H=0, ENABLE_H=1, ENABLE_VDDIO=1, EN_VDDIO_SIG_H=0, DISABLE_PULLUP_H=1)
+    expected = sum(written_power(written, {**tied, "PAD": pad}) for pad in (0, 1)) / 2
+    assert set(load_pad("sky130_fd_io__top_xres4v2").logic_inputs) == set(tied) | {"PAD"}
+    listed = TIED_ROW in {key for key, _ in rows((ROOT / "signoff" / "pending").read_text())}
+    missed = abs(found - expected) > 0.01 * expected
+    print(f"check sta-leakage: OpenSTA {found:.6g} W against {expected:.6g} W written for the tied state; "
+          f"{'missed' if missed else 'met'}, {'listed' if listed else 'not listed'} on signoff/pending")
+    assert missed == listed, f"{TIED_ROW} must stand on signoff/pending exactly while the figure is missed"

@@ -10,9 +10,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ampel.checks import CheckError, report
+from ampel.checks.raw import raw_static_powers
 from ampel.liberty import access
 from ampel.liberty.reader import read_library
 from ampel.liberty.tree import Group, unquote
+from ampel.pad import load_pad
+from ampel.spec import limits
 
 RELATIVE = 0.01
 CLASS_FRACTION = 0.05
@@ -34,7 +37,6 @@ class Written:
     cell: str
     groups: dict[str, list[tuple[access.When, float]]]
     ground: list[str]
-    fallback_w: float
 
 
 def leakage_unit(library: Group) -> float:
@@ -62,8 +64,7 @@ def written_leakage(library: Group, cell_name: str) -> Written:
             ground.append(f"{pg} when \"{condition.text}\"")
             continue
         groups.setdefault(pg, []).append((condition, float(value) * unit))
-    fallback = cell.attribute("cell_leakage_power")
-    return Written(cell_name, groups, ground, float(fallback) * unit if fallback is not None else 0.0)
+    return Written(cell_name, groups, ground)
 
 
 def partition_faults(written: Written, inputs: list[str]) -> list[str]:
@@ -263,8 +264,6 @@ def half_spaces(inputs: list[str]) -> dict[str, dict[str, int] | None]:
 
 
 def check(cell: str, corner_name: str, kit: str, build: Path, bound_w: float) -> list[str]:
-    from ampel.checks.raw import raw_static_powers
-    from ampel.pad import load_pad
     pad = load_pad(cell)
     library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
@@ -275,6 +274,5 @@ def check(cell: str, corner_name: str, kit: str, build: Path, bound_w: float) ->
 
 
 def main(args) -> int:
-    from ampel.spec import limits
     return report("sta-leakage", args, lambda: check(args.cell, args.corner, args.kit, args.build,
                                                       limits()["bounds"]["leakage_w"]))
