@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ampel.checks import CheckError, report
 from ampel.checks.raw import raw_static_powers
+from ampel.checks.static import CLASS_FRACTION, agree
 from ampel.liberty import access
 from ampel.liberty.reader import read_library
 from ampel.liberty.tree import Group, unquote
@@ -18,7 +19,6 @@ from ampel.pad import load_pad
 from ampel.spec import limits
 
 RELATIVE = 0.01
-CLASS_FRACTION = 0.05
 STA_RUNS = 256
 INSTANCE = "dut"
 MARK = "ampel-run"
@@ -220,7 +220,7 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
         error = abs(found - reference)
         if worst is None or error / abs(reference) > worst[0]:
             worst = (error / abs(reference), key, found, reference)
-        if error > max(CLASS_FRACTION * min(abs(found), abs(reference)), bound_w):
+        if not agree(found, reference, bound_w):
             outside.append(f"FAIL state {_bits(key)} outside its class: OpenSTA {found:.6g} W, "
                            f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
     lines += outside
@@ -229,7 +229,7 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
                      f"their simulation, worst {worst[0]:.2%} at {_bits(worst[1])}")
 
     # duty 0.5 on every input, then with one input held; each combination weighs alike
-    for name, held in half_spaces(inputs).items():
+    for name, held in spaces.items():
         expected, counted, illegal = 0.0, 0, 0
         for bits in itertools.product((0, 1), repeat=len(inputs)):
             levels = dict(zip(inputs, bits))
