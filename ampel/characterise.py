@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import json
+from types import SimpleNamespace
 from dataclasses import asdict
 from pathlib import Path
 
@@ -17,11 +18,12 @@ from ampel.measure.capacitance import pin_capacitance
 from ampel.measure.energy import edge_energy
 from ampel.logic import evaluate
 from ampel.measure.function import level, minimise
-from ampel.measure.leakage import leakage_classes
-from ampel.measure.static import check_steady, leakage_by_pg_pin, static_power
+from ampel.measure.leakage import leakage_classes, named_classes
+from ampel.measure.static import check_steady, leakage_by_pg_pin, port_powers, static_power
 from ampel.measure.timing import delay_and_slew
 from ampel.kit.verilog import port_directions
-from ampel.pad import Pad, check_ports, load_pad
+from ampel.pad import Mode, Pad, check_ports, load_pad, net
+from ampel.liberty.table import Table
 from ampel.spec import limits
 
 
@@ -57,19 +59,39 @@ def _input(bench: Bench, pin: str, edge: str, capacitance: dict, header, floor: 
 
 
 def _entered(pad: Pad, statics: dict, levels: dict[str, int]) -> float:
+    levels = pad.settled(levels)
     key = state_key(pad, levels)
     if key not in statics:
         raise MeasureError(f"entered state {pad.when(levels)} is not in the static sweep (not legal)")
     return statics[key]["power"]
 
 
-def _arc(pad: Pad, bench: Bench, arc, results, statics: dict, capacitance: dict, header, floor: float) -> dict:
+def _output_loads(arc, capacitance: dict) -> tuple[list[float], tuple[float, float]]:
+    """Net capacitance index of the arc's output, and the output's rise and fall capacitance."""
+    pin = capacitance.get(arc.pin)
+    rise, fall = (pin["rise"], pin["fall"]) if pin else (0.0, 0.0)
+    if arc.external and pin is None:
+        raise MeasureError(f"{arc.pin} has no measured capacitance to add to its external loads")
+    if arc.external:
+        own = (rise + fall) / 2
+        return [round(own + load, 6) for load in arc.loads], (rise, fall)
+    return list(arc.loads), (rise, fall)
+
+
+def _arc(pad: Pad, bench: Bench, arc, loads: list[float], results, statics: dict, capacitance: dict, header,
+         floor: float) -> list[dict]:
+    """The arc's tables, and those of every output measured in the same transient.
+
+    Energy is written once, on the arc's own output: it is the whole edge's
+    energy with every rising output's V C dV taken out.
+    """
     time_unit = header.time_unit_s
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
-    output_volts = bench.pin_high(arc.pin)
+    outputs = [(arc.pin, "", loads)] + [(name, f"{net(name).lower()}_", values) for name, values in arc.also.items()]
     points = []
     for result in results:
         for meta, values in zip(result.deck.points, result.values):
+            position = loads.index(meta["load"])
             point = dict(slew=meta["slew"], load=meta["load"], deck=result.key)
             for edge, after in (("r", 1), ("f", 0)):
                 levels = pad.full_levels(arc.levels)
@@ -78,34 +100,76 @@ def _arc(pad: Pad, bench: Bench, arc, results, statics: dict, capacitance: dict,
                 start = meta[f"start_{edge}"] * 1e-9
                 quiet = (meta[f"end_{edge}"] - meta["tail"]) * 1e-9
                 try:
-                    direction, delay, slew = delay_and_slew(values, edge, header.slew_derate, output_volts)
-                    energy = edge_energy(values, bench.held_volts(levels, (arc.related,)), edge, start, quiet,
-                                         entered, direction == "rise", output_volts,
-                                         meta["load"] * header.capacitance_unit_f,
+                    directions = {}
+                    for pin, prefix, index in outputs:
+                        direction, delay, slew = delay_and_slew(values, edge, header.slew_derate,
+                                                                bench.pin_high(pin), prefix)
+                        directions[pin] = direction
+                        point[f"{pin}:dir_{edge}"] = direction
+                        point[f"{pin}:delay_{edge}"] = delay / time_unit
+                        point[f"{pin}:slew_{edge}"] = slew / time_unit
+                    others = tuple((prefix, directions[pin] == "rise", bench.pin_high(pin),
+                                    index[position] * header.capacitance_unit_f)
+                                   for pin, prefix, index in outputs[1:])
+                    energy = edge_energy(values, bench.held_volts(levels, (arc.related, *[o[0] for o in outputs])),
+                                         edge, start, quiet, entered, directions[arc.pin] == "rise",
+                                         bench.pin_high(arc.pin), meta["load"] * header.capacitance_unit_f,
+                                         windows=meta.get("windows", 7), others=others,
                                          **_input(bench, arc.related, edge, capacitance, header, floor))
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}, load {meta['load']:g}: {error}") from None
-                point[f"dir_{edge}"] = direction
-                point[f"delay_{edge}"] = delay / time_unit
-                point[f"slew_{edge}"] = slew / time_unit
                 point[f"power_{edge}"] = energy.written / energy_unit
                 point[f"edge_{edge}"] = asdict(energy)
             points.append(point)
-    senses = {(p["dir_r"], p["dir_f"]) for p in points}
-    if senses == {("rise", "fall")}:
-        sense, rising, falling = "positive_unate", "r", "f"
-    elif senses == {("fall", "rise")}:
-        sense, rising, falling = "negative_unate", "f", "r"
-    else:
-        raise MeasureError(f"output directions {sorted(senses)} are not unate")
-    return dict(related=arc.related, pin=arc.pin, levels=arc.levels, when=pad.when(arc.levels, list(arc.levels)),
-                sense=sense, slews=arc.slews, loads=arc.loads, points=points,
-                cell_rise=_grid(points, arc.slews, arc.loads, f"delay_{rising}"),
-                rise_transition=_grid(points, arc.slews, arc.loads, f"slew_{rising}"),
-                cell_fall=_grid(points, arc.slews, arc.loads, f"delay_{falling}"),
-                fall_transition=_grid(points, arc.slews, arc.loads, f"slew_{falling}"),
-                rise_power=_grid(points, arc.slews, arc.loads, f"power_{rising}"),
-                fall_power=_grid(points, arc.slews, arc.loads, f"power_{falling}"))
+    found = []
+    for pin, prefix, index in outputs:
+        senses = {(p[f"{pin}:dir_r"], p[f"{pin}:dir_f"]) for p in points}
+        if senses == {("rise", "fall")}:
+            sense, rising, falling = "positive_unate", "r", "f"
+        elif senses == {("fall", "rise")}:
+            sense, rising, falling = "negative_unate", "f", "r"
+        else:
+            raise MeasureError(f"{pin}: output directions {sorted(senses)} are not unate")
+        by_load = {load: own for load, own in zip(loads, index)}
+        for point in points:
+            for key in ("dir", "delay", "slew"):
+                for edge in ("r", "f"):
+                    point.setdefault(f"{key}_{edge}", point[f"{arc.pin}:{key}_{edge}"])
+        table = dict(related=arc.related, pin=pin, levels=arc.levels, when=pad.when(arc.levels, list(arc.levels)),
+                     sense=sense, slews=arc.slews, loads=[by_load[load] for load in loads], points=points,
+                     cell_rise=_grid(points, arc.slews, loads, f"{pin}:delay_{rising}"),
+                     rise_transition=_grid(points, arc.slews, loads, f"{pin}:slew_{rising}"),
+                     cell_fall=_grid(points, arc.slews, loads, f"{pin}:delay_{falling}"),
+                     fall_transition=_grid(points, arc.slews, loads, f"{pin}:slew_{falling}"))
+        if pin == arc.pin:
+            table.update(rise_power=_grid(points, arc.slews, loads, f"power_{rising}"),
+                         fall_power=_grid(points, arc.slews, loads, f"power_{falling}"))
+        found.append(table)
+    return found
+
+
+def take_out_receiver(arc: dict, receiver: dict) -> dict:
+    """OUT to PAD energy less the receiver energy that the PAD to IN table charges for the same PAD edge.
+
+    The receiver table is read at the PAD transition that the point reached and
+    at no load, the bench's own, with the library's bilinear lookup.
+    """
+    from ampel.liberty.library import ENERGY_TEMPLATE, _table
+    if arc["sense"] != "positive_unate" or receiver["sense"] != "positive_unate":
+        raise MeasureError("receiver energy is taken out of positive unate arcs only")
+    tables = {kind: Table(_table(kind, ENERGY_TEMPLATE, receiver["slews"], receiver["loads"], receiver[kind]))
+              for kind in ("rise_power", "fall_power")}
+    taken = dict(arc)
+    for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
+        shapes = {(len(arc[name]), tuple(len(row) for row in arc[name])) for name in (kind, slews)}
+        if len(shapes) != 1:
+            raise MeasureError(f"{kind} and {slews} differ in shape")
+    for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
+        taken[kind] = [[value - tables[kind].lookup(slew, 0.0) for value, slew in zip(row, slew_row)]
+                       for row, slew_row in zip(arc[kind], arc[slews])]
+    taken["receiver_taken"] = {kind: [[a - b for a, b in zip(r1, r2)] for r1, r2 in zip(arc[kind], taken[kind])]
+                               for kind in ("rise_power", "fall_power")}
+    return taken
 
 
 def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacitance: dict, header,
@@ -122,7 +186,8 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacita
                 try:
                     energy = edge_energy(values, bench.held_volts(levels, (entry.pin,)), edge,
                                          meta[f"start_{edge}"] * 1e-9, (meta[f"end_{edge}"] - meta["tail"]) * 1e-9,
-                                         entered, **_input(bench, entry.pin, edge, capacitance, header, floor))
+                                         entered, windows=meta.get("windows", 7),
+                                         **_input(bench, entry.pin, edge, capacitance, header, floor))
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
@@ -139,10 +204,104 @@ def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
     left = [dict(kind="arc", name=f"{arc.related} to {arc.pin} when {whole.when(arc.levels, list(arc.levels))}")
             for arc in whole.arcs if (arc.related, arc.pin, tuple(sorted(arc.levels.items()))) not in kept]
     pins = [entry.pin for entry in sampled.input_power]
-    return left + [dict(kind="input_power", name=entry.pin) for entry in whole.input_power if entry.pin not in pins]
+    left += [dict(kind="input_power", name=entry.pin) for entry in whole.input_power if entry.pin not in pins]
+    kept = [state.name for state in sampled.states]
+    left += [dict(kind="state", name=state.name) for state in whole.states if state.name not in kept]
+    if sampled.members != whole.members:
+        left.append(dict(kind="members", name=f"{whole.members - sampled.members} of the {whole.members} sampled "
+                                              f"members of each leakage class"))
+    return left
 
 
 PARTS = ("arcs", "inputs")
+DRIVER_OFF_A = 1e-6
+
+
+def static_states(pad: Pad) -> list[dict[str, int]]:
+    return pad.static_states()
+
+
+def whole_functions(pad: Pad, statics: dict) -> dict[str, str]:
+    """Functions over every logic input, from a sweep of them all."""
+    functions = {}
+    for output in pad.outputs:
+        table = {key: entry["outputs"][output] for key, entry in statics.items()}
+        illegal = {bits for bits in itertools.product((0, 1), repeat=len(pad.logic_inputs)) if bits not in table}
+        functions[output] = minimise(pad.logic_inputs, table, illegal)
+        for key, entry in statics.items():
+            if evaluate(functions[output], entry["levels"]) != entry["outputs"][output]:
+                raise MeasureError(f"function {functions[output]} of {output} disagrees with the sweep")
+    return functions
+
+
+def _mode_faults(pad: Pad, mode: Mode, states: list[dict]) -> list[str]:
+    """Three-state faults of a mode: a held output that draws current, or one left undriven."""
+    faults = []
+    for output, enable in pad.three_state.items():
+        for entry in states:
+            where = pad.when(entry["levels"], mode.inputs)
+            if evaluate(enable, entry["levels"]):
+                current = entry["pad_current"] if pad.pins[output].get("is_pad") else 0.0
+                if output in pad.held_in(entry["levels"]) and abs(current) > DRIVER_OFF_A:
+                    faults.append(f"{output} draws {current:.3g} A where three_state \"{enable}\" holds ({where})")
+            elif output in pad.held_in(entry["levels"]):
+                faults.append(f"{output} is not driven where three_state \"{enable}\" is false ({where})")
+    return faults
+
+
+def _driven(pad: Pad, output: str, states: list[dict]) -> list[dict]:
+    enable = pad.three_state.get(output)
+    return [entry for entry in states if not (enable and evaluate(enable, entry["levels"]))]
+
+
+def mode_functions(pad: Pad, statics: dict) -> tuple[dict[str, str], list[dict]]:
+    """Functions of the first mode that passes its three_state checks, and the modes left out.
+
+    Each function is minimised over the mode's inputs, never over the pin
+    itself, with the rows where the output's three_state holds as don't-cares.
+    A mode is left out where three_state fails or an output disagrees.
+    """
+    by_mode = {}
+    for mode in pad.modes:
+        states = []
+        for levels in pad.mode_states(mode):
+            key = state_key(pad, levels)
+            if key not in statics:
+                raise MeasureError(f"mode {mode.name}: state {pad.when(levels, mode.inputs)} was not simulated")
+            states.append(statics[key])
+        by_mode[mode.name] = (mode, states, _mode_faults(pad, mode, states))
+    first = next((entry for entry in by_mode.values() if not entry[2]), None)
+    if first is None:
+        raise MeasureError("no mode passes its three_state checks: "
+                           + "; ".join(faults[0] for _, _, faults in by_mode.values() if faults))
+
+    # functions of the first mode that passes
+    mode, states, _ = first
+    written: dict[str, str] = {}
+    for output in pad.outputs:
+        names = [name for name in mode.inputs if name != output]
+        table = {tuple(e["levels"][n] for n in names): e["outputs"][output] for e in _driven(pad, output, states)}
+        space = set(itertools.product((0, 1), repeat=len(names)))
+        written[output] = minimise(names, table, space - set(table))
+
+    # every mode against them
+    left_out = []
+    for mode, states, faults in by_mode.values():
+        faults = list(faults)
+        for output in pad.outputs:
+            for entry in _driven(pad, output, states):
+                if evaluate(written[output], entry["levels"]) != entry["outputs"][output]:
+                    faults.append(f"{output} is {entry['outputs'][output]} where its function "
+                                  f"{written[output]} gives {1 - entry['outputs'][output]} "
+                                  f"({pad.when(entry['levels'], mode.inputs)})")
+        if faults:
+            left_out.append(dict(kind="mode", name=mode.name, reason="; ".join(faults[:4])))
+    return written, left_out
+
+
+def in_mode(pad: Pad, mode: Mode, levels: dict[str, int]) -> bool:
+    state = pad.full_levels(levels)
+    return all(state[name] == level for name, level in mode.levels.items())
 
 
 def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path = BUILD, reltol: dict | None = None,
@@ -158,57 +317,56 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     left_out = sample_left_out(whole, pad) if sample else []
     time_unit = header.time_unit_s
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
-
-    # render every deck of the pad
-    sweep = pad.sweep()
-    decks = {"static": static_decks(bench, sweep, "function and static sweep")}
-    for index, arc in enumerate(pad.arcs if "arcs" in parts else []):
-        title = f"{arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
-        decks[f"arc{index}"] = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews, arc.loads,
-                                          arc.window_ns, title)
-    for index, entry in enumerate(pad.input_power if "inputs" in parts else []):
-        decks[f"input{index}"] = edge_decks(bench, entry.pin, None, entry.levels, entry.slews, [], entry.window_ns,
-                                            f"{entry.pin} internal power")
-    decks["capacitance"] = capacitance_decks(bench, pad.capacitance, "pin capacitance")
-    ordered = [deck for group in decks.values() for deck in group]
-    results = run_all(ordered, pad.peak_memory_mb, build, label=f"{cell} {corner_name}")
-    by_group, position = {}, 0
-    for name, group in decks.items():
-        by_group[name] = results[position:position + len(group)]
-        position += len(group)
     misses: list[dict] = []
     floor = limits()["bounds"]["energy_window_j"]
+    bound = limits()["bounds"]["leakage_w"]
+    label = f"{cell} {corner_name}"
+
+    # static states and pin capacitance first: the edge benches need the capacitance
+    static = static_decks(bench, static_states(pad), "function and static sweep")
+    caps = capacitance_decks(bench, pad.capacitance, "pin capacitance")
+    results = run_all(static + caps, pad.peak_memory_mb, build, label=f"{label} static")
+    static_results, cap_results = results[:len(static)], results[len(static):]
 
     # static sweep: truth table and static power of every state
     statics = {}
-    for result in by_group["static"]:
+    for result in static_results:
         for levels, values in zip(result.deck.points, result.values):
             key = state_key(pad, levels)
             context = f"state {pad.when(levels)}"
-            check_steady(values, bench.held_sources(), context)
             volts = bench.held_volts(levels)
-            outputs = {o: level(values[f"v_{o.lower()}"], bench.pin_high(o), context) for o in pad.outputs}
+            check_steady(values, list(volts), context)
+            outputs = {o: level(values[f"v_{net(o).lower()}"], bench.pin_high(o), context) for o in pad.outputs}
+            for pin in pad.outputs:
+                if pin in pad.logic_inputs and outputs[pin] != levels[pin]:
+                    raise MeasureError(f"{context}: {pin} settled at {outputs[pin]} where the state says "
+                                       f"{levels[pin]}; the pad file's driven or legal is wrong")
+            pad_pins = [p for p in volts if p in pad.pins and pad.pins[p].get("is_pad")]
             statics[key] = dict(levels=levels, power=static_power(values, volts), outputs=outputs,
+                                ports={entry.port: entry.power for entry in port_powers(values, volts)},
                                 by_pg=leakage_by_pg_pin(values, volts, list(pad.supplies),
                                                         {p: v["power"] for p, v in pad.pins.items()}),
-                                deck=result.key)
-    functions = {}
-    for output in pad.outputs:
-        table = {key: entry["outputs"][output] for key, entry in statics.items()}
-        illegal = {bits for bits in itertools.product((0, 1), repeat=len(pad.logic_inputs)) if bits not in table}
-        functions[output] = minimise(pad.logic_inputs, table, illegal)
-        for key, entry in statics.items():
-            if evaluate(functions[output], entry["levels"]) != entry["outputs"][output]:
-                raise MeasureError(f"function {functions[output]} of {output} disagrees with the sweep")
+                                pad_current=sum(values[f"i_{net(p).lower()}"] for p in pad_pins), deck=result.key)
+    if pad.modes:
+        functions, mode_misses = mode_functions(pad, statics)
+        misses += mode_misses
+    else:
+        functions = whole_functions(pad, statics)
+    carried = [mode for mode in pad.modes if mode.name not in {m["name"] for m in misses if m["kind"] == "mode"}]
 
     # leakage classes, partitioning the whole input space
     power_pins = [pg for pg, kind in pad.supplies.items() if kind.endswith("power")]
-    classes = leakage_classes(pad.logic_inputs, statics, power_pins, state_key(pad, pad.base),
-                              limits()["bounds"]["leakage_w"])
-    leakage = [dict(when=c.when, power_w=c.power_w, least_w=c.least_w, greatest_w=c.greatest_w, spread=c.spread,
-                    shares=c.shares, folded=c.folded,
+    if pad.leakage:
+        specs = [SimpleNamespace(name=e.name, when=e.when, representative=pad.representative(e)) for e in pad.leakage]
+        classes, class_misses = named_classes(pad.logic_inputs, specs, statics, power_pins, bound)
+        misses += class_misses
+    else:
+        classes = leakage_classes(pad.logic_inputs, statics, power_pins, state_key(pad, pad.base), bound)
+    names = [e.name for e in pad.leakage] or [""] * len(classes)
+    leakage = [dict(name=name, when=c.when, power_w=c.power_w, least_w=c.least_w, greatest_w=c.greatest_w,
+                    spread=c.spread, shares=c.shares, folded=c.folded,
                     members=[pad.when(dict(zip(pad.logic_inputs, key)), pad.logic_inputs) for key in c.members])
-               for c in classes]
+               for name, c in zip(names, classes)]
 
     # named states
     states = []
@@ -220,39 +378,81 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
 
     # pin capacitance
     capacitance = {}
-    for result in by_group["capacitance"]:
-        meta = result.deck.points[0]
-        rise, fall = pin_capacitance(result.values[0], meta["swing"])
-        capacitance[meta["pin"]] = dict(rise=rise / header.capacitance_unit_f, fall=fall / header.capacitance_unit_f)
+    for result in cap_results:
+        for meta in result.deck.points[0]["pins"]:
+            key = net(meta["pin"]).lower()
+            rise, fall = pin_capacitance({"q_rise": result.values[0][f"q_rise_{key}"],
+                                          "q_fall": result.values[0][f"q_fall_{key}"]}, meta["swing"])
+            capacitance[meta["pin"]] = dict(rise=rise / header.capacitance_unit_f,
+                                            fall=fall / header.capacitance_unit_f)
+
+    # edge decks, with the bench capacitor of each load index
+    arcs_run = []
+    for index, arc in enumerate(pad.arcs if "arcs" in parts else []):
+        if pad.modes and not any(in_mode(pad, mode, arc.levels) for mode in carried):
+            misses.append(dict(kind="arc", name=f"{arc.related} to {arc.pin}", reason="its mode is left out"))
+            continue
+        loads, pin_caps = _output_loads(arc, capacitance)
+        title = f"{arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
+        try:
+            decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews, loads, arc.window_ns, title,
+                               also=arc.also, output_capacitance=pin_caps, windows=arc.windows)
+        except ValueError as error:
+            misses.append(dict(kind="arc", name=title, reason=str(error)))
+            continue
+        arcs_run.append((index, arc, loads, decks))
+    inputs_run = []
+    for index, entry in enumerate(pad.input_power if "inputs" in parts else []):
+        inputs_run.append((index, entry, edge_decks(bench, entry.pin, None, entry.levels, entry.slews, [],
+                                                    entry.window_ns, f"{entry.pin} internal power")))
+    ordered = [deck for *_, decks in arcs_run for deck in decks] + [deck for *_, decks in inputs_run for deck in decks]
+    results = run_all(ordered, pad.peak_memory_mb, build, label=f"{label} edges")
+    position = 0
 
     # arcs: timing and internal power; an arc with a failed point is left out
-    arcs = []
-    for index, arc in enumerate(pad.arcs if "arcs" in parts else []):
+    arcs, by_index = [], {}
+    for index, arc, loads, decks in arcs_run:
+        group = results[position:position + len(decks)]
+        position += len(decks)
         name = f"{arc.related} to {arc.pin} when {pad.when(arc.levels, list(arc.levels))}"
         try:
-            arcs.append(_arc(pad, bench, arc, by_group[f"arc{index}"], statics, capacitance, header, floor))
+            tables = _arc(pad, bench, arc, loads, group, statics, capacitance, header, floor)
         except MeasureError as error:
             misses.append(dict(kind="arc", name=name, reason=str(error)))
+            continue
+        by_index[index] = tables
+    for index, arc, loads, decks in arcs_run:
+        if index not in by_index:
+            continue
+        tables = by_index[index]
+        if arc.receiver is not None:
+            name = f"{arc.related} to {arc.pin} when {pad.when(arc.levels, list(arc.levels))}"
+            if arc.receiver not in by_index:
+                misses.append(dict(kind="arc", name=name, reason="its receiver arc is left out"))
+                continue
+            tables = [take_out_receiver(tables[0], by_index[arc.receiver][0])] + tables[1:]
+        arcs += tables
 
     # internal power of input pins; a table with a failed point is left out
     inputs = []
-    for index, entry in enumerate(pad.input_power if "inputs" in parts else []):
+    for index, entry, decks in inputs_run:
+        group = results[position:position + len(decks)]
+        position += len(decks)
         try:
-            inputs.append(_input_power(pad, bench, entry, by_group[f"input{index}"], statics, capacitance, header,
-                                       floor))
+            inputs.append(_input_power(pad, bench, entry, group, statics, capacitance, header, floor))
         except MeasureError as error:
             misses.append(dict(kind="input_power", name=entry.pin, reason=str(error)))
 
     # edge points whose transient ran a second time with a shorter largest step
     retried = [dict(deck=result.deck.title, slew=meta["slew"], load=meta["load"])
-               for name, group in by_group.items() if name.startswith(("arc", "input"))
-               for result in group for meta, values in zip(result.deck.points, result.values)
-               if values.get("retries")]
+               for result in results for meta, values in zip(result.deck.points, result.values)
+               if values.get("retries") or values.get("retries_r") or values.get("retries_f")]
 
     report = dict(cell=cell, corner=corner_name, kit=kit, sample=sample, temperature=corner.temperature,
-                  functions=functions, states=states, leakage=leakage,
+                  functions=functions, three_state=dict(pad.three_state), states=states, leakage=leakage,
                   base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs,
                   capacitance=capacitance, misses=misses, left_out=left_out, retried=retried,
+                  modes=[mode.name for mode in carried],
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,
                              capacitance_f=header.capacitance_unit_f),
                   statics=[dict(levels=v["levels"], power_w=v["power"], outputs=v["outputs"], by_pg=v["by_pg"])

@@ -19,11 +19,15 @@ def command_pad(args) -> int:
     from ampel.kit.verilog import port_directions
     from ampel.pad import check_ports, load_pad
 
+    from ampel.measure.leakage import check_partition
+
     pad = load_pad(args.cell)
     corner(args.corner)
     check_ports(pad, kit_ports(pad.cell, fd_io_spice(args.kit)), port_directions(pad.cell, args.kit))
+    if pad.leakage:
+        check_partition(pad.logic_inputs, [entry.when for entry in pad.leakage], [entry.name for entry in pad.leakage])
     print(f"{pad.path}: {len(pad.pins)} pins and {len(pad.supplies)} supplies agree with the kit netlist's ports "
-          f"and the kit Verilog's directions; {len(pad.sweep())} legal static states, {len(pad.arcs)} arcs, "
+          f"and the kit Verilog's directions; {len(pad.static_states())} static states, {len(pad.arcs)} arcs, "
           f"{len(pad.input_power)} input pin tables")
     return 0
 
@@ -61,7 +65,8 @@ def command_characterise(args) -> int:
     for line in omissions(results):
         print(line)
     for miss in results["misses"]:
-        print(f"left out: {miss['kind']} {miss['name']}: {miss['reason']}")
+        word = "written, disagrees" if miss["kind"] == "leakage" else "left out"
+        print(f"{word}: {miss['kind']} {miss['name']}: {miss['reason']}")
     return 0
 
 
@@ -71,16 +76,21 @@ def omissions(results: dict) -> list[str]:
     sampled = [entry["name"] for entry in results.get("left_out", [])]
     if sampled:
         lines.append(f"CI sample only: left out {len(sampled)} part(s) of the pad file: {'; '.join(sampled)}")
-    failed = [f"{miss['kind']} {miss['name']}" for miss in results.get("misses", [])]
+    failed = [f"{miss['kind']} {miss['name']}" for miss in results.get("misses", []) if miss["kind"] != "leakage"]
     if failed:
         lines.append(f"Left out after a failed measurement: {'; '.join(failed)}")
+    spread = [miss["name"] for miss in results.get("misses", []) if miss["kind"] == "leakage"]
+    if spread:
+        lines.append(f"Leakage classes written with members that disagree with their representative: "
+                     f"{'; '.join(spread)}")
     return lines
 
 
 def command_check(args) -> int:
-    from ampel.checks import arcs, hand, raw, side_states, sta_leakage, static
+    from ampel.checks import arcs, hand, raw, receiver, side_states, sta_leakage, sta_power, static
     checks = {"raw": raw.main, "static": static.main, "hand": hand.main, "sta-leakage": sta_leakage.main,
-              "arcs": arcs.main, "side-states": side_states.main}
+              "arcs": arcs.main, "side-states": side_states.main, "sta-power": sta_power.main,
+              "receiver": receiver.main}
     return checks[args.check](args)
 
 
@@ -140,7 +150,8 @@ def main(argv: list[str] | None = None) -> int:
     run.set_defaults(run=command_characterise)
 
     check = commands.add_parser("check", help="own checks on a written library")
-    check.add_argument("check", choices=["raw", "static", "hand", "sta-leakage", "arcs", "side-states"])
+    check.add_argument("check", choices=["raw", "static", "hand", "sta-leakage", "arcs", "side-states", "sta-power",
+                                                 "receiver"])
     check.add_argument("cell")
     check.add_argument("--corner", default=DEFAULT_CORNER)
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"),
@@ -149,10 +160,27 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--library", type=Path, help="Liberty file that holds those arcs (check side-states)")
     check.set_defaults(run=command_check)
 
+    drive = commands.add_parser("drive-modes", help="simulate each DM code and compare with the pad file's table")
+    drive.add_argument("cell")
+    drive.add_argument("--corner", default=DEFAULT_CORNER)
+    drive.set_defaults(run=lambda args: __import__("ampel.drive", fromlist=["main"]).main(args))
+
     noise = commands.add_parser("noise", help="noise floor of static power and input energy between reltol 1e-3 and 1e-4")
     noise.add_argument("cell")
     noise.add_argument("--corner", default=DEFAULT_CORNER)
     noise.set_defaults(run=lambda args: __import__("ampel.noise", fromlist=["main"]).main(args))
+
+    compare = commands.add_parser("compare", help="a written library against the kit's Liberty of the same pad and "
+                                                  "corner, with the median gate on delay and slew")
+    compare.add_argument("reference", choices=["kit"])
+    compare.add_argument("library", type=Path)
+    compare.add_argument("--cell", required=True)
+    compare.add_argument("--corner", default=DEFAULT_CORNER)
+    compare.add_argument("--kit", dest="kit_file", type=Path, metavar="FILE",
+                         help="kit Liberty to read (default the kit's file of the cell and corner)")
+    compare.add_argument("-o", "--output", type=Path,
+                         help="folder of the report, histograms and points (default BUILD/compare)")
+    compare.set_defaults(run=lambda args: __import__("ampel.compare", fromlist=["main"]).main(args))
 
     merge = commands.add_parser("merge", help="one library with the cells of libraries whose headers agree")
     merge.add_argument("libraries", type=Path, nargs="+")

@@ -21,7 +21,10 @@ def _tokens(text: str) -> list[str]:
 
 
 def evaluate(text: str, levels: dict[str, int]) -> int:
-    """Evaluate ! & | ^ and parentheses over pin levels; '*' and '+' are & and |."""
+    """Evaluate ! & | ^ and parentheses over pin levels; '*' and '+' are & and |.
+
+    Levels may be numpy arrays of 0 and 1, one entry per input combination.
+    """
     tokens = _tokens(text)
     position = 0
 
@@ -54,24 +57,56 @@ def evaluate(text: str, levels: dict[str, int]) -> int:
         value = primary()
         while peek() in ("&", "*"):
             take()
-            value &= primary()
+            value = value & primary()
         return value
 
     def exclusive():
         value = both()
         while peek() == "^":
             take()
-            value ^= both()
+            value = value ^ both()
         return value
 
     def either():
         value = exclusive()
         while peek() in ("|", "+"):
             take()
-            value |= exclusive()
+            value = value | exclusive()
         return value
 
     result = either()
     if position != len(tokens):
         raise ExpressionError(f"'{text}': unexpected {tokens[position]!r}")
     return result
+
+
+def input_space(names: list[str]) -> dict[str, "numpy.ndarray"]:
+    """Level arrays of every combination of the inputs, the first input as the most significant bit."""
+    import numpy
+
+    count = len(names)
+    index = numpy.arange(2 ** count, dtype=numpy.int64)
+    return {name: ((index >> (count - 1 - position)) & 1).astype(numpy.int8) for position, name in enumerate(names)}
+
+
+def combination(names: list[str], index: int) -> dict[str, int]:
+    count = len(names)
+    return {name: (index >> (count - 1 - position)) & 1 for position, name in enumerate(names)}
+
+
+def sample_members(names: list[str], when: str, legal: str, count: int, seed: int,
+                   exclude: list[dict[str, int]] = ()) -> list[dict[str, int]]:
+    """A fixed-seed draw of legal combinations inside a class, without the excluded ones."""
+    import numpy
+
+    space = input_space(names)
+    inside = numpy.broadcast_to(numpy.asarray(evaluate(f"({when}) & ({legal})", space), dtype=bool),
+                                (2 ** len(names),))
+    skip = {sum(levels[name] << (len(names) - 1 - position) for position, name in enumerate(names))
+            for levels in exclude}
+    candidates = numpy.flatnonzero(inside)
+    candidates = candidates[~numpy.isin(candidates, numpy.array(sorted(skip), dtype=numpy.int64))]
+    if not len(candidates):
+        return []
+    chosen = numpy.random.default_rng(seed).choice(candidates, size=min(count, len(candidates)), replace=False)
+    return [combination(names, int(index)) for index in sorted(chosen)]

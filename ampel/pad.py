@@ -7,12 +7,17 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from ampel.logic import evaluate
+from ampel.logic import evaluate, sample_members
 from ampel.resources import pads_folder
 
 
 class PadError(ValueError):
     pass
+
+
+def net(pin: str) -> str:
+    """SPICE node and source name of a pin: DM[2] becomes DM_2."""
+    return pin.replace("[", "_").replace("]", "")
 
 
 @dataclass
@@ -23,6 +28,10 @@ class Arc:
     slews: list[float]
     loads: list[float]
     window_ns: float
+    external: bool = False
+    also: dict[str, list[float]] = field(default_factory=dict)
+    receiver: int | None = None
+    windows: int = 7
 
 
 @dataclass
@@ -36,6 +45,24 @@ class InputPower:
 @dataclass
 class State:
     name: str
+    levels: dict[str, int]
+
+
+@dataclass
+class Mode:
+    """A mode the library carries: fixed pins, and the inputs swept within it."""
+
+    name: str
+    levels: dict[str, int]
+    inputs: list[str]
+
+
+@dataclass
+class LeakageSpec:
+    """A leakage class named in the pad file, with its representative state."""
+
+    name: str
+    when: str
     levels: dict[str, int]
 
 
@@ -58,6 +85,15 @@ class Pad:
     legal: str
     sample: dict = field(default_factory=dict)
     path: Path = field(default=None)
+    modes: list[Mode] = field(default_factory=list)
+    driven: str = "0"
+    three_state: dict[str, str] = field(default_factory=dict)
+    leakage: list[LeakageSpec] = field(default_factory=list)
+    members: int = 0
+    seed: int = 1
+    drawn: int = 0
+    pulls: list[dict] = field(default_factory=list)
+    charge_arc: tuple[str, str] | None = None
 
     def sampled(self) -> "Pad":
         """The pad with only the CI sample's arcs and input pins."""
@@ -65,12 +101,39 @@ class Pad:
             raise PadError(f"{self.path}: no sample is defined")
         arcs = [self.arcs[index] for index in self.sample.get("arcs", [])]
         inputs = [entry for entry in self.input_power if entry.pin in self.sample.get("input_power", [])]
-        return replace(self, arcs=arcs, input_power=inputs)
+        states = [state for state in self.states if state.name in self.sample.get("states", [s.name for s in self.states])]
+        return replace(self, arcs=arcs, input_power=inputs, states=states,
+                       members=min(self.sample.get("members", self.members), self.members))
 
     def held_pins(self) -> list[str]:
         """Signal pins that a bench source holds: every non-open input or inout."""
         return [name for name, pin in self.pins.items()
                 if pin["direction"] in ("input", "inout") and name not in self.open]
+
+    def is_driven(self, levels: dict[str, int]) -> bool:
+        """The pad drives PAD strongly in this state, so a bench reads PAD instead of holding it."""
+        return bool(evaluate(self.driven, self.full_levels(levels)))
+
+    def held_in(self, levels: dict[str, int]) -> list[str]:
+        """Pins a bench source holds in this state: PAD is left to the pad where it drives it."""
+        driven = self.is_driven(levels)
+        return [name for name in self.held_pins() if not (driven and self.pins[name].get("is_pad"))]
+
+    def settled(self, levels: dict[str, int]) -> dict[str, int]:
+        """The state with a driven PAD at the one level that `legal` allows it."""
+        state = self.full_levels(levels)
+        if not self.is_driven(state):
+            return state
+        for pin in [name for name, info in self.pins.items() if info.get("is_pad") and name in state]:
+            allowed = [level for level in (0, 1) if self.is_legal({**state, pin: level})]
+            if len(allowed) != 1:
+                raise PadError(f"{pin} is driven, and legal allows it {len(allowed)} levels in "
+                               f"{self.when(state)}")
+            state[pin] = allowed[0]
+        return state
+
+    def representative(self, entry: "LeakageSpec") -> dict[str, int]:
+        return self.full_levels(entry.levels)
 
     def full_levels(self, levels: dict[str, int]) -> dict[str, int]:
         merged = dict(self.base)
@@ -81,10 +144,51 @@ class Pad:
         return bool(evaluate(self.legal, levels))
 
     def sweep(self) -> list[dict[str, int]]:
-        """Every legal combination of the logic inputs, other held pins at base."""
-        combos = [self.full_levels(dict(zip(self.logic_inputs, bits)))
-                  for bits in itertools.product((0, 1), repeat=len(self.logic_inputs))]
-        return [levels for levels in combos if self.is_legal(levels)]
+        """Every legal combination of the logic inputs, other held pins at base.
+
+        A pad with modes sweeps each mode's inputs only, with its fixed pins set
+        and the other pins at base.
+        """
+        if not self.modes:
+            combos = [self.full_levels(dict(zip(self.logic_inputs, bits)))
+                      for bits in itertools.product((0, 1), repeat=len(self.logic_inputs))]
+            return [levels for levels in combos if self.is_legal(levels)]
+        found: dict[tuple, dict[str, int]] = {}
+        for mode in self.modes:
+            for levels in self.mode_states(mode):
+                found.setdefault(tuple(levels[name] for name in self.logic_inputs), levels)
+        return list(found.values())
+
+    def static_states(self) -> list[dict[str, int]]:
+        """The sweep, the base, the named states and each leakage class's representative and sampled members."""
+        found: dict[tuple, dict[str, int]] = {}
+
+        def add(levels):
+            found.setdefault(tuple(levels[name] for name in self.logic_inputs), levels)
+
+        for levels in self.sweep():
+            add(levels)
+        add(self.full_levels({}))
+        for state in self.states:
+            add(self.full_levels(state.levels))
+        for position, entry in enumerate(self.leakage):
+            representative = self.representative(entry)
+            add(representative)
+            drawn = sample_members(self.logic_inputs, entry.when, self.legal, self.drawn, self.seed + position,
+                                   exclude=[representative])
+            for member in drawn[:self.members]:
+                add(self.full_levels(member))
+        return list(found.values())
+
+    def mode_states(self, mode: Mode) -> list[dict[str, int]]:
+        """Legal combinations of one mode's inputs."""
+        combos = []
+        for bits in itertools.product((0, 1), repeat=len(mode.inputs)):
+            levels = self.full_levels(mode.levels)
+            levels.update(zip(mode.inputs, bits))
+            if self.is_legal(levels):
+                combos.append(levels)
+        return combos
 
     def when(self, levels: dict[str, int], names: list[str] | None = None) -> str:
         names = names if names is not None else [n for n in self.logic_inputs + ["PULLUP_H"] if n in levels]
@@ -92,10 +196,12 @@ class Pad:
 
 
 KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capacitance", "settle_ns", "legal",
-              "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power"}
+              "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power", "mode", "driven",
+              "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
 PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog"}
+ARRAYS = ("arc", "state", "input_power", "mode", "leakage", "drive_mode", "pull")
 
 
 class _Source:
@@ -131,7 +237,7 @@ class _Source:
         return 1
 
     def error(self, message: str, key: str | None = None, table: str | None = None, index: int = 0) -> PadError:
-        label = ".".join(part for part in (f"{table}[{index}]" if table in ("arc", "state", "input_power") else table,
+        label = ".".join(part for part in (f"{table}[{index}]" if table in ARRAYS else table,
                                            key) if part)
         return PadError(f"{self.path}:{self.line(key, table, index)}: {label or 'file'}: {message}")
 
@@ -150,7 +256,7 @@ def _numbers(values, key: str, source: _Source, section: str, index: int, least:
         raise source.error(f"{values!r} is not a list of numbers", key, section, index) from None
     if not numbers:
         raise source.error("is empty", key, section, index)
-    if any(number <= least for number in numbers):
+    if any(not number > least or number == float("inf") for number in numbers):
         raise source.error(f"{values} holds a value at or below {least:g}", key, section, index)
     if sorted(set(numbers)) != numbers:
         raise source.error(f"{values} does not rise", key, section, index)
@@ -167,6 +273,13 @@ def _positive(value, key: str, source: _Source, section: str | None = None, inde
         raise source.error(f"{value!r} must be {'zero or more' if allow_zero else 'above zero'}", key, section,
                            index)
     return number
+
+
+def _windows(value, source: _Source, index: int) -> int:
+    """Candidate window ends of an arc's energy: at least the default seven, at most 20."""
+    if not isinstance(value, int) or isinstance(value, bool) or not 7 <= value <= 20:
+        raise source.error(f"{value!r} is not a count from 7 to 20", "windows", "arc", index)
+    return value
 
 
 def load_pad(cell_or_path: str | Path) -> Pad:
@@ -220,7 +333,8 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         return found
 
     logic_inputs = names("logic_inputs", held, "an input or inout pin")
-    outputs = names("outputs", [name for name, pin in pins.items() if pin["direction"] == "output"], "an output pin")
+    outputs = names("outputs", [name for name, pin in pins.items()
+                                if pin["direction"] == "output" or pin.get("is_pad")], "an output pin")
     order = names("order", held, "an input or inout pin")
     capacitance = list(data.get("capacitance", []))
     for name in capacitance:
@@ -271,11 +385,32 @@ def load_pad(cell_or_path: str | Path) -> Pad:
             raise source.error(f"{related} is not a logic input", "related", "arc", index)
         if pin not in outputs:
             raise source.error(f"{pin} is not an output", "pin", "arc", index)
-        arcs.append(Arc(related, pin, checked(entry.get("levels", {}), "arc", index),
+        levels = checked(entry.get("levels", {}), "arc", index)
+        if pin in levels:
+            raise source.error(f"holds {pin}, the arc's own output", "levels", "arc", index)
+        if ("loads" in entry) == ("external_loads" in entry):
+            raise source.error("needs either 'loads' (the net capacitance index) or 'external_loads' (added to "
+                               "the output's own capacitance)", "loads", "arc", index)
+        key = "loads" if "loads" in entry else "external_loads"
+        loads = _numbers(entry[key], key, source, "arc", index)
+        also = {}
+        for name, values in dict(entry.get("also", {})).items():
+            if name not in outputs or name == pin:
+                raise source.error(f"{name} is not another output", "also", "arc", index)
+            also[name] = _numbers(values, "also", source, "arc", index)
+            if len(also[name]) != len(loads):
+                raise source.error(f"{name} has {len(also[name])} loads where {pin} has {len(loads)}", "also",
+                                   "arc", index)
+        receiver = entry.get("receiver")
+        if receiver is not None and (not isinstance(receiver, int) or isinstance(receiver, bool)
+                                     or not 0 <= receiver < len(data.get("arc", [])) or receiver == index):
+            raise source.error(f"{receiver!r} is not the position of another arc", "receiver", "arc", index)
+        arcs.append(Arc(related, pin, levels,
                         _numbers(_require(entry, "slews", source, "arc", index), "slews", source, "arc", index),
-                        _numbers(_require(entry, "loads", source, "arc", index), "loads", source, "arc", index),
+                        loads,
                         _positive(_require(entry, "window_ns", source, "arc", index), "window_ns", source, "arc",
-                                  index)))
+                                  index), external=key == "external_loads", also=also, receiver=receiver,
+                        windows=_windows(entry.get("windows", 7), source, index)))
     inputs = []
     for index, entry in enumerate(data.get("input_power", [])):
         pin = _require(entry, "pin", source, "input_power", index)
@@ -287,6 +422,54 @@ def load_pad(cell_or_path: str | Path) -> Pad:
                                  _positive(_require(entry, "window_ns", source, "input_power", index), "window_ns",
                                            source, "input_power", index)))
 
+    # modes, PAD drive and leakage classes
+    def expression(text, key: str, section: str | None = None, index: int = 0) -> str:
+        try:
+            evaluate(str(text), dict.fromkeys(pins, 0))
+        except ValueError as error:
+            raise source.error(str(error), key, section, index) from None
+        return str(text)
+
+    allowed = {"mode": {"name", "levels", "inputs"}, "leakage": {"name", "when", "levels"},
+               "drive_mode": {"code", "high", "low", "input"}, "state": {"name", "levels"},
+               "pull": {"state", "resistors"},
+               "arc": {"related", "pin", "levels", "slews", "loads", "external_loads", "also", "receiver",
+                       "window_ns", "windows"}, "input_power": {"pin", "levels", "slews", "window_ns"}}
+    for table, keys in allowed.items():
+        for index, entry in enumerate(data.get(table, [])):
+            for key in entry:
+                if key not in keys:
+                    raise source.error("is not a key of this table", key, table, index)
+
+    modes = []
+    for index, entry in enumerate(data.get("mode", [])):
+        swept = list(_require(entry, "inputs", source, "mode", index))
+        for name in swept:
+            if name not in logic_inputs:
+                raise source.error(f"{name} is not a logic input", "inputs", "mode", index)
+        fixed = checked(entry.get("levels", {}), "mode", index)
+        if set(fixed) & set(swept):
+            raise source.error(f"{', '.join(sorted(set(fixed) & set(swept)))} both fixed and swept", "inputs",
+                               "mode", index)
+        modes.append(Mode(str(_require(entry, "name", source, "mode", index)), fixed, swept))
+    driven = expression(data.get("driven", "0"), "driven")
+    three_state = {}
+    for name, text in dict(data.get("three_state", {})).items():
+        if name not in outputs:
+            raise source.error(f"{name} is not an output", name, "three_state")
+        three_state[name] = expression(text, name, "three_state")
+    classes = []
+    for index, entry in enumerate(data.get("leakage", [])):
+        classes.append(LeakageSpec(str(_require(entry, "name", source, "leakage", index)),
+                                    expression(_require(entry, "when", source, "leakage", index), "when",
+                                               "leakage", index),
+                                    checked(entry.get("levels", {}), "leakage", index)))
+    members = data.get("members", 0)
+    seed = data.get("seed", 1)
+    for key, value in (("members", members), ("seed", seed)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise source.error(f"{value!r} is not a count", key)
+
     # CI sample
     sample = data.get("sample", {})
     for position in sample.get("arcs", []):
@@ -295,14 +478,43 @@ def load_pad(cell_or_path: str | Path) -> Pad:
     for name in sample.get("input_power", []):
         if name not in [entry.pin for entry in inputs]:
             raise source.error(f"{name} has no input_power entry", "sample")
+    for name in sample.get("states", []):
+        if name not in [state.name for state in states]:
+            raise source.error(f"{name} is not a [[state]] name", "sample")
+    if "members" in sample and (not isinstance(sample["members"], int) or isinstance(sample["members"], bool)
+                                or sample["members"] < 0):
+        raise source.error(f"members {sample['members']!r} is not a count", "sample")
+    unknown = sorted(set(sample) - {"arcs", "input_power", "states", "members"})
+    if unknown:
+        raise source.error(f"unknown key {', '.join(unknown)}", "sample")
 
-    return Pad(
+    pad = Pad(
         cell=str(_require(data, "cell", source)), supplies=supplies, pins=pins, open=open_pins,
         logic_inputs=logic_inputs, outputs=outputs, order=order, base=base, states=states, arcs=arcs,
         input_power=inputs, capacitance=capacitance,
         settle_ns=_positive(data.get("settle_ns", 600), "settle_ns", source),
         peak_memory_mb=_positive(data.get("peak_memory_mb", 0), "peak_memory_mb", source, allow_zero=True),
-        legal=legal, sample=dict(sample), path=path)
+        legal=legal, sample=dict(sample), path=path, modes=modes, driven=driven, three_state=three_state,
+        leakage=classes, members=members, seed=seed, drawn=members, pulls=[dict(p) for p in data.get("pull", [])],
+        charge_arc=tuple(data["charge_arc"]) if "charge_arc" in data else None)
+
+    # representatives and named states must be legal, each inside its class
+    for index, entry in enumerate(classes):
+        levels = pad.full_levels(entry.levels)
+        if not pad.is_legal(levels) or not evaluate(entry.when, levels):
+            raise source.error(f"representative of class {entry.name} is not a legal state inside its when",
+                               "levels", "leakage", index)
+    for index, entry in enumerate(pad.pulls):
+        if entry.get("state") not in [state.name for state in states]:
+            raise source.error(f"{entry.get('state')!r} is not a [[state]] name", "state", "pull", index)
+        if not entry.get("resistors") or not all(isinstance(name, str) for name in entry["resistors"]):
+            raise source.error("needs a list of resistor subcircuit names", "resistors", "pull", index)
+    if pad.charge_arc and not any((a.related, a.pin) == pad.charge_arc for a in arcs):
+        raise source.error(f"{list(pad.charge_arc)} is not the related pin and pin of an arc", "charge_arc")
+    for index, state in enumerate(states):
+        if modes and not pad.is_legal(pad.full_levels(state.levels)):
+            raise source.error(f"state {state.name} is not legal", "levels", "state", index)
+    return pad
 
 
 def check_ports(pad: Pad, ports: list[str], directions: dict[str, str] | None = None):

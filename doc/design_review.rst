@@ -410,3 +410,100 @@ Found by simulation
        library within 5 % or 2 ps.
      - ``ampel check side-states`` in ``make checks``; side-state trial run: delays within 0.01 ns across
        five side states.
+
+The general purpose pad
+-----------------------
+
+The build of ``sky130_fd_io__top_gpiov2`` was given to a fresh reviewer with the specification, the plan
+and its second review round (rows G1 to G6); the other rows come from the runs and checks of that build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - G1
+     - OUT to PAD at 0.01 ns into 0.628 pF: the energy still moves by 1.1 % per window step at the seventh
+       window end (47.7 ns), because VDDIO keeps delivering tens of uW for about 100 ns after the edge. The
+       window rule failed on 35 of 49 rising and 15 of 49 falling points, and the arc was left out.
+     - high
+     - An arc may name more window ends (``windows``, 7 to 20); OUT to PAD takes 14, which reach the quiet
+       tail of its 1000 ns segment.
+     - Whole-pad run 2 of gpiov2; ``test_pad_file_errors`` and ``test_pad_file_limits_pass`` cases for ``windows``.
+   * - G2
+     - The receiver energy taken out of OUT to PAD against one transient with INP_DIS high: written 20.21 pJ
+       against 24.11 pJ at 0.01 ns and 0.998 pF (6.63 pJ taken out where 2.73 pJ is the receiver's), and
+       -3.01 pJ against 8.32 pJ at 550.6 pF, where the PAD slew of 44.7 ns lies past the receiver table's
+       25 ns.
+     - high
+     - Not fixed. The first case comes from G3. In the second, PAD's own transition at 550 pF passes PAD's
+       ``max_transition``, and the receiver table is read by extrapolation there, as OpenSTA would read it.
+       ``ampel check receiver`` compares one point in CI, and its miss stands on ``signoff/pending`` with its
+       figures.
+     - ``ampel check receiver`` in ``make checks``.
+   * - G3
+     - At a PAD slew of 0.01 ns the PAD source delivers 1.93 pJ (rise) and 2.04 pJ (fall) beyond 1/2 C V^2:
+       the loss of charging PAD's own capacitance through the pad's series resistance. IN's rise_power at
+       (0.01, 0.01) was 2.11 pJ, and the receiver energy taken out of OUT to PAD at small loads is read
+       between that slew and 4.17 ns.
+     - medium
+     - Not fixed. Leaving the switching input's source out of every edge was tried on the same raw values:
+       it moved xres4v2's FILT_IN_H to XRES_H_N rise_power from +17.09 pJ to -1.75 pJ, because FILT_IN_H's
+       source charges the glitch filter (18.8 pJ over the window) that its 0.0177 pF pin capacitance does not
+       show, and OpenSTA would then count that energy nowhere. The input's energy less 1/2 C V^2 stays
+       (row R1), and the receiver's error stands on ``signoff/pending`` with its figures.
+     - ``ampel check receiver`` in ``make checks``.
+   * - G4
+     - Modes DM 011 then DM 110: the functions were taken from the first mode even when it failed its
+       three_state checks, so PAD's function read "1" and both modes were left out.
+     - medium
+     - The functions come from the first mode that passes its three_state checks; every mode is judged
+       against them, and no passing mode at all fails the run.
+     - ``test_a_failing_mode_never_sets_the_functions`` (both orders), ``test_no_mode_passing_three_state_fails``
+   * - G5
+     - The CI sample's one member of each class was not one of the whole build's twelve (a draw of one
+       differs from the first of a draw of twelve), so the library's note "11 of the 12 left out" was false.
+     - low
+     - The sample takes the first members of the whole pad's draw.
+     - ``test_sample_states_are_whole_pad_states``
+   * - G6
+     - An arc on external loads whose output had no measured capacitance took 0 pF for it.
+     - low
+     - The run fails instead.
+     - ``test_external_loads_need_the_pin_capacitance``
+   * - G7
+     - ``ampel check static`` paired simulated values with states in list order, but static decks group
+       states by the pins they hold; on gpiov2 it stopped on a missing PAD current.
+     - medium
+     - Values are paired through each deck's own points.
+     - ``tests/test_check_static.py``; ``make checks`` on gpiov2.
+   * - G8
+     - OpenSTA 3.1.0 evaluates an inout PAD with function OUT at OUT's level in leakage ``when`` expressions,
+       whatever the duty on PAD's port: the pull_down state read 8.936 nW against 2.301 mW written.
+     - medium
+     - The library keeps the function. ``check sta-leakage`` and ``check hand`` also set PAD's level on the
+       instance pin, which gives 2.301 mW, and the behaviour stands on ``signoff/pending`` as
+       ``ampel:sta-leakage/inout-pad-level``.
+     - ``make checks`` on gpiov2.
+   * - G9
+     - The plan's pin table puts OUT and OE_N in the VCCD domain; the netlist takes both into level shifters
+       supplied by VCCHIB (VPWR_KA of ``gpiov2_opath``).
+     - low
+     - The pad file and the library put OUT and OE_N under VCCHIB, as the kit's Liberty does.
+     - ``ampel pad sky130_fd_io__top_gpiov2``
+   * - G10
+     - With 2 us to settle, VDDIO still drifted 2.6 % in 100 ns in the base state, and the static sweep
+       stopped on "not steady".
+     - medium
+     - gpiov2 settles 10 us, as xres4v2; every exploration state then met the 1 % rule.
+     - Exploration run 1 (65 states).
+   * - G11
+     - States with ANALOG_EN high and the driver enabled drew up to 61 mW from VDDA and VCCD, and PAD read 0 V
+       where the driver pulled it high, because the analog mux joins PAD.
+     - medium
+     - ``legal`` keeps ANALOG_EN low; the library does not model the analog mux.
+     - Static run 1 of gpiov2 (before ``legal`` changed).

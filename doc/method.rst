@@ -45,7 +45,14 @@ file, the line and the key (for example ``pads/CELL.toml:34: arc[0].loads``).
 * The ``legal`` expression reads, and the CI sample names existing arcs and
   input pins.
 
-``ampel pad CELL`` runs these checks alone. When a deck fails, the runner's
+A pad with modes adds ``[[mode]]``, ``driven``, ``three_state``,
+``[[leakage]]`` classes with ``members`` and ``seed``, ``[[drive_mode]]``
+and arcs with ``external_loads``, ``also`` and ``receiver``; *The general
+purpose pad* describes them. ``[[pull]]`` and ``charge_arc`` name what
+``ampel check hand`` compares.
+
+``ampel pad CELL`` runs these checks alone, and checks that a pad file's
+leakage classes partition the input space. When a deck fails, the runner's
 message leads with ngspice's own reason (such as "Timestep too small")
 ahead of the measurements that then had no value.
 
@@ -210,14 +217,34 @@ Checks
        under a ground pg pin and a gap or overlap found by the project's own
        ``when`` evaluator fail as well.
    * - ``ampel check hand CELL``
-     - the pull-up state against VDDIO^2 / R of the kit's poly resistor
-       (bound 15 %), as written and as OpenSTA reports it, and the VSSD charge
-       of a falling XRES_H_N edge between the least and greatest load against
-       (C2 - C1) V (bound 5 %)
+     - each ``[[pull]]`` state of the pad file against VDDIO^2 / R, with R the
+       kit's named resistor subcircuits solved as a resistor network (poly at
+       the model's sheet resistance, metal links as shorts), bound 15 %, as
+       written and as OpenSTA reports it; and the ground charge of a falling
+       output of the pad file's ``charge_arc`` (XRES_H_N through VSSD, PAD
+       through VSSIO) between the least and greatest load against
+       (C2 - C1) V, bound 5 %
+   * - ``ampel check receiver CELL --library FILE``
+     - the receiver's energy is on exactly one table per PAD edge (IN's), and
+       one OUT to PAD point (first slew, third load) simulated again with
+       INP_DIS high against the written energy, which has the receiver's
+       energy taken out, within 5 %
    * - ``ampel check arcs CELL``
      - every input in the support of a written output function has a timing
        arc in the library, or its arc stands on ``signoff/pending`` as
        ``ampel:arc/CELL/FROM-TO``; a row for an arc that is written fails
+   * - ``ampel check sta-power CELL [--library FILE]``
+     - OpenSTA's ``report_power`` of one gpiov2 pad with OE_N low and the
+       other pins at their base levels, OUT at 1e7 transitions/s (1 ns slew)
+       and 10 pF on PAD, against one ngspice transient of the same square wave:
+       the energy of every held source and OUT's own over four whole periods
+       after two settling ones, within 5 %. OpenSTA 3.1.0 reads each
+       ``internal_power`` group of an inout pin a second time as that pin's
+       input power; the check compares the total without that second reading,
+       taken from the ``sta::set_debug power 2`` lines, prints both totals,
+       and fails while the second reading stands off ``signoff/pending`` as
+       ``ampel:sta-power/inout-double-reading`` (or stands on it when there is
+       none). The per-pin debug figures must add up to the report's.
    * - ``ampel noise CELL``
      - static power and input-pin energies between reltol 1e-3 and 1e-4, the
        source of the class bounds in ``spec/limits.toml``
@@ -293,8 +320,8 @@ read for comparison only.
 
 The kit's pad tables were characterised from its own netlists with
 parasitics, which the kit's ``sky130_fd_io.spice`` lacks; the PAD
-capacitance in particular comes out a quarter of the kit's. No check compares
-AMPEL with the kit yet: ``ampel compare kit`` is not built.
+capacitance in particular comes out a quarter of the kit's. ``ampel compare
+kit`` pairs every written table with the kit's (*Comparing with the kit*).
 
 The class bounds come from noise run 1, ``ampel noise
 sky130_fd_io__top_xres4v2`` on the development machine before commit

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from ampel.checks import CheckError
 from ampel.checks.arcs import compare
 from ampel.pending import PendingError
 
@@ -39,3 +40,45 @@ def test_garbled_pending_fails():
     report("a pending row without a reason")
     with pytest.raises(PendingError):
         compare(CASE, "T", "ampel:arc/T/B-Y\n")
+
+
+INOUT = Path(__file__).parent / "cases" / "inout_pad.lib"
+INOUT_ROWS = ("ampel:arc/P/OE_N-PAD   not built: enable and disable arcs of the test pad\n"
+              "ampel:arc/P/PAD-IN     not built: PAD to IN of the test pad\n")
+
+
+def test_three_state_and_inout_function_not_listed_fail():
+    report("PAD = OUT with three_state OE_N and IN = PAD, an arc from OUT only, no row")
+    lines = compare(INOUT, "P", "")
+    assert "pass arc OUT to PAD is written" in lines
+    assert ("FAIL arc OE_N to PAD is implied by three_state, left out and not listed (ampel:arc/P/OE_N-PAD)"
+            in lines)
+    assert "FAIL arc PAD to IN is implied by the function, left out and not listed (ampel:arc/P/PAD-IN)" in lines
+
+
+def test_three_state_and_inout_function_listed():
+    report("the same pad with OE_N to PAD and PAD to IN on the pending list")
+    lines = compare(INOUT, "P", INOUT_ROWS)
+    assert not [line for line in lines if line.startswith("FAIL")]
+    assert sum(line.startswith("listed arc") for line in lines) == 2
+
+
+@pytest.mark.parametrize("garbled, error, says", [
+    ('function : "PAD";', CheckError, "names NOPIN, not a pin of the cell"),
+    ('three_state : "OE_N";', ValueError, "expected a term")])
+def test_garbled_function_fails(tmp_path, garbled, error, says):
+    report(f"{garbled.split()[0]} garbled: {says}")
+    replacement = 'function : "NOPIN";' if garbled.startswith("function") else 'three_state : "OE_N &";'
+    path = tmp_path / "garbled.lib"
+    path.write_text(INOUT.read_text().replace(garbled, replacement))
+    with pytest.raises(error, match=says):
+        compare(path, "P", INOUT_ROWS)
+
+
+def test_function_naming_its_own_pin_fails(tmp_path):
+    report("PAD's function written as PAD itself")
+    path = tmp_path / "loop.lib"
+    path.write_text(INOUT.read_text().replace('function : "OUT";', 'function : "PAD";'))
+    lines = compare(path, "P", INOUT_ROWS)
+    assert "FAIL function of PAD names PAD itself, a loop that implies no arc" in lines
+    assert not any("arc OUT to PAD" in line for line in lines)

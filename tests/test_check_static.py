@@ -4,6 +4,7 @@ import pytest
 
 from ampel.checks import CheckError
 from ampel.checks.static import agree, ends, written_classes
+from ampel.logic import evaluate
 
 TEXT = """cell (pad) {
   leakage_power () {
@@ -71,3 +72,53 @@ def test_class_bound_just_inside(a, b):
 def test_class_bound_just_past(a, b):
     report(f"{a:g} and {b:g} do not agree")
     assert not agree(a, b, 1e-11)
+
+
+def test_class_of_named_and_sampled_states_only():
+    from ampel.pad import load_pad
+    pad = load_pad("sky130_fd_io__top_gpiov2")
+    states, sweep = pad.static_states(), pad.sweep()
+    unswept = [entry for entry in pad.leakage if not any(evaluate(entry.when, levels) for levels in sweep)]
+    assert unswept
+    for entry in pad.leakage:
+        chosen = ends(entry.when, states)
+        swept = [levels for levels in chosen if levels in sweep]
+        report(f"gpiov2 class {entry.name}: {len(chosen)} states re-simulated, {len(swept)} of them from the sweep")
+        assert len(chosen) == 2 and chosen[0] != chosen[1]
+        assert all(evaluate(entry.when, levels) for levels in chosen)
+        if entry in unswept:
+            named = [pad.full_levels(state.levels) for state in pad.states]
+            assert chosen[0] in named + [pad.representative(entry)] and not swept
+
+
+def test_when_naming_a_missing_pin_fails():
+    report("a written when that names a pin the states lack")
+    with pytest.raises(ValueError, match="C is not a pin with a level"):
+        ends("A & C", STATES)
+
+
+def test_states_paired_across_reordering_decks(tmp_path):
+    from types import SimpleNamespace
+    from ampel.bench.render import Bench, static_decks
+    from ampel.characterise import prepare_netlist
+    from ampel.checks.static import by_state
+    from ampel.kit.corners import corner
+    from ampel.kit.header import kit_header
+    from ampel.pad import load_pad
+    cell, corner_name = "sky130_fd_io__top_gpiov2", "tt_tt_025C_1v80_3v30"
+    pad = load_pad(cell)
+    bench = Bench(pad, corner(corner_name), prepare_netlist(cell, build=tmp_path), kit_header(corner_name))
+    states = [pad.full_levels({}), pad.full_levels({"OE_N": 0}), pad.full_levels({"INP_DIS": 1})]
+    decks = static_decks(bench, states, "check static")
+    order = [levels for deck in decks for levels in deck.points]
+    report(f"PAD held, driven, held: the decks run them as {[states.index(levels) for levels in order]}")
+    assert order != states and sorted(map(states.index, order)) == [0, 1, 2]
+    results = [SimpleNamespace(deck=deck, values=[{"state": states.index(levels)} for levels in deck.points])
+               for deck in decks]
+    found = by_state(pad.logic_inputs, results)
+    assert [found[tuple(levels[name] for name in pad.logic_inputs)]["state"] for levels in states] == [0, 1, 2]
+
+    report("a deck that printed one point fewer than it holds")
+    results[0].values = results[0].values[:-1]
+    with pytest.raises(CheckError, match="points of values for"):
+        by_state(pad.logic_inputs, results)

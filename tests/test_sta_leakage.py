@@ -104,6 +104,15 @@ def test_missing_state_fails(tmp_path):
         run(tmp_path, GOOD, {(0, 0): 25e-9, (0, 1): 25e-9})
 
 
+def test_unsimulated_states_count_as_illegal(tmp_path):
+    report("A=0, B=1 not simulated and no legal mask: it is an illegal combination at its written value")
+    lines = run(tmp_path, GOOD, {key: value for key, value in SIMULATED.items() if key != (0, 1)})
+    line = next(line for line in lines if line.startswith("pass duty 0.5:"))
+    assert "expected 6.75e-08 W" in line
+    assert line.endswith("3 simulated states, 1 illegal combinations at their written value)")
+    assert any(line.startswith("pass all 3 legal states") for line in lines)
+
+
 def test_partition_faults_gap_and_overlap(tmp_path):
     report("the project's evaluator finds the gap and the overlap")
     good = written_leakage(read_library(library(tmp_path, GOOD)), "T")
@@ -166,3 +175,93 @@ def test_tied_pad_in_a_netlist(tmp_path):
     print(f"check sta-leakage: OpenSTA {found:.6g} W against {expected:.6g} W written for the tied state; "
           f"{'missed' if missed else 'met'}, {'listed' if listed else 'not listed'} on signoff/pending")
     assert missed == listed, f"{TIED_ROW} must stand on signoff/pending exactly while the figure is missed"
+
+
+@pytest.mark.parametrize("limit, dropped", [(11, []), (10, ["11"])])
+def test_state_runs_at_and_past_the_limit(tmp_path, monkeypatch, limit, dropped):
+    report(f"5 half spaces, 2 classes and 4 states against a limit of {limit} runs: {dropped or 'none'} left out")
+    monkeypatch.setattr("ampel.checks.sta_leakage.STA_RUNS", limit)
+    lines = run(tmp_path, GOOD)
+    left = [line for line in lines if line.startswith("left out")]
+    assert not failed(lines)
+    if dropped:
+        assert left == [f"left out 1 of 4 simulated states from a run of their own, past {limit} OpenSTA runs, "
+                        f"the last in sorted order: 11"]
+        assert any(line.startswith("pass all 3 simulated states run") for line in lines)
+    else:
+        assert not left and any(line.startswith("pass all 4 legal states") for line in lines)
+
+
+def test_fixed_runs_past_the_limit_fail(tmp_path, monkeypatch):
+    report("5 half spaces and 2 classes against a limit of 6 runs")
+    monkeypatch.setattr("ampel.checks.sta_leakage.STA_RUNS", 6)
+    with pytest.raises(CheckError, match="7 OpenSTA runs for the half spaces and classes alone"):
+        run(tmp_path, GOOD)
+
+
+@pytest.mark.parametrize("off", [((1, 0), (1, 1)), ((1, 1), (1, 0))])
+def test_worst_among_states_run(tmp_path, monkeypatch, off):
+    report(f"states {off[0]} 3 % and {off[1]} 1 % off, state 11 left out past the limit: the worst run is 10")
+    monkeypatch.setattr("ampel.checks.sta_leakage.STA_RUNS", 10)
+    simulated = dict(SIMULATED)
+    simulated[off[0]] = 110e-9 / 1.03
+    simulated[off[1]] = 110e-9 / 1.01
+    lines = run(tmp_path, GOOD, simulated)
+    summary = next(line for line in lines if line.startswith("pass all 3 simulated states run"))
+    assert summary.endswith(f"worst {3 if off[0] == (1, 0) else 1}.00% at 10")
+
+
+def test_legal_state_not_simulated_takes_written_value(tmp_path):
+    report("A=0, B=1 legal but not simulated: duty 0.5 expects (25 + 25 + 110 + 110) / 4 nW")
+    simulated = {key: value for key, value in SIMULATED.items() if key != (0, 1)}
+    lines = compare(library(tmp_path, GOOD), "T", INPUTS, simulated, BOUND, tmp_path / "sta", legal=[1, 1, 1, 1])
+    assert not failed(lines)
+    line = next(line for line in lines if line.startswith("pass duty 0.5:"))
+    assert "expected 6.75e-08 W" in line
+    assert line.endswith("3 simulated states, 0 illegal combinations and 1 legal combinations not simulated at "
+                         "their written value)")
+    assert any(line.startswith("pass all 3 simulated states run") for line in lines)
+
+
+def test_written_when_outside_inputs_fails(tmp_path):
+    report("a written group names B, which the check's inputs lack")
+    written = written_leakage(read_library(library(tmp_path, GOOD + [("B", "VDDQ", 1)])), "T")
+    with pytest.raises(ValueError, match="B is not a pin with a level"):
+        partition_faults(written, ["A"])
+
+
+def test_partition_over_twenty_inputs():
+    import time
+    from ampel.checks.sta_leakage import Written, written_space
+    from ampel.liberty.access import When
+    from ampel.pad import load_pad
+    pad = load_pad("sky130_fd_io__top_gpiov2")
+    report(f"gpiov2's {len(pad.leakage)} classes on two power pins over 2^{len(pad.logic_inputs)} combinations")
+    start = time.monotonic()
+    groups = [(When(entry.when), 1e-9 * (index + 1)) for index, entry in enumerate(pad.leakage)]
+    written = Written(pad.cell, {"VDDIO": groups, "VCCD": groups}, [])
+    assert partition_faults(written, pad.logic_inputs) == []
+    total, once = written_space(written, pad.logic_inputs)
+    assert once.all() and len(total) == 2 ** 20
+    assert set(total.round(15)) == {round(2 * value, 15) for _, value in groups}
+    written.groups["VCCD"] = groups[1:]
+    faults = partition_faults(written, pad.logic_inputs, limit=10)
+    assert len(faults) == 10 and all(fault.startswith("VCCD: 0 groups true at ") for fault in faults)
+    print(f"check sta-leakage: {time.monotonic() - start:.1f} s")
+    assert time.monotonic() - start < 20
+
+
+def test_bus_bit_pin_reaches_opensta(tmp_path):
+    from ampel.checks.sta_leakage import netlist, run_sta
+    report("a leakage when on DM[2]: the escaped port carries its level to OpenSTA")
+    assert ".\\DM[2] (in1)" in netlist("P", ["OE_N", "DM[2]", "OUT"])
+    text = (CASES / "inout_pad.lib").read_text()
+    text = text.replace('when : "!OE_N";\n      related_pg_pin : VDDIO;\n      value : 100;',
+                        'when : "!OE_N & DM[2]";\n      related_pg_pin : VDDIO;\n      value : 100;\n    }\n'
+                        '    leakage_power () {\n      when : "!OE_N & !DM[2]";\n      related_pg_pin : VDDIO;\n'
+                        '      value : 50;', 1)
+    path = tmp_path / "bus_bit.lib"
+    path.write_text(text)
+    runs = {f"DM[2]={level}": {"OE_N": 0, "DM[2]": level, "OUT": 0} for level in (0, 1)}
+    found = run_sta(path, "P", ["OE_N", "DM[2]", "OUT"], runs, tmp_path / "sta")
+    assert found == pytest.approx({"DM[2]=0": 50e-9, "DM[2]=1": 100e-9}, rel=1e-6)

@@ -1,46 +1,53 @@
-"""Committed Liberty samples: leakage partition and implied arcs"""
+"""Committed Liberty samples: leakage partition, implied arcs and the receiver table"""
 
 from pathlib import Path
 
 import pytest
 
 from ampel.checks.arcs import compare as compare_arcs
+from ampel.checks.receiver import receiver_groups
 from ampel.checks.sta_leakage import partition_faults, written_leakage
+from ampel.liberty import access
 from ampel.liberty.reader import read_library
+from ampel.liberty.tree import unquote
 from ampel.pad import load_pad
 
 ROOT = Path(__file__).resolve().parent.parent
-CELL = "sky130_fd_io__top_xres4v2"
+XRES = "sky130_fd_io__top_xres4v2"
+GPIO = "sky130_fd_io__top_gpiov2"
+CORNER = "tt_tt_025C_1v80_3v30"
 SAMPLES = sorted((ROOT / "lib").glob("*.lib"))
+CELLS = {f"ampel_pads_sample_{CORNER}.lib": [XRES, GPIO], f"{XRES}_{CORNER}.lib": [XRES], f"{GPIO}_{CORNER}.lib": [GPIO]}
+PAIRS = [(path, cell) for path in SAMPLES for cell in CELLS.get(path.name, [])]
 
 
 def report(step):
     print(f"written library: {step}")
 
 
-@pytest.fixture(scope="module", params=SAMPLES, ids=[path.name for path in SAMPLES])
+@pytest.fixture(scope="module", params=PAIRS, ids=[f"{path.name}:{cell}" for path, cell in PAIRS])
 def written(request):
-    return request.param, written_leakage(read_library(request.param), CELL)
+    path, cell = request.param
+    return path, cell, written_leakage(read_library(path), cell)
 
 
 def test_samples_present():
-    report("lib/ holds the CI sample's library and the whole pad at tt")
-    assert [path.name for path in SAMPLES] == ["ampel_pads_sample_tt_tt_025C_1v80_3v30.lib",
-                                               f"{CELL}_tt_tt_025C_1v80_3v30.lib"]
+    report("lib/ holds the CI sample's library and each whole pad at tt")
+    assert [path.name for path in SAMPLES] == sorted(CELLS)
 
 
 def test_partition_of_every_combination(written):
-    path, leakage = written
-    inputs = load_pad(CELL).logic_inputs
-    report(f"{path.name}: one true group per power pg pin over all {2 ** len(inputs)} combinations")
+    path, cell, leakage = written
+    inputs = load_pad(cell).logic_inputs
+    report(f"{path.name}, {cell}: one true group per power pg pin over all {2 ** len(inputs)} combinations")
     assert len(leakage.groups) >= 2 and not leakage.ground
     assert partition_faults(leakage, inputs) == []
 
 
 def test_gap_and_overlap_are_found(written):
-    path, leakage = written
-    inputs = load_pad(CELL).logic_inputs
-    report(f"{path.name}: one VDDIO group dropped, then one repeated")
+    path, cell, leakage = written
+    inputs = load_pad(cell).logic_inputs
+    report(f"{path.name}, {cell}: one VDDIO group dropped, then one repeated")
     groups = leakage.groups["VDDIO"]
     leakage.groups["VDDIO"] = groups[1:]
     assert partition_faults(leakage, inputs)
@@ -51,7 +58,19 @@ def test_gap_and_overlap_are_found(written):
 
 def test_every_implied_arc_written_or_listed():
     pending = (ROOT / "signoff" / "pending").read_text()
-    for path in SAMPLES:
-        report(f"{path.name}: each input of XRES_H_N's function has its arc")
-        lines = compare_arcs(path, CELL, pending)
+    for path, cell in PAIRS:
+        report(f"{path.name}, {cell}: each input of a written function has its arc or its row")
+        lines = compare_arcs(path, cell, pending)
         assert not [line for line in lines if line.startswith("FAIL")], lines
+
+
+def test_receiver_energy_once_per_pad_edge():
+    report("gpiov2: PAD's receiver energy is on IN's table alone, one rise and one fall table")
+    cell = access.cell(read_library(ROOT / "lib" / f"{GPIO}_{CORNER}.lib"), GPIO)
+    assert receiver_groups(cell, "PAD") == ["IN"]
+    groups = [group for group in access.pin(cell, "IN").groups("internal_power")
+              if unquote(group.attribute("related_pin") or "") == "PAD"]
+    assert len(groups) == 1
+    assert [table.kind for table in groups[0].groups() if table.kind.endswith("_power")] == ["rise_power",
+                                                                                               "fall_power"]
+    assert not access.pin(cell, "IN_H").groups("internal_power")

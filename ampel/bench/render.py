@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ampel.kit.corners import Corner, models_lib
-from ampel.pad import Pad
+from ampel.pad import Pad, net
 from ampel.resources import data_folder
 
 MAX_POINTS = 8
@@ -71,7 +71,7 @@ class Bench:
 
     def node(self, pin: str) -> str:
         """Bench node of a pin; an open pin's node carries the prefix open_."""
-        return f"open_{pin}" if pin in self.pad.open else pin
+        return f"open_{net(pin)}" if pin in self.pad.open else net(pin)
 
     def ports(self) -> list[str]:
         lines = Path(self.netlist).read_text().splitlines()
@@ -93,7 +93,7 @@ class Bench:
                     options=options)
 
     def supplies_text(self) -> str:
-        return "\n".join(f"V{name} {name} 0 {self.supply_voltage(name):g}" for name in self.pad.supplies)
+        return "\n".join(f"V{net(name)} {net(name)} 0 {self.supply_voltage(name):g}" for name in self.pad.supplies)
 
     def instance_text(self) -> str:
         nodes = self.ports()
@@ -103,14 +103,15 @@ class Bench:
         named = [self.node(port) for port in nodes]
         return "Xdut " + " ".join(named) + f" {self.pad.cell}"
 
-    def held_sources(self, exclude: tuple[str, ...] = ()) -> list[str]:
-        """Every bench source that holds a port: supplies then held pins."""
-        return list(self.pad.supplies) + [p for p in self.pad.held_pins() if p not in exclude]
+    def held_sources(self, exclude: tuple[str, ...] = (), levels: dict[str, int] | None = None) -> list[str]:
+        """Every bench source that holds a port: supplies then held pins (in that state, where given)."""
+        held = self.pad.held_pins() if levels is None else self.pad.held_in(levels)
+        return list(self.pad.supplies) + [p for p in held if p not in exclude]
 
     def held_volts(self, levels: dict[str, int], exclude: tuple[str, ...] = ()) -> dict[str, float]:
         """Voltage of every bench source that holds a port, at the given pin levels."""
         volts = {}
-        for source in self.held_sources(exclude=exclude):
+        for source in self.held_sources(exclude=exclude, levels=levels):
             if source in self.pad.supplies:
                 volts[source] = self.supply_voltage(source)
             else:
@@ -120,7 +121,7 @@ class Bench:
     def power_expression(self, sources: list[str], levels: dict[str, int]) -> str:
         """ngspice expression of the power delivered into the pad, sum of V times current."""
         volts = self.held_volts(levels)
-        terms = [f"{volts[s]:g}*(-i(V{s}))" for s in sources if volts[s]]
+        terms = [f"{volts[s]:g}*(-i(V{net(s)}))" for s in sources if volts[s]]
         return " + ".join(terms) if terms else "0*time"
 
 
@@ -136,60 +137,67 @@ def _print(names: list[str]) -> list[str]:
     return [f"print {name}" for name in names]
 
 
-def _transient(step: float, tstop: float, largest: float) -> list[str]:
+def _transient(step: float, tstop: float, largest: float, suffix: str = "") -> list[str]:
     """A transient that stops short (timestep too small) runs again with a tenth of the largest step.
 
     The retry count and the last time point are printed with the point; the
     runner fails a point whose retry stops short as well.
     """
     return [f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
-            "let retries = 0",
+            f"let retries{suffix} = 0",
             f"if time[length(time) - 1] < {tstop * (1 - 1e-9) * 1e-9:.12g}",
             "destroy all",
             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
-            "let retries = 1",
+            f"let retries{suffix} = 1",
             "end",
-            "let tlast = time[length(time) - 1]"]
+            f"let tlast{suffix} = time[length(time) - 1]"]
 
 
 # static bench
 def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list[Deck]:
+    """Static states, eight to a deck; states in one deck hold the same pins."""
     pad = bench.pad
-    held = pad.held_pins()
-    order = [p for p in pad.order if p in held] + [p for p in held if p not in pad.order]
-    tstop = 10.0 + 20.0 * len(order) + pad.settle_ns
-    sources = bench.held_sources()
+    tstop = 10.0 + 20.0 * len(pad.held_pins()) + pad.settle_ns
     template = (data_folder("decks") / "static.sp").read_text()
+    groups: dict[tuple, list] = {}
+    for combo in combos:
+        groups.setdefault(tuple(pad.held_in(combo)), []).append(combo)
     decks = []
-    for group in chunks(combos):
-        lines, expected = [], []
-        for index, combo in enumerate(group):
-            names = []
-            lines.append(f"echo \"ampel point {index}\"")
-            for position, pin in enumerate(order):
-                volts = bench.pin_high(pin) if combo.get(pin, 0) else 0.0
-                start = 10.0 + 20.0 * position
-                lines.append(f"alter @V{pin}[pwl] = [ 0 0 {_ns(start)} 0 {_ns(start + 1)} {volts:g} ]")
-            lines.append(f"tran {_ns(1)} {_ns(tstop)} 0 {_ns(pad.settle_ns / 200)}")
-            lines.append(f"let points = length(time)")
-            names.append("points")
-            for source in sources:
-                lines.append(f"meas tran i_{source.lower()} avg i(V{source}) from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
-                lines.append(f"meas tran iprev_{source.lower()} avg i(V{source}) from={_ns(tstop - 2 * TAIL_NS)} to={_ns(tstop - TAIL_NS)}")
-                names += [f"i_{source.lower()}", f"iprev_{source.lower()}"]
-            for output in pad.outputs:
-                lines.append(f"meas tran v_{output.lower()} avg v({bench.node(output)}) "
-                             f"from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
-                names.append(f"v_{output.lower()}")
-            lines += _print(names)
-            lines.append("destroy all")
-            expected.append(names)
-        text = template.format(**bench._fields(title, reltol=bench.static_reltol), supplies=bench.supplies_text(),
-                               held="\n".join(f"V{pin} {pin} 0 PWL(0 0 1n 0)" for pin in held),
-                               instance=bench.instance_text(),
-                               saved=" ".join(f"i(V{s})" for s in sources) + " " + " ".join(f"v({bench.node(o)})" for o in pad.outputs),
-                               points="\n".join(lines))
-        decks.append(Deck("static", title, text, [bench.netlist], group, expected))
+    for held_set, members in groups.items():
+        held = list(held_set)
+        order = [p for p in pad.order if p in held] + [p for p in held if p not in pad.order]
+        sources = list(pad.supplies) + held
+        for group in chunks(members):
+            lines, expected = [], []
+            for index, combo in enumerate(group):
+                names = []
+                lines.append(f"echo \"ampel point {index}\"")
+                for position, pin in enumerate(order):
+                    volts = bench.pin_high(pin) if combo.get(pin, 0) else 0.0
+                    start = 10.0 + 20.0 * position
+                    lines.append(f"alter @V{net(pin)}[pwl] = [ 0 0 {_ns(start)} 0 {_ns(start + 1)} {volts:g} ]")
+                lines.append(f"tran {_ns(1)} {_ns(tstop)} 0 {_ns(pad.settle_ns / 200)}")
+                lines.append(f"let points = length(time)")
+                names.append("points")
+                for source in sources:
+                    name = net(source).lower()
+                    lines.append(f"meas tran i_{name} avg i(V{net(source)}) from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
+                    lines.append(f"meas tran iprev_{name} avg i(V{net(source)}) from={_ns(tstop - 2 * TAIL_NS)} "
+                                 f"to={_ns(tstop - TAIL_NS)}")
+                    names += [f"i_{name}", f"iprev_{name}"]
+                for output in pad.outputs:
+                    lines.append(f"meas tran v_{net(output).lower()} avg v({bench.node(output)}) "
+                                 f"from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
+                    names.append(f"v_{net(output).lower()}")
+                lines += _print(names)
+                lines.append("destroy all")
+                expected.append(names)
+            saved = " ".join(f"i(V{net(s)})" for s in sources) + " " + " ".join(f"v({bench.node(o)})"
+                                                                                  for o in pad.outputs)
+            text = template.format(**bench._fields(title, reltol=bench.static_reltol), supplies=bench.supplies_text(),
+                                   held="\n".join(f"V{net(pin)} {net(pin)} 0 PWL(0 0 1n 0)" for pin in held),
+                                   instance=bench.instance_text(), saved=saved, points="\n".join(lines))
+            decks.append(Deck("static", title, text, [bench.netlist], group, expected))
     return decks
 
 
@@ -206,75 +214,145 @@ def ramp_ns(bench: Bench, slew: float) -> float:
     return slew * bench.header.time_unit_s / 1e-9 * bench.header.slew_derate / span
 
 
+def bench_load(index: float, pin_capacitance: float, pin: str) -> float:
+    """Bench capacitor of a load index: the net capacitance less the driving pin's own."""
+    if not index >= pin_capacitance >= 0:
+        raise ValueError(f"load index {index:g} of {pin} is below the pin's own capacitance {pin_capacitance:g}")
+    return index - pin_capacitance
+
+
 def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str, int], slews: list[float],
-               loads: list[float], window_ns: float, title: str) -> list[Deck]:
-    """Rising then falling edge on `related`, each in a segment of window_ns."""
+               loads: list[float], window_ns: float, title: str, also: dict[str, list[float]] | None = None,
+               output_capacitance: tuple[float, float] = (0.0, 0.0), windows: int = WINDOWS) -> list[Deck]:
+    """Rising then falling edge on `related`, each in a segment of window_ns.
+
+    `loads` are net capacitance indices of `output`; the bench capacitor is the
+    index less the output's rise (rising edge) or fall (falling edge)
+    capacitance. Where the two differ, each edge runs in its own transient
+    with its own capacitor. Outputs in `also` switch in the same transient,
+    each with its own loads (external, as they have no capacitance).
+    """
     pad = bench.pad
     state = pad.full_levels(levels)
-    held = [p for p in pad.held_pins() if p != related]
-    sources = bench.held_sources(exclude=(related,))
+    also = dict(also or {})
+    outputs = ([output] if output else []) + list(also)
+    for pin in outputs + [related]:
+        if pin in levels:
+            raise ValueError(f"{title}: the state holds {pin}, which the bench drives or reads")
+    held = [p for p in pad.held_in(state) if p != related and p not in outputs]
+    for pin in outputs:
+        if pin in pad.held_in(state) and not pad.pins[pin].get("is_pad"):
+            raise ValueError(f"{title}: output {pin} is held by a source")
+    if related not in pad.held_in(state):
+        raise ValueError(f"{title}: the pad drives {related} in this state, so no source may ramp it")
+    sources = bench.held_sources(exclude=(related, *outputs), levels=state)
     thresholds = bench.header.thresholds
     vin = bench.pin_high(related)
-    vout = bench.pin_high(output) if output else None
+    vout = {pin: bench.pin_high(pin) for pin in outputs}
     lead = 20.0
     tail = min(TAIL_NS, window_ns / 4)
     cap_scale = bench.header.capacitance_unit_f
+    rise_cap, fall_cap = output_capacitance
+    split = output is not None and rise_cap != fall_cap
     template = (data_folder("decks") / "edge.sp").read_text()
-    points = [(slew, load) for slew in slews for load in (loads or [0.0])]
+    points = [(position, slew, load) for slew in slews for position, load in enumerate(loads or [0.0])]
     decks = []
     for group in chunks(points):
-        lines, expected = [], []
-        for index, (slew, load) in enumerate(group):
-            names, optional = ["points", "retries", "tlast"], []
+        lines, expected, meta = [], [], []
+        for index, (position, slew, load) in enumerate(group):
             ramp = ramp_ns(bench, slew)
+            caps = {}
+            if output:
+                caps = {"r": bench_load(load, rise_cap, output), "f": bench_load(load, fall_cap, output)}
+            lines.append(f"echo \"ampel point {index}\"")
+            for name, values in also.items():
+                lines.append(f"alter Cload_{net(name)} = {values[position] * cap_scale:.6g}")
+            step = max(ramp / 50.0, 1e-4)
+            if split:
+                # one transient per edge, each with its own capacitor
+                names, optional = [], []
+                for edge in ("r", "f"):
+                    low, high = (0, vin) if edge == "r" else (vin, 0)
+                    tstop = lead + window_ns
+                    lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ns(lead)} {low:g} "
+                                 f"{_ns(lead + ramp)} {high:g} ]")
+                    lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
+                    lines += _transient(step, tstop, window_ns / 200.0, suffix=f"_{edge}")
+                    lines.append(f"let points_{edge} = length(time)")
+                    lines += _energy_vectors(bench, related, sources, state)
+                    body = _edge_measures(edge, lead, lead + window_ns, tail, related, outputs, vin, vout, sources,
+                                          thresholds, windows)
+                    lines += body[0]
+                    lines += _print([f"points_{edge}", f"retries_{edge}", f"tlast_{edge}"] + body[1] + body[2])
+                    lines.append("destroy all")
+                    names += [f"points_{edge}", f"retries_{edge}", f"tlast_{edge}"] + body[1]
+                    optional += body[2]
+                expected.append(names)
+                meta.append(dict(slew=slew, load=load, start_r=lead, start_f=lead, end_r=lead + window_ns,
+                                 end_f=lead + window_ns, tail=tail, tstop_ns=lead + window_ns, split=True,
+                                 cap_r=caps["r"], cap_f=caps["f"], windows=windows))
+                continue
+            names, optional = ["points", "retries", "tlast"], []
             rise0, fall0 = lead, lead + window_ns
             tstop = lead + 2 * window_ns
-            lines.append(f"echo \"ampel point {index}\"")
-            lines.append(f"alter @V{related}[pwl] = [ 0 0 {_ns(rise0)} 0 {_ns(rise0 + ramp)} {vin:g} "
+            lines.append(f"alter @V{net(related)}[pwl] = [ 0 0 {_ns(rise0)} 0 {_ns(rise0 + ramp)} {vin:g} "
                          f"{_ns(fall0)} {vin:g} {_ns(fall0 + ramp)} 0 ]")
             if output:
-                lines.append(f"alter Cload = {load * cap_scale:.6g}")
-            step = max(ramp / 50.0, 1e-4)
+                lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
             lines += _transient(step, tstop, window_ns / 200.0)
             lines.append("let points = length(time)")
-            lines.append(f"let pinput = v({related})*(-i(V{related}))")
-            lines.append(f"let ptot = {bench.power_expression(sources, state)} + pinput")
+            lines += _energy_vectors(bench, related, sources, state)
             for edge, start in (("r", rise0), ("f", fall0)):
                 end = start + window_ns
-                body = _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, thresholds)
+                body = _edge_measures(edge, start, end, tail, related, outputs, vin, vout, sources, thresholds, windows)
                 lines += body[0]
                 names += body[1]
                 optional += body[2]
             lines += _print(names + optional)
             lines.append("destroy all")
             expected.append(names)
-        loads_text = (f"Vload {output} load_{output} 0\nCload load_{output} 0 1e-15" if output else "* none")
-        saved = [f"i(V{s})" for s in sources] + [f"v({related})", f"i(V{related})"]
+            meta.append(dict(slew=slew, load=load, start_r=lead, start_f=lead + window_ns, end_r=lead + window_ns,
+                             end_f=lead + 2 * window_ns, tail=tail, tstop_ns=lead + 2 * window_ns, windows=windows,
+                             **({"cap_r": caps["r"], "cap_f": caps["f"]} if output else {})))
+        loads_lines = []
         if output:
-            saved += [f"v({output})", "i(Vload)"]
+            loads_lines += [f"Vload {net(output)} load_{net(output)} 0", f"Cload load_{net(output)} 0 1e-15"]
+        for name in also:
+            loads_lines += [f"Vload_{net(name)} {net(name)} load_{net(name)} 0",
+                            f"Cload_{net(name)} load_{net(name)} 0 1e-15"]
+        saved = [f"i(V{net(s)})" for s in sources] + [f"v({net(related)})", f"i(V{net(related)})"]
+        if output:
+            saved += [f"v({net(output)})", "i(Vload)"]
+        for name in also:
+            saved += [f"v({net(name)})", f"i(Vload_{net(name)})"]
         text = template.format(**bench._fields(title, EDGE_OPTIONS), supplies=bench.supplies_text(),
-                               held="\n".join(f"V{pin} {pin} 0 {bench.pin_high(pin) if state.get(pin) else 0:g}" for pin in held),
-                               ramp=f"V{related} {related} 0 PWL(0 0 1n 0)", loads=loads_text,
+                               held="\n".join(f"V{net(pin)} {net(pin)} 0 {bench.pin_high(pin) if state.get(pin) else 0:g}"
+                                              for pin in held),
+                               ramp=f"V{net(related)} {net(related)} 0 PWL(0 0 1n 0)",
+                               loads="\n".join(loads_lines) or "* none",
                                instance=bench.instance_text(), saved=" ".join(saved), points="\n".join(lines))
-        meta = [dict(slew=s, load=l, start_r=lead, start_f=lead + window_ns, end_r=lead + window_ns,
-                     end_f=lead + 2 * window_ns, tail=tail, tstop_ns=lead + 2 * window_ns) for s, l in group]
         decks.append(Deck("edge", title, text, [bench.netlist], meta, expected))
     return decks
 
 
-def _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, thresholds):
+def _energy_vectors(bench: Bench, related: str, sources: list[str], state: dict[str, int]) -> list[str]:
+    return [f"let pinput = v({net(related)})*(-i(V{net(related)}))",
+            f"let ptot = {bench.power_expression(sources, state)} + pinput"]
+
+
+def _edge_measures(edge, start, end, tail, related, outputs, vin, vout, sources, thresholds, windows=WINDOWS):
     # the crossings of the output's other direction may not exist, so they are optional
     lines, names, optional = [], [], []
     quiet = end - tail
     sense = "rise" if edge == "r" else "fall"
     pct = thresholds[f"input_threshold_pct_{sense}"] / 100.0
-    lines.append(f"meas tran tin_{edge} when v({related})={vin * pct:.6g} {sense}=1 from={_ns(start)} to={_ns(end)}")
+    lines.append(f"meas tran tin_{edge} when v({net(related)})={vin * pct:.6g} {sense}=1 from={_ns(start)} to={_ns(end)}")
     names.append(f"tin_{edge}")
 
     # entered state: tail averages
     for source in sources:
-        lines.append(f"meas tran itail_{source.lower()}_{edge} avg i(V{source}) from={_ns(quiet)} to={_ns(end)}")
-        names.append(f"itail_{source.lower()}_{edge}")
+        lines.append(f"meas tran itail_{net(source).lower()}_{edge} avg i(V{net(source)}) from={_ns(quiet)} to={_ns(end)}")
+        names.append(f"itail_{net(source).lower()}_{edge}")
     lines.append(f"meas tran ptail_{edge} avg ptot from={_ns(quiet)} to={_ns(end)}")
     names.append(f"ptail_{edge}")
 
@@ -286,27 +364,31 @@ def _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, 
     lines.append(f"let tend_{edge} = tp_{edge}")
     names += [f"ppeak_{edge}", f"tp_{edge}"]
 
-    # window end: output settled within 1 % of its swing
-    if output:
-        lines.append(f"meas tran vstart_{edge} find v({output}) at={_ns(start)}")
-        lines.append(f"meas tran vtail_{edge} avg v({output}) from={_ns(quiet)} to={_ns(end)}")
-        lines.append(f"let verr_{edge} = abs(v({output}) - vtail_{edge})")
-        lines.append(f"let vthr_{edge} = 0.01*abs(vtail_{edge} - vstart_{edge})")
-        lines.append(f"meas tran tv_{edge} when verr_{edge}=vthr_{edge} fall=LAST from={_ns(start)} to={_ns(quiet)}")
-        lines.append(f"if tv_{edge} > tend_{edge}")
-        lines.append(f"let tend_{edge} = tv_{edge}")
+    # window end: every output settled within 1 % of its swing
+    for position, output in enumerate(outputs):
+        prefix = "" if position == 0 else f"{net(output).lower()}_"
+        node = net(output)
+        lines.append(f"meas tran {prefix}vstart_{edge} find v({node}) at={_ns(start)}")
+        lines.append(f"meas tran {prefix}vtail_{edge} avg v({node}) from={_ns(quiet)} to={_ns(end)}")
+        lines.append(f"let {prefix}verr_{edge} = abs(v({node}) - {prefix}vtail_{edge})")
+        lines.append(f"let {prefix}vthr_{edge} = 0.01*abs({prefix}vtail_{edge} - {prefix}vstart_{edge})")
+        lines.append(f"meas tran {prefix}tv_{edge} when {prefix}verr_{edge}={prefix}vthr_{edge} fall=LAST "
+                     f"from={_ns(start)} to={_ns(quiet)}")
+        lines.append(f"if {prefix}tv_{edge} > tend_{edge}")
+        lines.append(f"let tend_{edge} = {prefix}tv_{edge}")
         lines.append("end")
-        names += [f"vstart_{edge}", f"vtail_{edge}", f"tv_{edge}"]
+        names += [f"{prefix}vstart_{edge}", f"{prefix}vtail_{edge}", f"{prefix}tv_{edge}"]
         for label, key in (("out", "output_threshold_pct"), ("lo", "slew_lower_threshold_pct"),
                            ("hi", "slew_upper_threshold_pct")):
             for direction in ("rise", "fall"):
-                level = vout * thresholds[f"{key}_{direction}"] / 100.0
-                name = f"t{label}_{direction}_{edge}"
-                lines.append(f"meas tran {name} when v({output})={level:.6g} {direction}=LAST from={_ns(start)} to={_ns(quiet)}")
+                level = vout[output] * thresholds[f"{key}_{direction}"] / 100.0
+                name = f"{prefix}t{label}_{direction}_{edge}"
+                lines.append(f"meas tran {name} when v({node})={level:.6g} {direction}=LAST from={_ns(start)} "
+                             f"to={_ns(quiet)}")
                 optional.append(name)
     # candidate window ends, each 1.5 times the last from the ramp start
     start_s = f"{start:.6g}e-9"
-    for k in range(WINDOWS):
+    for k in range(windows):
         name = f"tw{k}_{edge}"
         lines.append(f"let {name} = {start_s} + {1.5 ** k:.6g}*(tend_{edge} - {start_s})")
         lines.append(f"if {name} > {end:.6g}e-9")
@@ -315,50 +397,67 @@ def _edge_measures(edge, start, end, tail, related, output, vin, vout, sources, 
         names.append(name)
 
     # charges from the ramp start to each window end
-    for k in range(WINDOWS):
+    for k in range(windows):
         limit = f"tw{k}_{edge}"
         for source in sources:
-            name = f"q{k}_{source.lower()}_{edge}"
-            lines.append(f"meas tran {name} integ i(V{source}) from={_ns(start)} to=$&{limit}")
+            name = f"q{k}_{net(source).lower()}_{edge}"
+            lines.append(f"meas tran {name} integ i(V{net(source)}) from={_ns(start)} to=$&{limit}")
             names.append(name)
         lines.append(f"meas tran e{k}_input_{edge} integ pinput from={_ns(start)} to=$&{limit}")
         names.append(f"e{k}_input_{edge}")
-        if output:
-            lines.append(f"meas tran q{k}_load_{edge} integ i(Vload) from={_ns(start)} to=$&{limit}")
-            lines.append(f"meas tran v{k}_end_{edge} find v({output}) at=$&{limit}")
-            names += [f"q{k}_load_{edge}", f"v{k}_end_{edge}"]
+        for position, output in enumerate(outputs):
+            prefix = "" if position == 0 else f"{net(output).lower()}_"
+            probe = "Vload" if position == 0 else f"Vload_{net(output)}"
+            lines.append(f"meas tran {prefix}q{k}_load_{edge} integ i({probe}) from={_ns(start)} to=$&{limit}")
+            lines.append(f"meas tran {prefix}v{k}_end_{edge} find v({net(output)}) at=$&{limit}")
+            names += [f"{prefix}q{k}_load_{edge}", f"{prefix}v{k}_end_{edge}"]
     return lines, names, optional
 
 
 # capacitance bench
-def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2.0, settle: float = 8.0) -> list[Deck]:
+def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2.0, settle: float = 8.0,
+                      levels: dict[str, int] | None = None) -> list[Deck]:
+    """Charge over swing of a ramp on each pin, up to eight pins to a deck, each in its own time slot.
+
+    A pin at level 0 ramps up from 10 % to 90 % of its swing and back, a pin at
+    level 1 down and back, so every pin ends each slot at its state's level.
+    """
     pad = bench.pad
     template = (data_folder("decks") / "capacitance.sp").read_text()
-    held_all = pad.held_pins()
-    decks = []
+    state = pad.full_levels(levels or {})
+    held_all = pad.held_in(state)
     for pin in pins:
-        held = [p for p in held_all if p != pin]
-        sources = [pin]
-        high = bench.pin_high(pin)
-        low_level, high_level = 0.1 * high, 0.9 * high
-        start_rise = 20.0
-        start_fall = start_rise + ramp + settle
-        tstop = start_fall + ramp + settle
-        names = ["points", "q_rise", "q_fall"]
-        lines = [
-            "echo \"ampel point 0\"",
-            f"tran {_ns(ramp / 50)} {_ns(tstop)} 0 {_ns(ramp / 20)}",
-            "let points = length(time)",
-            f"meas tran q_rise integ i(V{pin}) from={_ns(start_rise)} to={_ns(start_rise + ramp + settle)}",
-            f"meas tran q_fall integ i(V{pin}) from={_ns(start_fall)} to={_ns(tstop)}",
-        ] + _print(names) + ["destroy all"]
-        state = pad.full_levels({})
-        text = template.format(**bench._fields(f"{title} {pin}"), supplies=bench.supplies_text(),
-                               held="\n".join(f"V{p} {p} 0 {bench.pin_high(p) if state.get(p) else 0:g}" for p in held),
-                               ramp=(f"V{pin} {pin} 0 PWL(0 {low_level:g} {_ns(start_rise)} {low_level:g} "
-                                     f"{_ns(start_rise + ramp)} {high_level:g} {_ns(start_fall)} {high_level:g} "
-                                     f"{_ns(start_fall + ramp)} {low_level:g})"),
-                               instance=bench.instance_text(), saved=f"i(V{pin})", points="\n".join(lines))
-        decks.append(Deck("capacitance", f"{title} {pin}", text, [bench.netlist],
-                          [dict(pin=pin, swing=high_level - low_level)], [names]))
+        if pin not in held_all:
+            raise ValueError(f"{pin} is not held by a source in the capacitance state, so it cannot be ramped")
+    slot = 2 * (ramp + settle)
+    decks = []
+    for group in chunks(pins):
+        held = [p for p in held_all if p not in group]
+        tstop = 20.0 + slot * len(group)
+        names, ramps, meta = ["points"], [], []
+        measures = []
+        for position, pin in enumerate(group):
+            high = bench.pin_high(pin)
+            low_level, high_level = 0.1 * high, 0.9 * high
+            first, second = (low_level, high_level) if not state.get(pin) else (high_level, low_level)
+            start = 20.0 + slot * position
+            back = start + ramp + settle
+            ramps.append(f"V{net(pin)} {net(pin)} 0 PWL(0 {first:g} {_ns(start)} {first:g} {_ns(start + ramp)} "
+                         f"{second:g} {_ns(back)} {second:g} {_ns(back + ramp)} {first:g})")
+            rise, fall = (start, back) if not state.get(pin) else (back, start)
+            key = net(pin).lower()
+            measures += [f"meas tran q_rise_{key} integ i(V{net(pin)}) from={_ns(rise)} to={_ns(rise + ramp + settle)}",
+                         f"meas tran q_fall_{key} integ i(V{net(pin)}) from={_ns(fall)} to={_ns(fall + ramp + settle)}"]
+            names += [f"q_rise_{key}", f"q_fall_{key}"]
+            meta.append(dict(pin=pin, swing=high_level - low_level))
+        lines = ["echo \"ampel point 0\"",
+                 f"tran {_ns(ramp / 50)} {_ns(tstop)} 0 {_ns(ramp / 20)}",
+                 "let points = length(time)"] + measures + _print(names) + ["destroy all"]
+        deck_title = f"{title} {' '.join(group)}"
+        text = template.format(**bench._fields(deck_title), supplies=bench.supplies_text(),
+                               held="\n".join(f"V{net(p)} {net(p)} 0 {bench.pin_high(p) if state.get(p) else 0:g}"
+                                              for p in held),
+                               ramp="\n".join(ramps), instance=bench.instance_text(),
+                               saved=" ".join(f"i(V{net(pin)})" for pin in group), points="\n".join(lines))
+        decks.append(Deck("capacitance", deck_title, text, [bench.netlist], [dict(pins=meta)], [names]))
     return decks

@@ -87,13 +87,16 @@ def parse_output(deck: Deck, path: Path, output: str, messages: str = "") -> lis
         if missing:
             message = "; ".join(errors[:6]) or "no message"
             raise DeckError(f"{path}: point {index} has no value for {', '.join(missing[:8])}: ngspice: {message}")
-        if found.get("points", 0) >= MAX_TIME_POINTS:
-            raise DeckError(f"{path}: point {index} stopped at the limit of {MAX_TIME_POINTS} time points")
-        end = deck.points[index].get("tstop_ns") if index < len(deck.points) else None
-        if end is not None and found.get("tlast", 0.0) < end * 1e-9 * (1 - 1e-9):
-            message = "; ".join(errors[:6]) or "no message"
-            raise DeckError(f"{path}: point {index} stopped at {found.get('tlast', 0.0):.6g} s of {end:g} ns "
-                            f"after {found.get('retries', 0):g} retries: ngspice: {message}")
+        # a point may run one transient, or one per edge (suffixes _r and _f)
+        suffixes = ("_r", "_f") if deck.points[index].get("split") else ("",)
+        for suffix in suffixes:
+            if found.get(f"points{suffix}", 0) >= MAX_TIME_POINTS:
+                raise DeckError(f"{path}: point {index} stopped at the limit of {MAX_TIME_POINTS} time points")
+            end = deck.points[index].get("tstop_ns") if index < len(deck.points) else None
+            if end is not None and found.get(f"tlast{suffix}", 0.0) < end * 1e-9 * (1 - 1e-9):
+                message = "; ".join(errors[:6]) or "no message"
+                raise DeckError(f"{path}: point {index} stopped at {found.get(f'tlast{suffix}', 0.0):.6g} s of "
+                                f"{end:g} ns after {found.get(f'retries{suffix}', 0):g} retries: ngspice: {message}")
     return values
 
 

@@ -17,17 +17,23 @@ def arc_key(cell: str, source: str, output: str) -> str:
     return f"ampel:arc/{cell}/{source}-{output}"
 
 
-def implied(cell) -> list[tuple[str, str, bool]]:
-    """(input, output, present) for every input in the support of an output's function."""
-    found = []
-    for name, pin in access.pins(cell).items():
-        function = pin.attribute("function")
-        if function is None:
-            continue
+def implied(cell) -> list[tuple[str, str, bool, str]]:
+    """(input, output, present, attribute) for every input in the support of an output's function or three_state."""
+    known = access.pins(cell)
+    found, seen = [], set()
+    for name, pin in known.items():
         related = {part for timing in access.timings(pin)
                    for part in unquote(timing.attribute("related_pin") or "").split()}
-        for source in access.When(function).pins():
-            found.append((source, name, source in related))
+        for attribute in ("function", "three_state"):
+            text = pin.attribute(attribute)
+            if text is None:
+                continue
+            for source in access.When(text).pins():
+                if source not in known:
+                    raise CheckError(f"{attribute} \"{unquote(text)}\" of {name} names {source}, not a pin of the cell")
+                if (source, name) not in seen:
+                    seen.add((source, name))
+                    found.append((source, name, source in related, attribute))
     return found
 
 
@@ -36,9 +42,11 @@ def compare(library: Path, cell_name: str, pending_text: str) -> list[str]:
     cell = access.cell(read_library(library), cell_name)
     listed = {key for key, _ in rows(pending_text)}
     lines = []
-    for source, output, present in implied(cell):
+    for source, output, present, attribute in implied(cell):
         key = arc_key(cell_name, source, output)
-        if present and key in listed:
+        if source == output:
+            lines.append(f"FAIL {attribute} of {output} names {output} itself, a loop that implies no arc")
+        elif present and key in listed:
             lines.append(f"pass arc {source} to {output} is written; its row {key} is for a library that leaves "
                          f"it out")
         elif present:
@@ -46,7 +54,8 @@ def compare(library: Path, cell_name: str, pending_text: str) -> list[str]:
         elif key in listed:
             lines.append(f"listed arc {source} to {output} is left out and stands on the pending list as {key}")
         else:
-            lines.append(f"FAIL arc {source} to {output} is implied by the function, left out and not listed ({key})")
+            origin = "the function" if attribute == "function" else attribute
+            lines.append(f"FAIL arc {source} to {output} is implied by {origin}, left out and not listed ({key})")
     if not lines:
         raise CheckError(f"cell {cell_name} has no output function")
     return lines

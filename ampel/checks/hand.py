@@ -11,12 +11,12 @@ from ampel.checks import CheckError, report, libtext
 from ampel.checks.sta_leakage import run_sta
 from ampel.kit.corners import corner as corner_named, kit_path
 from ampel.kit.header import kit_header
-from ampel.kit.netlist import read_subcircuits
+from ampel.kit.netlist import read_subcircuits, subcircuit_ports
 from ampel.logic import evaluate
-from ampel.pad import load_pad
+from ampel.pad import load_pad, net
 
-WEAK_PULLUP = "sky130_fd_io__com_xres_weak_pu"
-PULLUP_BOUND = 0.15
+PULL_BOUND = 0.15
+METAL_OHM = 0.01
 CHARGE_BOUND = 0.05
 
 
@@ -29,20 +29,64 @@ def poly_sheet_resistance(kit: str) -> float:
     return float(found.group(1))
 
 
-def weak_pullup_squares(netlist: Path) -> float:
-    """Squares of poly in the weak pull-up's resistor chain."""
-    subcircuit = read_subcircuits(netlist).get(WEAK_PULLUP)
+def _elements(subcircuits: dict, name: str, nodes: list[str], prefix: str, sheet: float) -> list[tuple]:
+    """Resistors of a subcircuit, instances expanded, as (node, node, ohm); metal is a short."""
+    subcircuit = subcircuits.get(name)
     if subcircuit is None:
-        raise CheckError(f"{netlist}: no {WEAK_PULLUP}")
-    squares = 0.0
+        raise CheckError(f"no subcircuit {name} in the netlist")
+    ports = subcircuit_ports(subcircuit)
+    mapping = dict(zip(ports, nodes))
+    local = lambda node: mapping.get(node, f"{prefix}{node}")
+    found = []
     for statement in subcircuit.statements():
-        if "sky130_fd_pr__res_generic_po" in statement:
-            width = float(re.search(r"\bW=([0-9.]+)", statement).group(1))
-            length = float(re.search(r"\bL=([0-9.]+)", statement).group(1))
-            squares += length / width
-    if squares == 0:
-        raise CheckError(f"{WEAK_PULLUP} has no poly resistor")
-    return squares
+        tokens = statement.split()
+        if not tokens or not tokens[0][0] in "XxRr" or tokens[0].startswith("."):
+            continue
+        model = next((t for t in tokens[1:] if t.startswith("sky130_")), None)
+        if model and model.startswith("sky130_fd_pr__res_generic_po"):
+            width = float(re.search(r"\bW=([0-9.]+)", statement, re.I).group(1))
+            length = float(re.search(r"\bL=([0-9.]+)", statement, re.I).group(1))
+            found.append((local(tokens[1]), local(tokens[2]), sheet * length / width))
+        elif model and model.startswith("sky130_fd_pr__res_generic_m"):
+            found.append((local(tokens[1]), local(tokens[2]), METAL_OHM))
+        elif model and model in subcircuits:
+            pins = [t for t in tokens[1:] if t != model and "=" not in t]
+            found += _elements(subcircuits, model, [local(pin) for pin in pins], f"{prefix}{tokens[0]}.", sheet)
+    return found
+
+
+def resistance(netlist: Path, names: list[str], sheet: float) -> float:
+    """Series resistance of subcircuits between their first two ports, by nodal analysis."""
+    import numpy
+
+    subcircuits = read_subcircuits(netlist)
+    total = 0.0
+    for name in names:
+        subcircuit = subcircuits.get(name)
+        if subcircuit is None:
+            raise CheckError(f"{netlist}: no {name}")
+        ports = subcircuit_ports(subcircuit)
+        elements = _elements(subcircuits, name, ports, "", sheet)
+        nodes = sorted({node for a, b, _ in elements for node in (a, b)})
+        if ports[0] not in nodes or ports[1] not in nodes:
+            raise CheckError(f"{name}: no resistor reaches {ports[0]} and {ports[1]}")
+        index = {node: position for position, node in enumerate(nodes)}
+        conductance = numpy.zeros((len(nodes), len(nodes)))
+        for a, b, ohm in elements:
+            i, j = index[a], index[b]
+            conductance[i, i] += 1 / ohm
+            conductance[j, j] += 1 / ohm
+            conductance[i, j] -= 1 / ohm
+            conductance[j, i] -= 1 / ohm
+
+        # ground the second port, drive 1 A into the first
+        keep = [position for position, node in enumerate(nodes) if node != ports[1]]
+        current = numpy.zeros(len(keep))
+        current[keep.index(index[ports[0]])] = 1.0
+        reduced = conductance[numpy.ix_(keep, keep)]
+        solution, *_ = numpy.linalg.lstsq(reduced, current, rcond=None)
+        total += float(solution[keep.index(index[ports[0]])])
+    return total
 
 
 def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
@@ -57,27 +101,42 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     text = libtext.cell_body(library.read_text(), cell)
     lines = []
 
-    # pull-up state against VDDIO^2 / R of the weak resistor
-    resistance = poly_sheet_resistance(kit) * weak_pullup_squares(netlist)
+    # pull states against VDDIO^2 / R of the kit's resistors
+    if not pad.pulls:
+        raise CheckError(f"{pad.path}: no [[pull]] state to compare with V^2/R")
     vddio = corner.supply_voltages()["VDDIO"]
-    hand = vddio ** 2 / resistance
-    state = next(s for s in pad.states if s.name == "pullup_on")
-    levels = pad.full_levels(state.levels)
-    written = sum(float(libtext.attribute(body, "value")) for _, body in libtext.groups(text, "leakage_power")
-                  if evaluate(libtext.attribute(body, "when"), levels)) * header.leakage_power_unit_w
-    duties = {name: levels[name] for name in pad.logic_inputs}
-    seen = run_sta(library, cell, pad.logic_inputs, {"pull-up": duties},
-                   build / "checks" / corner_name / cell / "hand")["pull-up"]
-    for source, figure in (("written", written), ("OpenSTA", seen)):
-        error = (figure - hand) / hand
-        ok = abs(error) <= PULLUP_BOUND
-        lines.append(f"{'pass' if ok else 'FAIL'} pull-up state, {source}: {figure * 1e3:.4g} mW, V^2/R = "
-                     f"{vddio:g}^2 / {resistance:.0f} ohm = {hand * 1e3:.4g} mW ({error:+.1%}, bound {PULLUP_BOUND:.0%})")
+    for pull in pad.pulls:
+        ohm = resistance(netlist, pull["resistors"], poly_sheet_resistance(kit))
+        hand = vddio ** 2 / ohm
+        state = next((s for s in pad.states if s.name == pull["state"]), None)
+        if state is None:
+            raise CheckError(f"{pad.path}: pull state {pull['state']} is not a [[state]]")
+        levels = pad.full_levels(state.levels)
+        written = sum(float(libtext.attribute(body, "value")) for _, body in libtext.groups(text, "leakage_power")
+                      if evaluate(libtext.attribute(body, "when"), levels)) * header.leakage_power_unit_w
+        duties = {name: levels[name] for name in pad.logic_inputs}
+        seen = run_sta(library, cell, pad.logic_inputs, {pull["state"]: duties},
+                       build / "checks" / corner_name / cell / "hand",
+                       instance_pins=tuple(pin for pin in pad.logic_inputs if pin in pad.outputs))[pull["state"]]
+        for source, figure in (("written", written), ("OpenSTA", seen)):
+            error = (figure - hand) / hand
+            ok = abs(error) <= PULL_BOUND
+            lines.append(f"{'pass' if ok else 'FAIL'} {pull['state']} state, {source}: {figure * 1e3:.4g} mW, "
+                         f"V^2/R = {vddio:g}^2 / {ohm:.0f} ohm = {hand * 1e3:.4g} mW ({error:+.1%}, "
+                         f"bound {PULL_BOUND:.0%})")
+    if not pad.charge_arc:
+        return lines
 
-    # VSSD charge of a falling XRES_H_N edge against C V
-    arc = pad.arcs[0]
-    low, high = arc.loads[0], arc.loads[-1]
-    decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews[:1], [low, high], arc.window_ns, "hand O1")
+    # ground charge of a falling output edge against C V
+    arc = next(a for a in pad.arcs if a.related == pad.charge_arc[0] and a.pin == pad.charge_arc[1])
+    pin_text = libtext.pin_body(text, arc.pin)
+    rise_cap = float(libtext.attribute(pin_text, "rise_capacitance") or 0.0)
+    fall_cap = float(libtext.attribute(pin_text, "fall_capacitance") or 0.0)
+    own = float(libtext.attribute(pin_text, "capacitance") or 0.0)
+    low, high = (own + arc.loads[0], own + arc.loads[-1]) if arc.external else (arc.loads[0], arc.loads[-1])
+    decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews[:1], [low, high], arc.window_ns, "hand O1",
+                       output_capacitance=(rise_cap, fall_cap))
+    ground = pad.pins[arc.pin]["ground"]
     charges = {}
     for deck in decks:
         values = cache_read(deck_key(deck), build / "cache")
@@ -87,13 +146,13 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
         for meta, point in zip(deck.points, values):
             quiet = (meta["end_f"] - meta["tail"]) * 1e-9
             last = max(k for k in range(7) if point[f"tw{k}_f"] <= quiet)
-            charges[meta["load"]] = point[f"q{last}_vssd_f"]
+            charges[meta["load"]] = point[f"q{last}_{net(ground).lower()}_f"]
     supply = corner.supply_voltages()[pad.pins[arc.pin]["power"]]
     delta = charges[high] - charges[low]
     expected = (high - low) * header.capacitance_unit_f * supply
     error = (delta - expected) / expected
     ok = abs(error) <= CHARGE_BOUND
-    lines.append(f"{'pass' if ok else 'FAIL'} falling {arc.pin} charge through VSSD: {delta * 1e12:.4g} pC "
+    lines.append(f"{'pass' if ok else 'FAIL'} falling {arc.pin} charge through {ground}: {delta * 1e12:.4g} pC "
                  f"between {low:g} and {high:g} pF, C V = {expected * 1e12:.4g} pC ({error:+.1%}, bound {CHARGE_BOUND:.0%})")
     return lines
 

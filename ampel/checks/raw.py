@@ -7,17 +7,20 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks, static_decks
 from ampel.bench.runner import cache_read, deck_key
-from ampel.checks import CheckError, report
+from ampel.checks import CheckError, as_characterised, report
 from ampel.checks import libtext
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.logic import evaluate
 from ampel.pad import load_pad
 from ampel.spec import limits
+from ampel.pad import net
 
-EDGE_PIN = "DISABLE_PULLUP_H"
-STATE = "pullup_on"
 RELATIVE = 1e-4
+
+# state whose class is recomputed, and the input whose falling edge enters it
+RECOMPUTED = {"sky130_fd_io__top_xres4v2": ("pullup_on", "DISABLE_PULLUP_H"),
+              "sky130_fd_io__top_gpiov2": ("pull_down", None)}
 
 
 def _raw(deck, build: Path) -> list[dict[str, float]]:
@@ -28,16 +31,21 @@ def _raw(deck, build: Path) -> list[dict[str, float]]:
     return values
 
 
-def raw_static_powers(pad, corner_name: str, kit: str, build: Path) -> dict[tuple, float]:
-    """Static power of every swept state, by its logic input levels, from the raw cache."""
+def raw_static_ports(pad, corner_name: str, kit: str, build: Path) -> dict[tuple, dict[str, float]]:
+    """Each held port's static power in every swept state, by the state's logic input levels, from the raw cache."""
     bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{pad.cell}.sp", kit_header(corner_name, kit),
                   kit)
-    powers = {}
-    for deck in static_decks(bench, pad.sweep(), "function and static sweep"):
+    ports = {}
+    for deck in static_decks(bench, pad.static_states(), "function and static sweep"):
         for levels, values in zip(deck.points, _raw(deck, build)):
             key = tuple(levels[name] for name in pad.logic_inputs)
-            powers[key] = sum(v * -values[f"i_{port.lower()}"] for port, v in bench.held_volts(levels).items())
-    return powers
+            ports[key] = {port: v * -values[f"i_{net(port).lower()}"] for port, v in bench.held_volts(levels).items()}
+    return ports
+
+
+def raw_static_powers(pad, corner_name: str, kit: str, build: Path) -> dict[tuple, float]:
+    """Static power of every swept state, by its logic input levels, from the raw cache."""
+    return {key: sum(ports.values()) for key, ports in raw_static_ports(pad, corner_name, kit, build).items()}
 
 
 def _close(a: float, b: float, floor: float) -> bool:
@@ -45,61 +53,84 @@ def _close(a: float, b: float, floor: float) -> bool:
 
 
 def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
-    pad = load_pad(cell)
+    library = build / "cells" / corner_name / f"{cell}.lib"
     corner = corner_named(corner_name)
     header = kit_header(corner_name, kit)
-    bench = Bench(pad, corner, build / "netlist" / f"{cell}.sp", header, kit)
-    library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
-    text = libtext.cell_body(library.read_text(), cell)
+    source = library.read_text()
+    whole = load_pad(cell)
+    pad = as_characterised(whole, source)
+    bench = Bench(pad, corner, build / "netlist" / f"{cell}.sp", header, kit)
+    text = libtext.cell_body(source, cell)
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     lines = []
 
-    # pull-up state's class: the mean of its members' raw static power
-    state = next(s for s in pad.states if s.name == STATE)
+    if pad.cell not in RECOMPUTED:
+        raise CheckError(f"no state of {pad.cell} to recompute; RECOMPUTED in {__name__} names none")
+    state_name, edge = RECOMPUTED[pad.cell]
+
+    # pull state's class: the mean of its members' raw static power
+    state = next((s for s in pad.states if s.name == state_name), None)
+    if state is None:
+        raise CheckError(f"{pad.path} has no state {state_name}")
     levels = pad.full_levels(state.levels)
-    powers = raw_static_powers(pad, corner_name, kit, build)
+    ports = raw_static_ports(pad, corner_name, kit, build)
+    powers = {key: sum(shares.values()) for key, shares in ports.items()}
     static = powers.get(tuple(levels[name] for name in pad.logic_inputs))
     if static is None:
-        raise CheckError(f"state {STATE} is not in the static sweep")
+        raise CheckError(f"state {state_name} is not in the static sweep")
     groups = [(libtext.attribute(body, "when"), float(libtext.attribute(body, "value")))
               for _, body in libtext.groups(text, "leakage_power")]
     whens = sorted({when for when, _ in groups if evaluate(when, levels)})
     if len(whens) != 1:
-        raise CheckError(f"state {STATE} falls under {len(whens)} written classes, not one")
+        raise CheckError(f"state {state_name} falls under {len(whens)} written classes, not one")
     members = [power for key, power in powers.items() if evaluate(whens[0], dict(zip(pad.logic_inputs, key)))]
     mean = sum(members) / len(members)
     written_static = sum(value for when, value in groups if when == whens[0]) * header.leakage_power_unit_w
     ok = _close(mean, written_static, 1e-15)
-    lines.append(f"{'pass' if ok else 'FAIL'} static {STATE}: raw mean of its class's {len(members)} states "
+    lines.append(f"{'pass' if ok else 'FAIL'} static {state_name}: raw mean of its class's {len(members)} states "
                  f"{mean:.6g} W (the state {static:.6g} W), written {written_static:.6g} W")
 
-    # energy of the edge that enables the pull-up
-    entry = next(e for e in pad.input_power if e.pin == EDGE_PIN)
+    # say why a library without an edge deck stops here
+    if not pad.arcs and not pad.input_power:
+        reason = (f"the CI sample takes none of the pad file's {len(whole.arcs)} arcs and {len(whole.input_power)} "
+                  f"input pin tables" if pad is not whole else "the pad file has no arc and no input pin table")
+        lines.append(f"not run: energy of an edge into {state_name}, as the library's run of {pad.cell} has no edge "
+                     f"deck: {reason}")
+        return lines
+    if edge is None:
+        lines.append(f"not run: energy of an edge into {state_name}, as RECOMPUTED in {__name__} names no edge "
+                     f"for it")
+        return lines
+
+    # energy of the edge that enters the state
+    entry = next((e for e in pad.input_power if e.pin == edge), None)
+    if entry is None:
+        raise CheckError(f"{pad.path} has no input_power table for {edge}")
     deck = edge_decks(bench, entry.pin, None, entry.levels, entry.slews, [], entry.window_ns,
                       f"{entry.pin} internal power")[0]
     values, meta = _raw(deck, build)[0], deck.points[0]
-    after = pad.full_levels(entry.levels) | {EDGE_PIN: 0}
+    after = pad.full_levels(entry.levels) | {edge: 0}
     if after != levels:
-        raise CheckError(f"the falling {EDGE_PIN} edge does not enter state {STATE}")
-    volts = bench.held_volts(after, exclude=(EDGE_PIN,))
+        raise CheckError(f"the falling {edge} edge does not enter state {state_name}")
+    volts = bench.held_volts(after, exclude=(edge,))
     start = meta["start_f"] * 1e-9
     quiet = (meta["end_f"] - meta["tail"]) * 1e-9
-    pin = libtext.pin_body(text, EDGE_PIN)
+    pin = libtext.pin_body(text, edge)
     capacitance = libtext.attribute(pin, "fall_capacitance")
     if capacitance is None:
-        raise CheckError(f"pin {EDGE_PIN} has no fall_capacitance")
+        raise CheckError(f"pin {edge} has no fall_capacitance")
 
     # falling input: the pin's capacitance gives back 1/2 C V^2
-    returned = 0.5 * float(capacitance) * header.capacitance_unit_f * bench.pin_high(EDGE_PIN) ** 2
+    returned = 0.5 * float(capacitance) * header.capacitance_unit_f * bench.pin_high(edge) ** 2
     floor = limits()["bounds"]["energy_window_j"]
     energies = []
     for k in range(7):
         end = values[f"tw{k}_f"]
         if end > quiet:
             break
-        delivered = sum(v * -values[f"q{k}_{p.lower()}_f"] for p, v in volts.items()) + values[f"e{k}_input_f"]
+        delivered = sum(v * -values[f"q{k}_{net(p).lower()}_f"] for p, v in volts.items()) + values[f"e{k}_input_f"]
         energies.append(delivered - static * (end - start) + returned)
 
     # first window whose next step and estimated tail stay within the bound
@@ -119,12 +150,12 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
         raise CheckError("the raw energies never settle within 0.5 %")
     tables = [body for _, body in libtext.groups(pin, "fall_power")]
     if not tables:
-        lines.append(f"FAIL energy {EDGE_PIN} fall at slew {meta['slew']:g}: raw {chosen:.6g} J, "
+        lines.append(f"FAIL energy {edge} fall at slew {meta['slew']:g}: raw {chosen:.6g} J, "
                      f"written none (the library left the table out)")
         return lines
     written_energy = libtext.values(tables[0])[0][0] * energy_unit
     ok_energy = _close(chosen, written_energy, 1e-19)
-    lines.append(f"{'pass' if ok_energy else 'FAIL'} energy {EDGE_PIN} fall at slew {meta['slew']:g}: "
+    lines.append(f"{'pass' if ok_energy else 'FAIL'} energy {edge} fall at slew {meta['slew']:g}: "
                  f"raw {chosen:.6g} J, written {written_energy:.6g} J")
     return lines
 

@@ -2,19 +2,19 @@
 
 from __future__ import annotations
 
-import itertools
 import re
 import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ampel.checks import CheckError, report
+from ampel.checks import CheckError, as_characterised, report
 from ampel.checks.raw import raw_static_powers
 from ampel.checks.static import CLASS_FRACTION, agree
 from ampel.liberty import access
 from ampel.liberty.reader import read_library
 from ampel.liberty.tree import Group, unquote
+from ampel.logic import combination, evaluate, input_space
 from ampel.pad import load_pad
 from ampel.spec import limits
 
@@ -67,17 +67,48 @@ def written_leakage(library: Group, cell_name: str) -> Written:
     return Written(cell_name, groups, ground)
 
 
-def partition_faults(written: Written, inputs: list[str]) -> list[str]:
-    """Combinations where a power pg pin has no true group, or more than one."""
+def _mask(condition: access.When, space: dict, size: int):
+    """0 or 1 for each combination of the input space."""
+    import numpy
+
+    return numpy.broadcast_to(numpy.asarray(condition.evaluate(space), dtype=numpy.int16), (size,))
+
+
+def _state(inputs: list[str], index: int) -> str:
+    levels = combination(inputs, index)
+    return " & ".join(name if levels[name] else f"!{name}" for name in inputs)
+
+
+def partition_faults(written: Written, inputs: list[str], limit: int | None = None) -> list[str]:
+    """Combinations where a power pg pin has no true group, or more than one; the first `limit` where given."""
+    import numpy
+
+    space, size = input_space(inputs), 2 ** len(inputs)
     faults = []
     for pg, groups in sorted(written.groups.items()):
-        for bits in itertools.product((0, 1), repeat=len(inputs)):
-            levels = dict(zip(inputs, bits))
-            true = sum(condition.evaluate(levels) for condition, _ in groups)
-            if true != 1:
-                state = " & ".join(n if b else f"!{n}" for n, b in levels.items())
-                faults.append(f"{pg}: {true} groups true at {state}")
+        counts = sum((_mask(condition, space, size) for condition, _ in groups), numpy.zeros(size, numpy.int16))
+        for index in numpy.flatnonzero(counts != 1):
+            if limit is not None and len(faults) >= limit:
+                return faults
+            faults.append(f"{pg}: {counts[index]} groups true at {_state(inputs, int(index))}")
     return faults
+
+
+def written_space(written: Written, inputs: list[str]) -> tuple:
+    """Leakage that the written groups give every combination, and where each power pg pin has one true group."""
+    import numpy
+
+    space, size = input_space(inputs), 2 ** len(inputs)
+    total = numpy.zeros(size)
+    once = numpy.ones(size, dtype=bool)
+    for pg, groups in written.groups.items():
+        counts = numpy.zeros(size, numpy.int16)
+        for condition, value in groups:
+            mask = _mask(condition, space, size)
+            counts += mask
+            total += mask * value
+        once &= counts == 1
+    return total, once
 
 
 def written_power(written: Written, levels: dict[str, int]) -> float:
@@ -91,21 +122,35 @@ def written_power(written: Written, levels: dict[str, int]) -> float:
     return total
 
 
+def identifier(name: str) -> str:
+    """Verilog name of a pin; a name with a bus index such as DM[2] is escaped."""
+    return name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) else f"\\{name} "
+
+
 def netlist(cell: str, inputs: list[str]) -> str:
     """One pad whose logic inputs are top-level ports in0, in1, ..."""
     ports = [f"in{index}" for index in range(len(inputs))]
-    connections = ", ".join(f".{pin}({port})" for pin, port in zip(inputs, ports))
+    connections = ", ".join(f".{identifier(pin)}({port})" for pin, port in zip(inputs, ports))
     return (f"// one {cell}, logic inputs as ports\nmodule one_pad ({', '.join(ports)});\n"
             f"  input {', '.join(ports)};\n  {cell} {INSTANCE} ({connections});\nendmodule\n")
 
 
-def sta_script(library: Path, verilog: Path, runs: dict[str, dict[int, float] | None]) -> str:
-    """Tcl that reports the pad's power once per run; a run with no levels keeps OpenSTA's defaults."""
+def sta_script(library: Path, verilog: Path, runs: dict[str, dict[int, float] | None],
+               instance_pins: dict[int, str] | None = None) -> str:
+    """Tcl that reports the pad's power once per run; a run with no levels keeps OpenSTA's defaults.
+
+    OpenSTA 3.1.0 gives an inout pin with a function its function's level in
+    `when`s, whatever its port's duty, so such a pin's level is set on the
+    instance pin as well.
+    """
     lines = [f"read_liberty {library}", f"read_verilog {verilog}", "link_design one_pad",
              "create_clock -name virtual -period 10"]
     for name, duties in runs.items():
         for index, duty in (duties or {}).items():
             lines.append(f"set_power_activity -input_ports in{index} -activity 0 -duty {duty}")
+            if index in (instance_pins or {}):
+                lines.append(f"set_power_activity -pins [get_pins {{{INSTANCE}/{instance_pins[index]}}}] "
+                             f"-activity 0 -duty {duty}")
         lines.append(f"puts \"{MARK} {name}\"")
         lines.append(f"report_power -instances [get_cells {INSTANCE}] -digits 6")
     return "\n".join(lines) + "\n"
@@ -134,8 +179,23 @@ def parse_report(text: str, names: list[str]) -> dict[str, float]:
     return found
 
 
+def run_tcl(script: Path, folder: Path, sta: str = "sta") -> str:
+    """OpenSTA's output of one Tcl script, kept as sta.out in the folder; a failed run raises."""
+    if shutil.which(sta) is None:
+        raise CheckError(f"OpenSTA ({sta}) is not on PATH")
+    try:
+        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                              timeout=600)
+    except subprocess.TimeoutExpired:
+        raise CheckError("OpenSTA did not finish in 600 s") from None
+    (folder / "sta.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CheckError(f"OpenSTA exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
+    return done.stdout + done.stderr
+
+
 def run_sta(library: Path, cell: str, inputs: list[str], runs: dict[str, dict[str, float] | None], folder: Path,
-            sta: str = "sta") -> dict[str, float]:
+            sta: str = "sta", instance_pins: tuple[str, ...] = ()) -> dict[str, float]:
     """OpenSTA's leakage of the pad in W, one figure per run of input duties."""
     if shutil.which(sta) is None:
         raise CheckError(f"OpenSTA ({sta}) is not on PATH")
@@ -145,16 +205,9 @@ def run_sta(library: Path, cell: str, inputs: list[str], runs: dict[str, dict[st
     indexed = {name: None if levels is None else {inputs.index(pin): level for pin, level in levels.items()}
                for name, levels in runs.items()}
     script = folder / "leakage.tcl"
-    script.write_text(sta_script(Path(library).resolve(), verilog.resolve(), indexed))
-    try:
-        done = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                              timeout=600)
-    except subprocess.TimeoutExpired:
-        raise CheckError("OpenSTA did not finish in 600 s") from None
-    (folder / "sta.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise CheckError(f"OpenSTA exited with {done.returncode}: {(done.stdout + done.stderr).strip()[-200:]}")
-    return parse_report(done.stdout + done.stderr, list(runs))
+    script.write_text(sta_script(Path(library).resolve(), verilog.resolve(), indexed,
+                                 {inputs.index(pin): pin for pin in instance_pins}))
+    return parse_report(run_tcl(script, folder, sta), list(runs))
 
 
 def _bits(key: tuple) -> str:
@@ -171,20 +224,24 @@ def member_nearest_mean(condition: access.When, inputs: list[str], simulated: di
 
 
 def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, float], bound_w: float,
-            folder: Path, sta: str = "sta") -> list[str]:
+            folder: Path, sta: str = "sta", legal=None, instance_pins: tuple[str, ...] = ()) -> list[str]:
     """OpenSTA's leakage per written class and at duty 0.5, against the simulated static power.
 
     The runs at duty 0.5 with one input held show a gap or an overlap in a
     part of the space that a large class would hide at plain duty 0.5.
 
-    simulated maps each legal combination of `inputs` to its static power in W.
-    Combinations it lacks are illegal and take the written value.
+    simulated maps legal combinations of `inputs` to their static power in W;
+    every other combination takes the written value. legal marks each
+    combination of the input space, the first input as the most significant
+    bit; without it every combination that simulated lacks counts as illegal.
     """
+    import numpy
+
     written = written_leakage(read_library(library), cell)
     if not written.groups:
         raise CheckError(f"cell {cell} has no leakage_power group under a power pg pin")
     lines = [f"FAIL group under ground pg pin {name}: OpenSTA does not read it" for name in written.ground]
-    lines += [f"FAIL partition {fault}" for fault in partition_faults(written, inputs)[:10]]
+    lines += [f"FAIL partition {fault}" for fault in partition_faults(written, inputs, limit=10)]
 
     # one member of every written class
     classes = []
@@ -200,11 +257,18 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
         key = member_nearest_mean(condition, inputs, simulated)
         members[f"class {index}"] = key
         runs[f"class {index}"] = dict(zip(inputs, key))
-    for key in sorted(simulated):
-        runs[f"state {_bits(key)}"] = dict(zip(inputs, key))
+
+    # each simulated state in its own run, the last in sorted order left out past the limit
     if len(runs) > STA_RUNS:
-        raise CheckError(f"{len(runs)} OpenSTA runs asked for, more than {STA_RUNS}")
-    figures = run_sta(library, cell, inputs, runs, folder, sta)
+        raise CheckError(f"{len(runs)} OpenSTA runs for the half spaces and classes alone, more than {STA_RUNS}")
+    states = sorted(simulated)
+    kept, dropped = states[:STA_RUNS - len(runs)], states[STA_RUNS - len(runs):]
+    for key in kept:
+        runs[f"state {_bits(key)}"] = dict(zip(inputs, key))
+    if dropped:
+        lines.append(f"left out {len(dropped)} of {len(states)} simulated states from a run of their own, past "
+                     f"{STA_RUNS} OpenSTA runs, the last in sorted order: {', '.join(map(_bits, dropped))}")
+    figures = run_sta(library, cell, inputs, runs, folder, sta, instance_pins)
 
     for name, key in members.items():
         state = " & ".join(n if b else f"!{n}" for n, b in zip(inputs, key))
@@ -213,9 +277,19 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
         lines.append(f"{'pass' if ok else 'FAIL'} {name} at {state}: OpenSTA {found:.6g} W, "
                      f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
 
-    # every legal state against its own simulation, by the class rule
+    # the written value where no state was simulated, the simulated power elsewhere
+    size = 2 ** len(inputs)
+    expected_space, once = written_space(written, inputs)
+    indices = numpy.array([int(_bits(key), 2) for key in states], dtype=numpy.int64)
+    expected_space[indices] = [simulated[key] for key in states]
+    taken = numpy.zeros(size, dtype=bool)
+    taken[indices] = True
+    legal = taken if legal is None else numpy.broadcast_to(numpy.asarray(legal, dtype=bool), (size,)) | taken
+    complete = bool(numpy.all(taken | ~legal))
+
+    # every simulated state against its own simulation, by the class rule
     worst, outside = None, []
-    for key in sorted(simulated):
+    for key in kept:
         found, reference = figures[f"state {_bits(key)}"], simulated[key]
         error = abs(found - reference)
         if worst is None or error / abs(reference) > worst[0]:
@@ -225,32 +299,31 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
                            f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
     lines += outside
     if worst is not None and not outside:
-        lines.append(f"pass all {len(simulated)} legal states within {CLASS_FRACTION:.0%} or {bound_w:.3g} W of "
+        noun = "legal states" if complete and not dropped else "simulated states run"
+        lines.append(f"pass all {len(kept)} {noun} within {CLASS_FRACTION:.0%} or {bound_w:.3g} W of "
                      f"their simulation, worst {worst[0]:.2%} at {_bits(worst[1])}")
 
     # duty 0.5 on every input, then with one input held; each combination weighs alike
+    space = input_space(inputs)
     for name, held in spaces.items():
-        expected, counted, illegal = 0.0, 0, 0
-        for bits in itertools.product((0, 1), repeat=len(inputs)):
-            levels = dict(zip(inputs, bits))
-            if any(levels[pin] != level for pin, level in (held or {}).items()):
-                continue
-            counted += 1
-            if bits in simulated:
-                expected += simulated[bits]
-            else:
-                illegal += 1
-                try:
-                    expected += written_power(written, levels)
-                except CheckError as error:
-                    lines.append(f"FAIL {name}: illegal combination not covered once: {error}")
-                    return lines
-        expected /= counted
+        inside = numpy.ones(size, dtype=bool)
+        for pin, level in (held or {}).items():
+            inside &= space[pin] == level
+        unsettled = numpy.flatnonzero(inside & ~taken & ~once)
+        if len(unsettled):
+            lines.append(f"FAIL {name}: combination not simulated and not covered once: "
+                         f"{_state(inputs, int(unsettled[0]))}")
+            return lines
+        counted = int(inside.sum())
+        illegal = int((inside & ~legal).sum())
+        unsimulated = int((inside & legal & ~taken).sum())
+        expected = float(expected_space[inside].mean())
         found = figures[name]
         ok = abs(found - expected) <= max(RELATIVE * abs(expected), bound_w)
+        rest = f" and {unsimulated} legal combinations not simulated" if unsimulated else ""
         lines.append(f"{'pass' if ok else 'FAIL'} {name}: OpenSTA {found:.6g} W, expected {expected:.6g} W "
-                     f"({(found - expected) / expected:+.2%}; {counted - illegal} simulated states, "
-                     f"{illegal} illegal combinations at their written value)")
+                     f"({(found - expected) / expected:+.2%}; {counted - illegal - unsimulated} simulated states, "
+                     f"{illegal} illegal combinations{rest} at their written value)")
     return lines
 
 
@@ -264,13 +337,15 @@ def half_spaces(inputs: list[str]) -> dict[str, dict[str, int] | None]:
 
 
 def check(cell: str, corner_name: str, kit: str, build: Path, bound_w: float) -> list[str]:
-    pad = load_pad(cell)
     library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
+    pad = as_characterised(load_pad(cell), library.read_text())
     simulated = raw_static_powers(pad, corner_name, kit, build)
+    legal = evaluate(pad.legal, pad.full_levels(input_space(pad.logic_inputs)))
     return compare(library, cell, pad.logic_inputs, simulated, bound_w,
-                   build / "checks" / corner_name / cell / "sta_leakage")
+                   build / "checks" / corner_name / cell / "sta_leakage", legal=legal,
+                   instance_pins=tuple(pin for pin in pad.logic_inputs if pin in pad.outputs))
 
 
 def main(args) -> int:

@@ -6,11 +6,12 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, static_decks
 from ampel.bench.runner import DeckError, run_all
-from ampel.checks import CheckError, libtext, report
+from ampel.checks import CheckError, as_characterised, libtext, report
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.logic import evaluate
 from ampel.pad import load_pad
+from ampel.pad import net
 
 CLASS_FRACTION = 0.05
 
@@ -43,28 +44,48 @@ def agree(a: float, b: float, floor_w: float) -> bool:
     return abs(a - b) <= max(CLASS_FRACTION * min(abs(a), abs(b)), floor_w)
 
 
+def by_state(inputs: list[str], results) -> dict[tuple, dict[str, float]]:
+    """Values of each simulated state by its input levels.
+
+    A static deck holds only states that hold the same pins, so the decks do
+    not keep the order of the states they were given.
+    """
+    found = {}
+    for result in results:
+        if len(result.deck.points) != len(result.values):
+            raise CheckError(f"deck {result.deck.title}: {len(result.values)} points of values for "
+                             f"{len(result.deck.points)} states")
+        for levels, values in zip(result.deck.points, result.values):
+            found[tuple(levels[name] for name in inputs)] = values
+    return found
+
+
 def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) -> list[str]:
-    pad = load_pad(cell)
     header = kit_header(corner_name, kit)
-    bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell}.sp", header, kit)
     library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
-    written = written_classes(libtext.cell_body(library.read_text(), cell), header.leakage_power_unit_w)
+    source = library.read_text()
+    pad = as_characterised(load_pad(cell), source)
+    bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell}.sp", header, kit)
+    written = written_classes(libtext.cell_body(source, cell), header.leakage_power_unit_w)
 
     # re-simulate the first and last state of each class
-    sweep = pad.sweep()
+    sweep = pad.static_states()
     chosen = [(when, levels) for when in written for levels in ends(when, sweep)]
     decks = static_decks(bench, [levels for _, levels in chosen], "check static")
     try:
         results = run_all(decks, pad.peak_memory_mb, build, label="check static")
     except DeckError as error:
         raise CheckError(str(error)) from None
-    simulated = [values for result in results for values in result.values]
+    simulated = by_state(pad.logic_inputs, results)
 
     lines = []
-    for (when, levels), values in zip(chosen, simulated):
-        total = sum(v * -values[f"i_{p.lower()}"] for p, v in bench.held_volts(levels).items())
+    for when, levels in chosen:
+        values = simulated.get(tuple(levels[name] for name in pad.logic_inputs))
+        if values is None:
+            raise CheckError(f"no values for {pad.when(levels, pad.logic_inputs)} in the decks of check static")
+        total = sum(v * -values[f"i_{net(p).lower()}"] for p, v in bench.held_volts(levels).items())
         stated = sum(written[when].values())
         ok = agree(total, stated, floor_w)
         lines.append(f"{'pass' if ok else 'FAIL'} {pad.when(levels, pad.logic_inputs)}: simulated {total:.6g} W, "

@@ -26,12 +26,15 @@ def _table(kind: str, template: str, index_1, index_2, rows) -> Group:
     return table
 
 
-def _templates(library: Group, size_1: int, size_2: int):
+def _templates(library: Group, size_1: int, size_2: int, names: set[str]):
+    """The table templates that some table uses; a library with no tables has none."""
     for name, kind, variables in (
         (DELAY_TEMPLATE, "lu_table_template", ("input_net_transition", "total_output_net_capacitance")),
         (ENERGY_TEMPLATE, "power_lut_template", ("input_transition_time", "total_output_net_capacitance")),
         (INPUT_TEMPLATE, "power_lut_template", ("input_transition_time",)),
     ):
+        if name not in names:
+            continue
         group = library.add(Group(kind, [quoted(name)]))
         group.add(Attribute("variable_1", quoted(variables[0])))
         group.add(Complex("index_1", [_index(range(1, size_1 + 1))]))
@@ -50,7 +53,12 @@ def build_library(name: str, header, cells: list[tuple[dict, object]]) -> Group:
     sizes = [(len(a["slews"]), len(a["loads"])) for results, _ in cells for a in results["arcs"]]
     size_1 = max([s[0] for s in sizes] + [1])
     size_2 = max([s[1] for s in sizes] + [1])
-    _templates(library, size_1, size_2)
+    used = set()
+    if any(results["arcs"] for results, _ in cells):
+        used |= {DELAY_TEMPLATE, ENERGY_TEMPLATE}
+    if any(results["inputs"] for results, _ in cells):
+        used.add(INPUT_TEMPLATE)
+    _templates(library, size_1, size_2, used)
     for results, pad in cells:
         note = temperature_note(results["temperature"])
         if note:
@@ -112,10 +120,15 @@ def build_cell(results: dict, pad) -> Group:
             pin.add(Attribute("max_transition", number(max(related_slews[name]))))
         if name in results["functions"]:
             pin.add(Attribute("function", quoted(results["functions"][name])))
+        if name in results.get("three_state", {}):
+            pin.add(Attribute("three_state", quoted(results["three_state"][name])))
         if name in arcs_by_pin:
             loads = [max(arc["loads"]) for arc in arcs_by_pin[name]]
             pin.add(Attribute("max_capacitance", number(min(loads))))
+            # an output measured in another output's transient carries no energy of its own
             for arc in arcs_by_pin[name]:
+                if "rise_power" not in arc:
+                    continue
                 power = pin.add(Group("internal_power", []))
                 power.add(Attribute("related_pin", quoted(arc["related"])))
                 power.add(Attribute("when", quoted(arc["when"])))

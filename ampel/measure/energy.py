@@ -5,6 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ampel.measure import MeasureError
+from ampel.pad import net
 
 WINDOW_GROWTH_TOLERANCE = 0.005
 
@@ -33,7 +34,7 @@ def supply_energy(values: dict[str, float], volts: dict[str, float], edge: str, 
         raise MeasureError(f"no input energy {key}")
     total = values[key]
     for port, voltage in volts.items():
-        key = f"q{k}_{port.lower()}_{edge}"
+        key = f"q{k}_{net(port).lower()}_{edge}"
         if key not in values:
             raise MeasureError(f"no charge {key}")
         total += voltage * -values[key]
@@ -42,13 +43,19 @@ def supply_energy(values: dict[str, float], volts: dict[str, float], edge: str, 
 
 def written_value(values: dict[str, float], volts: dict[str, float], edge: str, k: int, start_s: float,
                   static_power: float, rising_output: bool | None, output_volts: float, net_cap_f: float,
-                  input_stored: float = 0.0):
+                  input_stored: float = 0.0, others: tuple = ()):
+    """Dynamic energy to window end k, and the written value with every rising output's V C dV taken out.
+
+    `others` holds (prefix, rising, volts, net capacitance) of further outputs
+    that switch in the same transient.
+    """
     window = values[f"tw{k}_{edge}"] - start_s
     energy = supply_energy(values, volts, edge, k) - static_power * window - input_stored
     load = 0.0
-    if rising_output:
-        swing = values[f"v{k}_end_{edge}"] - values[f"vstart_{edge}"]
-        load = output_volts * net_cap_f * swing
+    for prefix, rising, voltage, capacitance in (("", rising_output, output_volts, net_cap_f), *others):
+        if rising:
+            swing = values[f"{prefix}v{k}_end_{edge}"] - values[f"{prefix}vstart_{edge}"]
+            load += voltage * capacitance * swing
     return energy, energy - load, window, load
 
 
@@ -65,7 +72,7 @@ def input_stored_energy(edge: str, input_volts: float, input_capacitance_f: floa
 def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, start_s: float, quiet_s: float,
                 static_power: float, rising_output: bool | None = None, output_volts: float = 0.0,
                 net_cap_f: float = 0.0, windows: int = 7, input_volts: float = 0.0,
-                input_capacitance_f: float = 0.0, floor_j: float = 0.0) -> Edge:
+                input_capacitance_f: float = 0.0, floor_j: float = 0.0, others: tuple = ()) -> Edge:
     """Grow the window by 1.5 until the written value has settled.
 
     A window is taken when the next one moves the written value by at most
@@ -81,7 +88,7 @@ def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, st
         if end > quiet_s:
             break
         written.append(written_value(values, volts, edge, k, start_s, static_power, rising_output, output_volts,
-                                     net_cap_f, stored))
+                                     net_cap_f, stored, others))
     for k in range(len(written) - 1):
         value = written[k][1]
         bound = max(WINDOW_GROWTH_TOLERANCE * abs(value), floor_j)

@@ -5,7 +5,7 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass, field
 
-from ampel.logic import evaluate
+from ampel.logic import combination, evaluate, input_space, sample_members  # noqa: F401
 from ampel.measure import MeasureError
 from ampel.measure.function import minimise
 
@@ -136,3 +136,63 @@ def leakage_classes(names: list[str], statics: dict[tuple, dict], power_pins: li
                                   least_w=min(powers[key] for key in members),
                                   greatest_w=max(powers[key] for key in members), shares=shares, folded=folded))
     return found
+
+
+# classes named in a pad file
+def check_partition(names: list[str], whens: list[str], labels: list[str]):
+    """Every combination of the inputs must satisfy exactly one `when`."""
+    import numpy
+
+    space = input_space(names)
+    covered = numpy.zeros(2 ** len(names), dtype=numpy.int16)
+    for when in whens:
+        covered += numpy.broadcast_to(numpy.asarray(evaluate(when, space), dtype=numpy.int16), covered.shape)
+    for count, word in ((0, "no class covers"), (2, "two or more classes cover")):
+        bad = numpy.flatnonzero(covered == 0) if count == 0 else numpy.flatnonzero(covered >= 2)
+        if len(bad):
+            state = combination(names, int(bad[0]))
+            owners = [label for label, when in zip(labels, whens) if evaluate(when, state)]
+            text = " & ".join(name if state[name] else f"!{name}" for name in names)
+            raise MeasureError(f"{word} {len(bad)} input combinations, the first {text}"
+                               + (f" (in {', '.join(owners)})" if owners else ""))
+
+
+def named_classes(names: list[str], classes: list, statics: dict[tuple, dict], power_pins: list[str],
+                  bound_w: float) -> tuple[list[LeakageClass], list[dict]]:
+    """Classes of a pad file, each the mean of the simulated states inside it, and the classes that miss.
+
+    Every simulated state must agree with its class's representative within
+    the class bound; a class that does not is still written and is listed.
+    """
+    whens = [entry.when for entry in classes]
+    check_partition(names, whens, [entry.name for entry in classes])
+    by_class: list[list[tuple]] = [[] for _ in classes]
+    for key, entry in statics.items():
+        state = dict(zip(names, key))
+        owners = [position for position, when in enumerate(whens) if evaluate(when, state)]
+        by_class[owners[0]].append(key)
+    means = []
+    for position, (entry, members) in enumerate(zip(classes, by_class)):
+        if not members:
+            raise MeasureError(f"leakage class {entry.name} has no simulated state")
+        means.append({pg: sum(statics[key]["by_pg"].get(pg, 0.0) for key in members) / len(members)
+                      for pg in power_pins})
+    carried = [pg for pg in power_pins if any(mean[pg] > bound_w for mean in means)]
+    found, misses = [], []
+    for entry, members in zip(classes, by_class):
+        representative = tuple(entry.representative[name] for name in names)
+        if representative not in statics:
+            raise MeasureError(f"leakage class {entry.name}: its representative was not simulated")
+        reference = statics[representative]["power"]
+        powers = [statics[key]["power"] for key in members]
+        apart = [key for key in members if not agree(reference, statics[key]["power"], bound_w)]
+        shares, folded = settle_shares(class_shares(members, {k: statics[k]["by_pg"] for k in members}, carried))
+        found.append(LeakageClass(members=sorted(members), when=entry.when, power_w=sum(powers) / len(powers),
+                                  least_w=min(powers), greatest_w=max(powers), shares=shares, folded=folded))
+        if apart:
+            worst = max(apart, key=lambda key: abs(statics[key]["power"] - reference))
+            misses.append(dict(kind="leakage", name=entry.name,
+                               reason=f"{len(apart)} of {len(members)} states disagree with the representative "
+                                      f"({reference:.4g} W) by more than {CLASS_FRACTION:.0%} or {bound_w:.3g} W, "
+                                      f"worst {statics[worst]['power']:.4g} W"))
+    return found, misses

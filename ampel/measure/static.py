@@ -5,6 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ampel.measure import MeasureError
+from ampel.pad import net
 
 STEADY_FRACTION = 0.01
 STEADY_FLOOR_A = 1e-11
@@ -25,7 +26,7 @@ def port_powers(values: dict[str, float], volts: dict[str, float]) -> list[PortP
     """V times the current delivered into the pad for every held port."""
     powers = []
     for port, voltage in volts.items():
-        key = f"i_{port.lower()}"
+        key = f"i_{net(port).lower()}"
         if key not in values:
             raise MeasureError(f"no current for port {port}")
         powers.append(PortPower(port, voltage, -values[key]))
@@ -35,7 +36,7 @@ def port_powers(values: dict[str, float], volts: dict[str, float]) -> list[PortP
 def check_steady(values: dict[str, float], ports: list[str], context: str):
     """The last two tail averages of every source must agree."""
     for port in ports:
-        last, previous = values[f"i_{port.lower()}"], values[f"iprev_{port.lower()}"]
+        last, previous = values[f"i_{net(port).lower()}"], values[f"iprev_{net(port).lower()}"]
         limit = max(STEADY_FRACTION * abs(last), STEADY_FLOOR_A)
         if abs(last - previous) > limit:
             raise MeasureError(f"{context}: current of {port} not steady: {previous:.4g} A then {last:.4g} A")

@@ -10,16 +10,17 @@ def output_direction(values: dict[str, float], edge: str) -> str:
     return "rise" if end > start else "fall"
 
 
-def delay_and_slew(values: dict[str, float], edge: str, derate: float, output_swing: float) -> tuple[str, float, float]:
-    """Output direction, delay and Liberty transition time, in seconds."""
-    start, end = values[f"vstart_{edge}"], values[f"vtail_{edge}"]
+def delay_and_slew(values: dict[str, float], edge: str, derate: float, output_swing: float,
+                   prefix: str = "") -> tuple[str, float, float]:
+    """Output direction, delay and Liberty transition time, in seconds; prefix names a further output."""
+    start, end = values[f"{prefix}vstart_{edge}"], values[f"{prefix}vtail_{edge}"]
     if abs(end - start) < 0.5 * output_swing:
         raise MeasureError(f"edge {edge}: output moved {end - start:.3g} V, less than half its swing")
     direction = "rise" if end > start else "fall"
     try:
-        cross = values[f"tout_{direction}_{edge}"]
-        low = values[f"tlo_{direction}_{edge}"]
-        high = values[f"thi_{direction}_{edge}"]
+        cross = values[f"{prefix}tout_{direction}_{edge}"]
+        low = values[f"{prefix}tlo_{direction}_{edge}"]
+        high = values[f"{prefix}thi_{direction}_{edge}"]
     except KeyError as missing:
         raise MeasureError(f"edge {edge}: no {missing} crossing") from None
     delay = cross - values[f"tin_{edge}"]

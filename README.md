@@ -19,8 +19,9 @@ make sample     # installs the package, characterises the CI sample, writes its 
 make test       # installs the package and passes the tests
 ```
 
-`make sample` writes the cell to `build/cells/tt_tt_025C_1v80_3v30/` and merges
-it into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
+`make sample` writes each sample pad (`sky130_fd_io__top_xres4v2` and
+`sky130_fd_io__top_gpiov2`) to `build/cells/tt_tt_025C_1v80_3v30/` and merges
+them into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
@@ -59,18 +60,22 @@ processes, which are otherwise one per core.
 
 | command | effect |
 |---|---|
-| `ampel pad CELL` | checks the pad file against the kit netlist's ports and the kit Verilog's directions, in a second and before any run |
+| `ampel pad CELL` | checks the pad file against the kit netlist's ports and the kit Verilog's directions, and its leakage classes for a partition of the input space, before any run |
 | `ampel netlist CELL` | writes `build/netlist/CELL.sp`, the pad's subcircuit closure with the mend rules applied |
 | `ampel characterise CELL --corner CORNER` | runs the pad's benches and writes `build/cells/CORNER/CELL.lib` (or `--output FILE`) and `build/results/CORNER/CELL.json` |
 | `ampel check raw CELL` | recomputes one edge energy and one leakage class from the raw ngspice charges |
 | `ampel check static CELL` | re-simulates two states of each written leakage class |
 | `ampel check sta-leakage CELL` | OpenSTA's `report_power` leakage of the pad against the simulated static power, per class and at duty 0.5 |
-| `ampel check hand CELL` | the pull-up state against V^2/R (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
+| `ampel check sta-power CELL [--library FILE]` | OpenSTA's `report_power` of gpiov2 with OUT toggling into 10 pF on PAD, without the second reading of PAD's groups, against one periodic ngspice transient within 5 % |
+| `ampel check hand CELL` | each pull state of the pad file against V^2/R of the kit's resistors (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
+| `ampel check receiver CELL --library FILE` | the receiver energy on one table per PAD edge, and one OUT to PAD point simulated again with the input buffer off against the written energy |
+| `ampel compare kit LIB --cell CELL --corner CORNER` | pairs every written table with the kit's and fails when the median delay and slew error passes 25 % (*Comparing with the kit*) |
+| `ampel drive-modes CELL` | simulates each DM code of gpiov2 and compares the strength of each side and the input buffer with the pad file's table |
 | `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` (`--pending FILE` from another folder) |
 | `ampel check side-states CELL --related PIN --library FILE` | the arcs from PIN at their first slew in every side state that their `when` leaves free, against the library |
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
 | `make checks` | every check above on the CI sample |
-| `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2 pad at tt |
+| `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2 and gpiov2 pads at tt |
 | `make signoff` | `signoff run signoff/sample.toml` |
 | `ampel merge`, `subset`, `scale`, `edit` | Liberty edits on whole files; `edit --new` adds an attribute that Liberty does not define (*Liberty commands*) |
 | `make roundtrip` | reads, writes and reads back every kit sky130_fd_io Liberty, with OpenSTA and liberty-parser on each copy |
@@ -82,5 +87,7 @@ builds the sample from a cold cache, runs `make checks`, runs `ampel pad` and
 signoff fails or when an accuracy check stands on the pending list.
 
 The user guide lives in `doc/`: *Characterising a pad* gives the method and
-its figures, *Liberty commands* the reader, the edits and the round trip,
+its figures, *The general purpose pad* what gpiov2 adds (modes, a PAD that
+the bench reads or holds, leakage classes named in the pad file, receiver
+energy), *Comparing with the kit* the kit-median gate and its findings, *Liberty commands* the reader, the edits and the round trip,
 *CI budget* the measured CI rows, and *Design review* the review table.
