@@ -8,15 +8,32 @@ planted faults and its ``[[rebuilt]]`` comparison with the committed sample
 library, prints ``signoff/pending``, and fails when signoff fails or
 when an accuracy check stands on the pending list as a missed figure.
 
-The CI sample is ``sky130_fd_io__top_xres4v2`` at ``tt_tt_025C_1v80_3v30``:
-the static sweep (96 legal states, which gives the functions and the eight
-leakage classes), PAD to XRES_H_N with INP_SEL_H low and both enables
-high (7 x 7 points), FILT_IN_H to XRES_H_N (7 x 7), the DISABLE_PULLUP_H
-edges (7 slews) and the pin capacitances. The other three PAD to XRES_H_N
-states, the two INP_SEL_H to XRES_H_N arcs and the other input pins are in
-the pad file and are built by ``make samples`` into the committed whole-pad
-library; ``make checks`` simulates the INP_SEL_H arcs in every side state
-against that library.
+The CI sample holds two pads at ``tt_tt_025C_1v80_3v30``.
+``sky130_fd_io__top_xres4v2`` runs its static sweep (96 legal states, which
+gives the functions and the eight leakage classes), PAD to XRES_H_N with
+INP_SEL_H low and both enables high (7 x 7 points), FILT_IN_H to XRES_H_N
+(7 x 7), the DISABLE_PULLUP_H edges (7 slews) and the pin capacitances. The
+other three PAD to XRES_H_N states, the two INP_SEL_H to XRES_H_N arcs and
+the other input pins are in the pad file and are built by ``make samples``
+into the committed whole-pad library; ``make checks`` simulates the
+INP_SEL_H arcs in every side state against that library.
+``sky130_fd_io__top_gpiov2`` runs the DM 110 static sweep (12 states), each
+of its nine leakage classes at its representative, the two pull states and
+every pin capacitance (17 static states, 3 capacitance decks). With one
+sampled member a class as well (26 states), the sample took 40.7 CPU minutes
+in CI run 7, over its row, so the sampled members are cut from the sample
+and checked by the whole-pad run. Its two arcs, OUT to PAD and PAD to IN with IN_H, are
+cut from the sample: at 8 points a deck each takes about 40 CPU minutes of
+ngspice, which the 40-minute row cannot hold. ``make samples`` builds them
+into ``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``, and ``make
+checks`` still simulates OUT to PAD in CI: ``check receiver`` at one point
+with the input buffer off, ``check hand`` at the least and greatest load,
+and ``check sta-power`` one periodic transient of four periods.
+
+``make checks`` runs in two streams at once, one per sample pad and one for
+the checks on the committed whole-pad libraries (``check side-states``,
+``check receiver``, ``check sta-power`` and ``ampel compare kit``), because
+each of their decks is one single-threaded ngspice process.
 
 Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 ``build/ci-figures.txt``.

@@ -360,8 +360,8 @@ CI sample
 ---------
 
 The CI sample of gpiov2 is the DM = 110 static sweep (12 states), each
-leakage class at its representative and one sampled member, the two pull
-states and every pin capacitance. Its arcs are cut from the sample for the
+leakage class at its representative, the two pull states and every pin
+capacitance. The sampled members of each class run in the whole-pad build. Its arcs are cut from the sample for the
 budget (*CI budget*) and built whole by ``make samples`` into
 ``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``. ``make checks``
 still simulates OUT to PAD in CI twice: ``check receiver`` at one point with

@@ -105,7 +105,8 @@ def build_cell(results: dict, pad) -> Group:
         related_slews.setdefault(entry["pin"], []).extend(entry["slews"])
 
     for name, info in pad.pins.items():
-        pin = cell.add(Group("pin", [name]))
+        # quote a name with a bus index, as Yosys reads DM[2] unquoted as a second bit of one wire
+        pin = cell.add(Group("pin", [name if name.isidentifier() else quoted(name)]))
         pin.add(Attribute("direction", info["direction"]))
         pin.add(Attribute("related_power_pin", info["power"]))
         pin.add(Attribute("related_ground_pin", info["ground"]))
