@@ -43,44 +43,67 @@ Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 
    * - row
      - budget
-     - 2 cores (CI run 6)
-     - 8 cores (CI run 5)
+     - 2 cores, both pads (CI run 8)
+     - 2 cores, both pads (CI run 7)
+     - 2 cores, xres4v2 alone (CI run 6)
    * - install (packages already present)
      -
-     - 9 s
+     - 12 s
      - 10 s
+     - 9 s
    * - tests (``make test``)
      - 5 min
+     - 42 s
+     - 33 s
      - 9 s
-     - 6 s
    * - round trip (``make roundtrip``)
      -
+     - 99 s
+     - 82 s
      - 85 s
-     - 28 s
    * - sample, wall
      -
+     - 1184 s
+     - 1328 s
      - 565 s
-     - 299 s
    * - sample, ngspice CPU
      - 40 CPU min
+     - 36.3 CPU min over 34 decks
+     - 40.7 CPU min over 35 decks, over its row
      - 18.5 CPU min over 35 decks
-     - 27.5 CPU min over 35 decks
    * - own checks (``make checks``)
      -
+     - 809 s
+     - 817 s
      - 304 s
-     - 233 s
    * - installed command from an empty folder
      -
+     - 3 s
+     - 2 s
      - 0 s
-     -
    * - signoff with its faults
      - 20 min
+     - 1505 s (25 min 5 s), over its row
+     - 1424 s (23 min 44 s), over its row
      - 1544 s (25 min 44 s), over its row
-     - 1198 s
    * - whole run
      - 60 min
+     - 60 min 54 s (sum of its rows), over its row
+     - 61 min 36 s (sum of its rows), over its row
      - 41 min 56 s
-     - about 30 min (sum of its rows)
+
+CI runs 7 and 8 are ``taskset -c 4,5 bash .ci/run`` with an empty HOME in
+fresh clones of commits 8c29715 and e77beb5 on the 8-core development
+machine, so the runner and signoff see two cores. Run 7 failed: Yosys
+stopped on the unquoted ``DM[2]`` pins (design review row G12) and signoff's
+logic check could not judge PAD with OE_N high (row G13), and its sample
+overran its row, so the sampled leakage members left the sample (row G14).
+Run 8 passed, ending in ``SIGNOFF OPEN`` with only the rows of
+``signoff/pending`` open (logic, for gpiov2's PAD, and arcs, for xres4v2's
+leakage run). It ran 54 s over the 60-minute row: signoff took 81 s longer
+than in run 7 on the same decks, and its arcs check alone took 1342 s, of
+which 10 minutes is xres4v2's leakage run waiting out its time-out. The
+overrun stands on ``signoff/pending`` as ``ampel:budget/ci``.
 
 CI run 5 is ``bash .ci/run`` with an empty HOME in a fresh clone of commit
 23c3481 on the 8-core development machine, while other work shared the

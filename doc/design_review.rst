@@ -507,3 +507,25 @@ and its second review round (rows G1 to G6); the other rows come from the runs a
      - medium
      - ``legal`` keeps ANALOG_EN low; the library does not model the analog mux.
      - Static run 1 of gpiov2 (before ``legal`` changed).
+   * - G12
+     - Yosys 0.69 stops with "Assert count_id(wire->name) == 0" on a library that writes ``pin (DM[2])``,
+       ``pin (DM[1])`` and ``pin (DM[0])`` unquoted, and signoff's liberty item fails (CI run 7). OpenSTA read
+       the same file without a message.
+     - high
+     - A pin name that is not an identifier is written quoted, ``pin ("DM[2]")``, which Yosys reads.
+     - CI run 8's liberty item; ``yosys read_liberty -lib`` on the committed libraries.
+   * - G13
+     - signoff judges PAD with OE_N high by pulling it to each rail through a conductance set by ``step_ns``
+       alone, so through PAD's 0.618 pF the time constant is 1.76 steps at any ``step_ns``; PAD reached
+       1.012 V and 0.702 V and 4 of 8 steps failed (CI run 7). Its vectors take input pins only.
+     - medium
+     - A ``tool:`` row on ``signoff/pending``; the function sweep by mode stands in (PAD held with the driver
+       off draws at most 1 uA, and PAD follows OUT where OE_N is low).
+     - CI run 7's logic item.
+   * - G14
+     - The CI sample with one sampled member a leakage class took 40.7 CPU minutes of ngspice, and the whole CI
+       run 61 min 36 s on two cores (CI run 7).
+     - medium
+     - The sampled members are cut from the sample (each class keeps its representative) and run in the
+       whole-pad build.
+     - CI run 8.

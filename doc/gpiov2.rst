@@ -123,6 +123,12 @@ off (at most 1 uA), and where it does not, PAD must be driven. A further mode
 whose states disagree with the written functions is left out of the library
 and listed, with its arcs.
 
+signoff's logic check cannot judge PAD with OE_N high: its vectors take input
+pins only, and the pull that it applies to a floating output has a time
+constant of 1.76 steps through PAD's capacitance at any ``step_ns``. That
+item stands on ``signoff/pending`` as a ``tool:`` row, and this sweep stands
+in for it.
+
 .. list-table:: Written functions (whole-pad run of gpiov2, DM 110)
    :header-rows: 1
 

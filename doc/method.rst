@@ -91,9 +91,13 @@ What a run does
      - delay and slew crossings, charge of every held source, the switching
        input's energy and the load's charge at seven window ends
    * - ``capacitance.sp``
-     - one ramp from 10 % to 90 % of the pin's rail, up and down, on each pin
-       that the pad file lists
-     - the pin source's charge
+     - one ramp from 10 % to 90 % of the pin's rail and back on each pin that
+       the pad file lists, up to eight pins a deck in time slots of their own
+     - each pin source's charge
+   * - ``periodic.sp``
+     - a square wave on one input at one rate into one load, for a count of
+       whole periods (``ampel check sta-power``)
+     - every source's energy over the measured periods
 
 Every load is a capacitor to node 0 with a current probe in series, so a
 falling output's discharge flows through the ground supply's source.

@@ -26,8 +26,8 @@ them into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
 one of the kit's 627 sky130_fd_io Liberty files.
-A cold `make sample` takes about 5 minutes on 8 cores and 28 CPU minutes of ngspice
-(*CI budget* gives the measured figures); later runs read the raw
+A cold `make sample` takes about 20 minutes on two cores and 36 CPU minutes of
+ngspice (*CI budget* gives the measured figures); later runs read the raw
 measurements from `build/cache/` and take seconds.
 
 ## Tools the project needs
