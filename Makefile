@@ -10,7 +10,7 @@ INSTALLED = build/.installed
 .PHONY: sample samples test checks checks-whole roundtrip signoff clean install
 
 # install the package and its test extra, again whenever a source or data file changes
-SOURCES := pyproject.toml $(shell find ampel pads decks spec -type f -not -name '*.pyc' 2>/dev/null)
+SOURCES := pyproject.toml signoff/pending $(shell find ampel pads decks spec sta -type f -not -name '*.pyc' 2>/dev/null)
 $(INSTALLED): $(SOURCES)
 	$(PYTHON) -m pip install --quiet ".[test]"
 	mkdir -p build && touch $@
@@ -48,7 +48,8 @@ checks-%: $(INSTALLED)
 
 checks-whole: $(INSTALLED)
 	@mkdir -p build/checks
-	@{ $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related INP_SEL_H \
+	@{ $(AMPEL) check miss-rows \
+	  && $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related INP_SEL_H \
 	    --library lib/sky130_fd_io__top_xres4v2_$(CORNER).lib \
 	  && $(AMPEL) check receiver sky130_fd_io__top_gpiov2 --corner $(CORNER) \
 	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib \

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import itertools
 import json
+import re
 from types import SimpleNamespace
 from dataclasses import asdict
 from pathlib import Path
@@ -15,7 +16,7 @@ from ampel.kit.header import kit_header
 from ampel.kit.netlist import kit_ports, prepare
 from ampel.measure import MeasureError
 from ampel.measure.capacitance import pin_capacitance
-from ampel.measure.energy import edge_energy
+from ampel.measure.energy import Output, edge_energy
 from ampel.logic import evaluate
 from ampel.measure.function import level, minimise
 from ampel.measure.leakage import leakage_classes, named_classes
@@ -24,7 +25,7 @@ from ampel.measure.timing import delay_and_slew
 from ampel.kit.verilog import port_directions
 from ampel.pad import Mode, Pad, check_ports, load_pad, net
 from ampel.liberty.table import Table
-from ampel.spec import limits
+from ampel.spec import leakage_bound, limits
 
 
 def netlist_path(cell: str, build: Path = BUILD) -> Path:
@@ -50,14 +51,6 @@ def _grid(points: list[dict], slews: list[float], loads: list[float], key: str) 
     return [[table[(s, l)] for l in loads] for s in slews]
 
 
-def _input(bench: Bench, pin: str, edge: str, capacitance: dict, header, floor: float) -> dict:
-    """Switching input's swing and written capacitance for the energy."""
-    if pin not in capacitance:
-        raise MeasureError(f"input {pin} has no measured capacitance to take its stored energy out")
-    farads = capacitance[pin]["rise" if edge == "r" else "fall"] * header.capacitance_unit_f
-    return dict(input_volts=bench.pin_high(pin), input_capacitance_f=farads, floor_j=floor)
-
-
 def _entered(pad: Pad, statics: dict, levels: dict[str, int]) -> float:
     levels = pad.settled(levels)
     key = state_key(pad, levels)
@@ -78,20 +71,26 @@ def _output_loads(arc, capacitance: dict) -> tuple[list[float], tuple[float, flo
     return list(arc.loads), (rise, fall)
 
 
-def _arc(pad: Pad, bench: Bench, arc, loads: list[float], results, statics: dict, capacitance: dict, header,
-         floor: float) -> list[dict]:
-    """The arc's tables, and those of every output measured in the same transient.
+def _outputs(arc) -> list[tuple[str, str]]:
+    """Each output of the arc's transient and the prefix of its values, the arc's own first."""
+    return [(arc.pin, "")] + [(name, f"{net(name).lower()}_") for name in arc.also]
 
-    Energy is written once, on the arc's own output: it is the whole edge's
-    energy with every rising output's V C dV taken out.
+
+def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple[float, float], header,
+            floor: float) -> list[dict]:
+    """Delay, slew and energy of every point of an arc's decks.
+
+    Energy is taken once, on the arc's own output: the supplies' and held
+    ports' energy with V times the charge of every rising output's net taken
+    out.
     """
     time_unit = header.time_unit_s
-    energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
-    outputs = [(arc.pin, "", loads)] + [(name, f"{net(name).lower()}_", values) for name, values in arc.also.items()]
+    cap_unit = header.capacitance_unit_f
+    energy_unit = cap_unit * header.voltage_unit_v ** 2
+    outputs = _outputs(arc)
     points = []
     for result in results:
         for meta, values in zip(result.deck.points, result.values):
-            position = loads.index(meta["load"])
             point = dict(slew=meta["slew"], load=meta["load"], deck=result.key)
             for edge, after in (("r", 1), ("f", 0)):
                 levels = pad.full_levels(arc.levels)
@@ -101,28 +100,34 @@ def _arc(pad: Pad, bench: Bench, arc, loads: list[float], results, statics: dict
                 quiet = (meta[f"end_{edge}"] - meta["tail"]) * 1e-9
                 try:
                     directions = {}
-                    for pin, prefix, index in outputs:
+                    for pin, prefix in outputs:
                         direction, delay, slew = delay_and_slew(values, edge, header.slew_derate,
                                                                 bench.pin_high(pin), prefix)
                         directions[pin] = direction
                         point[f"{pin}:dir_{edge}"] = direction
                         point[f"{pin}:delay_{edge}"] = delay / time_unit
                         point[f"{pin}:slew_{edge}"] = slew / time_unit
-                    others = tuple((prefix, directions[pin] == "rise", bench.pin_high(pin),
-                                    index[position] * header.capacitance_unit_f)
-                                   for pin, prefix, index in outputs[1:])
+                    own = pin_caps[0] if directions[arc.pin] == "rise" else pin_caps[1]
+                    nets = [Output("", directions[arc.pin] == "rise", bench.pin_high(arc.pin), own * cap_unit,
+                                   meta["load"] * cap_unit)]
+                    nets += [Output(prefix, directions[pin] == "rise", bench.pin_high(pin), 0.0,
+                                    meta["also_loads"][pin] * cap_unit) for pin, prefix in outputs[1:]]
                     energy = edge_energy(values, bench.held_volts(levels, (arc.related, *[o[0] for o in outputs])),
-                                         edge, start, quiet, entered, directions[arc.pin] == "rise",
-                                         bench.pin_high(arc.pin), meta["load"] * header.capacitance_unit_f,
-                                         windows=meta.get("windows", 7), others=others,
-                                         **_input(bench, arc.related, edge, capacitance, header, floor))
+                                         edge, start, quiet, entered, tuple(nets), windows=meta.get("windows", 7),
+                                         floor_j=floor)
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}, load {meta['load']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
                 point[f"edge_{edge}"] = asdict(energy)
             points.append(point)
+    return points
+
+
+def _arc(pad: Pad, arc, loads: list[float], points: list[dict]) -> list[dict]:
+    """The arc's tables, and those of every output measured in the same transient."""
+    outputs = [(pin, index) for (pin, _), index in zip(_outputs(arc), [loads] + list(arc.also.values()))]
     found = []
-    for pin, prefix, index in outputs:
+    for pin, index in outputs:
         senses = {(p[f"{pin}:dir_r"], p[f"{pin}:dir_f"]) for p in points}
         if senses == {("rise", "fall")}:
             sense, rising, falling = "positive_unate", "r", "f"
@@ -143,37 +148,62 @@ def _arc(pad: Pad, bench: Bench, arc, loads: list[float], results, statics: dict
                      fall_transition=_grid(points, arc.slews, loads, f"{pin}:slew_{falling}"))
         if pin == arc.pin:
             table.update(rise_power=_grid(points, arc.slews, loads, f"power_{rising}"),
-                         fall_power=_grid(points, arc.slews, loads, f"power_{falling}"))
+                         fall_power=_grid(points, arc.slews, loads, f"power_{falling}"),
+                         load_difference=load_difference(points, rising))
         found.append(table)
     return found
+
+
+def load_difference(points: list[dict], rising: str) -> dict:
+    """Largest difference between V times the measured net charge and V C dV over a table's rising edges."""
+    worst = max(points, key=lambda p: abs(p[f"edge_{rising}"]["load_energy"]
+                                          - p[f"edge_{rising}"]["nominal_load_energy"]))
+    edge = worst[f"edge_{rising}"]
+    return dict(difference_j=edge["load_energy"] - edge["nominal_load_energy"], measured_j=edge["load_energy"],
+                nominal_j=edge["nominal_load_energy"], slew=worst["slew"], load=worst["load"])
+
+
+def receiver_tables(receiver: dict) -> dict[str, Table]:
+    """The receiver's rise and fall energy as OpenSTA reads them, from its results."""
+    from ampel.liberty.library import ENERGY_TEMPLATE, _table
+    return {kind: Table(_table(kind, ENERGY_TEMPLATE, receiver["slews"], receiver["loads"], receiver[kind]))
+            for kind in ("rise_power", "fall_power")}
 
 
 def take_out_receiver(arc: dict, receiver: dict) -> dict:
     """OUT to PAD energy less the receiver energy that the PAD to IN table charges for the same PAD edge.
 
-    The receiver table is read at the PAD transition that the point reached and
-    at no load, the bench's own, with the library's bilinear lookup.
+    The receiver table is read at the PAD transition that the point reached
+    and at no load, the bench's own, with OpenSTA's lookup: past the table's
+    last slew the last interval's line carries on. The points that needed
+    that are kept with the share read past the last slew.
     """
-    from ampel.liberty.library import ENERGY_TEMPLATE, _table
     if arc["sense"] != "positive_unate" or receiver["sense"] != "positive_unate":
         raise MeasureError("receiver energy is taken out of positive unate arcs only")
-    tables = {kind: Table(_table(kind, ENERGY_TEMPLATE, receiver["slews"], receiver["loads"], receiver[kind]))
-              for kind in ("rise_power", "fall_power")}
+    tables = receiver_tables(receiver)
     taken = dict(arc)
     for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
         shapes = {(len(arc[name]), tuple(len(row) for row in arc[name])) for name in (kind, slews)}
         if len(shapes) != 1:
             raise MeasureError(f"{kind} and {slews} differ in shape")
+    last = max(receiver["slews"])
+    extrapolated = []
     for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
         taken[kind] = [[value - tables[kind].lookup(slew, 0.0) for value, slew in zip(row, slew_row)]
                        for row, slew_row in zip(arc[kind], arc[slews])]
+        for row, slew_row, index_slew in zip(arc[kind], arc[slews], arc["slews"]):
+            for pad_slew, load in zip(slew_row, arc["loads"]):
+                if pad_slew > last:
+                    at = tables[kind].lookup(pad_slew, 0.0)
+                    extrapolated.append(dict(kind=kind, slew=index_slew, load=load, pad_slew=pad_slew, taken=at,
+                                             past_last=at - tables[kind].lookup(last, 0.0)))
     taken["receiver_taken"] = {kind: [[a - b for a, b in zip(r1, r2)] for r1, r2 in zip(arc[kind], taken[kind])]
                                for kind in ("rise_power", "fall_power")}
+    taken["receiver_extrapolated"] = extrapolated
     return taken
 
 
-def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacitance: dict, header,
-                 floor: float) -> dict:
+def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, floor: float) -> dict:
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     points = []
     for result in results:
@@ -186,8 +216,7 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacita
                 try:
                     energy = edge_energy(values, bench.held_volts(levels, (entry.pin,)), edge,
                                          meta[f"start_{edge}"] * 1e-9, (meta[f"end_{edge}"] - meta["tail"]) * 1e-9,
-                                         entered, windows=meta.get("windows", 7),
-                                         **_input(bench, entry.pin, edge, capacitance, header, floor))
+                                         entered, windows=meta.get("windows", 7), floor_j=floor)
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
@@ -201,8 +230,15 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, capacita
 def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
     """Arcs and input pin tables of the pad file that the CI sample does not run."""
     kept = [(arc.related, arc.pin, tuple(sorted(arc.levels.items()))) for arc in sampled.arcs]
-    left = [dict(kind="arc", name=f"{arc.related} to {arc.pin} when {whole.when(arc.levels, list(arc.levels))}")
-            for arc in whole.arcs if (arc.related, arc.pin, tuple(sorted(arc.levels.items()))) not in kept]
+    left = [dict(kind="arc", name=f"{arc.related} to {pin} when {whole.when(arc.levels, list(arc.levels))}")
+            for arc in whole.arcs if (arc.related, arc.pin, tuple(sorted(arc.levels.items()))) not in kept
+            for pin in [arc.pin, *arc.also]]
+    for arc in sampled.arcs:
+        whole_arc = next(a for a in whole.arcs if (a.related, a.pin, a.levels) == (arc.related, arc.pin, arc.levels))
+        if (arc.slews, arc.loads) != (whole_arc.slews, whole_arc.loads):
+            left.append(dict(kind="grid", name=f"{arc.related} to {arc.pin} on {len(arc.slews)} of "
+                                                f"{len(whole_arc.slews)} slews ({', '.join(f'{s:g}' for s in arc.slews)}) "
+                                                f"and {len(arc.loads)} of {len(whole_arc.loads)} loads"))
     pins = [entry.pin for entry in sampled.input_power]
     left += [dict(kind="input_power", name=entry.pin) for entry in whole.input_power if entry.pin not in pins]
     kept = [state.name for state in sampled.states]
@@ -215,6 +251,39 @@ def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
 
 PARTS = ("arcs", "inputs")
 DRIVER_OFF_A = 1e-6
+
+# the specification's energy bound, and the second simulation of a PAD driver's greatest load
+ENERGY_BOUND = 0.05
+SECOND_STEP_DIVISOR = 10
+
+
+def miss(kind: str, name: str, reason: str, key: str) -> dict:
+    """An item left out of the library, with the pending-list key that names it."""
+    return dict(kind=kind, name=name, reason=reason, key=key)
+
+
+def arc_key(cell: str, arc, what: str = "arc") -> str:
+    """Pending-list key of an arc (timing and power) or of its power alone."""
+    return f"ampel:{what}/{cell}/{arc.related}-{arc.pin}"
+
+
+def second_step(table: dict, point: dict, receiver: dict | None) -> dict:
+    """The written energy at the least slew and greatest load against the same point run with a shorter step.
+
+    Both have the receiver's energy taken out at their own PAD transition.
+    """
+    tables = receiver_tables(receiver) if receiver else None
+    rising, falling = ("r", "f") if table["sense"] == "positive_unate" else ("f", "r")
+    edges = []
+    for kind, edge in (("rise_power", rising), ("fall_power", falling)):
+        written = table[kind][0][-1]
+        second = point[f"power_{edge}"]
+        if tables:
+            second -= tables[kind].lookup(point[f"{table['pin']}:slew_{edge}"], 0.0)
+        error = (second - written) / abs(written) if written else float("inf")
+        edges.append(dict(kind=kind, slew=table["slews"][0], load=table["loads"][-1], written=written, second=second,
+                          error=error, agrees=abs(second - written) <= ENERGY_BOUND * abs(written)))
+    return dict(step_divisor=SECOND_STEP_DIVISOR, edges=edges)
 
 
 def static_states(pad: Pad) -> list[dict[str, int]]:
@@ -247,6 +316,11 @@ def _mode_faults(pad: Pad, mode: Mode, states: list[dict]) -> list[str]:
             elif output in pad.held_in(entry["levels"]):
                 faults.append(f"{output} is not driven where three_state \"{enable}\" is false ({where})")
     return faults
+
+
+def mode_key(cell: str, mode: Mode) -> str:
+    """Pending-list key of a mode, from its name: DM 110, SLOW 0 gives DM-110-SLOW-0."""
+    return f"ampel:mode/{cell}/" + re.sub(r"[^A-Za-z0-9_\[\]]+", "-", mode.name).strip("-")
 
 
 def _driven(pad: Pad, output: str, states: list[dict]) -> list[dict]:
@@ -295,7 +369,7 @@ def mode_functions(pad: Pad, statics: dict) -> tuple[dict[str, str], list[dict]]
                                   f"{written[output]} gives {1 - entry['outputs'][output]} "
                                   f"({pad.when(entry['levels'], mode.inputs)})")
         if faults:
-            left_out.append(dict(kind="mode", name=mode.name, reason="; ".join(faults[:4])))
+            left_out.append(dict(kind="mode", name=mode.name, reason="; ".join(faults[:4]), key=mode_key(pad.cell, mode)))
     return written, left_out
 
 
@@ -319,7 +393,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     misses: list[dict] = []
     floor = limits()["bounds"]["energy_window_j"]
-    bound = limits()["bounds"]["leakage_w"]
+    bound = leakage_bound(cell)
     label = f"{cell} {corner_name}"
 
     # static states and pin capacitance first: the edge benches need the capacitance
@@ -358,13 +432,12 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     power_pins = [pg for pg, kind in pad.supplies.items() if kind.endswith("power")]
     if pad.leakage:
         specs = [SimpleNamespace(name=e.name, when=e.when, representative=pad.representative(e)) for e in pad.leakage]
-        classes, class_misses = named_classes(pad.logic_inputs, specs, statics, power_pins, bound)
-        misses += class_misses
+        classes = named_classes(pad.logic_inputs, specs, statics, power_pins, bound, claimed=pad.claimed)
     else:
         classes = leakage_classes(pad.logic_inputs, statics, power_pins, state_key(pad, pad.base), bound)
     names = [e.name for e in pad.leakage] or [""] * len(classes)
     leakage = [dict(name=name, when=c.when, power_w=c.power_w, least_w=c.least_w, greatest_w=c.greatest_w,
-                    spread=c.spread, shares=c.shares, folded=c.folded,
+                    spread=c.spread, shares=c.shares, folded=c.folded, claimed=c.claimed,
                     members=[pad.when(dict(zip(pad.logic_inputs, key)), pad.logic_inputs) for key in c.members])
                for name, c in zip(names, classes)]
 
@@ -390,47 +463,69 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     arcs_run = []
     for index, arc in enumerate(pad.arcs if "arcs" in parts else []):
         if pad.modes and not any(in_mode(pad, mode, arc.levels) for mode in carried):
-            misses.append(dict(kind="arc", name=f"{arc.related} to {arc.pin}", reason="its mode is left out"))
+            misses.append(miss("arc", f"{arc.related} to {arc.pin}", "its mode is left out", arc_key(cell, arc)))
             continue
         loads, pin_caps = _output_loads(arc, capacitance)
         title = f"{arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
         try:
             decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews, loads, arc.window_ns, title,
                                also=arc.also, output_capacitance=pin_caps, windows=arc.windows)
+            second = []
+            if arc.external:
+                second = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews[:1], loads[-1:],
+                                    arc.window_ns, f"{title}, largest step / {SECOND_STEP_DIVISOR:g}",
+                                    also={name: values[-1:] for name, values in arc.also.items()},
+                                    output_capacitance=pin_caps, windows=arc.windows,
+                                    step_divisor=SECOND_STEP_DIVISOR)
         except ValueError as error:
-            misses.append(dict(kind="arc", name=title, reason=str(error)))
+            misses.append(miss("arc", title, str(error), arc_key(cell, arc)))
             continue
-        arcs_run.append((index, arc, loads, decks))
+        arcs_run.append((index, arc, loads, pin_caps, decks, second))
     inputs_run = []
     for index, entry in enumerate(pad.input_power if "inputs" in parts else []):
         inputs_run.append((index, entry, edge_decks(bench, entry.pin, None, entry.levels, entry.slews, [],
                                                     entry.window_ns, f"{entry.pin} internal power")))
-    ordered = [deck for *_, decks in arcs_run for deck in decks] + [deck for *_, decks in inputs_run for deck in decks]
+    ordered = [deck for *_, decks, second in arcs_run for deck in decks + second]
+    ordered += [deck for *_, decks in inputs_run for deck in decks]
     results = run_all(ordered, pad.peak_memory_mb, build, label=f"{label} edges")
     position = 0
 
     # arcs: timing and internal power; an arc with a failed point is left out
-    arcs, by_index = [], {}
-    for index, arc, loads, decks in arcs_run:
+    arcs, by_index, seconds = [], {}, {}
+    for index, arc, loads, pin_caps, decks, second in arcs_run:
         group = results[position:position + len(decks)]
-        position += len(decks)
+        again = results[position + len(decks):position + len(decks) + len(second)]
+        position += len(decks) + len(second)
         name = f"{arc.related} to {arc.pin} when {pad.when(arc.levels, list(arc.levels))}"
         try:
-            tables = _arc(pad, bench, arc, loads, group, statics, capacitance, header, floor)
+            points = _points(pad, bench, arc, group, statics, pin_caps, header, floor)
+            by_index[index] = _arc(pad, arc, loads, points)
+            if again:
+                seconds[index] = _points(pad, bench, arc, again, statics, pin_caps, header, floor)[0]
         except MeasureError as error:
-            misses.append(dict(kind="arc", name=name, reason=str(error)))
-            continue
-        by_index[index] = tables
-    for index, arc, loads, decks in arcs_run:
+            misses.append(miss("arc", name, str(error), arc_key(cell, arc)))
+            by_index.pop(index, None)
+    for index, arc, *_ in arcs_run:
         if index not in by_index:
             continue
         tables = by_index[index]
         if arc.receiver is not None:
             name = f"{arc.related} to {arc.pin} when {pad.when(arc.levels, list(arc.levels))}"
             if arc.receiver not in by_index:
-                misses.append(dict(kind="arc", name=name, reason="its receiver arc is left out"))
+                misses.append(miss("arc", name, "its receiver arc is left out", arc_key(cell, arc)))
                 continue
-            tables = [take_out_receiver(tables[0], by_index[arc.receiver][0])] + tables[1:]
+            receiver = by_index[arc.receiver][0]
+            tables = [take_out_receiver(tables[0], receiver)] + tables[1:]
+            tables[0]["receiver_key"] = arc_key(cell, pad.arcs[arc.receiver], "power")
+        if index in seconds:
+            tables[0]["second_step"] = second_step(tables[0], seconds[index],
+                                                   by_index[arc.receiver][0] if arc.receiver is not None else None)
+            failed = [entry for entry in tables[0]["second_step"]["edges"] if not entry["agrees"]]
+            if failed:
+                misses.append(miss("power", name, "; ".join(
+                    f"{entry['kind']} at slew {entry['slew']:g}, load {entry['load']:g}: {entry['written']:.5g} "
+                    f"against {entry['second']:.5g} with the largest step / {SECOND_STEP_DIVISOR:g} "
+                    f"({entry['error']:+.2%} of the written value)" for entry in failed), arc_key(cell, arc, "power")))
         arcs += tables
 
     # internal power of input pins; a table with a failed point is left out
@@ -439,9 +534,9 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         group = results[position:position + len(decks)]
         position += len(decks)
         try:
-            inputs.append(_input_power(pad, bench, entry, group, statics, capacitance, header, floor))
+            inputs.append(_input_power(pad, bench, entry, group, statics, header, floor))
         except MeasureError as error:
-            misses.append(dict(kind="input_power", name=entry.pin, reason=str(error)))
+            misses.append(miss("input_power", entry.pin, str(error), f"ampel:power/{cell}/{entry.pin}"))
 
     # edge points whose transient ran a second time with a shorter largest step
     retried = [dict(deck=result.deck.title, slew=meta["slew"], load=meta["load"])
@@ -452,7 +547,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
                   functions=functions, three_state=dict(pad.three_state), states=states, leakage=leakage,
                   base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs,
                   capacitance=capacitance, misses=misses, left_out=left_out, retried=retried,
-                  modes=[mode.name for mode in carried],
+                  modes=[mode.name for mode in carried], claimed=pad.claimed, leakage_bound_w=bound,
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,
                              capacitance_f=header.capacitance_unit_f),
                   statics=[dict(levels=v["levels"], power_w=v["power"], outputs=v["outputs"], by_pg=v["by_pg"])

@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from ampel.kit.corners import CORNERS
 from ampel.logic import evaluate, sample_members
 from ampel.resources import pads_folder
 
@@ -94,12 +95,22 @@ class Pad:
     drawn: int = 0
     pulls: list[dict] = field(default_factory=list)
     charge_arc: tuple[str, str] | None = None
+    window_scale: dict[str, float] = field(default_factory=dict)
 
     def sampled(self) -> "Pad":
         """The pad with only the CI sample's arcs and input pins."""
         if not self.sample:
             raise PadError(f"{self.path}: no sample is defined")
-        arcs = [self.arcs[index] for index in self.sample.get("arcs", [])]
+        positions = list(self.sample.get("arcs", []))
+        cuts = {entry["arc"]: entry for entry in self.sample.get("cut", [])}
+        arcs = []
+        for index in positions:
+            arc = self.arcs[index]
+            if index in cuts:
+                arc = cut_grid(arc, cuts[index]["slews"], cuts[index]["loads"])
+            if arc.receiver is not None:
+                arc = replace(arc, receiver=positions.index(arc.receiver) if arc.receiver in positions else None)
+            arcs.append(arc)
         inputs = [entry for entry in self.input_power if entry.pin in self.sample.get("input_power", [])]
         states = [state for state in self.states if state.name in self.sample.get("states", [s.name for s in self.states])]
         return replace(self, arcs=arcs, input_power=inputs, states=states,
@@ -174,11 +185,22 @@ class Pad:
         for position, entry in enumerate(self.leakage):
             representative = self.representative(entry)
             add(representative)
-            drawn = sample_members(self.logic_inputs, entry.when, self.legal, self.drawn, self.seed + position,
-                                   exclude=[representative])
+            drawn = sample_members(self.logic_inputs, entry.when, f"({self.legal}) & ({self.claimed})", self.drawn,
+                                   self.seed + position, exclude=[representative])
             for member in drawn[:self.members]:
                 add(self.full_levels(member))
         return list(found.values())
+
+    @property
+    def claimed(self) -> str:
+        """States whose static power the library claims: those of the modes it carries, every other pin free."""
+        if not self.modes:
+            return "1"
+        terms = []
+        for mode in self.modes:
+            fixed = [name if level else f"!{name}" for name, level in mode.levels.items()]
+            terms.append("(" + (" & ".join(fixed) or "1") + ")")
+        return " | ".join(terms)
 
     def mode_states(self, mode: Mode) -> list[dict[str, int]]:
         """Legal combinations of one mode's inputs."""
@@ -191,13 +213,21 @@ class Pad:
         return combos
 
     def when(self, levels: dict[str, int], names: list[str] | None = None) -> str:
-        names = names if names is not None else [n for n in self.logic_inputs + ["PULLUP_H"] if n in levels]
+        names = names if names is not None else [n for n in self.logic_inputs if n in levels]
         return " & ".join(name if levels[name] else f"!{name}" for name in names)
+
+
+def cut_grid(arc: Arc, slews: list[float], loads: list[float]) -> Arc:
+    """The arc on a subset of its grid; each further output keeps its loads at the kept positions."""
+    kept = [arc.loads.index(load) for load in loads]
+    return replace(arc, slews=list(slews), loads=list(loads),
+                   also={name: [values[position] for position in kept] for name, values in arc.also.items()})
 
 
 KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capacitance", "settle_ns", "legal",
               "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power", "mode", "driven",
-              "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc"}
+              "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc",
+              "window_scale"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
 PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog"}
@@ -280,6 +310,20 @@ def _windows(value, source: _Source, index: int) -> int:
     if not isinstance(value, int) or isinstance(value, bool) or not 7 <= value <= 20:
         raise source.error(f"{value!r} is not a count from 7 to 20", "windows", "arc", index)
     return value
+
+
+def _window_scale(value, source: _Source) -> dict[str, float]:
+    """Edge segment stretch per corner: a known corner name and a finite factor of 1 or more."""
+    if not isinstance(value, dict):
+        raise source.error(f"{value!r} is not a table of corner names", "window_scale")
+    scale = {}
+    for name, factor in value.items():
+        if name not in CORNERS:
+            raise source.error(f"{name} is not a corner; known corners: {', '.join(CORNERS)}", "window_scale")
+        if not isinstance(factor, (int, float)) or isinstance(factor, bool) or not 1 <= factor < float("inf"):
+            raise source.error(f"{name} = {factor!r} is not a factor of 1 or more", "window_scale")
+        scale[name] = float(factor)
+    return scale
 
 
 def load_pad(cell_or_path: str | Path) -> Pad:
@@ -432,7 +476,7 @@ def load_pad(cell_or_path: str | Path) -> Pad:
 
     allowed = {"mode": {"name", "levels", "inputs"}, "leakage": {"name", "when", "levels"},
                "drive_mode": {"code", "high", "low", "input"}, "state": {"name", "levels"},
-               "pull": {"state", "resistors"},
+               "pull": {"state", "resistors", "relieved"},
                "arc": {"related", "pin", "levels", "slews", "loads", "external_loads", "also", "receiver",
                        "window_ns", "windows"}, "input_power": {"pin", "levels", "slews", "window_ns"}}
     for table, keys in allowed.items():
@@ -484,7 +528,18 @@ def load_pad(cell_or_path: str | Path) -> Pad:
     if "members" in sample and (not isinstance(sample["members"], int) or isinstance(sample["members"], bool)
                                 or sample["members"] < 0):
         raise source.error(f"members {sample['members']!r} is not a count", "sample")
-    unknown = sorted(set(sample) - {"arcs", "input_power", "states", "members"})
+    for entry in sample.get("cut", []):
+        if not isinstance(entry, dict) or set(entry) != {"arc", "slews", "loads"}:
+            raise source.error(f"cut {entry!r} needs arc, slews and loads", "sample")
+        if entry["arc"] not in sample.get("arcs", []):
+            raise source.error(f"cut names arc {entry['arc']!r}, which the sample does not run", "sample")
+        arc = arcs[entry["arc"]]
+        for key, grid in (("slews", arc.slews), ("loads", arc.loads)):
+            values = _numbers(entry[key], key, source, "sample", 0)
+            missing = [value for value in values if value not in grid]
+            if missing:
+                raise source.error(f"cut {key} {missing} of arc {entry['arc']} are not on its grid", "sample")
+    unknown = sorted(set(sample) - {"arcs", "input_power", "states", "members", "cut"})
     if unknown:
         raise source.error(f"unknown key {', '.join(unknown)}", "sample")
 
@@ -496,7 +551,8 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         peak_memory_mb=_positive(data.get("peak_memory_mb", 0), "peak_memory_mb", source, allow_zero=True),
         legal=legal, sample=dict(sample), path=path, modes=modes, driven=driven, three_state=three_state,
         leakage=classes, members=members, seed=seed, drawn=members, pulls=[dict(p) for p in data.get("pull", [])],
-        charge_arc=tuple(data["charge_arc"]) if "charge_arc" in data else None)
+        charge_arc=tuple(data["charge_arc"]) if "charge_arc" in data else None,
+        window_scale=_window_scale(data.get("window_scale", {}), source))
 
     # representatives and named states must be legal, each inside its class
     for index, entry in enumerate(classes):
@@ -509,6 +565,8 @@ def load_pad(cell_or_path: str | Path) -> Pad:
             raise source.error(f"{entry.get('state')!r} is not a [[state]] name", "state", "pull", index)
         if not entry.get("resistors") or not all(isinstance(name, str) for name in entry["resistors"]):
             raise source.error("needs a list of resistor subcircuit names", "resistors", "pull", index)
+        if "relieved" in entry and entry["relieved"] not in [state.name for state in states]:
+            raise source.error(f"{entry['relieved']!r} is not a [[state]] name", "relieved", "pull", index)
     if pad.charge_arc and not any((a.related, a.pin) == pad.charge_arc for a in arcs):
         raise source.error(f"{list(pad.charge_arc)} is not the related pin and pin of an arc", "charge_arc")
     for index, state in enumerate(states):

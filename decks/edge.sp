@@ -1,5 +1,5 @@
 * AMPEL edge bench: {cell} at {corner}, {title}
-.lib "{models}" {section}
+{models}
 .include "{netlist}"
 .temp {temperature}
 .options reltol={reltol} itl1={itl1} itl4={itl4} {options}

@@ -1,5 +1,5 @@
 * AMPEL periodic bench: {cell} at {corner}, {title}
-.lib "{models}" {section}
+{models}
 .include "{netlist}"
 .temp {temperature}
 .options reltol={reltol} itl1={itl1} itl4={itl4} {options}
@@ -13,8 +13,8 @@
 * toggling input, a square wave of whole periods
 {pulse}
 
-* external load on the driven output, through a current probe
-{load}
+* external loads on the pad's outputs, each through a current probe
+{loads}
 
 {instance}
 

@@ -16,12 +16,40 @@ You run one pad at one corner with::
 ``--sample`` limits the run to the CI sample that the pad file names. The
 run writes ``build/cells/CORNER/CELL.lib`` (or the file that ``--output``
 names) and ``build/results/CORNER/CELL.json`` (every figure with the window
-and static power behind it). It prints each arc or table that it left out,
-with the reason, and says the same in the library's first lines: a
-``--sample`` library lists the arcs and input pins of the pad file that the
-sample does not run, and ``ampel merge`` carries those lines into the merged
-file. ``--jobs N`` caps the number of ngspice processes, which is otherwise
-one per core where memory allows.
+and static power behind it). It ends with a summary: what it wrote (timing
+arcs, energy tables, leakage classes, pin capacitances), every item it left
+out with its reason and the pending-list row that names it, every energy
+table that holds a negative value, and the path of the results file. The
+library's first lines say the same: a ``--sample`` library lists the arcs and
+input pins of the pad file that the sample does not run, and ``ampel merge``
+carries those lines into the merged file. ``--jobs N`` caps the number of
+ngspice processes, which is otherwise one per core where memory allows.
+
+An item is left out of the library when its own measurement fails or misses
+(a point that never settles, a second simulation that disagrees) and when a
+``miss:`` row of ``signoff/pending`` names it by its key:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - left out
+   * - ``ampel:arc/CELL/FROM-TO``
+     - the timing arc and its energy
+   * - ``ampel:power/CELL/FROM-TO``, ``ampel:power/CELL/PIN``
+     - an arc's energy tables, or an input pin's
+   * - ``ampel:leakage/CELL``
+     - the cell's whole static power, ``cell_leakage_power`` included, because
+       a hole in the partition makes OpenSTA charge ``cell_leakage_power``
+       once per power pg pin over it
+   * - ``ampel:corner/CORNER``
+     - the whole library of the corner
+
+Leaving out PAD to IN's energy also leaves out OUT to PAD's, which has the
+receiver's energy taken out. ``characterise`` exits with an error and writes
+no library when it leaves out an item that no ``miss:`` row names, so a lost
+arc never passes unnoticed. ``--pending FILE`` names another pending list;
+the installed package carries the project's.
 
 The pad files travel with the installed package, so ``ampel`` works from any
 folder. ``--pads DIR`` reads them from another folder, and a path to a pad
@@ -137,8 +165,10 @@ logic inputs exactly once, illegal combinations included, on every power pg
 pin that carries a group.
 
 #. The legal states are sorted by static power. A class opens at its least
-   member and takes each following state within 5 % of it (of the smaller
-   value) or within ``leakage_w``, the class bound of ``spec/limits.toml``.
+   member and takes each following state within the pad's absolute bound
+   (``leakage_w`` of ``spec/limits.toml``, set from the pad's own noise
+   floor), so every member lies within the bound of the class mean. No
+   relative tolerance is used.
 #. Each class's ``when`` is minimised with its members on, every other legal
    state off and the illegal combinations that no class has taken yet as
    don't-cares. A class takes the illegal combinations that its expression
@@ -152,7 +182,31 @@ pin that carries a group.
    share, so the class total is kept.
 
 ``cell_leakage_power`` is the total of the pad's base state, for tools that
-read no ``when``.
+read no ``when``. Leakage values are written with twelve significant digits,
+because a 2.29 mW class in nW needs them to hold a 10 pW bound.
+
+A signal pin whose level changes the static power is a state variable, even
+where the pad file marks it analog. xres4v2's PULLUP_H is one: the pull-up
+draws about 2.3 mW with PULLUP_H held low and nothing with it held at VDDIO,
+so PULLUP_H is a logic input of the sweep and appears in the ``when``
+expressions. ``ampel sensitivity CELL`` holds each open and analog pin at
+each rail in the base state and reports the change, so that you can find
+such pins.
+
+A pad whose input space is too large to sweep names its classes in the pad
+file (*The general purpose pad*). The states whose static power the library
+claims are the legal states of the modes it carries, with every other input
+free. Each class is written from the simulated states of those modes inside
+it: its representative and a fixed-seed draw of further members. Every one of
+them must lie within the bound of the written value, so these members are the
+held-out points of static power, and a member past the bound stops the run
+and names the class and the member. States of modes that are not built are
+don't-cares like illegal ones. Each falls in one class so that the
+expressions cover the space, no accuracy is claimed for it, and the library's
+first lines say which modes its static power covers. ``ampel sensitivity
+CELL`` changes one logic input at a time from each class's representative and
+reports each change against the bound, which sizes the partition before it
+is written.
 
 OpenSTA 3.1.0 takes a Verilog tie (``1'b1``, ``1'b0``) on a pad input as
 duty 0.5 wherever a ``when`` also names an input that is not tied, so a
@@ -160,34 +214,63 @@ netlist that ties the pull-up off still reads half of the 2.29 mW pull-up
 class. Give every tied logic input its level with ``set_power_activity``
 before ``report_power``, for example::
 
-    set_power_activity -pins [get_pins reset_pad/DISABLE_PULLUP_H] -activity 0 -duty 1
+    set_power_activity -pins [get_pins reset_pad/DISABLE_PULLUP_H] -density 0 -duty 1
 
-``report_power`` on ``tests/cases/one_pad.v`` then gives 2.279 nW, the
-classes' figure with PAD at duty 0.5, against 1.146 mW without it. The
-case stands on ``signoff/pending`` until OpenSTA reads the ties. ``ampel characterise`` prints each class with its mean,
-its spread (range over mean) and its number of states, and the results file
-lists the members.
+The case stands on ``signoff/pending`` until OpenSTA reads the ties.
+``ampel characterise`` prints each class with its mean, the least and
+greatest of its members and their count, and the results file lists the
+members.
+
+OpenSTA 3.1.0 keeps Liberty values as 32-bit floats. A class written as
+2291466.12345 nW reads back as 2.291465876624e-03 W, so OpenSTA resolves a
+2.29 mW state to about half a nW, past the 10 pW bound. The bound is held on
+the written values by ``check static``, and ``check sta-leakage`` adds
+OpenSTA's resolution to the bound and names it on each line.
 
 Dynamic energy
 --------------
 
-An edge's energy sums V Q over the held sources and the switching input's
-own energy (ngspice integrates its V I). It subtracts the entered state's
-static power times the window, and 1/2 C V^2 of the input pin's written
-capacitance, which OpenSTA counts as switching power of the input net. A
-rising output also subtracts V C dV, with V the output's related_power_pin,
-C the net capacitance of the table point and dV the swing reached. A table's
-load index is the net capacitance, the bench capacitor being the index less
-the driving pin's written capacitance (XRES_H_N has none).
+An edge's dynamic energy is the energy that the supplies and every port held
+at a fixed level by a bench source (a held PAD, PULLUP_H held low) deliver in
+the window, less the entered state's static power times the window. The
+switching input's own source is never counted and no share of the input
+pin's stored energy is added or taken out: OpenSTA charges the input net's
+switching energy from the pin capacitance, and the source's loss in the pin's
+series resistance belongs to that net. An input pin's internal energy can
+therefore be negative where charge coupled from the input returns to a
+supply, and ``ampel characterise`` names every table that holds a negative
+value.
+
+A rising output also takes out V times the charge that its net took in the
+window, with V the output's related_power_pin: the bench capacitor's charge,
+integrated by ngspice on the same time points as the supply charges, plus the
+driving pin's own capacitance times the swing reached. A nominal V C dV is
+not used, because at 550 pF it is 6 nJ against a written energy of tens of
+pJ, and ngspice's integral of the capacitor's charge can read 0.2 % below
+C dV with the supply's charge low by the same amount. The results file and
+the terminal give, per table, the largest difference between the two load
+terms. A falling output's energy takes out nothing. A table's load index is
+the net capacitance, the bench capacitor being the index less the driving
+pin's written capacitance (XRES_H_N has none).
+
+Every arc on external loads (a PAD driver) runs its least slew at its
+greatest load a second time with a tenth of the largest internal step. Both
+written energies must agree within 5 % of the written value. Where they do
+not, the arc's energy tables are left out and the run names them under
+``ampel:power/CELL/FROM-TO``.
 
 The window starts with the input ramp. Its first end is where the output is
 within 1 % of its swing and the power is within 1 % of its peak deviation
 from the segment's tail. The window then grows by 1.5 until the written value
-moves by at most 0.5 % (or the class floor ``energy_window_j``) and the tail
-still to come, estimated as a geometric series from the next two steps, is
-within the same bound. A point that never settles fails, and its arc or table
-is left out. xres4v2 needs this because its glitch filter's supply current
-decays over about 1 us, long after the output has switched.
+moves by at most 0.5 % (or the class floor ``energy_window_j``). Where two
+further window ends fit before the segment's quiet tail, the tail still to
+come, estimated as a geometric series from the next two steps, must be within
+the same bound too; where only one fits, its step alone decides. A point that
+never settles fails, and its arc or table is left out. xres4v2 needs this
+because its glitch filter's supply current decays over about 1 us, long after
+the output has switched. A pad file can stretch every edge segment at a corner
+(``window_scale``); xres4v2 takes 1.5 at ss, where its slower filter left too
+few window ends before the quiet tail.
 
 Delay and slew are read at the header's thresholds. The input ramp's time
 between the slew thresholds is the index slew times
@@ -209,49 +292,67 @@ Checks
        low, and the mean of the pull-up state's class, recomputed from the raw
        cache in the check's own lines, against the written Liberty
    * - ``ampel check static CELL``
-     - the first and last legal state under each written class ``when``,
-       simulated again, against the class value within 5 % or ``leakage_w``
+     - every swept state of the modes the library carries against the value
+       of the one written class whose ``when`` holds there, within the pad's
+       absolute bound; it renders the sweep's own decks, so the raw cache
+       answers where the library's run simulated them
    * - ``ampel check sta-leakage CELL``
      - OpenSTA's ``report_power`` on a one-pad netlist: one state of every
        class (the member nearest the class mean, each input at duty 0 or 1)
-       against its simulated static power within 1 % or ``leakage_w``, and
-       OpenSTA's default duty 0.5, then each input held low and high with the
-       others at 0.5, against the average over those combinations (simulated
-       power for a legal one, the written value for an illegal one). A group
-       under a ground pg pin and a gap or overlap found by the project's own
-       ``when`` evaluator fail as well.
+       and every simulated state on its own against its simulated static
+       power, and OpenSTA's default duty 0.5, then each input held low and
+       high with the others at 0.5, against the average over those
+       combinations (simulated power for a simulated one, the written value
+       elsewhere); each within the pad's bound plus OpenSTA's resolution. A
+       group under a ground pg pin and a gap or overlap found by the
+       project's own ``when`` evaluator fail as well.
    * - ``ampel check hand CELL``
      - each ``[[pull]]`` state of the pad file against VDDIO^2 / R, with R the
        kit's named resistor subcircuits solved as a resistor network (poly at
        the model's sheet resistance, metal links as shorts), bound 15 %, as
-       written and as OpenSTA reports it; and the ground charge of a falling
-       output of the pad file's ``charge_arc`` (XRES_H_N through VSSD, PAD
-       through VSSIO) between the least and greatest load against
-       (C2 - C1) V, bound 5 %
+       written and as OpenSTA reports it; where the pull names a ``relieved``
+       state (xres4v2's pull-up with PULLUP_H high), the difference of the two
+       against the same V^2/R; and the ground charge of a falling output of
+       the pad file's ``charge_arc`` (XRES_H_N through VSSD, PAD through
+       VSSIO) between the least and greatest load against (C2 - C1) V,
+       bound 5 %
    * - ``ampel check receiver CELL --library FILE``
      - the receiver's energy is on exactly one table per PAD edge (IN's), and
        one OUT to PAD point (first slew, third load) simulated again with
        INP_DIS high against the written energy, which has the receiver's
-       energy taken out, within 5 %
+       energy taken out, within 5 % on both edges
    * - ``ampel check arcs CELL``
      - every input in the support of a written output function has a timing
-       arc in the library, or its arc stands on ``signoff/pending`` as
-       ``ampel:arc/CELL/FROM-TO``; a row for an arc that is written fails
+       arc in the library, is left out of a ``--sample`` library as its first
+       lines say, or stands on ``signoff/pending`` as
+       ``ampel:arc/CELL/FROM-TO``
+   * - ``ampel check between CELL --library FILE``
+     - delay, slew and energy at the middle of every slew interval at the
+       least and greatest load, and of every load interval at the least and
+       greatest slew, simulated directly, against the library's bilinear
+       lookup: 5 % or 2 ps for delay and slew, 5 % of the table for energy
+       (``--pair FROM-TO`` takes one arc)
    * - ``ampel check sta-power CELL [--library FILE]``
-     - OpenSTA's ``report_power`` of one gpiov2 pad with OE_N low and the
-       other pins at their base levels, OUT at 1e7 transitions/s (1 ns slew)
-       and 10 pF on PAD, against one ngspice transient of the same square wave:
-       the energy of every held source and OUT's own over four whole periods
-       after two settling ones, within 5 %. OpenSTA 3.1.0 reads each
-       ``internal_power`` group of an inout pin a second time as that pin's
-       input power; the check compares the total without that second reading,
-       taken from the ``sta::set_debug power 2`` lines, prints both totals,
-       and fails while the second reading stands off ``signoff/pending`` as
-       ``ampel:sta-power/inout-double-reading`` (or stands on it when there is
-       none). The per-pin debug figures must add up to the report's.
+     - OpenSTA's ``report_power`` of one pad against one ngspice transient of
+       the same toggling, with every toggling output (PAD, IN, IN_H) on a port,
+       in two cases (*The general purpose pad*), each within 5 %. OpenSTA's
+       second reading of the inout pin's groups is printed by name and figure
+       and taken out. The check fails while that reading stands off
+       ``signoff/pending`` as ``ampel:sta-power/inout-double-reading`` (or
+       stands on it when there is none), and the per-pin debug figures must
+       add up to the report's.
+   * - ``ampel check miss-rows``
+     - no written library in ``build/lib/`` or ``lib/`` (or the files that
+       ``--libraries`` names) carries an item that a ``miss:`` row of
+       ``signoff/pending`` names by its key; a garbled key fails
    * - ``ampel noise CELL``
-     - static power and input-pin energies between reltol 1e-3 and 1e-4, the
-       source of the class bounds in ``spec/limits.toml``
+     - static power (and xres4v2's input-pin energies) between reltol 1e-3
+       and 1e-4, the source of the class bounds in ``spec/limits.toml``; a
+       pad with named classes is measured at each class's representative
+   * - ``ampel sensitivity CELL``
+     - static power with one logic input changed from each class's
+       representative, and with each open or analog pin held at each rail in
+       the base state, against the pad's bound
 
 Two planted faults in ``signoff/sample.toml`` prove the first two checks:
 ``tests/faults/energy_keeps_leakage.patch`` and

@@ -3,8 +3,7 @@
 import pytest
 
 from ampel.checks import CheckError
-from ampel.checks.static import agree, ends, written_classes
-from ampel.logic import evaluate
+from ampel.checks.static import agree, owner, written_classes
 
 TEXT = """cell (pad) {
   leakage_power () {
@@ -54,47 +53,38 @@ def test_no_group_fails():
         written_classes("cell (pad) { area : 1; }", 1e-9)
 
 
-def test_first_and_last_member():
-    report("first and last state of a class, one state for a class of one")
-    assert ends("A", STATES) == [STATES[2], STATES[3]]
-    assert ends("A & B", STATES) == [STATES[3]]
-    with pytest.raises(CheckError):
-        ends("A & !A", STATES)
+def test_each_state_has_one_owner():
+    report("each state falls under one written class; none or two fail")
+    whens = ["A", "!A"]
+    assert [owner(levels, whens) for levels in STATES] == ["!A", "!A", "A", "A"]
+    with pytest.raises(CheckError, match="0 written classes"):
+        owner(STATES[0], ["A"])
+    with pytest.raises(CheckError, match="2 written classes"):
+        owner(STATES[2], ["A", "A | B"])
 
 
-@pytest.mark.parametrize("a, b", [(1e-9, 1.049e-9), (1.049e-9, 1e-9)])
+@pytest.mark.parametrize("a, b", [(1e-9, 1e-9 + 9e-12), (1e-9 + 9e-12, 1e-9)])
 def test_class_bound_just_inside(a, b):
-    report(f"{a:g} and {b:g} agree")
+    report(f"{a:g} and {b:g} agree within 10 pW")
     assert agree(a, b, 1e-11)
 
 
-@pytest.mark.parametrize("a, b", [(1e-9, 1.051e-9), (1.051e-9, 1e-9)])
+@pytest.mark.parametrize("a, b", [(1e-9, 1e-9 + 11e-12), (1e-9 + 11e-12, 1e-9)])
 def test_class_bound_just_past(a, b):
-    report(f"{a:g} and {b:g} do not agree")
+    report(f"{a:g} and {b:g} do not agree within 10 pW")
     assert not agree(a, b, 1e-11)
 
 
-def test_class_of_named_and_sampled_states_only():
-    from ampel.pad import load_pad
-    pad = load_pad("sky130_fd_io__top_gpiov2")
-    states, sweep = pad.static_states(), pad.sweep()
-    unswept = [entry for entry in pad.leakage if not any(evaluate(entry.when, levels) for levels in sweep)]
-    assert unswept
-    for entry in pad.leakage:
-        chosen = ends(entry.when, states)
-        swept = [levels for levels in chosen if levels in sweep]
-        report(f"gpiov2 class {entry.name}: {len(chosen)} states re-simulated, {len(swept)} of them from the sweep")
-        assert len(chosen) == 2 and chosen[0] != chosen[1]
-        assert all(evaluate(entry.when, levels) for levels in chosen)
-        if entry in unswept:
-            named = [pad.full_levels(state.levels) for state in pad.states]
-            assert chosen[0] in named + [pad.representative(entry)] and not swept
+@pytest.mark.parametrize("a, b", [(2.29e-3, 2.29e-3 * 1.001), (2.29e-3 * 1.001, 2.29e-3)])
+def test_no_relative_share(a, b):
+    report("two 2.29 mW states 0.1 % apart do not agree: the bound is absolute")
+    assert not agree(a, b, 1e-11)
 
 
 def test_when_naming_a_missing_pin_fails():
     report("a written when that names a pin the states lack")
     with pytest.raises(ValueError, match="C is not a pin with a level"):
-        ends("A & C", STATES)
+        owner(STATES[0], ["A & C"])
 
 
 def test_states_paired_across_reordering_decks(tmp_path):

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ampel.kit.corners import CORNERS, corner, fd_io_liberty, fd_io_spice, kit_path, models_lib, pdk_root, temperature_note
+from ampel.kit.corners import (CORNERS, corner, fd_io_liberty, fd_io_spice, kit_path, library_section, model_section,
+                               models_lib, pdk_root, temperature_note)
 
 
 def report(step):
@@ -93,3 +94,44 @@ def test_temperature_outside(temperature, shown):
     assert temperature_note(temperature) == (
         f"Temperature {shown} C lies outside -40 C to 125 C, so the device models are extrapolated."
     )
+
+
+def test_written_out_sections():
+    report("each corner's section written out with absolute includes")
+    for each in CORNERS.values():
+        text = model_section(each.section)
+        includes = [line.split('"')[1] for line in text.splitlines() if line.startswith(".include")]
+        assert text.splitlines()[0] == f"* models: section {each.section} of {models_lib()}"
+        assert f"parameters_fet_{each.section}.spice" in text
+        assert includes and all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
+        assert not any(line.split()[0] in (".lib", ".endl") for line in text.splitlines() if line.split())
+
+
+def test_section_of_a_small_library(tmp_path):
+    report("small library: first and second section, relative include")
+    (tmp_path / "part").mkdir()
+    (tmp_path / "part" / "a.spice").write_text(".param a=1\n")
+    library = tmp_path / "small.lib.spice"
+    library.write_text(".lib one\n.param x=1\n.include part/a.spice\n.endl one\n.lib two\n.param x=2\n.endl two\n")
+    one = library_section(library, "one").splitlines()
+    assert one[1:] == [".param x=1", f'.include "{tmp_path / "part" / "a.spice"}"']
+    assert library_section(library, "two").splitlines()[1:] == [".param x=2"]
+
+
+def test_broken_sections_fail(tmp_path):
+    report("missing section, missing .endl, missing include, nested .lib and kit nokit fail")
+    library = tmp_path / "broken.lib.spice"
+    library.write_text(".lib one\n.param x=1\n.endl one\n")
+    with pytest.raises(ValueError, match="no section two"):
+        library_section(library, "two")
+    library.write_text(".lib one\n.param x=1\n")
+    with pytest.raises(ValueError, match="no .endl"):
+        library_section(library, "one")
+    library.write_text(".lib one\n.include absent.spice\n.endl one\n")
+    with pytest.raises(FileNotFoundError, match="absent.spice"):
+        library_section(library, "one")
+    library.write_text(".lib one\n.lib broken.lib.spice two\n.endl one\n")
+    with pytest.raises(ValueError, match="another section"):
+        library_section(library, "one")
+    with pytest.raises(FileNotFoundError, match="nokit"):
+        model_section("tt", "nokit")

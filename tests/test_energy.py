@@ -3,18 +3,21 @@
 import pytest
 
 from ampel.measure import MeasureError
-from ampel.measure.energy import edge_energy, input_stored_energy, supply_energy
+from ampel.measure.energy import Output, edge_energy, supply_energy
 
 START = 20e-9
 QUIET = 200e-9
 WINDOWS = 7  # edge_energy default
 VOLTS = {"VDDIO": 3.3, "VCCD": 1.8, "VSSD": 0.0}
 
-# switching input
+# switching input's own source: measured, never counted
 INPUT_ENERGY = 0.7e-12
-INPUT_VOLTS = 1.8
-INPUT_CAPACITANCE = 0.1e-12
-STORED = 0.5 * INPUT_CAPACITANCE * INPUT_VOLTS ** 2
+
+# load: bench capacitor and the driving pin's own capacitance
+BENCH_CAP = 0.8e-12
+PIN_CAP = 0.2e-12
+# the bench capacitor's integrated charge reads 1 % above C dV
+LOAD_CHARGE = 1.01 * BENCH_CAP * (3.28 - 0.02)
 
 
 def report(step):
@@ -36,14 +39,13 @@ def quiet_after(count):
 
 
 def growth_values(written, edge="r"):
-    """One port at 1 V, no static power and no input energy, so each window writes minus its charge.
+    """One port at 1 V and no static power, so each window writes minus its charge.
 
     Every window has an end; those past the written list carry no charges,
     so reading one fails.
     """
     values = {f"tw{k}_{edge}": window_end(k) for k in range(WINDOWS)}
     for k, value in enumerate(written):
-        values[f"e{k}_input_{edge}"] = 0.0
         values[f"q{k}_vddio_{edge}"] = -value
     return values
 
@@ -72,66 +74,99 @@ def two_edges():
             values[f"q{k}_vccd_{edge}"] = -0.5e-12 * scale
             values[f"q{k}_vssd_{edge}"] = 2.4e-12 * scale
             values[f"v{k}_end_{edge}"] = 3.28 if edge == "r" else 0.03
+            values[f"q{k}_load_{edge}"] = LOAD_CHARGE if edge == "r" else -BENCH_CAP * 3.24
         for k in range(2, WINDOWS):
             values[f"tw{k}_{edge}"] = QUIET + k * 1e-9
     return values
 
 
+def pad_output(rising):
+    return Output("", rising, 3.3, PIN_CAP, BENCH_CAP + PIN_CAP)
+
+
 # hand calculations
 def test_supply_energy_by_port():
-    report("supply energy, input energy plus one charge per port")
+    report("supply energy, one charge per held port")
     values = two_edges()
-    expected = 0.7e-12 + 3.3 * 5.0e-12 + 1.8 * 0.5e-12
+    expected = 3.3 * 5.0e-12 + 1.8 * 0.5e-12
     assert supply_energy(values, VOLTS, "r", 0) == near(expected, rel=1e-12)
-    assert supply_energy(values, VOLTS, "r", 0) == near(18.1e-12, rel=1e-12)
+    assert supply_energy(values, VOLTS, "r", 0) == near(17.4e-12, rel=1e-12)
     assert supply_energy(values, VOLTS, "f", 0) == near(2 * expected, rel=1e-12)
 
 
-def test_input_stored_energy_sign():
-    report("stored input energy: added on r, returned on f")
-    assert input_stored_energy("r", 1.8, 0.1e-12) == near(0.162e-12, rel=1e-12)
-    assert input_stored_energy("f", 1.8, 0.1e-12) == near(-0.162e-12, rel=1e-12)
-    assert input_stored_energy("r", 1.8, 0.0) == 0.0
+@pytest.mark.parametrize("input_energy", [0.7e-12, -0.7e-12, 5e-9])
+def test_input_source_energy_never_counted(input_energy):
+    report(f"the switching input's source delivers {input_energy:g} J: not in the result")
+    values = two_edges()
+    for k in (0, 1):
+        values[f"e{k}_input_r"] = input_energy
+    result = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4)
+    assert result.energy == near(3.3 * 5.0e-12 + 1.8 * 0.5e-12 - 1e-4 * 2e-9, rel=1e-12)
+    assert result.input_energy == input_energy
 
 
 def test_rising_output_hand_calculation():
-    report("rising output: supply and input minus static, stored input and V C dV")
+    report("rising output: supply minus static minus V times the measured net charge")
     values = two_edges()
-    result = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, rising_output=True, output_volts=3.3,
-                         net_cap_f=1e-12, input_volts=INPUT_VOLTS, input_capacitance_f=INPUT_CAPACITANCE)
-    supply = 0.7e-12 + 3.3 * 5.0e-12 + 1.8 * 0.5e-12 + 0.0 * -2.4e-12
-    energy = supply - 1e-4 * 2e-9 - 0.5 * 0.1e-12 * 1.8 ** 2
-    load = 3.3 * 1e-12 * (3.28 - 0.02)
+    result = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=(pad_output(True),))
+    energy = 3.3 * 5.0e-12 + 1.8 * 0.5e-12 - 1e-4 * 2e-9
+    swing = 3.28 - 0.02
+    load = 3.3 * (LOAD_CHARGE + PIN_CAP * swing)
     assert result.window_index == 0
     assert result.window == near(2e-9, rel=1e-9)
     assert result.energy == near(energy, rel=1e-9)
     assert result.load_energy == near(load, rel=1e-9)
+    assert result.nominal_load_energy == near(3.3 * 1e-12 * swing, rel=1e-9)
     assert result.written == near(energy - load, rel=1e-9)
-    # 18.1 - 0.2 - 0.162 - 10.758 pJ
-    assert result.written == near(6.98e-12, rel=1e-9)
+    # 17.4 - 0.2 - 3.3 (1.01 0.8 + 0.2) 3.26 pJ
+    assert result.written == near(6.355936e-12, rel=1e-9)
+
+
+def test_load_term_follows_measured_charge():
+    report("a charge 1 % above C dV moves the written value by V times that 1 %, not by nothing")
+    values = two_edges()
+    measured = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=(pad_output(True),))
+    for k in (0, 1):
+        values[f"q{k}_load_r"] = BENCH_CAP * (3.28 - 0.02)
+    nominal = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=(pad_output(True),))
+    assert nominal.written - measured.written == near(3.3 * 0.01 * BENCH_CAP * 3.26, rel=1e-6)
+    assert nominal.load_energy == near(nominal.nominal_load_energy, rel=1e-9)
 
 
 def test_falling_output_subtracts_no_load():
     report("falling output and input pin: no load term")
     values = two_edges()
-    energy = 0.7e-12 + 3.3 * 5.0e-12 + 1.8 * 0.5e-12 - 1e-4 * 2e-9
-    for rising in (False, None):
-        result = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, rising_output=rising, output_volts=3.3,
-                             net_cap_f=1e-12)
+    energy = 3.3 * 5.0e-12 + 1.8 * 0.5e-12 - 1e-4 * 2e-9
+    for outputs in ((pad_output(False),), (pad_output(None),), ()):
+        result = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=outputs)
         assert result.load_energy == 0.0
         assert result.written == near(energy, rel=1e-9)
 
 
-def test_falling_edge_returns_stored_energy():
-    report("falling edge reads the f values and adds the stored input energy back")
+def test_falling_edge_reads_its_own_values():
+    report("falling edge reads the f values")
     values = two_edges()
-    result = edge_energy(values, VOLTS, "f", START, QUIET, 1e-4, rising_output=False,
-                         input_volts=INPUT_VOLTS, input_capacitance_f=INPUT_CAPACITANCE)
-    expected = 2 * (0.7e-12 + 3.3 * 5.0e-12 + 1.8 * 0.5e-12) - 1e-4 * 2e-9 + STORED
-    assert result.written == near(expected, rel=1e-9)
-    # 36.2 - 0.2 + 0.162 pJ
-    assert result.written == near(36.162e-12, rel=1e-9)
+    result = edge_energy(values, VOLTS, "f", START, QUIET, 1e-4, outputs=(pad_output(False),))
+    assert result.written == near(2 * (3.3 * 5.0e-12 + 1.8 * 0.5e-12) - 1e-4 * 2e-9, rel=1e-9)
+    # 34.8 - 0.2 pJ
+    assert result.written == near(34.6e-12, rel=1e-9)
     assert result.load_energy == 0.0
+
+
+def test_second_output_in_the_same_transient():
+    report("a second rising output adds its own V times its charge; a falling one adds nothing")
+    values = two_edges()
+    for k in (0, 1):
+        values[f"in_q{k}_load_r"] = 0.1e-12 * 1.75
+        values[f"in_v{k}_end_r"] = 1.78
+    values["in_vstart_r"] = 0.03
+    both = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4,
+                       outputs=(pad_output(True), Output("in_", True, 1.8, 0.0, 0.1e-12)))
+    alone = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=(pad_output(True),))
+    assert alone.written - both.written == near(1.8 * 0.1e-12 * 1.75, rel=1e-9)
+    falling = edge_energy(values, VOLTS, "r", START, QUIET, 1e-4,
+                          outputs=(pad_output(True), Output("in_", False, 1.8, 0.0, 0.1e-12)))
+    assert falling.written == near(alone.written, rel=1e-12)
 
 
 # step rule, windows past k+1 in the quiet tail
@@ -257,14 +292,12 @@ def test_missing_charge():
 
 
 @pytest.mark.parametrize("k", [0, 1])
-def test_missing_input_energy(k):
-    report(f"missing input energy of window {k}")
+def test_missing_load_charge(k):
+    report(f"missing load charge of window {k} on a rising output")
     values = two_edges()
-    del values[f"e{k}_input_r"]
-    with pytest.raises(MeasureError, match=f"e{k}_input_r"):
-        supply_energy(values, VOLTS, "r", k)
-    with pytest.raises(MeasureError, match=f"e{k}_input_r"):
-        edge_energy(values, VOLTS, "r", START, QUIET, 1e-4)
+    del values[f"q{k}_load_r"]
+    with pytest.raises(MeasureError, match=f"q{k}_load_r"):
+        edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=(pad_output(True),))
 
 
 def test_missing_window_end():
@@ -279,5 +312,5 @@ def test_missing_output_voltage():
     report("missing output voltage on a rising output")
     values = two_edges()
     del values["v0_end_r"]
-    with pytest.raises((MeasureError, KeyError)):
-        edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, rising_output=True, output_volts=3.3, net_cap_f=1e-12)
+    with pytest.raises(MeasureError, match="v0_end_r"):
+        edge_energy(values, VOLTS, "r", START, QUIET, 1e-4, outputs=(pad_output(True),))

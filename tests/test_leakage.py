@@ -21,31 +21,47 @@ def _entry(by_pg):
 
 
 # class rule
-@pytest.mark.parametrize("apart, classes", [(0.049, 1), (0.051, 2)])
-def test_states_apart(apart, classes):
-    report(f"two states {apart:.1%} apart form {classes} class(es), in both orders")
-    low, high = 2e-9, 2e-9 * (1 + apart)
+@pytest.mark.parametrize("apart, merges", [(9e-12, True), (11e-12, False), (30e-12, False)])
+def test_pairs_by_the_absolute_bound(apart, merges):
+    report(f"two states {apart * 1e12:g} pW apart with a 10 pW bound: {'one class' if merges else 'two'}, both orders")
+    low, high = 2e-9, 2e-9 + apart
+    assert agree(low, high, BOUND) is merges and agree(high, low, BOUND) is merges
     for powers in ({(0,): low, (1,): high}, {(1,): low, (0,): high}):
+        assert len(group_states(powers, BOUND)) == (1 if merges else 2)
+
+
+def test_three_states_9_11_30_pw_apart():
+    report("states at +0, +9, +20 and +50 pW: the first pair merges, the others open classes of their own")
+    offsets = [0.0, 9e-12, 20e-12, 50e-12]
+    for order in (offsets, offsets[::-1]):
+        powers = {(index,): 2e-9 + offset for index, offset in enumerate(order)}
         found = group_states(powers, BOUND)
-        assert len(found) == classes
+        sizes = sorted(len(members) for members in found)
+        assert sizes == [1, 1, 2]
+        merged = next(members for members in found if len(members) == 2)
+        assert sorted(powers[key] for key in merged) == [2e-9, 2e-9 + 9e-12]
+
+
+def test_no_relative_share_at_milliwatts():
+    report("two 2.29 mW states 1 nW apart (4e-7 of them) are two classes")
+    assert len(group_states({(0,): 2.29e-3, (1,): 2.29e-3 + 1e-9}, BOUND)) == 2
+
+
+def test_class_mean_independent_of_order():
+    report("a class's mean does not depend on the order of its states")
     means = []
     for order in ([(0, 0, 0), (0, 0, 1)], [(0, 0, 1), (0, 0, 0)]):
-        powers = dict(zip(order, (2e-9, 2e-9 * 1.049)))
+        powers = dict(zip(order, (2e-9, 2e-9 + 8e-12)))
         statics = {key: _entry({"VDD": powers[key]}) for key in powers}
         found = leakage_classes(NAMES[:3], statics, ["VDD"], (0, 0, 0), BOUND)
+        assert len(found) == 1
         means.append(found[0].power_w)
-    assert means[0] == means[1] == pytest.approx(2e-9 * 2.049 / 2, rel=1e-12)
-
-
-def test_absolute_bound():
-    report("states 20 % apart but within the absolute bound agree; just past it they do not")
-    assert agree(1e-11, 1e-11 + 0.99 * BOUND, BOUND)
-    assert not agree(1e-10, 1e-10 + 1.01 * max(BOUND, 0.05e-10), BOUND)
+    assert means[0] == means[1] == pytest.approx(2e-9 + 4e-12, rel=1e-12)
 
 
 def test_class_opens_at_least_member():
-    report("a chain of states 3 % apart breaks where the class's least member is passed by 5 %")
-    powers = {(i,): 1e-9 * 1.03 ** i for i in range(4)}
+    report("a chain of states 6 pW apart breaks where the class's least member is passed by the bound")
+    powers = {(i,): 1e-9 + 6e-12 * i for i in range(4)}
     found = group_states(powers, BOUND)
     assert [len(members) for members in found] == [2, 2]
 
@@ -127,3 +143,50 @@ def test_missing_base_state_fails():
     report("a base state that the sweep lacks fails")
     with pytest.raises(MeasureError):
         leakage_classes(["A"], {(0,): _entry({"VDD": 1e-9})}, ["VDD"], (1,), BOUND)
+
+
+# named classes
+def _named(bound_w, member_offset, claimed="!M"):
+    from types import SimpleNamespace
+
+    from ampel.measure.leakage import named_classes
+    classes = [SimpleNamespace(name="enabled_pad_low", when="!P", representative={"M": 0, "P": 0, "Q": 0}),
+               SimpleNamespace(name="enabled_pad_high", when="P", representative={"M": 0, "P": 1, "Q": 0})]
+    statics = {(0, 0, 0): _entry({"VDD": 9e-9}), (0, 0, 1): _entry({"VDD": 9e-9 + member_offset}),
+               (0, 1, 0): _entry({"VDD": 10e-9}),
+               (1, 0, 0): _entry({"VDD": 7e-9})}
+    return named_classes(["M", "P", "Q"], classes, statics, ["VDD"], bound_w, claimed=claimed)
+
+
+@pytest.mark.parametrize("offset", [19e-12, -19e-12])
+def test_named_member_just_inside(offset):
+    report(f"a sampled member {offset * 1e12:+g} pW from the representative: within 10 pW of their mean")
+    found = _named(BOUND, offset)
+    assert found[0].power_w == pytest.approx(9e-9 + offset / 2, rel=1e-12) and found[0].claimed
+
+
+@pytest.mark.parametrize("offset", [21e-12, -21e-12])
+def test_named_member_just_past_fails_the_build(offset):
+    report(f"a sampled member {offset * 1e12:+g} pW away: the run stops and names the class and the member")
+    with pytest.raises(MeasureError, match="class enabled_pad_low: member !M & !P & Q"):
+        _named(BOUND, offset)
+
+
+def test_unclaimed_states_stay_out_of_the_written_value():
+    report("a state of a mode the library does not carry is not in the mean and is not judged")
+    found = _named(BOUND, 0.0)
+    assert found[0].power_w == pytest.approx(9e-9, rel=1e-12)
+    assert all((1, 0, 0) not in c.members for c in found)
+
+
+def test_class_of_unclaimed_states_only():
+    report("a class with no claimed state is written from its simulated states, no accuracy claimed")
+    from types import SimpleNamespace
+
+    from ampel.measure.leakage import named_classes
+    classes = [SimpleNamespace(name="other_mode", when="M", representative={"M": 1, "P": 0}),
+               SimpleNamespace(name="carried", when="!M", representative={"M": 0, "P": 0})]
+    statics = {(1, 0): _entry({"VDD": 5e-9}), (1, 1): _entry({"VDD": 6e-9}), (0, 0): _entry({"VDD": 1e-9})}
+    found = named_classes(["M", "P"], classes, statics, ["VDD"], BOUND, claimed="!M")
+    assert found[0].power_w == pytest.approx(5.5e-9, rel=1e-12) and not found[0].claimed
+    assert found[1].claimed

@@ -283,48 +283,46 @@ def spec(name, when, levels):
 
 
 CLASSES = [spec("low", "!A", {"A": 0, "B": 0}), spec("high", "A", {"A": 1, "B": 0})]
+TEN_PW = 1e-11
 
 
 def test_named_class_mean():
     report("each class is the mean of its simulated members, with its least and greatest in both orders")
-    for low, high in ((1.0e-9, 1.04e-9), (1.04e-9, 1.0e-9)):
-        statics = {(0, 0): entry(low), (0, 1): entry(high), (1, 0): entry(3.1e-9), (1, 1): entry(3.0e-9)}
-        found, misses = named_classes(["A", "B"], CLASSES, statics, ["VDD"], BOUND)
-        assert [c.power_w for c in found] == [pytest.approx(1.02e-9, rel=1e-12), pytest.approx(3.05e-9, rel=1e-12)]
-        assert (found[0].least_w, found[0].greatest_w) == (1.0e-9, 1.04e-9)
-        assert (found[1].least_w, found[1].greatest_w) == (3.0e-9, 3.1e-9)
-        assert found[0].shares == {"VDD": pytest.approx(1.02e-9, rel=1e-12)}
+    for low, high in ((1.0e-9, 1.008e-9), (1.008e-9, 1.0e-9)):
+        statics = {(0, 0): entry(low), (0, 1): entry(high), (1, 0): entry(3.008e-9), (1, 1): entry(3.0e-9)}
+        found = named_classes(["A", "B"], CLASSES, statics, ["VDD"], TEN_PW)
+        assert [c.power_w for c in found] == [pytest.approx(1.004e-9, rel=1e-12), pytest.approx(3.004e-9, rel=1e-12)]
+        assert (found[0].least_w, found[0].greatest_w) == (1.0e-9, 1.008e-9)
+        assert (found[1].least_w, found[1].greatest_w) == (3.0e-9, 3.008e-9)
+        assert found[0].shares == {"VDD": pytest.approx(1.004e-9, rel=1e-12)}
         assert [c.members for c in found] == [[(0, 0), (0, 1)], [(1, 0), (1, 1)]]
-        assert misses == []
 
 
-def test_named_class_miss_names_the_worst():
-    report("a class with two members apart names the farther one, in both orders")
+def test_named_class_miss_names_the_member_past_the_bound():
+    report("a class with two members, one past the bound of the mean, names that one, in both orders")
     names = ["A", "B", "C"]
     classes = [spec("low", "!A", {"A": 0, "B": 0, "C": 0}), spec("high", "A", {"A": 1, "B": 0, "C": 0})]
     for near, far in (((0, 0, 1), (0, 1, 0)), ((0, 1, 0), (0, 0, 1))):
-        statics = {(0, 0, 0): entry(1e-9), near: entry(1.1e-9), far: entry(1.3e-9), (1, 0, 0): entry(5e-9)}
-        misses = named_classes(names, classes, statics, ["VDD"], BOUND)[1]
-        assert len(misses) == 1 and misses[0]["name"] == "low"
-        assert "2 of 3 states" in misses[0]["reason"] and misses[0]["reason"].endswith("worst 1.3e-09 W")
+        statics = {(0, 0, 0): entry(1e-9), near: entry(1e-9 + 2e-12), far: entry(1e-9 + 40e-12),
+                   (1, 0, 0): entry(5e-9)}
+        with pytest.raises(MeasureError) as failed:
+            named_classes(names, classes, statics, ["VDD"], TEN_PW)
+        state = " & ".join(n if b else f"!{n}" for n, b in zip(names, far))
+        assert f"class low: member {state} " in str(failed.value) and "class high" not in str(failed.value)
 
 
-@pytest.mark.parametrize("member, missed", [(1.049, False), (1.051, True), (1 / 1.049, False), (1 / 1.051, True)])
-def test_named_class_miss(member, missed):
-    report(f"a member at {member:.4f} of its representative {'misses' if missed else 'agrees'}")
-    for reference in (1e-9, 1e-9 / member):
-        power = reference * member
-        statics = {(0, 0): entry(reference), (0, 1): entry(power), (1, 0): entry(5e-9), (1, 1): entry(5e-9)}
-        _, misses = named_classes(["A", "B"], CLASSES, statics, ["VDD"], BOUND)
-        assert [miss["name"] for miss in misses] == (["low"] if missed else [])
-
-
-def test_named_class_miss_past_the_bound():
-    report("a member 20 % apart agrees within the bound, and misses just past it")
-    statics = {(0, 0): entry(1e-12), (0, 1): entry(1.2e-12), (1, 0): entry(5e-9), (1, 1): entry(5e-9)}
-    assert named_classes(["A", "B"], CLASSES, statics, ["VDD"], 0.2e-12 * 1.01)[1] == []
-    statics[(0, 1)] = entry(1e-12 + 0.2e-12 * 1.02)
-    assert len(named_classes(["A", "B"], CLASSES, statics, ["VDD"], 0.2e-12 * 1.01)[1]) == 1
+@pytest.mark.parametrize("apart, missed", [(19e-12, False), (21e-12, True), (-19e-12, False), (-21e-12, True)])
+def test_named_class_miss(apart, missed):
+    report(f"a member {apart * 1e12:+g} pW from the other of its class, bound 10 pW of their mean: "
+           f"{'stops the run' if missed else 'agrees'}")
+    for reference in (1e-9, 2.29e-3):
+        statics = {(0, 0): entry(reference), (0, 1): entry(reference + apart), (1, 0): entry(5e-9),
+                   (1, 1): entry(5e-9)}
+        if missed:
+            with pytest.raises(MeasureError, match="class low"):
+                named_classes(["A", "B"], CLASSES, statics, ["VDD"], TEN_PW)
+        else:
+            named_classes(["A", "B"], CLASSES, statics, ["VDD"], TEN_PW)
 
 
 def test_named_class_without_a_state_fails():

@@ -34,7 +34,8 @@ def test_pad_file_reads():
     pad = load_pad(CELL)
     assert "PAD" in pad.held_pins() and "TIE_WEAK_HI_H" not in pad.held_pins()
     assert all(pad.is_legal(levels) for levels in pad.sweep())
-    assert len(pad.sweep()) == 96
+    assert len(pad.sweep()) == 192
+    assert sum(levels["PULLUP_H"] for levels in pad.sweep()) == 96
 
 
 def test_pad_file_errors(tmp_path):

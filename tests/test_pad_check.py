@@ -86,7 +86,7 @@ def test_wrong_direction(tmp_path):
     ("window_ns = 40", "window_ns = 0", "input_power[0].window_ns: 0 must be above zero"),
     ("slews = [0.01, 0.26,", "slews = [-0.01, 0.26,", "at or below 0"),
     ("loads = [0.01, 0.0254583,", "loads = [0.0254583, 0.01,", "does not rise"),
-    ("levels = { PAD = 0 }", "levels = { NOPIN = 0 }", "state[3].levels: names pin NOPIN"),
+    ("levels = { PAD = 0 }", "levels = { NOPIN = 0 }", "state[4].levels: names pin NOPIN"),
     ("PAD = 1\n", "PAD = 2\n", "not 0 or 1"),
     ('pin = "XRES_H_N"', 'pin = "PAD"', "arc[0].pin: PAD is not an output"),
     ("arcs = [0, 4]", "arcs = [0, 9]", "arc position 9"),

@@ -44,8 +44,9 @@ def test_partition_passes(tmp_path):
     report("a partition on two power pins reads back as simulated")
     lines = run(tmp_path, GOOD)
     assert lines and not failed(lines)
-    assert any("at !A & !B: OpenSTA 2.5e-08 W" in line for line in lines)
-    assert any("at A & !B: OpenSTA 1.1e-07 W" in line for line in lines)
+    read = {line.split(" at ")[1].split(":")[0]: float(line.split("OpenSTA ")[1].split(" W")[0])
+            for line in lines if line.startswith("pass class")}
+    assert read == {"!A & !B": pytest.approx(25e-9, rel=1e-6), "A & !B": pytest.approx(110e-9, rel=1e-6)}
 
 
 def test_ground_group_fails(tmp_path):
@@ -131,21 +132,38 @@ def test_state_in_wrong_class_fails(tmp_path):
 
 @pytest.mark.parametrize("off", [((1, 0), (1, 1)), ((1, 1), (1, 0))])
 def test_worst_state_named_in_both_orders(tmp_path, off):
-    report(f"states {off[0]} 3 % and {off[1]} 1 % from what OpenSTA reads: the worst is {off[0]}")
+    report(f"states {off[0]} 8 pW and {off[1]} 3 pW from what OpenSTA reads: the worst is {off[0]}")
     simulated = dict(SIMULATED)
-    simulated[off[0]] = 110e-9 / 1.03
-    simulated[off[1]] = 110e-9 / 1.01
+    simulated[off[0]] = 110e-9 - 8e-12
+    simulated[off[1]] = 110e-9 - 3e-12
     lines = run(tmp_path, GOOD, simulated)
     summary = next(line for line in lines if line.startswith("pass all 4 legal states"))
-    assert summary.endswith("at " + "".join(map(str, off[0])))
+    assert f"at {''.join(map(str, off[0]))} (" in summary
+
+
+@pytest.mark.parametrize("offset, passes", [(9e-12, True), (11e-12, False)])
+def test_state_just_inside_and_past_the_bound(tmp_path, offset, passes):
+    report(f"a state {offset * 1e12:g} pW from its class's written value: {'passes' if passes else 'fails'}")
+    simulated = dict(SIMULATED)
+    simulated[(1, 1)] = 110e-9 + offset
+    lines = run(tmp_path, GOOD, simulated)
+    assert any(line.startswith("FAIL state 11 outside its class") for line in lines) is not passes
 
 
 def test_spread_class_fails_member_comparison(tmp_path):
-    report("a class of 25 and 26 nW written at 25.5 nW: its nearest member is 2 % off, past the 1 % bound")
-    lines = run(tmp_path, [("A", "VDD", 100), ("!A", "VDD", 20.5), ("A", "VDDQ", 10), ("!A", "VDDQ", 5)],
-                {(0, 0): 25e-9, (0, 1): 26e-9, (1, 0): 110e-9, (1, 1): 110e-9})
-    assert any(line.startswith("FAIL class") and "at !A & !B" in line for line in lines)
-    assert any(line.startswith("pass all 4 legal states") for line in lines)
+    report("a class of 25 and 25.03 nW written at their mean: each member lies 15 pW off, past the 10 pW bound")
+    lines = run(tmp_path, [("A", "VDD", 100), ("!A", "VDD", 20.015), ("A", "VDDQ", 10), ("!A", "VDDQ", 5)],
+                {(0, 0): 25e-9, (0, 1): 25.03e-9, (1, 0): 110e-9, (1, 1): 110e-9})
+    assert any(line.startswith("FAIL class") and "at !A & " in line for line in lines)
+    assert any(line.startswith("FAIL state 00 outside its class") for line in lines)
+
+
+def test_float_spacing_at_milliwatts(tmp_path):
+    report("a 2.29 mW class read back by OpenSTA as a 32-bit float passes within the bound plus one float spacing")
+    groups = [("A", "VDD", 2291466.12345), ("!A", "VDD", 20), ("A", "VDDQ", 10), ("!A", "VDDQ", 5)]
+    simulated = {(0, 0): 25e-9, (0, 1): 25e-9, (1, 0): 2291476.12345e-9, (1, 1): 2291476.12345e-9}
+    lines = run(tmp_path, groups, simulated)
+    assert not failed(lines), lines
 
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -165,11 +183,12 @@ def test_tied_pad_in_a_netlist(tmp_path):
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
     found = float(done.stdout.strip().splitlines()[-1].split()[2])
 
-    # the ties of one_pad.v, PAD at OpenSTA's default duty 0.5
+    # the ties of one_pad.v; PAD on a port and PULLUP_H unconnected at OpenSTA's default duty 0.5
     written = written_leakage(read_library(library), "sky130_fd_io__top_xres4v2")
     tied = dict(INP_SEL_H=0, FILT_IN_H=0, ENABLE_H=1, ENABLE_VDDIO=1, EN_VDDIO_SIG_H=0, DISABLE_PULLUP_H=1)
-    expected = sum(written_power(written, {**tied, "PAD": pad}) for pad in (0, 1)) / 2
-    assert set(load_pad("sky130_fd_io__top_xres4v2").logic_inputs) == set(tied) | {"PAD"}
+    expected = sum(written_power(written, {**tied, "PAD": pad, "PULLUP_H": pullup}) for pad in (0, 1)
+                   for pullup in (0, 1)) / 4
+    assert set(load_pad("sky130_fd_io__top_xres4v2").logic_inputs) == set(tied) | {"PAD", "PULLUP_H"}
     listed = TIED_ROW in {key for key, _ in rows((ROOT / "signoff" / "pending").read_text())}
     missed = abs(found - expected) > 0.01 * expected
     print(f"check sta-leakage: OpenSTA {found:.6g} W against {expected:.6g} W written for the tied state; "
@@ -201,14 +220,15 @@ def test_fixed_runs_past_the_limit_fail(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("off", [((1, 0), (1, 1)), ((1, 1), (1, 0))])
 def test_worst_among_states_run(tmp_path, monkeypatch, off):
-    report(f"states {off[0]} 3 % and {off[1]} 1 % off, state 11 left out past the limit: the worst run is 10")
+    report(f"states {off[0]} 8 pW and {off[1]} 3 pW off, state 11 left out past the limit: the worst run is 10")
     monkeypatch.setattr("ampel.checks.sta_leakage.STA_RUNS", 10)
     simulated = dict(SIMULATED)
-    simulated[off[0]] = 110e-9 / 1.03
-    simulated[off[1]] = 110e-9 / 1.01
+    simulated[off[0]] = 110e-9 - 8e-12
+    simulated[off[1]] = 110e-9 - 3e-12
     lines = run(tmp_path, GOOD, simulated)
     summary = next(line for line in lines if line.startswith("pass all 3 simulated states run"))
-    assert summary.endswith(f"worst {3 if off[0] == (1, 0) else 1}.00% at 10")
+    worst = float(summary.split("worst ")[1].split(" W at 10 (")[0])
+    assert worst == pytest.approx(8e-12 if off[0] == (1, 0) else 3e-12, rel=0.01)
 
 
 def test_legal_state_not_simulated_takes_written_value(tmp_path):

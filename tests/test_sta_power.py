@@ -8,15 +8,22 @@ import pytest
 from ampel.bench.render import RELTOL, Bench, Deck, ramp_ns
 from ampel.bench.runner import run_all
 from ampel.checks import CheckError
-from ampel.checks.sta_power import (LOAD_F, PERIODIC_OPTIONS, RATE, SLEW_S, STATE, Timing, check, double_reading, drift,
-                                    parse_power, periodic_deck, periodic_points, periodic_power, pulse_line,
-                                    run_opensta)
+from ampel.checks.sta_power import (INPUT_CASE, OUTPUT_CASE, PERIODIC_OPTIONS, RATE, SLEW_S, Case, Timing, check,
+                                    double_reading, drift, netlist, parse_power, periodic_deck, periodic_points,
+                                    periodic_power, pulse_line, run_opensta, sta_settings)
 from ampel.checks import sta_power
 from ampel.liberty.reader import read_library
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "inout_pad.lib"
 LEVELS = {"OUT": 0, "OE_N": 0, "DM[2]": 1, "PAD": 0}
+
+# OUT toggling with no external load on the test cell
+UNLOADED = Case("output", {"OE_N": 0}, "OUT", {"PAD": 0.0}, True, "PAD")
+
+
+def opensta(folder, sta="sta", case=UNLOADED):
+    return run_opensta(LIBRARY, "P", LEVELS, case, "PAD", ["IN"], 1e6, 1e-9, folder, sta)
 
 # OpenSTA 3.1.0 on tests/cases/inout_pad.lib, OUT at 1e6 transitions/s, no external load
 RECORDED = """ampel-run sta-power
@@ -63,7 +70,7 @@ def test_debug_lines_parsed():
 
 def test_double_reading_on_test_liberty(tmp_path):
     report("a 15 pJ OUT to PAD group at 1e6/s: 15 uW output reading, 30 uW in all")
-    power = run_opensta(LIBRARY, "P", LEVELS, "OUT", "PAD", 1e6, 1e-9, 0.0, tmp_path)
+    power = opensta(tmp_path)
     output = [r for r in power.readings if r.kind == "output" and r.related == "OUT"]
     doubled = double_reading(power, read_library(LIBRARY), "P")
     assert len(output) == 1 and output[0].power == pytest.approx(15e-6, rel=1e-3)
@@ -85,7 +92,7 @@ def test_missing_sta_fails(tmp_path, monkeypatch):
     report("no OpenSTA on PATH")
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CheckError, match="not on PATH"):
-        run_opensta(LIBRARY, "P", LEVELS, "OUT", "PAD", 1e6, 1e-9, 0.0, tmp_path / "sta")
+        opensta(tmp_path / "sta")
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -118,7 +125,7 @@ def test_silent_sta_fails(tmp_path):
     fake.write_text("#!/bin/sh\nexit 0\n")
     fake.chmod(0o755)
     with pytest.raises(CheckError, match="no power report line"):
-        run_opensta(LIBRARY, "P", LEVELS, "OUT", "PAD", 1e6, 1e-9, 0.0, tmp_path / "sta", str(fake))
+        opensta(tmp_path / "sta", str(fake))
 
 
 def test_crashed_sta_fails(tmp_path):
@@ -127,7 +134,7 @@ def test_crashed_sta_fails(tmp_path):
     fake.write_text("#!/bin/sh\necho 'Error: library not found'\nexit 1\n")
     fake.chmod(0o755)
     with pytest.raises(CheckError, match="exited with 1: Error: library not found"):
-        run_opensta(LIBRARY, "P", LEVELS, "OUT", "PAD", 1e6, 1e-9, 0.0, tmp_path / "sta", str(fake))
+        opensta(tmp_path / "sta", str(fake))
 
 
 def test_unpaired_input_reading_fails():
@@ -176,29 +183,74 @@ def test_rc_deck_against_hand_calculation(tmp_path):
     assert values["vout_high"] - values["vout_low"] > 0.99 * volts
 
 
-def test_gpiov2_deck_renders_whole_periods(tmp_path):
-    report("the gpiov2 periodic deck: held sources measured, OUT a square wave, PAD loaded and free")
+@pytest.fixture
+def gpiov2_bench(tmp_path):
     from ampel.kit.corners import corner
     from ampel.kit.header import kit_header
-    from ampel.pad import load_pad, net
+    from ampel.pad import load_pad
     pad = load_pad("sky130_fd_io__top_gpiov2")
     ports = list(pad.supplies) + list(pad.pins) + pad.open
-    netlist = tmp_path / "netlist" / f"{pad.cell}.sp"
-    netlist.parent.mkdir()
-    netlist.write_text(f".SUBCKT {pad.cell} {' '.join(ports)}\n.ENDS\n")
+    netlist_path = tmp_path / "netlist" / f"{pad.cell}.sp"
+    netlist_path.parent.mkdir()
+    netlist_path.write_text(f".SUBCKT {pad.cell} {' '.join(ports)}\n.ENDS\n")
     header = kit_header("tt_tt_025C_1v80_3v30", "sky130A")
-    bench = Bench(pad, corner("tt_tt_025C_1v80_3v30"), netlist, header)
-    timing = Timing(RATE, ramp_ns(bench, SLEW_S / header.time_unit_s))
-    deck, volts = periodic_deck(bench, pad.full_levels(STATE), "OUT", "PAD", timing, LOAD_F, "test")
+    return Bench(pad, corner("tt_tt_025C_1v80_3v30"), netlist_path, header)
+
+
+def test_gpiov2_output_deck_renders_whole_periods(gpiov2_bench):
+    report("the output case: held sources measured, OUT a square wave, PAD loaded and free")
+    from ampel.pad import net
+    bench = gpiov2_bench
+    timing = Timing(RATE, ramp_ns(bench, SLEW_S / bench.header.time_unit_s))
+    deck, volts = periodic_deck(bench, bench.pad.full_levels(OUTPUT_CASE.levels), OUTPUT_CASE, timing, "test")
     text = deck.text
-    assert text.startswith(f"* AMPEL periodic bench: {pad.cell} at tt_tt_025C_1v80_3v30, test\n")
+    assert text.startswith(f"* AMPEL periodic bench: {bench.pad.cell} at tt_tt_025C_1v80_3v30, test\n")
     assert "OUT" not in volts and "PAD" not in volts and volts["OE_N"] == 0.0 and volts["DM_2"] == 1.8
     for name in volts:
         assert f"meas tran q_{name.lower()} integ i(V{name}) from=420n to=1220n" in text
     assert "VOUT OUT 0 PULSE(0 1.8 20n 1.66667n 1.66667n 98.3333n 200n)" in text
-    assert "Cload load_PAD 0 1e-11" in text and "\nVPAD " not in text
+    assert "Cload_PAD load_PAD 0 1e-11" in text and "\nVPAD " not in text
     assert timing.stop_ns - timing.start_ns == timing.periods * timing.period_ns
     assert f"V{net('DM[2]')} DM_2 0 1.8" in text
+
+
+def test_gpiov2_input_deck_drives_pad_and_loads_the_outputs(gpiov2_bench):
+    report("the input case: OE_N high, PAD a square wave from the board, IN and IN_H loaded, OUT held")
+    bench = gpiov2_bench
+    timing = Timing(RATE, ramp_ns(bench, SLEW_S / bench.header.time_unit_s))
+    deck, volts = periodic_deck(bench, bench.pad.full_levels(INPUT_CASE.levels), INPUT_CASE, timing, "test")
+    text = deck.text
+    assert "PAD" not in volts and volts["OE_N"] == 1.8 and volts["OUT"] == 0.0
+    assert "VPAD PAD 0 PULSE(0 3.3 20n" in text
+    assert "Cload_IN load_IN 0 1e-13" in text and "Cload_IN_H load_IN_H 0 1e-13" in text
+    assert "meas tran vout_low min v(IN)" in text
+
+
+def test_input_case_leaves_the_board_out():
+    report("a source that is not counted adds nothing")
+    timing = Timing(1e7, 1.0, settle=2, periods=10)
+    values = {"e_in": 2e-12, "q_vddio": -1e-10}
+    assert periodic_power(values, {"VDDIO": 3.3}, timing, counted=False) == pytest.approx(3.3e-10 / 2e-6, rel=1e-12)
+    assert periodic_power(values, {"VDDIO": 3.3}, timing) == pytest.approx((3.3e-10 + 2e-12) / 2e-6, rel=1e-12)
+
+
+def test_settings_set_pad_activity_on_the_instance_in_the_input_case():
+    report("the input case sets PAD's activity on the instance pin and its slew on the pad port")
+    text = sta_settings(Path("/lib/one.lib"), Path("/v/one.v"), ["OUT", "OE_N", "DM[2]"], ["IN", "IN_H"], "PAD",
+                        INPUT_CASE, {"OUT": 0, "OE_N": 1, "DM[2]": 1}, 1e7, 1e-9)
+    assert "set activities {OUT 0 0 OE_N 0 1 {DM[2]} 0 1 PAD 0.01 0.5}" in text
+    assert "set slews {pad 1}" in text
+    assert "set loads {pad 0 out0 0.1 out1 0.1}" in text
+    text = sta_settings(Path("/lib/one.lib"), Path("/v/one.v"), ["OUT", "OE_N"], ["IN"], "PAD", OUTPUT_CASE,
+                        {"OUT": 0, "OE_N": 0}, 1e7, 1e-9)
+    assert "set activities {OUT 0.01 0.5 OE_N 0 0}" in text and "set slews {in0 1}" in text
+    assert "set loads {pad 10 out0 0}" in text
+
+
+def test_netlist_connects_the_outputs():
+    report("every toggling output is on a port")
+    text = netlist("P", ["OUT", "OE_N"], "PAD", ["IN"])
+    assert "output out0;" in text and ".IN(out0)" in text and ".PAD(pad)" in text
 
 
 def test_check_without_library_fails(tmp_path):

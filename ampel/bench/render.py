@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ampel.kit.corners import Corner, models_lib
+from ampel.kit.corners import Corner, model_section
 from ampel.pad import Pad, net
 from ampel.resources import data_folder
 
@@ -88,7 +88,7 @@ class Bench:
     # common deck text
     def _fields(self, title: str, options: str = STATIC_OPTIONS, reltol: str | None = None) -> dict:
         return dict(cell=self.pad.cell, corner=self.corner.name, title=title, max_points=MAX_TIME_POINTS,
-                    models=models_lib(self.kit), section=self.corner.section, netlist=self.netlist_from_run(),
+                    models=model_section(self.corner.section, self.kit), netlist=self.netlist_from_run(),
                     temperature=f"{self.corner.temperature:g}", reltol=reltol or self.reltol, itl1=ITL1, itl4=ITL4,
                     options=options)
 
@@ -223,18 +223,27 @@ def bench_load(index: float, pin_capacitance: float, pin: str) -> float:
 
 def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str, int], slews: list[float],
                loads: list[float], window_ns: float, title: str, also: dict[str, list[float]] | None = None,
-               output_capacitance: tuple[float, float] = (0.0, 0.0), windows: int = WINDOWS) -> list[Deck]:
+               output_capacitance: tuple[float, float] = (0.0, 0.0), windows: int = WINDOWS,
+               step_divisor: float = 1.0, points: list[tuple[float, float, dict]] | None = None) -> list[Deck]:
     """Rising then falling edge on `related`, each in a segment of window_ns.
+
+    The pad file's window_scale of the bench's corner multiplies the segment.
 
     `loads` are net capacitance indices of `output`; the bench capacitor is the
     index less the output's rise (rising edge) or fall (falling edge)
     capacitance. Where the two differ, each edge runs in its own transient
     with its own capacitor. Outputs in `also` switch in the same transient,
     each with its own loads (external, as they have no capacitance).
+    `step_divisor` shortens the largest internal step, for a second
+    simulation of a point. `points` replaces the slew and load grid by a list
+    of (slew, load, loads of the `also` outputs), for points between the grid's.
     """
     pad = bench.pad
     state = pad.full_levels(levels)
     also = dict(also or {})
+
+    # stretch the segment at a corner where the pad file asks for it
+    window_ns = window_ns * pad.window_scale.get(bench.corner.name, 1.0)
     outputs = ([output] if output else []) + list(also)
     for pin in outputs + [related]:
         if pin in levels:
@@ -255,18 +264,20 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     rise_cap, fall_cap = output_capacitance
     split = output is not None and rise_cap != fall_cap
     template = (data_folder("decks") / "edge.sp").read_text()
-    points = [(position, slew, load) for slew in slews for position, load in enumerate(loads or [0.0])]
+    if points is None:
+        points = [(slew, load, {name: values[position] for name, values in also.items()})
+                  for slew in slews for position, load in enumerate(loads or [0.0])]
     decks = []
     for group in chunks(points):
         lines, expected, meta = [], [], []
-        for index, (position, slew, load) in enumerate(group):
+        for index, (slew, load, also_loads) in enumerate(group):
             ramp = ramp_ns(bench, slew)
             caps = {}
             if output:
                 caps = {"r": bench_load(load, rise_cap, output), "f": bench_load(load, fall_cap, output)}
             lines.append(f"echo \"ampel point {index}\"")
-            for name, values in also.items():
-                lines.append(f"alter Cload_{net(name)} = {values[position] * cap_scale:.6g}")
+            for name in also:
+                lines.append(f"alter Cload_{net(name)} = {also_loads[name] * cap_scale:.6g}")
             step = max(ramp / 50.0, 1e-4)
             if split:
                 # one transient per edge, each with its own capacitor
@@ -277,7 +288,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                     lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ns(lead)} {low:g} "
                                  f"{_ns(lead + ramp)} {high:g} ]")
                     lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
-                    lines += _transient(step, tstop, window_ns / 200.0, suffix=f"_{edge}")
+                    lines += _transient(step, tstop, window_ns / 200.0 / step_divisor, suffix=f"_{edge}")
                     lines.append(f"let points_{edge} = length(time)")
                     lines += _energy_vectors(bench, related, sources, state)
                     body = _edge_measures(edge, lead, lead + window_ns, tail, related, outputs, vin, vout, sources,
@@ -290,7 +301,8 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                 expected.append(names)
                 meta.append(dict(slew=slew, load=load, start_r=lead, start_f=lead, end_r=lead + window_ns,
                                  end_f=lead + window_ns, tail=tail, tstop_ns=lead + window_ns, split=True,
-                                 cap_r=caps["r"], cap_f=caps["f"], windows=windows))
+                                 cap_r=caps["r"], cap_f=caps["f"], windows=windows,
+                                 largest_ns=window_ns / 200.0 / step_divisor, also_loads=also_loads))
                 continue
             names, optional = ["points", "retries", "tlast"], []
             rise0, fall0 = lead, lead + window_ns
@@ -299,7 +311,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                          f"{_ns(fall0)} {vin:g} {_ns(fall0 + ramp)} 0 ]")
             if output:
                 lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
-            lines += _transient(step, tstop, window_ns / 200.0)
+            lines += _transient(step, tstop, window_ns / 200.0 / step_divisor)
             lines.append("let points = length(time)")
             lines += _energy_vectors(bench, related, sources, state)
             for edge, start in (("r", rise0), ("f", fall0)):
@@ -313,6 +325,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             expected.append(names)
             meta.append(dict(slew=slew, load=load, start_r=lead, start_f=lead + window_ns, end_r=lead + window_ns,
                              end_f=lead + 2 * window_ns, tail=tail, tstop_ns=lead + 2 * window_ns, windows=windows,
+                             largest_ns=window_ns / 200.0 / step_divisor, also_loads=also_loads,
                              **({"cap_r": caps["r"], "cap_f": caps["f"]} if output else {})))
         loads_lines = []
         if output:

@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 from ampel.checks import CheckError, report
@@ -37,10 +38,28 @@ def implied(cell) -> list[tuple[str, str, bool, str]]:
     return found
 
 
+SAMPLE_LINE = re.compile(r"^/\* CI sample only: left out \d+ part\(s\) of the pad file: (.*) \*/$", re.M)
+SAMPLED_ARC = re.compile(r"^(\S+) to (\S+) when ")
+
+
+def sample_left_out(text: str) -> set[tuple[str, str]]:
+    """(input, output) of every arc that a --sample library's head says the CI sample leaves out."""
+    start = re.search(r"^\s*library\s*\(", text, re.M)
+    found = set()
+    for line in SAMPLE_LINE.findall(text[:start.start()] if start else text):
+        for part in line.split("; "):
+            arc = SAMPLED_ARC.match(part)
+            if arc:
+                found.add(arc.groups())
+    return found
+
+
 def compare(library: Path, cell_name: str, pending_text: str) -> list[str]:
-    """Each implied arc is written or listed."""
+    """Each implied arc is written, left out of the CI sample as the library's head says, or listed."""
+    text = Path(library).read_text()
     cell = access.cell(read_library(library), cell_name)
     listed = {key for key, _ in rows(pending_text)}
+    sampled = sample_left_out(text)
     lines = []
     for source, output, present, attribute in implied(cell):
         key = arc_key(cell_name, source, output)
@@ -51,6 +70,9 @@ def compare(library: Path, cell_name: str, pending_text: str) -> list[str]:
                          f"it out")
         elif present:
             lines.append(f"pass arc {source} to {output} is written")
+        elif (source, output) in sampled:
+            lines.append(f"pass arc {source} to {output} is left out of the CI sample, as the library's head says; "
+                         f"the pad file has it")
         elif key in listed:
             lines.append(f"listed arc {source} to {output} is left out and stands on the pending list as {key}")
         else:

@@ -108,22 +108,36 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     for pull in pad.pulls:
         ohm = resistance(netlist, pull["resistors"], poly_sheet_resistance(kit))
         hand = vddio ** 2 / ohm
-        state = next((s for s in pad.states if s.name == pull["state"]), None)
-        if state is None:
-            raise CheckError(f"{pad.path}: pull state {pull['state']} is not a [[state]]")
-        levels = pad.full_levels(state.levels)
-        written = sum(float(libtext.attribute(body, "value")) for _, body in libtext.groups(text, "leakage_power")
-                      if evaluate(libtext.attribute(body, "when"), levels)) * header.leakage_power_unit_w
-        duties = {name: levels[name] for name in pad.logic_inputs}
-        seen = run_sta(library, cell, pad.logic_inputs, {pull["state"]: duties},
-                       build / "checks" / corner_name / cell / "hand",
-                       instance_pins=tuple(pin for pin in pad.logic_inputs if pin in pad.outputs))[pull["state"]]
-        for source, figure in (("written", written), ("OpenSTA", seen)):
+        names = [pull["state"]] + ([pull["relieved"]] if "relieved" in pull else [])
+        written, seen = {}, {}
+        for name in names:
+            state = next((s for s in pad.states if s.name == name), None)
+            if state is None:
+                raise CheckError(f"{pad.path}: pull state {name} is not a [[state]]")
+            levels = pad.full_levels(state.levels)
+            written[name] = sum(float(libtext.attribute(body, "value"))
+                                for _, body in libtext.groups(text, "leakage_power")
+                                if evaluate(libtext.attribute(body, "when"), levels)) * header.leakage_power_unit_w
+            duties = {pin: levels[pin] for pin in pad.logic_inputs}
+            seen[name] = run_sta(library, cell, pad.logic_inputs, {name: duties},
+                                 build / "checks" / corner_name / cell / "hand",
+                                 instance_pins=tuple(pin for pin in pad.logic_inputs if pin in pad.outputs))[name]
+        for source, figures in (("written", written), ("OpenSTA", seen)):
+            figure = figures[pull["state"]]
             error = (figure - hand) / hand
             ok = abs(error) <= PULL_BOUND
             lines.append(f"{'pass' if ok else 'FAIL'} {pull['state']} state, {source}: {figure * 1e3:.4g} mW, "
                          f"V^2/R = {vddio:g}^2 / {ohm:.0f} ohm = {hand * 1e3:.4g} mW ({error:+.1%}, "
                          f"bound {PULL_BOUND:.0%})")
+
+            # the same state with the pulled pin at the pull's own rail: no voltage across the resistor
+            if "relieved" in pull:
+                relieved = figures[pull["relieved"]]
+                error = (figure - relieved - hand) / hand
+                ok = abs(error) <= PULL_BOUND and abs(relieved) < (1 - PULL_BOUND) * hand
+                lines.append(f"{'pass' if ok else 'FAIL'} {pull['state']} less {pull['relieved']}, {source}: "
+                             f"{figure * 1e3:.4g} mW - {relieved * 1e9:.4g} nW against V^2/R = {hand * 1e3:.4g} mW "
+                             f"({error:+.1%}, bound {PULL_BOUND:.0%})")
     if not pad.charge_arc:
         return lines
 

@@ -85,7 +85,9 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     whens = sorted({when for when, _ in groups if evaluate(when, levels)})
     if len(whens) != 1:
         raise CheckError(f"state {state_name} falls under {len(whens)} written classes, not one")
-    members = [power for key, power in powers.items() if evaluate(whens[0], dict(zip(pad.logic_inputs, key)))]
+    inside = {key: power for key, power in powers.items() if evaluate(whens[0], dict(zip(pad.logic_inputs, key)))}
+    claimed = [power for key, power in inside.items() if evaluate(pad.claimed, dict(zip(pad.logic_inputs, key)))]
+    members = claimed or list(inside.values())
     mean = sum(members) / len(members)
     written_static = sum(value for when, value in groups if when == whens[0]) * header.leakage_power_unit_w
     ok = _close(mean, written_static, 1e-15)
@@ -118,20 +120,16 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     start = meta["start_f"] * 1e-9
     quiet = (meta["end_f"] - meta["tail"]) * 1e-9
     pin = libtext.pin_body(text, edge)
-    capacitance = libtext.attribute(pin, "fall_capacitance")
-    if capacitance is None:
-        raise CheckError(f"pin {edge} has no fall_capacitance")
 
-    # falling input: the pin's capacitance gives back 1/2 C V^2
-    returned = 0.5 * float(capacitance) * header.capacitance_unit_f * bench.pin_high(edge) ** 2
+    # supplies and held ports only; the switching input's own source is not the pad's
     floor = limits()["bounds"]["energy_window_j"]
     energies = []
     for k in range(7):
         end = values[f"tw{k}_f"]
         if end > quiet:
             break
-        delivered = sum(v * -values[f"q{k}_{net(p).lower()}_f"] for p, v in volts.items()) + values[f"e{k}_input_f"]
-        energies.append(delivered - static * (end - start) + returned)
+        delivered = sum(v * -values[f"q{k}_{net(p).lower()}_f"] for p, v in volts.items())
+        energies.append(delivered - static * (end - start))
 
     # first window whose next step and estimated tail stay within the bound
     chosen = None

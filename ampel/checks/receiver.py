@@ -14,7 +14,7 @@ from ampel.liberty.reader import read_library
 from ampel.liberty.table import Table
 from ampel.liberty.tree import unquote
 from ampel.measure import MeasureError
-from ampel.measure.energy import edge_energy
+from ampel.measure.energy import Output, edge_energy
 from ampel.measure.timing import delay_and_slew
 from ampel.pad import load_pad
 from ampel.pending import rows
@@ -80,17 +80,16 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
     meta = decks[0].points[0]
     unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     state = pad.full_levels(levels)
-    related = access.pin(cell, arc.related)
     for edge, kind in (("r", "rise_power"), ("f", "fall_power")):
         volts = bench.held_volts({**state, arc.related: int(edge == "r")}, (arc.related, arc.pin))
         try:
             direction, _, _ = delay_and_slew(values, edge, header.slew_derate, bench.pin_high(arc.pin))
-            stored = float(related.attribute(f"{'rise' if edge == 'r' else 'fall'}_capacitance"))
+            own = rise_cap if direction == "rise" else fall_cap
+            output = Output("", direction == "rise", bench.pin_high(arc.pin), own * header.capacitance_unit_f,
+                            load * header.capacitance_unit_f)
             energy = edge_energy(values, volts, edge, meta[f"start_{edge}"] * 1e-9,
-                                 (meta[f"end_{edge}"] - meta["tail"]) * 1e-9, values[f"ptail_{edge}"],
-                                 direction == "rise", bench.pin_high(arc.pin), load * header.capacitance_unit_f,
-                                 windows=arc.windows, input_volts=bench.pin_high(arc.related),
-                                 input_capacitance_f=stored * header.capacitance_unit_f)
+                                 (meta[f"end_{edge}"] - meta["tail"]) * 1e-9, values[f"ptail_{edge}"], (output,),
+                                 windows=arc.windows)
         except (MeasureError, KeyError, TypeError) as error:
             raise CheckError(f"edge {edge}: {error}") from None
         simulated = energy.written / unit

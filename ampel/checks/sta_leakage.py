@@ -10,16 +10,21 @@ from pathlib import Path
 
 from ampel.checks import CheckError, as_characterised, report
 from ampel.checks.raw import raw_static_powers
-from ampel.checks.static import CLASS_FRACTION, agree
 from ampel.liberty import access
 from ampel.liberty.reader import read_library
 from ampel.liberty.tree import Group, unquote
 from ampel.logic import combination, evaluate, input_space
 from ampel.pad import load_pad
-from ampel.spec import limits
+from ampel.spec import leakage_bound
 
-RELATIVE = 0.01
-STA_RUNS = 256
+STA_RUNS = 512
+
+# OpenSTA 3.1.0 keeps Liberty values as 32-bit floats: a written 2291466.12345 nW
+# reads back as 2.291465876624e-03 W, rounded once as read and once in its unit.
+# Its figure therefore resolves a state to about two float spacings of the
+# largest value it sums, 0.55 nW at 2.29 mW, past the class bound; that
+# resolution is added to the bound, and each line names it.
+FLOAT_SHARE = 2.0 ** -22
 INSTANCE = "dut"
 MARK = "ampel-run"
 UNIT = re.compile(r"\s*([0-9.eE+-]+)\s*([fpnum]?)W\s*")
@@ -152,7 +157,7 @@ def sta_script(library: Path, verilog: Path, runs: dict[str, dict[int, float] | 
                 lines.append(f"set_power_activity -pins [get_pins {{{INSTANCE}/{instance_pins[index]}}}] "
                              f"-activity 0 -duty {duty}")
         lines.append(f"puts \"{MARK} {name}\"")
-        lines.append(f"report_power -instances [get_cells {INSTANCE}] -digits 6")
+        lines.append(f"report_power -instances [get_cells {INSTANCE}] -digits 12")
     return "\n".join(lines) + "\n"
 
 
@@ -208,6 +213,11 @@ def run_sta(library: Path, cell: str, inputs: list[str], runs: dict[str, dict[st
     script.write_text(sta_script(Path(library).resolve(), verilog.resolve(), indexed,
                                  {inputs.index(pin): pin for pin in instance_pins}))
     return parse_report(run_tcl(script, folder, sta), list(runs))
+
+
+def within(found: float, reference: float, bound_w: float, largest: float | None = None) -> bool:
+    """Within the class bound plus OpenSTA's resolution at the largest value it sums (the reference by default)."""
+    return abs(found - reference) <= bound_w + FLOAT_SHARE * abs(reference if largest is None else largest)
 
 
 def _bits(key: tuple) -> str:
@@ -273,9 +283,10 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
     for name, key in members.items():
         state = " & ".join(n if b else f"!{n}" for n, b in zip(inputs, key))
         reference, found = simulated[key], figures[name]
-        ok = abs(found - reference) <= max(RELATIVE * abs(reference), bound_w)
-        lines.append(f"{'pass' if ok else 'FAIL'} {name} at {state}: OpenSTA {found:.6g} W, "
-                     f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
+        ok = within(found, reference, bound_w)
+        lines.append(f"{'pass' if ok else 'FAIL'} {name} at {state}: OpenSTA {found:.9g} W, "
+                     f"simulated {reference:.9g} W ({found - reference:+.3g} W, bound {bound_w:.3g} W "
+                     f"+ {FLOAT_SHARE * abs(reference):.2g} W OpenSTA resolution)")
 
     # the written value where no state was simulated, the simulated power elsewhere
     size = 2 ** len(inputs)
@@ -292,16 +303,17 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
     for key in kept:
         found, reference = figures[f"state {_bits(key)}"], simulated[key]
         error = abs(found - reference)
-        if worst is None or error / abs(reference) > worst[0]:
-            worst = (error / abs(reference), key, found, reference)
-        if not agree(found, reference, bound_w):
-            outside.append(f"FAIL state {_bits(key)} outside its class: OpenSTA {found:.6g} W, "
-                           f"simulated {reference:.6g} W ({(found - reference) / reference:+.2%})")
+        if worst is None or error > worst[0]:
+            worst = (error, key, found, reference)
+        if not within(found, reference, bound_w):
+            outside.append(f"FAIL state {_bits(key)} outside its class: OpenSTA {found:.9g} W, "
+                           f"simulated {reference:.9g} W ({found - reference:+.3g} W, bound {bound_w:.3g} W "
+                           f"+ {FLOAT_SHARE * abs(reference):.2g} W OpenSTA resolution)")
     lines += outside
     if worst is not None and not outside:
         noun = "legal states" if complete and not dropped else "simulated states run"
-        lines.append(f"pass all {len(kept)} {noun} within {CLASS_FRACTION:.0%} or {bound_w:.3g} W of "
-                     f"their simulation, worst {worst[0]:.2%} at {_bits(worst[1])}")
+        lines.append(f"pass all {len(kept)} {noun} within {bound_w:.3g} W (plus OpenSTA's resolution) of "
+                     f"their simulation, worst {worst[0]:.3g} W at {_bits(worst[1])} ({worst[3]:.6g} W)")
 
     # duty 0.5 on every input, then with one input held; each combination weighs alike
     space = input_space(inputs)
@@ -319,10 +331,11 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
         unsimulated = int((inside & legal & ~taken).sum())
         expected = float(expected_space[inside].mean())
         found = figures[name]
-        ok = abs(found - expected) <= max(RELATIVE * abs(expected), bound_w)
+        largest = float(numpy.abs(expected_space[inside]).max())
+        ok = within(found, expected, bound_w, largest)
         rest = f" and {unsimulated} legal combinations not simulated" if unsimulated else ""
-        lines.append(f"{'pass' if ok else 'FAIL'} {name}: OpenSTA {found:.6g} W, expected {expected:.6g} W "
-                     f"({(found - expected) / expected:+.2%}; {counted - illegal - unsimulated} simulated states, "
+        lines.append(f"{'pass' if ok else 'FAIL'} {name}: OpenSTA {found:.9g} W, expected {expected:.9g} W "
+                     f"({found - expected:+.3g} W; {counted - illegal - unsimulated} simulated states, "
                      f"{illegal} illegal combinations{rest} at their written value)")
     return lines
 
@@ -350,4 +363,4 @@ def check(cell: str, corner_name: str, kit: str, build: Path, bound_w: float) ->
 
 def main(args) -> int:
     return report("sta-leakage", args, lambda: check(args.cell, args.corner, args.kit, args.build,
-                                                      limits()["bounds"]["leakage_w"]))
+                                                      leakage_bound(args.cell)))

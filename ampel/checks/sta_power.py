@@ -21,10 +21,7 @@ from ampel.pad import load_pad, net
 from ampel.pending import rows
 from ampel.resources import data_folder
 
-TOGGLED = "OUT"
-STATE = {"OE_N": 0}
 RATE = 1e7
-LOAD_F = 10e-12
 SLEW_S = 1e-9
 LEAD_NS = 20.0
 SETTLE_PERIODS = 2
@@ -57,6 +54,29 @@ LEAKAGE_TOTAL = re.compile(rf"leakage (\S+)/(\S+) ({NUMBER})")
 LEAKAGE_PART = re.compile(rf"leakage \S+ \S+ (?:.* ({NUMBER}) \* ({NUMBER})|-- ({NUMBER}))"
                           rf"|leakage \S+/\S+ \S+=1 ({NUMBER})")
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?")
+
+
+@dataclass(frozen=True)
+class Case:
+    """One toggling of the pad: its state, the pin the square wave drives and the external loads.
+
+    In the output case the pad drives PAD, and OUT's source is counted as the
+    energy of OUT's net. In the input case the board drives PAD through an
+    ideal source, which takes 1/2 C V^2 back on each fall, so its energy is
+    not counted and OpenSTA's switching power of PAD is taken out.
+    """
+
+    name: str
+    levels: dict
+    toggled: str
+    loads_f: dict
+    counted: bool
+    watched: str
+
+
+OUTPUT_CASE = Case("output", {"OE_N": 0}, "OUT", {"PAD": 10e-12}, True, "PAD")
+INPUT_CASE = Case("input", {"OE_N": 1}, "PAD", {"IN": 0.1e-12, "IN_H": 0.1e-12}, False, "IN")
+CASES = (OUTPUT_CASE, INPUT_CASE)
 
 
 @dataclass
@@ -109,36 +129,50 @@ class StaPower:
 
 
 # OpenSTA side
-def netlist(cell: str, inputs: list[str], driven: str) -> str:
-    """One pad: its logic inputs as ports in0, in1, ..., the driven pin on the inout port pad."""
+def netlist(cell: str, inputs: list[str], pad: str, outputs: list[str]) -> str:
+    """One pad: its logic inputs on ports in0, in1, ..., its pad pin on inout port pad, its outputs on out0, ..."""
     ports = [f"in{index}" for index in range(len(inputs))]
-    connections = [f".{identifier(driven)}(pad)"] + [f".{identifier(pin)}({port})" for pin, port in zip(inputs, ports)]
-    return (f"// one {cell}, logic inputs as ports, {driven} on port pad\n"
-            f"module one_pad (pad, {', '.join(ports)});\n  inout pad;\n  input {', '.join(ports)};\n"
-            f"  {cell} {INSTANCE} ({', '.join(connections)});\nendmodule\n")
+    out_ports = [f"out{index}" for index in range(len(outputs))]
+    connections = [f".{identifier(pad)}(pad)"] + [f".{identifier(pin)}({port})" for pin, port in zip(inputs, ports)]
+    connections += [f".{identifier(pin)}({port})" for pin, port in zip(outputs, out_ports)]
+    return (f"// one {cell}: logic inputs, its pad pin and its outputs on ports\n"
+            f"module one_pad (pad, {', '.join(ports + out_ports)});\n  inout pad;\n  input {', '.join(ports)};\n"
+            + (f"  output {', '.join(out_ports)};\n" if out_ports else "")
+            + f"  {cell} {INSTANCE} ({', '.join(connections)});\nendmodule\n")
 
 
-def sta_script(library: Path, verilog: Path, inputs: list[str], levels: dict[str, int], toggled: str, rate: float,
-               slew_s: float, load_f: float) -> str:
-    density = f"{rate * 1e-9:.9g}"
-    lines = [f"read_liberty {library}", f"read_verilog {verilog}", "link_design one_pad",
-             "set_cmd_units -time ns -capacitance pF",
-             f"set_load {load_f * 1e12:.9g} [get_ports pad]",
-             f"set_input_transition {slew_s * 1e9:.9g} [get_ports in{inputs.index(toggled)}]"]
+def tcl_word(item) -> str:
+    """One Tcl word, braced where it holds a space, a bracket or a dollar."""
+    text = str(item)
+    return f"{{{text}}}" if any(c in text for c in " []$;\\") else text
 
-    # Set the default input density to the rate: where the pad pin is the
-    # related pin of another pin's groups, OpenSTA 3.1.0 reads its toggle rate
-    # from the top-level inout port, which takes that default (0.1 per ns
-    # unset), not the rate it drives. Every logic input is set by pin below.
-    lines.append(f"set_power_activity -input -density {density} -duty 0.5")
+
+def tcl_list(items) -> str:
+    return "{" + " ".join(tcl_word(item) for item in items) + "}"
+
+
+def sta_settings(library: Path, verilog: Path, inputs: list[str], outputs: list[str], pad: str, case: Case,
+                 levels: dict[str, int], rate: float, slew_s: float) -> str:
+    """Tcl variables that sta/power.tcl reads: ports, loads, slews and each pin's activity."""
+    density = rate * 1e-9
+    port_of = {pin: f"in{index}" for index, pin in enumerate(inputs)}
+    port_of.update({pin: f"out{index}" for index, pin in enumerate(outputs)})
+    port_of[pad] = "pad"
+    loads = []
+    for pin in [pad] + outputs:
+        loads += [port_of[pin], f"{case.loads_f.get(pin, 0.0) * 1e12:.9g}"]
+    activities = []
     for pin in inputs:
-        if pin == toggled:
-            lines.append(f"set_power_activity -pins [get_pins {{{INSTANCE}/{pin}}}] -density {density} -duty 0.5")
+        if pin == case.toggled:
+            activities += [pin, f"{density:.9g}", "0.5"]
         else:
-            lines.append(f"set_power_activity -pins [get_pins {{{INSTANCE}/{pin}}}] -density 0 -duty {levels[pin]}")
-    lines += ["sta::set_debug power 2", f"puts \"{MARK} {RUN}\"",
-              f"report_power -instances [get_cells {INSTANCE}] -digits 6"]
-    return "\n".join(lines) + "\n"
+            activities += [pin, "0", str(levels[pin])]
+    if case.toggled == pad:
+        activities += [pad, f"{density:.9g}", "0.5"]
+    return "\n".join([f"set library {tcl_word(library)}", f"set verilog {tcl_word(verilog)}",
+                      "set top one_pad", f"set instance {INSTANCE}", f"set density {density:.9g}",
+                      f"set loads {tcl_list(loads)}", f"set slews {tcl_list([port_of[case.toggled], f'{slew_s * 1e9:.9g}'])}",
+                      f"set activities {tcl_list(activities)}"]) + "\n"
 
 
 def _number(text: str, number: int, what: str) -> float:
@@ -224,18 +258,21 @@ def parse_power(text: str) -> StaPower:
     return power
 
 
-def run_opensta(library: Path, cell: str, levels: dict[str, int], toggled: str, driven: str, rate: float,
-                slew_s: float, load_f: float, folder: Path, sta: str = "sta") -> StaPower:
-    """OpenSTA's power of one pad with `toggled` at `rate` transitions/s and `driven` on a loaded port."""
-    inputs = [pin for pin in levels if pin != driven]
-    if toggled not in inputs:
-        raise CheckError(f"{toggled} is not a logic input of the state")
+def run_opensta(library: Path, cell: str, levels: dict[str, int], case: Case, pad: str, outputs: list[str],
+                rate: float, slew_s: float, folder: Path, sta: str = "sta") -> StaPower:
+    """OpenSTA's power of one pad in a case, with sta/power.tcl filled in."""
+    inputs = [pin for pin in levels if pin != pad]
+    if case.toggled not in inputs and case.toggled != pad:
+        raise CheckError(f"{case.toggled} is not a logic input of the state")
     folder.mkdir(parents=True, exist_ok=True)
     verilog = folder / "one_pad.v"
-    verilog.write_text(netlist(cell, inputs, driven))
+    verilog.write_text(netlist(cell, inputs, pad, outputs))
     script = folder / "power.tcl"
-    script.write_text(sta_script(Path(library).resolve(), verilog.resolve(), inputs, levels, toggled, rate, slew_s,
-                                 load_f))
+    template = data_folder("sta") / "power.tcl"
+    script.write_text(f"# settings of ampel check sta-power, {case.name} case\n"
+                      + sta_settings(Path(library).resolve(), verilog.resolve(), inputs, outputs, pad, case, levels,
+                                     rate, slew_s)
+                      + f"source {tcl_word(template.resolve())}\n")
     return parse_power(run_tcl(script, folder, sta))
 
 
@@ -272,12 +309,13 @@ def pulse_line(name: str, node: str, high: float, timing: Timing) -> str:
             f"{width:.6g}n {timing.period_ns:.6g}n)")
 
 
-def periodic_points(sources: list[str], toggled: str, driven: str, expression: str,
+def periodic_points(sources: list[str], toggled: str, watched: str, expression: str,
                     timing: Timing) -> tuple[list[str], list[str]]:
     """Control lines of the one point, and the names it prints.
 
     `sources` name the sources V<name> that hold a port at a fixed voltage;
-    `expression` is their power into the bench.
+    `expression` is their power into the bench. `watched` is the node whose
+    swing is read.
     """
     window = f"from={timing.start_ns:.6g}n to={timing.stop_ns:.6g}n"
     lines = ["echo \"ampel point 0\"",
@@ -285,7 +323,7 @@ def periodic_points(sources: list[str], toggled: str, driven: str, expression: s
              "let points = length(time)",
              "let tlast = time[length(time) - 1]",
              f"let pinput = v({toggled})*(-i(V{toggled}))",
-             f"let ptot = {expression} + pinput",
+             f"let ptot = {expression}",
              f"meas tran e_in integ pinput {window}"]
     names = ["points", "tlast", "e_in"]
 
@@ -299,42 +337,43 @@ def periodic_points(sources: list[str], toggled: str, driven: str, expression: s
         start = timing.start_ns + index * timing.period_ns
         lines.append(f"meas tran e_period{index} integ ptot from={start:.6g}n to={start + timing.period_ns:.6g}n")
         names.append(f"e_period{index}")
-    lines += [f"meas tran vout_low min v({driven}) {window}", f"meas tran vout_high max v({driven}) {window}"]
+    lines += [f"meas tran vout_low min v({watched}) {window}", f"meas tran vout_high max v({watched}) {window}"]
     names += ["vout_low", "vout_high"]
     lines += [f"print {name}" for name in names] + ["destroy all"]
     return lines, names
 
 
-def periodic_deck(bench: Bench, levels: dict[str, int], toggled: str, driven: str, timing: Timing, load_f: float,
+def periodic_deck(bench: Bench, levels: dict[str, int], case: Case, timing: Timing,
                   title: str) -> tuple[Deck, dict[str, float]]:
     """The deck, and the voltage of each held source by its name in the deck."""
     pad = bench.pad
-    held = bench.held_volts(levels, exclude=(toggled, driven))
+    held = bench.held_volts(levels, exclude=(case.toggled,))
     pins = [pin for pin in held if pin not in pad.supplies]
     expression = bench.power_expression(list(held), levels)
-
-    # Count OUT's own source as well: the edge benches put the switching input's
-    # energy into each arc's internal energy, and the half C V^2 they take out
-    # on a rise comes back on the fall. OUT's net switching belongs to the port
-    # that drives it, not to the pad.
-    lines, names = periodic_points([net(name) for name in held], net(toggled), bench.node(driven), expression,
-                                   timing)
-    saved = [f"i(V{net(name)})" for name in held] + [f"v({bench.node(toggled)})", f"i(V{net(toggled)})",
-                                                       f"v({bench.node(driven)})"]
+    lines, names = periodic_points([net(name) for name in held], net(case.toggled), bench.node(case.watched),
+                                   expression, timing)
+    saved = [f"i(V{net(name)})" for name in held] + [f"v({bench.node(case.toggled)})", f"i(V{net(case.toggled)})",
+                                                       f"v({bench.node(case.watched)})"]
+    loads = []
+    for pin, farads in case.loads_f.items():
+        if farads > 0:
+            loads += [f"Vload_{net(pin)} {bench.node(pin)} load_{net(pin)} 0",
+                      f"Cload_{net(pin)} load_{net(pin)} 0 {farads:.6g}"]
     template = (data_folder("decks") / "periodic.sp").read_text()
     text = template.format(**bench._fields(title, PERIODIC_OPTIONS), supplies=bench.supplies_text(),
                            held="\n".join(f"V{net(pin)} {bench.node(pin)} 0 {held[pin]:g}" for pin in pins),
-                           pulse=pulse_line(net(toggled), bench.node(toggled), bench.pin_high(toggled), timing),
-                           load=f"Vload {bench.node(driven)} load_{net(driven)} 0\n"
-                                f"Cload load_{net(driven)} 0 {load_f:.6g}",
-                           instance=bench.instance_text(), saved=" ".join(saved), points="\n".join(lines))
-    point = dict(tstop_ns=timing.stop_ns, rate=timing.rate, periods=timing.periods, load_f=load_f)
+                           pulse=pulse_line(net(case.toggled), bench.node(case.toggled), bench.pin_high(case.toggled),
+                                            timing),
+                           loads="\n".join(loads) or "* none", instance=bench.instance_text(), saved=" ".join(saved),
+                           points="\n".join(lines))
+    point = dict(tstop_ns=timing.stop_ns, rate=timing.rate, periods=timing.periods)
     return Deck("periodic", title, text, [bench.netlist], [point], [names]), {net(n): v for n, v in held.items()}
 
 
-def periodic_power(values: dict[str, float], volts: dict[str, float], timing: Timing) -> float:
-    """Mean power over the measured periods: each held source's V times its charge, and the toggling source's energy."""
-    energy = values["e_in"]
+def periodic_power(values: dict[str, float], volts: dict[str, float], timing: Timing, counted: bool = True) -> float:
+    """Mean power over the measured periods: each held source's V times its charge, and the toggling source's
+    energy where it is counted."""
+    energy = values["e_in"] if counted else 0.0
     for name, voltage in volts.items():
         energy += voltage * -values[f"q_{name.lower()}"]
     return energy / (timing.periods * timing.period_ns * 1e-9)
@@ -357,13 +396,18 @@ def pad_pin(pad) -> str:
     return found[0]
 
 
+def toggling_outputs(pad, pin: str) -> list[str]:
+    """Outputs other than the pad pin that carry a logic signal."""
+    return [name for name in pad.outputs if name != pin and not pad.pins[name].get("analog")]
+
+
 @dataclass
 class Simulated:
-    """The periodic transient of a pad and the power it gives."""
+    """The periodic transient of a pad in one case and the power it gives."""
 
     bench: Bench
     levels: dict[str, int]
-    driven: str
+    case: Case
     timing: Timing
     values: dict[str, float]
     power: float
@@ -375,28 +419,28 @@ class Simulated:
                         if pin in self.levels)
 
 
-def simulate(cell: str, corner_name: str, kit: str, build: Path) -> Simulated:
-    """ngspice's power of the pad with OUT toggling at RATE into LOAD_F, over whole periods."""
+def simulate(cell: str, corner_name: str, kit: str, build: Path, case: Case) -> Simulated:
+    """ngspice's power of the pad in one case over whole periods."""
     pad = load_pad(cell)
-    for name in (TOGGLED, *STATE):
+    for name in (case.toggled, *case.levels):
         if name not in pad.logic_inputs:
             raise CheckError(f"{cell} has no logic input {name}")
-    driven = pad_pin(pad)
-    levels = pad.full_levels(STATE)
+    levels = pad.full_levels(case.levels)
     header = kit_header(corner_name, kit)
     bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell}.sp", header, kit)
     if not bench.netlist.exists():
         raise CheckError(f"{bench.netlist} does not exist; `ampel netlist {cell}` prepares it")
     timing = Timing(RATE, ramp_ns(bench, SLEW_S / header.time_unit_s))
-    simulated = Simulated(bench, levels, driven, timing, {}, math.nan, "")
-    title = f"{TOGGLED} at {RATE:g} transitions/s into {LOAD_F * 1e12:g} pF on {driven}, {simulated.state}"
-    deck, volts = periodic_deck(bench, levels, TOGGLED, driven, timing, LOAD_F, title)
+    simulated = Simulated(bench, levels, case, timing, {}, math.nan, "")
+    loads = ", ".join(f"{farads * 1e12:g} pF on {pin}" for pin, farads in case.loads_f.items())
+    title = f"{case.name} case: {case.toggled} at {RATE:g} transitions/s, {loads}, {simulated.state}"
+    deck, volts = periodic_deck(bench, levels, case, timing, title)
     try:
-        result = run_all([deck], pad.peak_memory_mb, build, label="check sta-power")[0]
+        result = run_all([deck], pad.peak_memory_mb, build, label=f"check sta-power, {case.name} case")[0]
     except DeckError as error:
         raise CheckError(str(error)) from None
     simulated.values = result.values[0]
-    simulated.power = periodic_power(simulated.values, volts, timing)
+    simulated.power = periodic_power(simulated.values, volts, timing, case.counted)
     if not simulated.power > 0:
         raise CheckError(f"ngspice gives {simulated.power:g} W over the measured periods")
     usage = build / "cache" / result.key / "usage.json"
@@ -412,60 +456,84 @@ def power_verdict(error: float, cell: str, pending_rows: list[tuple[str, str]]) 
     return f"listed miss ({row}):" if row in {key for key, _ in pending_rows} else "FAIL"
 
 
+def check_case(cell: str, corner_name: str, kit: str, build: Path, library: Path, pending_rows: list,
+               case: Case, sta: str = "sta") -> tuple[list[str], float]:
+    """Lines of one case, and OpenSTA's second reading in it."""
+    pad = load_pad(cell)
+    pin = pad_pin(pad)
+    outputs = toggling_outputs(pad, pin)
+    levels = pad.full_levels(case.levels)
+
+    # read OpenSTA's power, and the second reading of the inout pin
+    logic = {name: levels[name] for name in pad.logic_inputs}
+    opensta = run_opensta(library, cell, logic, case, pin, outputs, RATE, SLEW_S,
+                          build / "checks" / corner_name / cell / f"sta_power_{case.name}", sta)
+    doubled = double_reading(opensta, read_library(library), cell)
+    twice = sum(reading.power for reading in doubled)
+    board = opensta.switching_pins.get(pin, 0.0) if not case.counted else 0.0
+    if not case.counted and pin not in opensta.switching_pins:
+        raise CheckError(f"OpenSTA printed no switching power of {pin} in the {case.name} case")
+    compared = opensta.total - twice - board
+
+    # simulate whole periods in ngspice
+    spice = simulate(cell, corner_name, kit, build, case)
+
+    # compare
+    lines = []
+    error = (compared - spice.power) / spice.power
+    verdict = power_verdict(error, cell, pending_rows)
+    loads = ", ".join(f"{farads * 1e12:g} pF on {name}" for name, farads in case.loads_f.items())
+    taken = f"less {pin}'s switching power {board:.6g} W (the board's) " if board else ""
+    lines.append(f"{verdict} {case.name} case at {spice.state}: OpenSTA {compared:.6g} W (total {opensta.total:.6g} W "
+                 f"{taken}less the second reading {twice:.6g} W) against ngspice {spice.power:.6g} W ({error:+.2%}); "
+                 f"{case.toggled} at {RATE:g} transitions/s, slew {SLEW_S * 1e9:g} ns, {loads} (net "
+                 f"{opensta.net_capacitance.get(pin, '?')} pF on {pin} in OpenSTA), {spice.timing.periods} periods of "
+                 f"{spice.timing.period_ns:g} ns after {spice.timing.settle}, ngspice "
+                 f"{'counts' if case.counted else 'leaves out'} {case.toggled}'s source "
+                 f"({spice.values['e_in'] / (spice.timing.periods * spice.timing.period_ns * 1e-9):.6g} W), deck CPU "
+                 f"{spice.cpu}")
+    for reading in doubled:
+        lines.append(f"note {case.name} case: OpenSTA reads {pin}'s group related to {reading.related} when "
+                     f"\"{reading.when}\" again as {pin}'s input power, {reading.power:.6g} W, taken out above")
+
+    # check OpenSTA's toggle rates of the toggling pins
+    for name in [pin] + outputs:
+        activity = opensta.rates.get(name)
+        ok = activity is not None and abs(activity - RATE) <= DIGITS_SHARE * RATE
+        lines.append(f"{'pass' if ok else 'FAIL'} {case.name} case: {name} toggles at "
+                     f"{activity if activity is not None else 'no'} transitions/s in OpenSTA, against {RATE:g}")
+
+    # check that the transient repeats and the watched output swings
+    first, last, change = drift(spice.values, spice.timing)
+    lines.append(f"{'pass' if abs(change) <= DRIFT else 'FAIL'} {case.name} case periodic: first measured period "
+                 f"{first:.6g} J, last {last:.6g} J ({change:+.3%} of the mean)")
+    high = spice.bench.pin_high(case.watched)
+    low_v, high_v = spice.values["vout_low"], spice.values["vout_high"]
+    ok = high_v - low_v >= SWING * high
+    lines.append(f"{'pass' if ok else 'FAIL'} {case.name} case swing: {case.watched} between {low_v:.4g} V and "
+                 f"{high_v:.4g} V against {high:g} V")
+    return lines, twice
+
+
 def check(cell: str, corner_name: str, kit: str, build: Path, library: Path, pending: Path,
-          sta: str = "sta") -> list[str]:
+          sta: str = "sta", cases: tuple[Case, ...] = None) -> list[str]:
     for path, what in ((library, "library"), (pending, "pending list")):
         if not Path(path).exists():
             raise CheckError(f"{what} {path} does not exist")
-    pad = load_pad(cell)
-    driven = pad_pin(pad)
-    levels = pad.full_levels(STATE)
-
-    # read OpenSTA's power, with and without the second reading
-    logic = {pin: levels[pin] for pin in pad.logic_inputs}
-    opensta = run_opensta(library, cell, logic, TOGGLED, driven, RATE, SLEW_S, LOAD_F,
-                          build / "checks" / corner_name / cell / "sta_power", sta)
-    doubled = double_reading(opensta, read_library(library), cell)
-    twice = sum(reading.power for reading in doubled)
-    output_reading = opensta.total - twice
-
-    # simulate whole periods in ngspice
-    spice = simulate(cell, corner_name, kit, build)
-
-    # compare the output reading with ngspice
-    lines = []
-    error = (output_reading - spice.power) / spice.power
-    verdict = power_verdict(error, cell, rows(Path(pending).read_text()))
-    lines.append(f"{verdict} power at {spice.state}: OpenSTA output reading "
-                 f"{output_reading:.6g} W against ngspice {spice.power:.6g} W ({error:+.2%}); {TOGGLED} at "
-                 f"{RATE:g} transitions/s, slew {SLEW_S * 1e9:g} ns, {driven} load {LOAD_F * 1e12:g} pF external "
-                 f"(net {opensta.net_capacitance.get(driven, '?')} pF in OpenSTA), {spice.timing.periods} periods of "
-                 f"{spice.timing.period_ns:g} ns after {spice.timing.settle}, deck CPU {spice.cpu}")
+    pending_rows = rows(Path(pending).read_text())
+    lines, seconds = [], {}
+    for case in cases or CASES:
+        found, twice = check_case(cell, corner_name, kit, build, library, pending_rows, case, sta)
+        lines += found
+        seconds[case.name] = twice
 
     # match the second reading against the pending list
-    listed = DOUBLE_ROW in {key for key, _ in rows(Path(pending).read_text())}
-    pins = sorted({reading.pin for reading in doubled})
-    ok = listed == (twice != 0)
-    groups = f"{len(doubled)} internal_power group{'' if len(doubled) == 1 else 's'}"
-    lines.append(f"{'pass' if ok else 'FAIL'} double reading: OpenSTA reads {groups} of "
-                 f"{'/'.join(pins) or 'no inout pin'} again as input power, {twice:.6g} W; total {opensta.total:.6g} W "
-                 f"with it, {output_reading:.6g} W without; {DOUBLE_ROW} {'is' if listed else 'is not'} on {pending}")
-
-    # check OpenSTA's toggle rate of the driven pin
-    activity = opensta.rates.get(driven)
-    ok = activity is not None and abs(activity - RATE) <= DIGITS_SHARE * RATE
-    lines.append(f"{'pass' if ok else 'FAIL'} {driven} toggles at {activity if activity is not None else 'no'} "
-                 f"transitions/s in OpenSTA, against {RATE:g}")
-
-    # check that the transient repeats and the pad drives its load
-    first, last, change = drift(spice.values, spice.timing)
-    lines.append(f"{'pass' if abs(change) <= DRIFT else 'FAIL'} periodic: first measured period {first:.6g} J, "
-                 f"last {last:.6g} J ({change:+.3%} of the mean)")
-    high = spice.bench.pin_high(driven)
-    low_v, high_v = spice.values["vout_low"], spice.values["vout_high"]
-    ok = high_v - low_v >= SWING * high
-    lines.append(f"{'pass' if ok else 'FAIL'} swing: {driven} between {low_v:.4g} V and {high_v:.4g} V "
-                 f"against {high:g} V")
+    listed = DOUBLE_ROW in {key for key, _ in pending_rows}
+    read_twice = any(seconds.values())
+    ok = listed == read_twice
+    figures = ", ".join(f"{seconds[name]:.6g} W in the {name} case" for name in seconds)
+    lines.append(f"{'pass' if ok else 'FAIL'} double reading: OpenSTA reads the inout pin's groups a second time as "
+                 f"input power ({figures}); {DOUBLE_ROW} {'is' if listed else 'is not'} on {pending}")
     return lines
 
 

@@ -1,4 +1,4 @@
-"""Re-simulation of every written leakage class"""
+"""Every simulated state against its written leakage class"""
 
 from __future__ import annotations
 
@@ -12,9 +12,6 @@ from ampel.kit.header import kit_header
 from ampel.logic import evaluate
 from ampel.pad import load_pad
 from ampel.pad import net
-
-CLASS_FRACTION = 0.05
-
 
 def written_classes(text: str, unit_w: float) -> dict[str, dict[str, float]]:
     """Written leakage by `when`, then by pg pin, in W."""
@@ -32,16 +29,17 @@ def written_classes(text: str, unit_w: float) -> dict[str, dict[str, float]]:
     return written
 
 
-def ends(when: str, states: list[dict[str, int]]) -> list[dict[str, int]]:
-    """First and last swept state that a `when` names."""
-    members = [levels for levels in states if evaluate(when, levels)]
-    if not members:
-        raise CheckError(f"no legal state satisfies \"{when}\"")
-    return [members[0]] if len(members) == 1 else [members[0], members[-1]]
+def owner(levels: dict[str, int], whens: list[str]) -> str:
+    """The one written class whose `when` holds in a state."""
+    found = [when for when in whens if evaluate(when, levels)]
+    if len(found) != 1:
+        raise CheckError(f"{len(found)} written classes hold in {levels}, not one")
+    return found[0]
 
 
-def agree(a: float, b: float, floor_w: float) -> bool:
-    return abs(a - b) <= max(CLASS_FRACTION * min(abs(a), abs(b)), floor_w)
+def agree(a: float, b: float, bound_w: float) -> bool:
+    """Within the class's absolute bound."""
+    return abs(a - b) <= bound_w
 
 
 def by_state(inputs: list[str], results) -> dict[tuple, dict[str, float]]:
@@ -60,7 +58,7 @@ def by_state(inputs: list[str], results) -> dict[tuple, dict[str, float]]:
     return found
 
 
-def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) -> list[str]:
+def check(cell: str, corner_name: str, kit: str, build: Path, bound_w: float) -> list[str]:
     header = kit_header(corner_name, kit)
     library = build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
@@ -70,30 +68,46 @@ def check(cell: str, corner_name: str, kit: str, build: Path, floor_w: float) ->
     bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell}.sp", header, kit)
     written = written_classes(libtext.cell_body(source, cell), header.leakage_power_unit_w)
 
-    # re-simulate the first and last state of each class
+    # run the sweep's own decks: the raw cache answers where the library's run simulated them
     sweep = pad.static_states()
-    chosen = [(when, levels) for when in written for levels in ends(when, sweep)]
-    decks = static_decks(bench, [levels for _, levels in chosen], "check static")
     try:
-        results = run_all(decks, pad.peak_memory_mb, build, label="check static")
+        results = run_all(static_decks(bench, sweep, "function and static sweep"), pad.peak_memory_mb, build,
+                          label="check static")
     except DeckError as error:
         raise CheckError(str(error)) from None
     simulated = by_state(pad.logic_inputs, results)
 
-    lines = []
-    for when, levels in chosen:
+    # every claimed state within its class's bound of the written value
+    lines, unclaimed, worst = [], 0, {}
+    for levels in sweep:
         values = simulated.get(tuple(levels[name] for name in pad.logic_inputs))
         if values is None:
-            raise CheckError(f"no values for {pad.when(levels, pad.logic_inputs)} in the decks of check static")
+            raise CheckError(f"no values for {pad.when(levels, pad.logic_inputs)} in the sweep's decks")
+        when = owner(levels, list(written))
+        if not evaluate(pad.claimed, levels):
+            unclaimed += 1
+            continue
         total = sum(v * -values[f"i_{net(p).lower()}"] for p, v in bench.held_volts(levels).items())
         stated = sum(written[when].values())
-        ok = agree(total, stated, floor_w)
-        lines.append(f"{'pass' if ok else 'FAIL'} {pad.when(levels, pad.logic_inputs)}: simulated {total:.6g} W, "
-                     f"written {stated:.6g} W for \"{when}\"")
+        if not agree(total, stated, bound_w):
+            lines.append(f"FAIL {pad.when(levels, pad.logic_inputs)}: simulated {total:.9g} W, written {stated:.9g} W "
+                         f"for \"{when}\" ({total - stated:+.3g} W, bound {bound_w:.3g} W)")
+        if when not in worst or abs(total - stated) > abs(worst[when][0]):
+            worst[when] = (total - stated, levels, worst.get(when, (0, 0, 0))[2] + 1)
+        else:
+            worst[when] = (worst[when][0], worst[when][1], worst[when][2] + 1)
+    for when, (error, levels, count) in worst.items():
+        lines.append(f"{'pass' if abs(error) <= bound_w else 'FAIL'} class \"{when}\": {count} simulated states, "
+                     f"worst {error:+.3g} W at {pad.when(levels, pad.logic_inputs)} (bound {bound_w:.3g} W)")
+    if unclaimed:
+        lines.append(f"note {unclaimed} simulated states lie outside the modes the library carries "
+                     f"({pad.claimed}); no accuracy is claimed for them")
+    if not worst:
+        raise CheckError("no simulated state of the modes the library carries")
     return lines
 
 
 def main(args) -> int:
-    from ampel.spec import limits
+    from ampel.spec import leakage_bound
     return report("static", args, lambda: check(args.cell, args.corner, args.kit, args.build,
-                                                 limits()["bounds"]["leakage_w"]))
+                                                 leakage_bound(args.cell)))

@@ -86,6 +86,44 @@ def models_lib(kit: str = DEFAULT_KIT) -> Path:
     return _existing(kit_path(kit) / "libs.tech" / "combined" / "sky130.lib.spice", "model library")
 
 
+def model_section(section: str, kit: str = DEFAULT_KIT) -> str:
+    """One section of the kit's model library, to stand in a deck for `.lib LIBRARY SECTION`.
+
+    ngspice reads the includes of every section of a .lib file before it keeps
+    one, and each of the 19 sections of the kit's library includes the 2 MB FET
+    models, so naming the library costs a deck about 11 s. The section's own
+    lines load in under 1 s and give the same circuit.
+    """
+    return library_section(models_lib(kit), section)
+
+
+def library_section(library: Path, section: str) -> str:
+    lines, inside = [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2 and words[1] == section:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if keyword == ".endl":
+            break
+        if keyword == ".lib":
+            raise ValueError(f"{library}: section {section} calls another section, which a written-out section cannot")
+
+        # resolve includes against the library's folder, as ngspice does
+        if keyword in (".include", ".inc"):
+            if len(words) != 2:
+                raise ValueError(f"{library}: unread include in section {section}: {line}")
+            target = _existing((library.parent / words[1].strip("\"'")).resolve(), f"model file of section {section}")
+            line = f'.include "{target}"'
+        lines.append(line)
+    else:
+        raise ValueError(f"{library}: section {section} has no .endl" if inside else f"{library}: no section {section}")
+    return "\n".join([f"* models: section {section} of {library}"] + lines)
+
+
 def fd_io_spice(kit: str = DEFAULT_KIT) -> Path:
     return _existing(kit_path(kit) / "libs.ref" / "sky130_fd_io" / "spice" / "sky130_fd_io.spice", "sky130_fd_io netlist")
 

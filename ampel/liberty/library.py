@@ -10,6 +10,9 @@ ENERGY_TEMPLATE = "energy_slew_load"
 INPUT_TEMPLATE = "energy_slew"
 DELAY_TEMPLATE = "delay_slew_load"
 
+# A 2.29 mW class written in nW needs twelve digits to hold the 10 pW class bound.
+LEAKAGE_DIGITS = 12
+
 
 def _index(values) -> str:
     return values_row(values)
@@ -75,7 +78,8 @@ def build_cell(results: dict, pad) -> Group:
     cell.add(Attribute("dont_use", "true"))
     cell.add(Attribute("dont_touch", "true"))
     leakage_unit = results["units"]["leakage_w"]
-    cell.add(Attribute("cell_leakage_power", number(results["base_power_w"] / leakage_unit)))
+    if results["base_power_w"] is not None:
+        cell.add(Attribute("cell_leakage_power", number(results["base_power_w"] / leakage_unit, LEAKAGE_DIGITS)))
 
     # supplies
     for supply, pg_type in pad.supplies.items():
@@ -91,7 +95,7 @@ def build_cell(results: dict, pad) -> Group:
             group = cell.add(Group("leakage_power", []))
             group.add(Attribute("when", quoted(leakage["when"])))
             group.add(Attribute("related_pg_pin", pg))
-            group.add(Attribute("value", number(power / leakage_unit)))
+            group.add(Attribute("value", number(power / leakage_unit, LEAKAGE_DIGITS)))
 
     # pins
     arcs_by_pin: dict[str, list] = {}

@@ -10,29 +10,44 @@ from ampel.pad import net
 WINDOW_GROWTH_TOLERANCE = 0.005
 
 
+@dataclass(frozen=True)
+class Output:
+    """An output that switches in the edge's transient, and what its net takes.
+
+    `prefix` names its values in the deck (empty for the arc's own output).
+    The bench capacitor's charge is integrated by ngspice; the driving pin's
+    own capacitance is not on the bench and enters as C dV.
+    """
+
+    prefix: str
+    rising: bool | None
+    volts: float
+    pin_capacitance_f: float = 0.0
+    net_capacitance_f: float = 0.0
+
+
 @dataclass
 class Edge:
     """Written energy of one edge and how its window was chosen."""
 
-    energy: float          # dynamic energy, J, load included
-    written: float         # internal power value, J
-    window: float          # s
+    energy: float               # dynamic energy, J, load included
+    written: float              # internal power value, J
+    window: float               # s
     window_index: int
-    change: float          # relative change of the written value over the next window
-    static_power: float    # W, entered state
-    load_energy: float     # J, V C dV subtracted
+    change: float               # relative change of the written value over the next window
+    static_power: float         # W, entered state
+    load_energy: float          # J, V times the charge the rising nets took
+    nominal_load_energy: float  # J, V C dV of the same nets, for the report
+    input_energy: float         # J, the switching input's own source, not counted
 
 
 def supply_energy(values: dict[str, float], volts: dict[str, float], edge: str, k: int) -> float:
     """Energy the held ports deliver from the ramp start to window end k.
 
-    The switching input's source delivers its energy at a moving voltage, so
-    ngspice integrates its power (e{k}_input) instead of a charge.
+    `volts` holds the pg pins and every port a bench source holds at a fixed
+    level; the switching input's source is not among them.
     """
-    key = f"e{k}_input_{edge}"
-    if key not in values:
-        raise MeasureError(f"no input energy {key}")
-    total = values[key]
+    total = 0.0
     for port, voltage in volts.items():
         key = f"q{k}_{net(port).lower()}_{edge}"
         if key not in values:
@@ -41,45 +56,40 @@ def supply_energy(values: dict[str, float], volts: dict[str, float], edge: str, 
     return total
 
 
+def load_energies(values: dict[str, float], edge: str, k: int, outputs: tuple[Output, ...]) -> tuple[float, float]:
+    """V times the charge each rising output's net took to window end k, and V C dV of the same nets."""
+    measured = nominal = 0.0
+    for output in outputs:
+        if not output.rising:
+            continue
+        keys = [f"{output.prefix}q{k}_load_{edge}", f"{output.prefix}v{k}_end_{edge}", f"{output.prefix}vstart_{edge}"]
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise MeasureError(f"no value {', '.join(missing)}")
+        swing = values[keys[1]] - values[keys[2]]
+        measured += output.volts * (values[keys[0]] + output.pin_capacitance_f * swing)
+        nominal += output.volts * output.net_capacitance_f * swing
+    return measured, nominal
+
+
 def written_value(values: dict[str, float], volts: dict[str, float], edge: str, k: int, start_s: float,
-                  static_power: float, rising_output: bool | None, output_volts: float, net_cap_f: float,
-                  input_stored: float = 0.0, others: tuple = ()):
-    """Dynamic energy to window end k, and the written value with every rising output's V C dV taken out.
-
-    `others` holds (prefix, rising, volts, net capacitance) of further outputs
-    that switch in the same transient.
-    """
+                  static_power: float, outputs: tuple[Output, ...] = ()) -> tuple[float, float, float, float, float]:
+    """Dynamic energy to window end k, the written value, the window, and the measured and nominal load terms."""
     window = values[f"tw{k}_{edge}"] - start_s
-    energy = supply_energy(values, volts, edge, k) - static_power * window - input_stored
-    load = 0.0
-    for prefix, rising, voltage, capacitance in (("", rising_output, output_volts, net_cap_f), *others):
-        if rising:
-            swing = values[f"{prefix}v{k}_end_{edge}"] - values[f"{prefix}vstart_{edge}"]
-            load += voltage * capacitance * swing
-    return energy, energy - load, window, load
-
-
-def input_stored_energy(edge: str, input_volts: float, input_capacitance_f: float) -> float:
-    """Energy the input source leaves in the input pin's capacitance, 1/2 C V^2.
-
-    OpenSTA counts it as switching power of the input net, so it is taken out:
-    added charge on a rising input, returned on a falling one.
-    """
-    stored = 0.5 * input_capacitance_f * input_volts ** 2
-    return stored if edge == "r" else -stored
+    energy = supply_energy(values, volts, edge, k) - static_power * window
+    load, nominal = load_energies(values, edge, k, outputs)
+    return energy, energy - load, window, load, nominal
 
 
 def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, start_s: float, quiet_s: float,
-                static_power: float, rising_output: bool | None = None, output_volts: float = 0.0,
-                net_cap_f: float = 0.0, windows: int = 7, input_volts: float = 0.0,
-                input_capacitance_f: float = 0.0, floor_j: float = 0.0, others: tuple = ()) -> Edge:
+                static_power: float, outputs: tuple[Output, ...] = (), windows: int = 7,
+                floor_j: float = 0.0) -> Edge:
     """Grow the window by 1.5 until the written value has settled.
 
     A window is taken when the next one moves the written value by at most
     0.5 % (or the class floor), and the tail still to come, estimated as a
     geometric series from the next two steps, is within the same bound.
     """
-    stored = input_stored_energy(edge, input_volts, input_capacitance_f)
     written = []
     for k in range(windows):
         end = values.get(f"tw{k}_{edge}")
@@ -87,8 +97,7 @@ def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, st
             raise MeasureError(f"no window end tw{k}_{edge}")
         if end > quiet_s:
             break
-        written.append(written_value(values, volts, edge, k, start_s, static_power, rising_output, output_volts,
-                                     net_cap_f, stored, others))
+        written.append(written_value(values, volts, edge, k, start_s, static_power, outputs))
     for k in range(len(written) - 1):
         value = written[k][1]
         bound = max(WINDOW_GROWTH_TOLERANCE * abs(value), floor_j)
@@ -103,8 +112,9 @@ def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, st
                 ratio = abs(following) / abs(step)
             if ratio >= 1 or abs(step) / (1 - ratio) > bound:
                 continue
-        energy, written_energy, window, load = written[k]
-        return Edge(energy, written_energy, window, k, step / abs(value) if value else 0.0, static_power, load)
+        energy, written_energy, window, load, nominal = written[k]
+        return Edge(energy, written_energy, window, k, step / abs(value) if value else 0.0, static_power, load,
+                    nominal, values.get(f"e{k}_input_{edge}", float("nan")))
     moves = [f"{(b[1] - a[1]) / abs(a[1]):+.2%}" if a[1] else "n/a" for a, b in zip(written, written[1:])]
     raise MeasureError(f"edge {edge}: written energy did not settle within 0.5 % before the segment's quiet tail "
                        f"(window steps {', '.join(moves) or 'none'}; last written "

@@ -9,8 +9,6 @@ from ampel.logic import combination, evaluate, input_space, sample_members  # no
 from ampel.measure import MeasureError
 from ampel.measure.function import minimise
 
-CLASS_FRACTION = 0.05
-
 # OpenSTA 3.1.0 charges cell_leakage_power wherever a pin's group is zero or
 # negative, so such a share is moved to the class's largest share and the pin
 # keeps this token, taken from that same share to keep the total.
@@ -26,6 +24,7 @@ class LeakageClass:
     greatest_w: float = 0.0
     shares: dict[str, float] = field(default_factory=dict)
     folded: list[str] = field(default_factory=list)
+    claimed: bool = True
 
     @property
     def spread(self) -> float:
@@ -33,13 +32,16 @@ class LeakageClass:
         return (self.greatest_w - self.least_w) / abs(self.power_w) if self.power_w else 0.0
 
 
-def agree(a: float, b: float, bound_w: float, fraction: float = CLASS_FRACTION) -> bool:
-    """Within the fraction of the smaller magnitude, or within the absolute bound."""
-    return abs(a - b) <= max(fraction * min(abs(a), abs(b)), bound_w)
+def agree(a: float, b: float, bound_w: float) -> bool:
+    """Within the class's absolute bound."""
+    return abs(a - b) <= bound_w
 
 
 def group_states(powers: dict[tuple, float], bound_w: float) -> list[list[tuple]]:
-    """Classes of states, each opened by its least member and closed at the first state that disagrees with it."""
+    """Classes of states, each opened by its least member and closed at the first state past the bound from it.
+
+    Every member then lies within the bound of the class mean.
+    """
     ordered = sorted(powers, key=lambda key: (powers[key], key))
     classes: list[list[tuple]] = []
     for key in ordered:
@@ -158,41 +160,51 @@ def check_partition(names: list[str], whens: list[str], labels: list[str]):
 
 
 def named_classes(names: list[str], classes: list, statics: dict[tuple, dict], power_pins: list[str],
-                  bound_w: float) -> tuple[list[LeakageClass], list[dict]]:
-    """Classes of a pad file, each the mean of the simulated states inside it, and the classes that miss.
+                  bound_w: float, claimed: str = "1") -> list[LeakageClass]:
+    """Classes of a pad file, each written as the mean of its claimed simulated states.
 
-    Every simulated state must agree with its class's representative within
-    the class bound; a class that does not is still written and is listed.
+    `claimed` names the states of the modes the library carries. A class
+    with claimed states is written from those alone, and every one of them
+    must lie within the bound of the written value: the sampled members are
+    the held-out points of static power, so a member past the bound stops
+    the run. A class with no claimed state is written from the states that
+    were simulated in it, with no accuracy claimed.
     """
     whens = [entry.when for entry in classes]
     check_partition(names, whens, [entry.name for entry in classes])
     by_class: list[list[tuple]] = [[] for _ in classes]
-    for key, entry in statics.items():
+    for key in statics:
         state = dict(zip(names, key))
         owners = [position for position, when in enumerate(whens) if evaluate(when, state)]
         by_class[owners[0]].append(key)
-    means = []
-    for position, (entry, members) in enumerate(zip(classes, by_class)):
+    chosen = []
+    for entry, members in zip(classes, by_class):
         if not members:
             raise MeasureError(f"leakage class {entry.name} has no simulated state")
-        means.append({pg: sum(statics[key]["by_pg"].get(pg, 0.0) for key in members) / len(members)
-                      for pg in power_pins})
-    carried = [pg for pg in power_pins if any(mean[pg] > bound_w for mean in means)]
-    found, misses = [], []
-    for entry, members in zip(classes, by_class):
         representative = tuple(entry.representative[name] for name in names)
         if representative not in statics:
             raise MeasureError(f"leakage class {entry.name}: its representative was not simulated")
-        reference = statics[representative]["power"]
+        inside = [key for key in members if evaluate(claimed, dict(zip(names, key)))]
+        chosen.append(inside or members)
+    means = [{pg: sum(statics[key]["by_pg"].get(pg, 0.0) for key in members) / len(members) for pg in power_pins}
+             for members in chosen]
+    carried = [pg for pg in power_pins if any(mean[pg] > bound_w for mean in means)]
+    found, faults = [], []
+    for entry, members in zip(classes, chosen):
         powers = [statics[key]["power"] for key in members]
-        apart = [key for key in members if not agree(reference, statics[key]["power"], bound_w)]
+        written = sum(powers) / len(powers)
+        claims = evaluate(claimed, dict(zip(names, members[0])))
+        if claims:
+            for key in members:
+                if not agree(statics[key]["power"], written, bound_w):
+                    state = " & ".join(name if level else f"!{name}" for name, level in zip(names, key))
+                    faults.append(f"class {entry.name}: member {state} at {statics[key]['power']:.6g} W is "
+                                  f"{statics[key]['power'] - written:+.3g} W from the written {written:.6g} W, "
+                                  f"past the bound of {bound_w:.3g} W")
         shares, folded = settle_shares(class_shares(members, {k: statics[k]["by_pg"] for k in members}, carried))
-        found.append(LeakageClass(members=sorted(members), when=entry.when, power_w=sum(powers) / len(powers),
-                                  least_w=min(powers), greatest_w=max(powers), shares=shares, folded=folded))
-        if apart:
-            worst = max(apart, key=lambda key: abs(statics[key]["power"] - reference))
-            misses.append(dict(kind="leakage", name=entry.name,
-                               reason=f"{len(apart)} of {len(members)} states disagree with the representative "
-                                      f"({reference:.4g} W) by more than {CLASS_FRACTION:.0%} or {bound_w:.3g} W, "
-                                      f"worst {statics[worst]['power']:.4g} W"))
-    return found, misses
+        found.append(LeakageClass(members=sorted(members), when=entry.when, power_w=written, least_w=min(powers),
+                                  greatest_w=max(powers), shares=shares, folded=folded, claimed=bool(claims)))
+    if faults:
+        raise MeasureError(f"{len(faults)} simulated member(s) of the modes the library carries lie past their "
+                           f"class's bound: " + "; ".join(faults))
+    return found

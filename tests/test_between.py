@@ -1,0 +1,54 @@
+"""Between-points check tests"""
+
+import pytest
+
+from ampel.checks.between import between_points, middles, point_load, within
+
+
+def report(step):
+    print(f"check between: {step}")
+
+
+def test_middles_of_every_interval():
+    report("the middle of each interval of a rising index")
+    assert middles([0.01, 4.17, 8.34]) == pytest.approx([2.09, 6.255])
+
+
+def test_points_cover_both_axes_and_their_ends():
+    report("slew middles at the least and greatest load, load middles at the least and greatest slew")
+    points = between_points([0.01, 1.0, 2.0], [0.1, 1.0, 10.0])
+    slew_points = {(s, l) for s, l, where in points if where == "slew interval"}
+    load_points = {(s, l) for s, l, where in points if where == "load interval"}
+    assert slew_points == {(0.505, 0.1), (0.505, 10.0), (1.5, 0.1), (1.5, 10.0)}
+    assert load_points == {(0.01, 0.55), (2.0, 0.55), (0.01, 5.5), (2.0, 5.5)}
+    assert len(points) == 8
+
+
+def test_also_output_takes_its_own_index_at_the_same_position():
+    report("a second output's load: its own index at the grid position, or the middle of its own interval")
+    indices = {"IN_H": [0.01, 0.03, 0.09]}
+    loads = [0.01, 0.02, 0.05]
+    assert point_load(indices, "IN_H", loads, 0.05) == 0.09
+    assert point_load(indices, "IN_H", loads, 0.035) == pytest.approx(0.06)
+    assert point_load(indices, "IN_H", loads, 0.015) == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("found, stated, passes", [(1.049, 1.0, True), (1.0, 1.049, True), (1.051, 1.0, False),
+                                                   (1.0, 1.0537, False)])
+def test_time_bound_five_percent(found, stated, passes):
+    report(f"{found:g} ns against a table's {stated:g} ns: {'within' if passes else 'past'} 5 %")
+    assert within(found, stated, "time", 1000.0) is passes
+
+
+@pytest.mark.parametrize("found, stated, passes", [(0.0119, 0.01, True), (0.01, 0.0119, True), (0.0121, 0.01, False),
+                                                   (0.01, 0.0121, False)])
+def test_time_floor_two_ps(found, stated, passes):
+    report(f"{found * 1000:g} ps against {stated * 1000:g} ps: the 2 ps floor {'holds' if passes else 'is passed'}")
+    assert within(found, stated, "time", 1000.0) is passes
+
+
+@pytest.mark.parametrize("found, stated, passes", [(-1.049, -1.0, True), (-1.051, -1.0, False), (10.49, 10.0, True),
+                                                   (9.49, 10.0, False)])
+def test_energy_bound_of_the_table_value(found, stated, passes):
+    report(f"energy {found:g} against a table's {stated:g}: {'within' if passes else 'past'} 5 % of the table")
+    assert within(found, stated, "energy", 1000.0) is passes
