@@ -14,16 +14,19 @@ def library_path(cell: str, corner: str, build: Path) -> Path:
 
 
 def command_pad(args) -> int:
-    from ampel.kit.corners import corner, fd_io_spice
-    from ampel.kit.netlist import kit_ports
+    from ampel.kit.corners import corner, fd_io_spice, kit_path
+    from ampel.kit.netlist import first_gate_wells, kit_ports
     from ampel.kit.verilog import port_directions
-    from ampel.pad import check_ports, load_pad
+    from ampel.pad import check_domains, check_ports, load_pad
 
     from ampel.measure.leakage import check_partition
 
     pad = load_pad(args.cell)
     corner(args.corner)
     check_ports(pad, kit_ports(pad.cell, fd_io_spice(args.kit)), port_directions(pad.cell, args.kit))
+    models_fet = kit_path(args.kit) / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    for note in check_domains(pad, first_gate_wells(pad.cell, fd_io_spice(args.kit), models_fet)):
+        print(note)
     if pad.leakage:
         check_partition(pad.logic_inputs, [entry.when for entry in pad.leakage], [entry.name for entry in pad.leakage])
     print(f"{pad.path}: {len(pad.pins)} pins and {len(pad.supplies)} supplies agree with the kit netlist's ports "

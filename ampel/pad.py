@@ -110,6 +110,11 @@ class Pad:
         return [name for name, pin in self.pins.items()
                 if pin["direction"] in ("input", "inout") and name not in self.open]
 
+    def fixed_volts(self, pin: str) -> float | None:
+        """Voltage of a pin that every bench holds at one bias, None for a pin held at a logic level."""
+        volts = self.pins[pin].get("volts")
+        return None if volts is None else float(volts)
+
     def is_driven(self, levels: dict[str, int]) -> bool:
         """The pad drives PAD strongly in this state, so a bench reads PAD instead of holding it."""
         return bool(evaluate(self.driven, self.full_levels(levels)))
@@ -200,7 +205,7 @@ KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capa
               "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
-PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog"}
+PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog", "volts"}
 ARRAYS = ("arc", "state", "input_power", "mode", "leakage", "drive_mode", "pull")
 
 
@@ -230,7 +235,8 @@ class _Source:
             last = self.sections[position + 1][2] if position + 1 < len(self.sections) else len(self.lines) + 1
             for number in range(first, last):
                 text = self.lines[number - 1].split("#", 1)[0]
-                if key and (text.lstrip().startswith(f"{key} ") or text.lstrip().startswith(f"{key}=")
+                bare = text.lstrip().removeprefix(f'"{key}"').removeprefix(key) if key else text
+                if key and (bare != text.lstrip() and bare.lstrip().startswith("=")
                             or f" {key} =" in text or f"{{{key} =" in text or f"{{ {key} =" in text):
                     return number
             return first
@@ -323,7 +329,17 @@ def load_pad(cell_or_path: str | Path) -> Pad:
     for name in open_pins:
         if name in supplies:
             raise source.error(f"{name} is open, yet also a supply", "open")
+
+    # pins held at a fixed bias rather than a logic level
+    biased = [name for name, pin in pins.items() if "volts" in pin]
+    for name in biased:
+        volts = pins[name]["volts"]
+        if isinstance(volts, bool) or not isinstance(volts, (int, float)) or not 0 <= volts < float("inf"):
+            raise source.error(f"volts {volts!r} is not a voltage of zero or more", name, "pins")
+        if pins[name]["direction"] not in ("input", "inout") or name in open_pins or pins[name].get("is_pad"):
+            raise source.error("only an input that a bench source holds can have volts", name, "pins")
     held = [name for name, pin in pins.items() if pin["direction"] in ("input", "inout") and name not in open_pins]
+    logic = [name for name in held if name not in biased]
 
     def names(key: str, allowed: list[str], what: str) -> list[str]:
         found = list(_require(data, key, source))
@@ -332,10 +348,10 @@ def load_pad(cell_or_path: str | Path) -> Pad:
                 raise source.error(f"{name} is not {what}", key)
         return found
 
-    logic_inputs = names("logic_inputs", held, "an input or inout pin")
+    logic_inputs = names("logic_inputs", logic, "an input or inout pin held at a logic level")
     outputs = names("outputs", [name for name, pin in pins.items()
                                 if pin["direction"] == "output" or pin.get("is_pad")], "an output pin")
-    order = names("order", held, "an input or inout pin")
+    order = names("order", logic, "an input or inout pin held at a logic level")
     capacitance = list(data.get("capacitance", []))
     for name in capacitance:
         if name not in held:
@@ -349,6 +365,8 @@ def load_pad(cell_or_path: str | Path) -> Pad:
                 raise source.error(f"names pin {name}, which the pad does not have", key, section, index)
             if name not in held:
                 raise source.error(f"sets {name}, which no bench source holds", key, section, index)
+            if name in biased:
+                raise source.error(f"sets {name}, which is held at its volts", key, section, index)
             if level not in (0, 1) or isinstance(level, bool):
                 raise source.error(f"sets {name} to {level!r}, not 0 or 1", key, section, index)
         return dict(levels)
@@ -360,9 +378,11 @@ def load_pad(cell_or_path: str | Path) -> Pad:
     for name, level in base.items():
         if name not in held:
             raise source.error(f"{name} is not a held input or inout pin of the pad", name, "base")
+        if name in biased:
+            raise source.error(f"{name} is held at its volts and takes no level", name, "base")
         if level not in (0, 1) or isinstance(level, bool):
             raise source.error(f"sets {name} to {level!r}, not 0 or 1", name, "base")
-    missing = [name for name in held if name not in base]
+    missing = [name for name in logic if name not in base]
     if missing:
         raise source.error(f"no base level for {', '.join(missing)}", None, "base")
 
@@ -431,7 +451,7 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         return str(text)
 
     allowed = {"mode": {"name", "levels", "inputs"}, "leakage": {"name", "when", "levels"},
-               "drive_mode": {"code", "high", "low", "input"}, "state": {"name", "levels"},
+               "drive_mode": {"code", "slew_ctl", "high", "low", "input"}, "state": {"name", "levels"},
                "pull": {"state", "resistors"},
                "arc": {"related", "pin", "levels", "slews", "loads", "external_loads", "also", "receiver",
                        "window_ns", "windows"}, "input_power": {"pin", "levels", "slews", "window_ns"}}
@@ -527,8 +547,37 @@ def check_ports(pad: Pad, ports: list[str], directions: dict[str, str] | None = 
                                name if table else "open", table)
     for port in ports:
         if port not in pad.pins and port not in pad.supplies and port not in pad.open:
-            raise source.error(f"port {port} of {pad.cell} is neither a pin, a supply nor open", None, "pins")
+            raise source.error(f"port {port} of {pad.cell} is neither a pin, a supply nor open", port, "pins")
     for name, direction in (directions or {}).items():
         if name in pad.pins and pad.pins[name]["direction"] != direction:
             raise source.error(f"direction {pad.pins[name]['direction']} where the kit's Verilog says {direction}",
                                name, "pins")
+
+
+# The kit's Liberty writes the _H control inputs under VDDIO although their
+# first gates sit in VDDIO_Q's well, and the pad files follow the kit there.
+WELL_ALIASES = {"VDDIO_Q": {"VDDIO"}}
+
+
+def check_domains(pad: Pad, wells: dict[str, set[str]]) -> list[str]:
+    """Each logic pin's power against the wells of the pfets it reaches first in the netlist.
+
+    Returns a note for every pin whose first gates sit in more than one well.
+    """
+    source = _Source(pad.path, Path(pad.path).read_text())
+    notes = []
+    for name, pin in pad.pins.items():
+        if pin.get("analog") or pin.get("is_pad") or name in pad.open:
+            continue
+        found = wells.get(name)
+        if not found:
+            raise source.error(f"the netlist shows no pfet well for {name}'s first gates, so its domain "
+                               "cannot be checked", name, "pins")
+        allowed = set(found).union(*(WELL_ALIASES.get(well, set()) for well in found))
+        if pin["power"] not in allowed:
+            raise source.error(f"power {pin['power']} where {name}'s first gates sit in the well of "
+                               f"{', '.join(sorted(found))}", name, "pins")
+        if len(found) > 1:
+            notes.append(f"{name}: first gates in the wells of {', '.join(sorted(found))}, written under "
+                         f"{pin['power']}")
+    return notes

@@ -61,6 +61,13 @@ class Bench:
     def pin_high(self, pin: str) -> float:
         return self.supply_voltage(self.pad.pins[pin]["power"])
 
+    def pin_volts(self, pin: str, levels: dict[str, int]):
+        """Voltage a bench source holds a pin at: its bias where it has one, its level otherwise."""
+        bias = self.pad.fixed_volts(pin)
+        if bias is not None:
+            return bias
+        return self.pin_high(pin) if levels.get(pin) else 0
+
     def netlist_from_run(self) -> str:
         """Netlist path as a run folder (BUILD/runs/WORKER) sees BUILD/netlist/CELL.sp.
 
@@ -115,7 +122,7 @@ class Bench:
             if source in self.pad.supplies:
                 volts[source] = self.supply_voltage(source)
             else:
-                volts[source] = self.pin_high(source) if levels.get(source) else 0.0
+                volts[source] = float(self.pin_volts(source, levels))
         return volts
 
     def power_expression(self, sources: list[str], levels: dict[str, int]) -> str:
@@ -165,7 +172,8 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list
     decks = []
     for held_set, members in groups.items():
         held = list(held_set)
-        order = [p for p in pad.order if p in held] + [p for p in held if p not in pad.order]
+        biased = [p for p in held if pad.fixed_volts(p) is not None]
+        order = [p for p in pad.order if p in held] + [p for p in held if p not in pad.order and p not in biased]
         sources = list(pad.supplies) + held
         for group in chunks(members):
             lines, expected = [], []
@@ -195,7 +203,8 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list
             saved = " ".join(f"i(V{net(s)})" for s in sources) + " " + " ".join(f"v({bench.node(o)})"
                                                                                   for o in pad.outputs)
             text = template.format(**bench._fields(title, reltol=bench.static_reltol), supplies=bench.supplies_text(),
-                                   held="\n".join(f"V{net(pin)} {net(pin)} 0 PWL(0 0 1n 0)" for pin in held),
+                                   held="\n".join([f"V{net(pin)} {net(pin)} 0 {pad.fixed_volts(pin):g}" for pin in biased]
+                                              + [f"V{net(pin)} {net(pin)} 0 PWL(0 0 1n 0)" for pin in order]),
                                    instance=bench.instance_text(), saved=saved, points="\n".join(lines))
             decks.append(Deck("static", title, text, [bench.netlist], group, expected))
     return decks
@@ -326,7 +335,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
         for name in also:
             saved += [f"v({net(name)})", f"i(Vload_{net(name)})"]
         text = template.format(**bench._fields(title, EDGE_OPTIONS), supplies=bench.supplies_text(),
-                               held="\n".join(f"V{net(pin)} {net(pin)} 0 {bench.pin_high(pin) if state.get(pin) else 0:g}"
+                               held="\n".join(f"V{net(pin)} {net(pin)} 0 {bench.pin_volts(pin, state):g}"
                                               for pin in held),
                                ramp=f"V{net(related)} {net(related)} 0 PWL(0 0 1n 0)",
                                loads="\n".join(loads_lines) or "* none",
@@ -440,22 +449,27 @@ def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2
             high = bench.pin_high(pin)
             low_level, high_level = 0.1 * high, 0.9 * high
             first, second = (low_level, high_level) if not state.get(pin) else (high_level, low_level)
+
+            # A biased pin ramps from its bias to the farther swing limit and back.
+            bias = pad.fixed_volts(pin)
+            if bias is not None:
+                first, second = bias, (high_level if bias < 0.5 * high else low_level)
             start = 20.0 + slot * position
             back = start + ramp + settle
             ramps.append(f"V{net(pin)} {net(pin)} 0 PWL(0 {first:g} {_ns(start)} {first:g} {_ns(start + ramp)} "
                          f"{second:g} {_ns(back)} {second:g} {_ns(back + ramp)} {first:g})")
-            rise, fall = (start, back) if not state.get(pin) else (back, start)
+            rise, fall = (start, back) if second > first else (back, start)
             key = net(pin).lower()
             measures += [f"meas tran q_rise_{key} integ i(V{net(pin)}) from={_ns(rise)} to={_ns(rise + ramp + settle)}",
                          f"meas tran q_fall_{key} integ i(V{net(pin)}) from={_ns(fall)} to={_ns(fall + ramp + settle)}"]
             names += [f"q_rise_{key}", f"q_fall_{key}"]
-            meta.append(dict(pin=pin, swing=high_level - low_level))
+            meta.append(dict(pin=pin, swing=abs(second - first)))
         lines = ["echo \"ampel point 0\"",
                  f"tran {_ns(ramp / 50)} {_ns(tstop)} 0 {_ns(ramp / 20)}",
                  "let points = length(time)"] + measures + _print(names) + ["destroy all"]
         deck_title = f"{title} {' '.join(group)}"
         text = template.format(**bench._fields(deck_title), supplies=bench.supplies_text(),
-                               held="\n".join(f"V{net(p)} {net(p)} 0 {bench.pin_high(p) if state.get(p) else 0:g}"
+                               held="\n".join(f"V{net(p)} {net(p)} 0 {bench.pin_volts(p, state):g}"
                                               for p in held),
                                ramp="\n".join(ramps), instance=bench.instance_text(),
                                saved=" ".join(f"i(V{net(pin)})" for pin in group), points="\n".join(lines))

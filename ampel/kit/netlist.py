@@ -152,20 +152,104 @@ def _wrap(statement: str, width: int = 100) -> list[str]:
     return lines
 
 
-def prepare(cell: str, spice: Path, models_fet: Path, output: Path) -> list[Mend]:
+def _nodes(statement: str) -> list[str]:
+    """Nets of a device or instance statement, in its own order."""
+    tokens = [token for token in statement.split() if "=" not in token]
+    if not tokens or tokens[0].startswith(("*", "+", ".")):
+        return []
+    kind = tokens[0][0].upper()
+    if kind == "X":
+        return tokens[1:-1]
+    if kind in "RCDL":
+        return tokens[1:3]
+    if kind == "M":
+        return tokens[1:5]
+    return []
+
+
+def body_ports(subcircuits: dict[str, Subcircuit], name: str, found: dict[str, set[str]] | None = None) -> set[str]:
+    """Ports of a subcircuit that reach a transistor body inside it: its supply ports."""
+    found = {} if found is None else found
+    if name in found:
+        return found[name]
+    found[name] = set()
+    subcircuit = subcircuits[name]
+    ports = set(subcircuit_ports(subcircuit))
+    bodies = set()
+    for statement in subcircuit.statements()[:-1]:
+        model = instance_model(statement.strip())
+        nodes = _nodes(statement)
+        if model in subcircuits:
+            inner = body_ports(subcircuits, model, found)
+            bodies.update(node for port, node in zip(subcircuit_ports(subcircuits[model]), nodes) if port in inner)
+        elif model and "fet" in model and len(nodes) == 4:
+            bodies.add(nodes[3])
+    found[name] = bodies & ports
+    return found[name]
+
+
+def floating_supplies(parent: Subcircuit, subcircuits: dict[str, Subcircuit],
+                      supplies_of: dict[str, set[str]]) -> dict[str, dict[int, str]]:
+    """Supply ports that an instance leaves on a net nothing else in its subcircuit uses.
+
+    Each is joined to the one net that the other instances of the same
+    subcircuit give that port; where they give none or several, no rule covers
+    the instance and preparation stops.
+    """
+    ports = set(subcircuit_ports(parent))
+    statements = [s.strip() for s in parent.statements()[:-1]]
+    uses: dict[str, int] = {}
+    for statement in statements:
+        for node in _nodes(statement):
+            uses[node] = uses.get(node, 0) + 1
+
+    def floating(node: str) -> bool:
+        return uses.get(node, 0) == 1 and node not in ports
+
+    instances = [(s.split()[0], instance_model(s), _nodes(s)) for s in statements
+                 if instance_model(s) in subcircuits]
+    joins: dict[str, dict[int, str]] = {}
+    for name, model, nodes in instances:
+        child_ports = subcircuit_ports(subcircuits[model])
+        supplies = body_ports(subcircuits, model, supplies_of)
+        for position, (port, node) in enumerate(zip(child_ports, nodes)):
+            if port not in supplies or not floating(node):
+                continue
+            siblings = {other[position] for other_name, other_model, other in instances
+                        if other_model == model and other_name != name and not floating(other[position])}
+            if len(siblings) != 1:
+                raise NetlistError(f"{parent.name}/{name}: supply port {port} is left on {node}, which nothing "
+                                   f"else in {parent.name} uses, and no mend rule covers it")
+            joins.setdefault(name, {})[position] = siblings.pop()
+    return joins
+
+
+def _join(statement: str, positions: dict[int, str]) -> str:
+    tokens = statement.split()
+    for position, node in positions.items():
+        tokens[1 + position] = node
+    return " ".join(tokens)
+
+
+def mended(cell: str, spice: Path, models_fet: Path) -> tuple[dict[str, list[str]], list[Mend]]:
+    """Body lines of every subcircuit in the pad's closure, mended, and the rules with what they changed."""
     subcircuits = read_subcircuits(spice)
     names = closure(subcircuits, cell)
     least = least_width(models_fet, ESD_NFET)
     mends = [
         Mend("esd_width", f"{ESD_NFET} below its least bin width: w set to {least:g} um, m scaled by w / {least:g}"),
         Mend("metal_resistor", "sky130_fd_pr__res_generic_m1/_m2 instantiated as X: written as an R element"),
+        Mend("floating_supply", "supply port of an instance left on a net that nothing else in its subcircuit "
+                                "uses: joined to the net that the other instances of the same subcircuit give it"),
     ]
+    supplies_of: dict[str, set[str]] = {}
 
     # apply the mend rules
-    body: list[str] = []
+    lines_of: dict[str, list[str]] = {}
     for name in names:
         subcircuit = subcircuits[name]
-        body.append(subcircuit.lines[0])
+        joins = floating_supplies(subcircuit, subcircuits, supplies_of)
+        body: list[str] = []
         for line in subcircuit.statements()[: -1]:
             changed = None
             stripped = line.strip()
@@ -175,15 +259,90 @@ def prepare(cell: str, spice: Path, models_fet: Path, output: Path) -> list[Mend
                     mend.instances.append(f"{name}/{stripped.split()[0]}")
                     changed = result
                     break
+            instance = stripped.split()[0] if stripped else ""
+            if instance in joins:
+                mends[2].instances.append(f"{name}/{instance}")
+                changed = _join(changed or stripped, joins[instance])
             body.extend(_wrap(changed) if changed else [line])
-        body.append(subcircuit.statements()[-1])
-        body.append("")
+        lines_of[name] = body
+    return lines_of, mends
+
+
+def prepare(cell: str, spice: Path, models_fet: Path, output: Path) -> list[Mend]:
+    subcircuits = read_subcircuits(spice)
+    lines_of, mends = mended(cell, spice, models_fet)
+
+    # Rules added after a pad was first built are listed only where they change
+    # an instance, so that the prepared netlists of the earlier pads, and with
+    # them the cache keys of their decks, stay as they were.
+    listed = mends[:2] + [mend for mend in mends[2:] if mend.instances]
 
     # write the file with its mend list on top
     header = [f"* {cell}: subcircuit closure of {spice.name}, written by ampel.kit.netlist", "* mend rules and the instances they changed:"]
-    for mend in mends:
+    for mend in listed:
         header.append(f"*   {mend.rule}: {mend.description}")
         header.extend(f"*     {instance}" for instance in mend.instances) if mend.instances else header.append("*     (no instance of this pad)")
+    lines = []
+    for name, body in lines_of.items():
+        subcircuit = subcircuits[name]
+        lines += [subcircuit.lines[0]] + body + [subcircuit.statements()[-1], ""]
     output.parent.mkdir(parents=True, exist_ok=True)
-    output.write_text("\n".join(header + [""] + body) + "\n")
-    return mends
+    output.write_text("\n".join(header + [""] + lines) + "\n")
+    return listed
+
+
+def _flatten(subcircuits: dict[str, Subcircuit], name: str, nets: dict[str, str], prefix: str,
+             devices: list[tuple[str, str, list[str]]]):
+    """Leaf devices under a subcircuit as (element letter, model, nets), nets named from the top."""
+    for statement in subcircuits[name].statements()[:-1]:
+        stripped = statement.strip()
+        nodes = _nodes(stripped)
+        if not nodes:
+            continue
+        instance = stripped.split()[0]
+        kind = instance[0].upper()
+        plain = [token for token in stripped.split() if "=" not in token]
+        model = instance_model(stripped) if kind == "X" else plain[3] if len(plain) > 3 else ""
+        mapped = [nets.get(node, prefix + node) for node in nodes]
+        if model in subcircuits:
+            inner = dict(zip(subcircuit_ports(subcircuits[model]), mapped))
+            _flatten(subcircuits, model, inner, f"{prefix}{instance}/", devices)
+        else:
+            devices.append((kind, model, mapped))
+
+
+def first_gate_wells(cell: str, spice: Path, models_fet: Path) -> dict[str, set[str]]:
+    """Ports of the pad whose pfets hold each signal port's first gates in their wells.
+
+    A port is followed through series resistors to the gates it drives; a port
+    that reaches no gate (one that enters a pass gate) takes the pass gate's
+    pfets instead. The wells named are those tied to a port of the pad.
+    """
+    lines_of, _ = mended(cell, spice, models_fet)
+    subcircuits = read_subcircuits(spice)
+    rebuilt = {name: Subcircuit(name, [subcircuits[name].lines[0]] + body + [subcircuits[name].statements()[-1]])
+               for name, body in lines_of.items()}
+    ports = subcircuit_ports(rebuilt[cell])
+    devices: list[tuple[str, str, list[str]]] = []
+    _flatten(rebuilt, cell, {port: port for port in ports}, "", devices)
+    fets = [(model, nodes) for _, model, nodes in devices if "fet" in model and len(nodes) == 4]
+    resistors = [nodes[:2] for kind, model, nodes in devices if kind == "R" or "res" in model]
+    supplies = {nodes[3] for _, nodes in fets} & set(ports)
+
+    wells = {}
+    for port in ports:
+        if port in supplies:
+            continue
+        reached, frontier = {port}, [port]
+        while frontier:
+            node = frontier.pop()
+            for ends in resistors:
+                if node in ends:
+                    for other in ends:
+                        if other not in reached and other not in supplies:
+                            reached.add(other)
+                            frontier.append(other)
+        gated = [(model, nodes) for model, nodes in fets if nodes[1] in reached]
+        entered = gated or [(model, nodes) for model, nodes in fets if nodes[0] in reached or nodes[2] in reached]
+        wells[port] = {nodes[3] for model, nodes in entered if "pfet" in model and nodes[3] in supplies}
+    return wells
