@@ -46,11 +46,6 @@ def state_key(pad: Pad, levels: dict[str, int]) -> tuple:
     return tuple(levels[name] for name in pad.logic_inputs)
 
 
-def _grid(points: list[dict], slews: list[float], loads: list[float], key: str) -> list[list[float]]:
-    table = {(p["slew"], p["load"]): p[key] for p in points}
-    return [[table[(s, l)] for l in loads] for s in slews]
-
-
 def _entered(pad: Pad, statics: dict, levels: dict[str, int]) -> float:
     levels = pad.settled(levels)
     key = state_key(pad, levels)
@@ -77,7 +72,7 @@ def _outputs(arc) -> list[tuple[str, str]]:
 
 
 def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple[float, float], header,
-            floor: float) -> list[dict]:
+            floor: float, shares: dict | None = None) -> list[dict]:
     """Delay, slew and energy of every point of an arc's decks.
 
     Energy is taken once, on the arc's own output: the supplies' and held
@@ -91,7 +86,8 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
     points = []
     for result in results:
         for meta, values in zip(result.deck.points, result.values):
-            point = dict(slew=meta["slew"], load=meta["load"], deck=result.key)
+            point = dict(slew=meta["slew"], load=meta["load"], also_loads=dict(meta.get("also_loads", {})),
+                         deck=result.key)
             for edge, after in (("r", 1), ("f", 0)):
                 levels = pad.full_levels(arc.levels)
                 levels[arc.related] = after
@@ -109,12 +105,14 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
                         point[f"{pin}:slew_{edge}"] = slew / time_unit
                     own = pin_caps[0] if directions[arc.pin] == "rise" else pin_caps[1]
                     nets = [Output("", directions[arc.pin] == "rise", bench.pin_high(arc.pin), own * cap_unit,
-                                   meta["load"] * cap_unit)]
+                                   meta["load"] * cap_unit, share_pairs(bench, shares or {}, arc.pin, header))]
                     nets += [Output(prefix, directions[pin] == "rise", bench.pin_high(pin), 0.0,
                                     meta["also_loads"][pin] * cap_unit) for pin, prefix in outputs[1:]]
+                    swing = bench.pin_high(arc.related) if edge == "r" else -bench.pin_high(arc.related)
                     energy = edge_energy(values, bench.held_volts(levels, (arc.related, *[o[0] for o in outputs])),
                                          edge, start, quiet, entered, tuple(nets), windows=meta.get("windows", 7),
-                                         floor_j=floor)
+                                         floor_j=floor, input_shares=share_pairs(bench, shares or {}, arc.related,
+                                                                                 header), input_swing=swing)
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}, load {meta['load']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
@@ -124,32 +122,50 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
 
 
 def _arc(pad: Pad, arc, loads: list[float], points: list[dict]) -> list[dict]:
-    """The arc's tables, and those of every output measured in the same transient."""
-    outputs = [(pin, index) for (pin, _), index in zip(_outputs(arc), [loads] + list(arc.also.values()))]
+    """The arc's tables, and those of every output measured in the same transient.
+
+    Each output has a load axis of its own: its points are those where every
+    other output of the transient sits at its least load. The arc's own
+    output carries the transient's energy at those points; a further output
+    carries what its load adds to the energy at the same slew.
+    """
+    least = {name: values[0] for name, values in arc.also.items()}
+    outputs = [(arc.pin, loads, lambda point: point["load"], dict(least))]
+    outputs += [(name, values, (lambda point, name=name: point["also_loads"][name]),
+                 {**least, name: None}) for name, values in arc.also.items()]
     found = []
-    for pin, index in outputs:
-        senses = {(p[f"{pin}:dir_r"], p[f"{pin}:dir_f"]) for p in points}
+    for pin, index, load_of, others in outputs:
+        own = [point for point in points
+               if all(value is None or point["also_loads"][name] == value for name, value in others.items())
+               and (pin == arc.pin or point["load"] == loads[0])]
+        senses = {(p[f"{pin}:dir_r"], p[f"{pin}:dir_f"]) for p in own}
         if senses == {("rise", "fall")}:
             sense, rising, falling = "positive_unate", "r", "f"
         elif senses == {("fall", "rise")}:
             sense, rising, falling = "negative_unate", "f", "r"
         else:
             raise MeasureError(f"{pin}: output directions {sorted(senses)} are not unate")
-        by_load = {load: own for load, own in zip(loads, index)}
-        for point in points:
-            for key in ("dir", "delay", "slew"):
-                for edge in ("r", "f"):
-                    point.setdefault(f"{key}_{edge}", point[f"{arc.pin}:{key}_{edge}"])
+        grid = {(point["slew"], load_of(point)): point for point in own}
+        missing = [(slew, load) for slew in arc.slews for load in index if (slew, load) not in grid]
+        if missing:
+            raise MeasureError(f"{pin}: no point at slew {missing[0][0]:g}, load {missing[0][1]:g}")
+
+        def table_of(key: str) -> list[list[float]]:
+            return [[grid[(slew, load)][key] for load in index] for slew in arc.slews]
+
         table = dict(related=arc.related, pin=pin, levels=arc.levels, when=pad.when(arc.levels, list(arc.levels)),
-                     sense=sense, slews=arc.slews, loads=[by_load[load] for load in loads], points=points,
-                     cell_rise=_grid(points, arc.slews, loads, f"{pin}:delay_{rising}"),
-                     rise_transition=_grid(points, arc.slews, loads, f"{pin}:slew_{rising}"),
-                     cell_fall=_grid(points, arc.slews, loads, f"{pin}:delay_{falling}"),
-                     fall_transition=_grid(points, arc.slews, loads, f"{pin}:slew_{falling}"))
+                     sense=sense, slews=arc.slews, loads=list(index), points=own,
+                     cell_rise=table_of(f"{pin}:delay_{rising}"), rise_transition=table_of(f"{pin}:slew_{rising}"),
+                     cell_fall=table_of(f"{pin}:delay_{falling}"), fall_transition=table_of(f"{pin}:slew_{falling}"))
         if pin == arc.pin:
-            table.update(rise_power=_grid(points, arc.slews, loads, f"power_{rising}"),
-                         fall_power=_grid(points, arc.slews, loads, f"power_{falling}"),
-                         load_difference=load_difference(points, rising))
+            table.update(rise_power=table_of(f"power_{rising}"), fall_power=table_of(f"power_{falling}"),
+                         load_difference=load_difference(own, rising))
+        else:
+            # what this output's load adds to the transient's energy at the same slew
+            base = {slew: grid[(slew, index[0])] for slew in arc.slews}
+            for kind, edge in (("rise_power", rising), ("fall_power", falling)):
+                table[kind] = [[grid[(slew, load)][f"power_{edge}"] - base[slew][f"power_{edge}"] for load in index]
+                               for slew in arc.slews]
         found.append(table)
     return found
 
@@ -170,40 +186,43 @@ def receiver_tables(receiver: dict) -> dict[str, Table]:
             for kind in ("rise_power", "fall_power")}
 
 
-def take_out_receiver(arc: dict, receiver: dict) -> dict:
-    """OUT to PAD energy less the receiver energy that the PAD to IN table charges for the same PAD edge.
+def take_out_receiver(arc: dict, receivers: list[dict]) -> dict:
+    """OUT to PAD energy less the receiver energy that the PAD to IN and IN_H tables charge for the same PAD edge.
 
-    The receiver table is read at the PAD transition that the point reached
+    Each receiver table is read at the PAD transition that the point reached
     and at no load, the bench's own, with OpenSTA's lookup: past the table's
     last slew the last interval's line carries on. The points that needed
     that are kept with the share read past the last slew.
     """
-    if arc["sense"] != "positive_unate" or receiver["sense"] != "positive_unate":
+    if arc["sense"] != "positive_unate" or any(receiver["sense"] != "positive_unate" for receiver in receivers):
         raise MeasureError("receiver energy is taken out of positive unate arcs only")
-    tables = receiver_tables(receiver)
-    taken = dict(arc)
     for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
         shapes = {(len(arc[name]), tuple(len(row) for row in arc[name])) for name in (kind, slews)}
         if len(shapes) != 1:
             raise MeasureError(f"{kind} and {slews} differ in shape")
-    last = max(receiver["slews"])
+    taken = dict(arc)
     extrapolated = []
     for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
-        taken[kind] = [[value - tables[kind].lookup(slew, 0.0) for value, slew in zip(row, slew_row)]
-                       for row, slew_row in zip(arc[kind], arc[slews])]
-        for row, slew_row, index_slew in zip(arc[kind], arc[slews], arc["slews"]):
-            for pad_slew, load in zip(slew_row, arc["loads"]):
-                if pad_slew > last:
-                    at = tables[kind].lookup(pad_slew, 0.0)
-                    extrapolated.append(dict(kind=kind, slew=index_slew, load=load, pad_slew=pad_slew, taken=at,
-                                             past_last=at - tables[kind].lookup(last, 0.0)))
+        rows = [list(row) for row in arc[kind]]
+        for receiver in receivers:
+            table = receiver_tables(receiver)[kind]
+            last = max(receiver["slews"])
+            for row, slew_row, index_slew in zip(rows, arc[slews], arc["slews"]):
+                for position, (pad_slew, load) in enumerate(zip(slew_row, arc["loads"])):
+                    at = table.lookup(pad_slew, 0.0)
+                    row[position] -= at
+                    if pad_slew > last:
+                        extrapolated.append(dict(kind=kind, table=receiver["pin"], slew=index_slew, load=load,
+                                                 pad_slew=pad_slew, taken=at, past_last=at - table.lookup(last, 0.0)))
+        taken[kind] = rows
     taken["receiver_taken"] = {kind: [[a - b for a, b in zip(r1, r2)] for r1, r2 in zip(arc[kind], taken[kind])]
                                for kind in ("rise_power", "fall_power")}
     taken["receiver_extrapolated"] = extrapolated
     return taken
 
 
-def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, floor: float) -> dict:
+def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, floor: float,
+                 shares: dict | None = None) -> dict:
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     points = []
     for result in results:
@@ -214,9 +233,12 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, 
                 levels[entry.pin] = after
                 entered = _entered(pad, statics, levels)
                 try:
+                    swing = bench.pin_high(entry.pin) if edge == "r" else -bench.pin_high(entry.pin)
                     energy = edge_energy(values, bench.held_volts(levels, (entry.pin,)), edge,
                                          meta[f"start_{edge}"] * 1e-9, (meta[f"end_{edge}"] - meta["tail"]) * 1e-9,
-                                         entered, windows=meta.get("windows", 7), floor_j=floor)
+                                         entered, windows=meta.get("windows", 7), floor_j=floor,
+                                         input_shares=share_pairs(bench, shares or {}, entry.pin, header),
+                                         input_swing=swing)
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
@@ -249,6 +271,29 @@ def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
     return left
 
 
+def supply_share_decks(bench: Bench) -> list:
+    """One capacitance deck for each pin whose capacitance to each supply the pad file asks for, in its state."""
+    return [deck for pin, levels in bench.pad.supply_shares.items()
+            for deck in capacitance_decks(bench, [pin], "supply shares", levels=levels)]
+
+
+def supply_shares_of(bench: Bench, results, header) -> dict[str, dict[str, float]]:
+    """Each such pin's capacitance to every supply, in the library's capacitance unit."""
+    from ampel.measure.capacitance import supply_shares
+    found = {}
+    for result in results:
+        meta = result.deck.points[0]["pins"][0]
+        farads = supply_shares(result.values[0], net(meta["pin"]).lower(), list(bench.pad.supplies), meta["swing"])
+        found[meta["pin"]] = {supply: value / header.capacitance_unit_f for supply, value in farads.items()}
+    return found
+
+
+def share_pairs(bench: Bench, shares: dict[str, dict[str, float]], pin: str, header) -> tuple:
+    """(supply voltage, farads) of a pin's capacitance to each supply that holds a voltage."""
+    return tuple((bench.supply_voltage(supply), value * header.capacitance_unit_f)
+                 for supply, value in shares.get(pin, {}).items() if bench.supply_voltage(supply))
+
+
 PARTS = ("arcs", "inputs")
 DRIVER_OFF_A = 1e-6
 
@@ -267,19 +312,18 @@ def arc_key(cell: str, arc, what: str = "arc") -> str:
     return f"ampel:{what}/{cell}/{arc.related}-{arc.pin}"
 
 
-def second_step(table: dict, point: dict, receiver: dict | None) -> dict:
+def second_step(table: dict, point: dict, receivers: list[dict]) -> dict:
     """The written energy at the least slew and greatest load against the same point run with a shorter step.
 
-    Both have the receiver's energy taken out at their own PAD transition.
+    Both have the receivers' energy taken out at their own PAD transition.
     """
-    tables = receiver_tables(receiver) if receiver else None
     rising, falling = ("r", "f") if table["sense"] == "positive_unate" else ("f", "r")
     edges = []
     for kind, edge in (("rise_power", rising), ("fall_power", falling)):
         written = table[kind][0][-1]
         second = point[f"power_{edge}"]
-        if tables:
-            second -= tables[kind].lookup(point[f"{table['pin']}:slew_{edge}"], 0.0)
+        for receiver in receivers:
+            second -= receiver_tables(receiver)[kind].lookup(point[f"{table['pin']}:slew_{edge}"], 0.0)
         error = (second - written) / abs(written) if written else float("inf")
         edges.append(dict(kind=kind, slew=table["slews"][0], load=table["loads"][-1], written=written, second=second,
                           error=error, agrees=abs(second - written) <= ENERGY_BOUND * abs(written)))
@@ -399,8 +443,10 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     # static states and pin capacitance first: the edge benches need the capacitance
     static = static_decks(bench, static_states(pad), "function and static sweep")
     caps = capacitance_decks(bench, pad.capacitance, "pin capacitance")
-    results = run_all(static + caps, pad.peak_memory_mb, build, label=f"{label} static")
-    static_results, cap_results = results[:len(static)], results[len(static):]
+    share_decks = supply_share_decks(bench)
+    results = run_all(static + caps + share_decks, pad.peak_memory_mb, build, label=f"{label} static")
+    static_results, cap_results = results[:len(static)], results[len(static):len(static) + len(caps)]
+    shares = supply_shares_of(bench, results[len(static) + len(caps):], header)
 
     # static sweep: truth table and static power of every state
     statics = {}
@@ -429,10 +475,15 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     carried = [mode for mode in pad.modes if mode.name not in {m["name"] for m in misses if m["kind"] == "mode"}]
 
     # leakage classes, partitioning the whole input space
+    gate = None
     power_pins = [pg for pg, kind in pad.supplies.items() if kind.endswith("power")]
     if pad.leakage:
         specs = [SimpleNamespace(name=e.name, when=e.when, representative=pad.representative(e)) for e in pad.leakage]
-        classes = named_classes(pad.logic_inputs, specs, statics, power_pins, bound, claimed=pad.claimed)
+        # a class whose members miss stops the run, once the edges have run too
+        try:
+            classes = named_classes(pad.logic_inputs, specs, statics, power_pins, bound, claimed=pad.claimed)
+        except MeasureError as error:
+            gate, classes = error, []
     else:
         classes = leakage_classes(pad.logic_inputs, statics, power_pins, state_key(pad, pad.base), bound)
     names = [e.name for e in pad.leakage] or [""] * len(classes)
@@ -498,10 +549,10 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         position += len(decks) + len(second)
         name = f"{arc.related} to {arc.pin} when {pad.when(arc.levels, list(arc.levels))}"
         try:
-            points = _points(pad, bench, arc, group, statics, pin_caps, header, floor)
+            points = _points(pad, bench, arc, group, statics, pin_caps, header, floor, shares)
             by_index[index] = _arc(pad, arc, loads, points)
             if again:
-                seconds[index] = _points(pad, bench, arc, again, statics, pin_caps, header, floor)[0]
+                seconds[index] = _points(pad, bench, arc, again, statics, pin_caps, header, floor, shares)[0]
         except MeasureError as error:
             misses.append(miss("arc", name, str(error), arc_key(cell, arc)))
             by_index.pop(index, None)
@@ -514,12 +565,14 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             if arc.receiver not in by_index:
                 misses.append(miss("arc", name, "its receiver arc is left out", arc_key(cell, arc)))
                 continue
-            receiver = by_index[arc.receiver][0]
-            tables = [take_out_receiver(tables[0], receiver)] + tables[1:]
-            tables[0]["receiver_key"] = arc_key(cell, pad.arcs[arc.receiver], "power")
+            receivers = [table for table in by_index[arc.receiver] if "rise_power" in table]
+            tables = [take_out_receiver(tables[0], receivers)] + tables[1:]
+            tables[0]["receiver_keys"] = [f"ampel:power/{cell}/{table['related']}-{table['pin']}"
+                                          for table in receivers]
         if index in seconds:
             tables[0]["second_step"] = second_step(tables[0], seconds[index],
-                                                   by_index[arc.receiver][0] if arc.receiver is not None else None)
+                                                   [table for table in by_index[arc.receiver] if "rise_power" in table]
+                                                   if arc.receiver is not None else [])
             failed = [entry for entry in tables[0]["second_step"]["edges"] if not entry["agrees"]]
             if failed:
                 misses.append(miss("power", name, "; ".join(
@@ -534,7 +587,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         group = results[position:position + len(decks)]
         position += len(decks)
         try:
-            inputs.append(_input_power(pad, bench, entry, group, statics, header, floor))
+            inputs.append(_input_power(pad, bench, entry, group, statics, header, floor, shares))
         except MeasureError as error:
             misses.append(miss("input_power", entry.pin, str(error), f"ampel:power/{cell}/{entry.pin}"))
 
@@ -548,6 +601,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
                   base_power_w=statics[state_key(pad, pad.base)]["power"], arcs=arcs, inputs=inputs,
                   capacitance=capacitance, misses=misses, left_out=left_out, retried=retried,
                   modes=[mode.name for mode in carried], claimed=pad.claimed, leakage_bound_w=bound,
+                  supply_shares=shares,
                   units=dict(time_s=time_unit, energy_j=energy_unit, leakage_w=header.leakage_power_unit_w,
                              capacitance_f=header.capacitance_unit_f),
                   statics=[dict(levels=v["levels"], power_w=v["power"], outputs=v["outputs"], by_pg=v["by_pg"])
@@ -555,4 +609,6 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
     path = build / "results" / corner_name / f"{cell}{tag}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(report, indent=1))
+    if gate is not None:
+        raise MeasureError(f"{gate} (results without the leakage classes in {path})")
     return report

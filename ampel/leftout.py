@@ -55,8 +55,8 @@ def drop(results: dict, patterns: list[str]) -> tuple[dict, list[str]]:
     """The results without every item that a key names, and the keys of what was dropped.
 
     An arc's key drops its timing and power, a power key its power alone.
-    Where an arc's receiver energy was taken out of another arc's power
-    (`receiver_key`), dropping the receiver's power drops that power too.
+    Where a receiver's energy was taken out of another arc's power
+    (`receiver_keys`), dropping the receiver's power drops that power too.
     Static power goes for the whole cell.
     """
     cell, corner = results["cell"], results["corner"]
@@ -81,7 +81,7 @@ def drop(results: dict, patterns: list[str]) -> tuple[dict, list[str]]:
         pair = f"{arc['related']}-{arc['pin']}"
         if "rise_power" not in arc:
             continue
-        if f"ampel:power/{cell}/{pair}" in power_gone or arc.get("receiver_key") in power_gone:
+        if f"ampel:power/{cell}/{pair}" in power_gone or power_gone & set(arc.get("receiver_keys", [])):
             del arc["rise_power"], arc["fall_power"]
             dropped.append(f"ampel:power/{cell}/{pair}")
     kept["arcs"] = arcs

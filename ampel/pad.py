@@ -96,6 +96,7 @@ class Pad:
     pulls: list[dict] = field(default_factory=list)
     charge_arc: tuple[str, str] | None = None
     window_scale: dict[str, float] = field(default_factory=dict)
+    supply_shares: dict[str, dict[str, int]] = field(default_factory=dict)
 
     def sampled(self) -> "Pad":
         """The pad with only the CI sample's arcs and input pins."""
@@ -232,7 +233,7 @@ def cut_grid(arc: Arc, slews: list[float], loads: list[float]) -> Arc:
 KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capacitance", "settle_ns", "legal",
               "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power", "mode", "driven",
               "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc",
-              "window_scale"}
+              "window_scale", "supply_shares"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
 PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog", "volts"}
@@ -573,6 +574,18 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         leakage=classes, members=members, seed=seed, drawn=members, pulls=[dict(p) for p in data.get("pull", [])],
         charge_arc=tuple(data["charge_arc"]) if "charge_arc" in data else None,
         window_scale=_window_scale(data.get("window_scale", {}), source))
+
+    # pins whose capacitance to each supply is measured, each in a state of its own
+    shares = data.get("supply_shares", {})
+    if not isinstance(shares, dict):
+        raise source.error(f"{shares!r} is not a table of pins", "supply_shares")
+    for name, levels in shares.items():
+        if name not in held:
+            raise source.error(f"{name} is not a held input or inout pin", name, "supply_shares")
+        levels = checked(levels, "supply_shares", key=name)
+        if name in levels:
+            raise source.error(f"sets {name}, the pin that it ramps", name, "supply_shares")
+        pad.supply_shares[name] = levels
 
     # representatives and named states must be legal, each inside its class
     for index, entry in enumerate(classes):

@@ -2,7 +2,7 @@
 
 import pytest
 
-from ampel.checks.between import between_points, middles, point_load, within
+from ampel.checks.between import between_points, middles, within
 
 
 def report(step):
@@ -22,15 +22,6 @@ def test_points_cover_both_axes_and_their_ends():
     assert slew_points == {(0.505, 0.1), (0.505, 10.0), (1.5, 0.1), (1.5, 10.0)}
     assert load_points == {(0.01, 0.55), (2.0, 0.55), (0.01, 5.5), (2.0, 5.5)}
     assert len(points) == 8
-
-
-def test_also_output_takes_its_own_index_at_the_same_position():
-    report("a second output's load: its own index at the grid position, or the middle of its own interval")
-    indices = {"IN_H": [0.01, 0.03, 0.09]}
-    loads = [0.01, 0.02, 0.05]
-    assert point_load(indices, "IN_H", loads, 0.05) == 0.09
-    assert point_load(indices, "IN_H", loads, 0.035) == pytest.approx(0.06)
-    assert point_load(indices, "IN_H", loads, 0.015) == pytest.approx(0.02)
 
 
 @pytest.mark.parametrize("found, stated, passes", [(1.049, 1.0, True), (1.0, 1.049, True), (1.051, 1.0, False),

@@ -150,7 +150,10 @@ def test_also_output_has_its_own_load_and_prefix(bench):
     assert "Vload_IN_H IN_H load_IN_H 0" in lines and "Cload_IN_H load_IN_H 0 1e-15" in lines
     assert "Vload IN load_IN 0" in lines
     altered = [float(line.split("=")[1]) for line in lines if line.startswith("alter Cload_IN_H =")]
-    assert altered == [pytest.approx(value * PICOFARAD, rel=1e-9, abs=0.0) for value in (0.03, 0.04)]
+    assert altered == [pytest.approx(value * PICOFARAD, rel=1e-9, abs=0.0) for value in (0.03, 0.03, 0.04)]
+    report("IN takes its loads with IN_H at its least, then IN_H its own with IN at its least")
+    assert [(point["load"], point["also_loads"]) for point in deck.points] == [
+        (0.01, {"IN_H": 0.03}), (0.02, {"IN_H": 0.03}), (0.01, {"IN_H": 0.04})]
     for names in deck.expected:
         for edge in ("r", "f"):
             prefixed = {f"in_h_vstart_{edge}", f"in_h_tv_{edge}", f"in_h_q0_load_{edge}", f"in_h_v6_end_{edge}"}

@@ -25,20 +25,21 @@ def table(value):
     return [[value, value], [value, value]]
 
 
-def arc(related, pin, power=True, receiver_key=None):
+def arc(related, pin, power=True, receiver_keys=()):
     entry = dict(related=related, pin=pin, when="!OE_N", sense="positive_unate", slews=[0.01, 1.0],
                  loads=[0.1, 1.0], cell_rise=table(1.0), rise_transition=table(0.5), cell_fall=table(1.1),
                  fall_transition=table(0.6))
     if power:
         entry.update(rise_power=table(2.0), fall_power=table(3.0))
-    if receiver_key:
-        entry["receiver_key"] = receiver_key
+    if receiver_keys:
+        entry["receiver_keys"] = list(receiver_keys)
     return entry
 
 
 def results():
-    return dict(cell=CELL, corner=CORNER, arcs=[arc("OUT", "PAD", receiver_key=f"ampel:power/{CELL}/PAD-IN"),
-                                                arc("PAD", "IN"), arc("PAD", "IN_H", power=False)],
+    return dict(cell=CELL, corner=CORNER, arcs=[arc("OUT", "PAD", receiver_keys=(f"ampel:power/{CELL}/PAD-IN",
+                                                                             f"ampel:power/{CELL}/PAD-IN_H")),
+                                                arc("PAD", "IN"), arc("PAD", "IN_H")],
                 inputs=[dict(pin="OE_N", when="", slews=[0.01, 1.0], rise_power=[1.0, 2.0], fall_power=[1.0, 2.0])],
                 leakage=[dict(when="PAD", shares={"VDDIO": 1e-9}, power_w=1e-9, least_w=1e-9, greatest_w=1e-9,
                               spread=0.0, members=["PAD"]),
@@ -52,7 +53,7 @@ def test_arc_key_drops_timing_and_power():
     report("an arc key drops the arc with its power")
     kept, dropped = drop(results(), [f"ampel:arc/{CELL}/PAD-IN_H"])
     assert [(a["related"], a["pin"]) for a in kept["arcs"]] == [("OUT", "PAD"), ("PAD", "IN")]
-    assert dropped == [f"ampel:arc/{CELL}/PAD-IN_H"]
+    assert dropped == [f"ampel:arc/{CELL}/PAD-IN_H", f"ampel:power/{CELL}/OUT-PAD"]
 
 
 def test_power_key_keeps_timing():
@@ -64,7 +65,8 @@ def test_power_key_keeps_timing():
     assert dropped == [f"ampel:power/{CELL}/OUT-PAD"]
 
 
-@pytest.mark.parametrize("key", [f"ampel:power/{CELL}/PAD-IN", f"ampel:arc/{CELL}/PAD-IN"])
+@pytest.mark.parametrize("key", [f"ampel:power/{CELL}/PAD-IN", f"ampel:arc/{CELL}/PAD-IN",
+                                 f"ampel:power/{CELL}/PAD-IN_H"])
 def test_receiver_power_goes_with_the_driver_power(key):
     report(f"{key} also drops OUT to PAD's power, which has the receiver taken out")
     kept, dropped = drop(results(), [key])

@@ -285,3 +285,14 @@ def test_bus_bit_pin_reaches_opensta(tmp_path):
     runs = {f"DM[2]={level}": {"OE_N": 0, "DM[2]": level, "OUT": 0} for level in (0, 1)}
     found = run_sta(path, "P", ["OE_N", "DM[2]", "OUT"], runs, tmp_path / "sta")
     assert found == pytest.approx({"DM[2]=0": 50e-9, "DM[2]=1": 100e-9}, rel=1e-6)
+
+
+@pytest.mark.parametrize("error, passes", [(0.116e-9, False), (0.012e-9, True)])
+def test_duty_weighted_resolution(error, passes):
+    report(f"a 2.29 mW class over 1/32 of the space: OpenSTA {error * 1e12:g} pW off the duty-weighted mean")
+    from ampel.checks.sta_leakage import FLOAT_SHARE, within
+    values = [2.29e-3] + [9e-9] * 31
+    mean = sum(values) / len(values)
+    magnitude = sum(abs(value) for value in values) / len(values)
+    assert within(mean + error, mean, 1e-12, magnitude) is passes
+    assert FLOAT_SHARE * magnitude < 0.02e-9 < FLOAT_SHARE * max(values)

@@ -251,7 +251,10 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     state = pad.full_levels(levels)
     also = dict(also or {})
 
-    # stretch the segment at a corner where the pad file asks for it
+    # Stretch the segment at a corner where the pad file asks for it, and keep the
+    # largest internal step that of the pad file's segment: a 1.5 times longer
+    # step moved an xres4v2 energy at ss by 1.3 %.
+    largest = window_ns / 200.0 / step_divisor
     window_ns = window_ns * pad.window_scale.get(bench.corner.name, 1.0)
     outputs = ([output] if output else []) + list(also)
     for pin in outputs + [related]:
@@ -273,9 +276,13 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     rise_cap, fall_cap = output_capacitance
     split = output is not None and rise_cap != fall_cap
     template = (data_folder("decks") / "edge.sp").read_text()
+    # Each output takes its own loads with every other output at its least, so
+    # that no table depends on another output's load.
     if points is None:
-        points = [(slew, load, {name: values[position] for name, values in also.items()})
-                  for slew in slews for position, load in enumerate(loads or [0.0])]
+        least = {name: values[0] for name, values in also.items()}
+        points = [(slew, load, dict(least)) for slew in slews for load in (loads or [0.0])]
+        points += [(slew, (loads or [0.0])[0], {**least, name: value}) for slew in slews
+                   for name, values in also.items() for value in values[1:]]
     decks = []
     for group in chunks(points):
         lines, expected, meta = [], [], []
@@ -297,7 +304,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                     lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ns(lead)} {low:g} "
                                  f"{_ns(lead + ramp)} {high:g} ]")
                     lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
-                    lines += _transient(step, tstop, window_ns / 200.0 / step_divisor, suffix=f"_{edge}")
+                    lines += _transient(step, tstop, largest, suffix=f"_{edge}")
                     lines.append(f"let points_{edge} = length(time)")
                     lines += _energy_vectors(bench, related, sources, state)
                     body = _edge_measures(edge, lead, lead + window_ns, tail, related, outputs, vin, vout, sources,
@@ -311,7 +318,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                 meta.append(dict(slew=slew, load=load, start_r=lead, start_f=lead, end_r=lead + window_ns,
                                  end_f=lead + window_ns, tail=tail, tstop_ns=lead + window_ns, split=True,
                                  cap_r=caps["r"], cap_f=caps["f"], windows=windows,
-                                 largest_ns=window_ns / 200.0 / step_divisor, also_loads=also_loads))
+                                 largest_ns=largest, also_loads=also_loads))
                 continue
             names, optional = ["points", "retries", "tlast"], []
             rise0, fall0 = lead, lead + window_ns
@@ -320,7 +327,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                          f"{_ns(fall0)} {vin:g} {_ns(fall0 + ramp)} 0 ]")
             if output:
                 lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
-            lines += _transient(step, tstop, window_ns / 200.0 / step_divisor)
+            lines += _transient(step, tstop, largest)
             lines.append("let points = length(time)")
             lines += _energy_vectors(bench, related, sources, state)
             for edge, start in (("r", rise0), ("f", fall0)):
@@ -334,7 +341,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             expected.append(names)
             meta.append(dict(slew=slew, load=load, start_r=lead, start_f=lead + window_ns, end_r=lead + window_ns,
                              end_f=lead + 2 * window_ns, tail=tail, tstop_ns=lead + 2 * window_ns, windows=windows,
-                             largest_ns=window_ns / 200.0 / step_divisor, also_loads=also_loads,
+                             largest_ns=largest, also_loads=also_loads,
                              **({"cap_r": caps["r"], "cap_f": caps["f"]} if output else {})))
         loads_lines = []
         if output:
@@ -476,6 +483,15 @@ def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2
             measures += [f"meas tran q_rise_{key} integ i(V{net(pin)}) from={_ns(rise)} to={_ns(rise + ramp + settle)}",
                          f"meas tran q_fall_{key} integ i(V{net(pin)}) from={_ns(fall)} to={_ns(fall + ramp + settle)}"]
             names += [f"q_rise_{key}", f"q_fall_{key}"]
+
+            # each supply's charge over the same windows, for the pin's capacitance to that supply
+            for supply in pad.supplies:
+                name = net(supply).lower()
+                measures += [f"meas tran qs_rise_{key}_{name} integ i(V{net(supply)}) from={_ns(rise)} "
+                             f"to={_ns(rise + ramp + settle)}",
+                             f"meas tran qs_fall_{key}_{name} integ i(V{net(supply)}) from={_ns(fall)} "
+                             f"to={_ns(fall + ramp + settle)}"]
+                names += [f"qs_rise_{key}_{name}", f"qs_fall_{key}_{name}"]
             meta.append(dict(pin=pin, swing=abs(second - first)))
         lines = ["echo \"ampel point 0\"",
                  f"tran {_ns(ramp / 50)} {_ns(tstop)} 0 {_ns(ramp / 20)}",
@@ -485,6 +501,8 @@ def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2
                                held="\n".join(f"V{net(p)} {net(p)} 0 {bench.pin_volts(p, state):g}"
                                               for p in held),
                                ramp="\n".join(ramps), instance=bench.instance_text(),
-                               saved=" ".join(f"i(V{net(pin)})" for pin in group), points="\n".join(lines))
+                               saved=" ".join([f"i(V{net(pin)})" for pin in group]
+                                              + [f"i(V{net(supply)})" for supply in pad.supplies]),
+                               points="\n".join(lines))
         decks.append(Deck("capacitance", deck_title, text, [bench.netlist], [dict(pins=meta)], [names]))
     return decks

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
 from ampel.bench.runner import DeckError, run_all
-from ampel.characterise import _points, netlist_path
+from ampel.characterise import _points, netlist_path, supply_share_decks, supply_shares_of
 from ampel.checks import CheckError, as_characterised, report
 from ampel.checks.raw import raw_static_powers
 from ampel.kit.corners import corner as corner_named
@@ -86,6 +86,11 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
     time_unit_ps = header.time_unit_s / 1e-12
     floor = limits()["bounds"]["energy_window_j"]
     statics = {key: dict(power=power) for key, power in raw_static_powers(pad, corner_name, kit, build).items()}
+    try:
+        shares = supply_shares_of(bench, run_all(supply_share_decks(bench), pad.peak_memory_mb, build,
+                                                 label="check between"), header)
+    except DeckError as error:
+        raise CheckError(str(error)) from None
     lines = []
 
     chosen = [arc for arc in pad.arcs if pairs is None or f"{arc.related}-{arc.pin}" in pairs]
@@ -97,79 +102,85 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
             lines.append(f"not run: {arc.related} to {arc.pin}: the library has no such arc")
             continue
         slews = [float(v) for v in own["cell_rise"].index_1]
-        loads = [float(v) for v in own["cell_rise"].index_2]
         pin_group = access.pin(cell_group, arc.pin, library)
         rise_cap = float(pin_group.attribute("rise_capacitance") or 0.0)
         fall_cap = float(pin_group.attribute("fall_capacitance") or 0.0)
+        tables = {name: own if name == arc.pin else arc_tables(cell_group, library, arc, name)
+                  for name in [arc.pin, *arc.also]}
+        indices = {name: [float(v) for v in found["cell_rise"].index_2] for name, found in tables.items()}
 
-        # the also outputs' loads sit at the same grid positions as the arc's own
-        indices = {name: [float(v) for v in arc_tables(cell_group, library, arc, name)["cell_rise"].index_2]
-                   for name in arc.also}
-        targets = between_points(slews, loads)
-        points = [(slew, load, {name: point_load(indices, name, loads, load) for name in indices})
-                  for slew, load, _ in targets]
+        # each output's points with every other output at its least load, as the tables were made
+        least = {name: indices[name][0] for name in arc.also}
+        targets = []
+        for name, index in indices.items():
+            for slew, load, where in between_points(slews, index):
+                at = (slew, load, dict(least)) if name == arc.pin else \
+                    (slew, indices[arc.pin][0], {**least, name: load})
+                targets.append((name, slew, load, where, at))
+        bases = [(slew, indices[arc.pin][0], dict(least)) for slew in sorted({t[1] for t in targets if t[0] != arc.pin})]
+        runs = list({(s, l, tuple(sorted(a.items()))): (s, l, a) for s, l, a in [t[4] for t in targets] + bases}
+                    .values())
         title = f"check between, {arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
         decks = edge_decks(bench, arc.related, arc.pin, arc.levels, [], [], arc.window_ns, title, also=arc.also,
-                           output_capacitance=(rise_cap, fall_cap), windows=arc.windows, points=points)
+                           output_capacitance=(rise_cap, fall_cap), windows=arc.windows, points=runs)
         try:
             results = run_all(decks, pad.peak_memory_mb, build, label="check between")
         except DeckError as error:
             raise CheckError(str(error)) from None
-        simulated = _points(pad, bench, arc, results, statics, (rise_cap, fall_cap), header, floor)
+        simulated = {(p["slew"], p["load"], tuple(sorted(p["also_loads"].items()))): p
+                     for p in _points(pad, bench, arc, results, statics, (rise_cap, fall_cap), header, floor, shares)}
 
-        # the receiver's energy comes out of the driver's as the library's own lookup gives it
-        receiver = None
+        def point_at(at):
+            return simulated[(at[0], at[1], tuple(sorted(at[2].items())))]
+
+        # the receivers' energy comes out of the driver's as the library's own lookup gives it
+        receivers = []
         if arc.receiver is not None:
             source_arc = pad.arcs[arc.receiver]
-            tables = arc_tables(cell_group, library, source_arc, source_arc.pin)
-            if tables is None or "rise_power" not in tables:
-                raise CheckError(f"{arc.related} to {arc.pin} takes out a receiver energy that the library lacks")
-            receiver = {kind: tables[kind] for kind in ("rise_power", "fall_power")}
+            for name in [source_arc.pin, *source_arc.also]:
+                found = arc_tables(cell_group, library, source_arc, name)
+                if found is None or "rise_power" not in found:
+                    raise CheckError(f"{arc.related} to {arc.pin} takes out a receiver energy of {name} that the "
+                                     f"library lacks")
+                receivers.append({kind: found[kind] for kind in ("rise_power", "fall_power")})
 
-        for name in [arc.pin, *arc.also]:
-            tables = own if name == arc.pin else arc_tables(cell_group, library, arc, name)
-            sense_rise = simulated[0][f"{name}:dir_r"] == "rise"
+        for name in tables:
+            mine = [target for target in targets if target[0] == name]
+            sense_rise = point_at(mine[0][4])[f"{name}:dir_r"] == "rise"
             edges = {"cell_rise": "r" if sense_rise else "f", "rise_transition": "r" if sense_rise else "f",
-                     "cell_fall": "f" if sense_rise else "r", "fall_transition": "f" if sense_rise else "r"}
-            kinds = list(KINDS) + (["rise_power", "fall_power"] if name == arc.pin and "rise_power" in tables else [])
+                     "cell_fall": "f" if sense_rise else "r", "fall_transition": "f" if sense_rise else "r",
+                     "rise_power": "r" if sense_rise else "f", "fall_power": "f" if sense_rise else "r"}
+            kinds = list(KINDS) + (["rise_power", "fall_power"] if "rise_power" in tables[name] else [])
             for kind in kinds:
                 worst, failed = None, []
-                for (slew, load, where), point in zip(targets, simulated):
-                    index_load = load if name == arc.pin else point_load(indices, name, loads, load)
-                    stated = tables[kind].lookup(slew, index_load)
-                    if kind in KINDS:
-                        found = point[f"{name}:{KINDS[kind]}_{edges[kind]}"]
-                        judged = "time"
-                    else:
-                        edge = edges["cell_rise" if kind == "rise_power" else "cell_fall"]
+                judged = "energy" if kind.endswith("power") else "time"
+                for _, slew, load, where, at in mine:
+                    point, edge = point_at(at), edges[kind]
+                    stated = tables[name][kind].lookup(slew, load)
+                    if judged == "time":
+                        found = point[f"{name}:{KINDS[kind]}_{edge}"]
+                    elif name == arc.pin:
                         found = point[f"power_{edge}"]
-                        if receiver:
+                        for receiver in receivers:
                             found -= receiver[kind].lookup(point[f"{name}:slew_{edge}"], 0.0)
-                        judged = "energy"
+                    else:
+                        base = point_at((slew, indices[arc.pin][0], dict(least)))
+                        found = point[f"power_{edge}"] - base[f"power_{edge}"]
                     error = (found - stated) / abs(stated) if stated else float("inf")
                     if worst is None or abs(error) > abs(worst[0]):
-                        worst = (error, slew, index_load, found, stated)
+                        worst = (error, slew, load, found, stated)
                     if not within(found, stated, judged, time_unit_ps):
-                        failed.append(f"{where} at slew {slew:g}, load {index_load:g}: table {stated:.5g}, "
+                        failed.append(f"{where} at slew {slew:g}, load {load:g}: table {stated:.5g}, "
                                       f"ngspice {found:.5g} ({error:+.2%})")
-                error, slew, index_load, found, stated = worst
+                error, slew, load, found, stated = worst
                 bound = "5 %" if judged == "energy" else f"5 % or {TIME_FLOOR_PS:g} ps"
-                lines.append(f"{'FAIL' if failed else 'pass'} {arc.related} to {name} {kind}: {len(targets)} points "
-                             f"between the grid's, worst {error:+.2%} at slew {slew:g}, load {index_load:g} (table "
+                lines.append(f"{'FAIL' if failed else 'pass'} {arc.related} to {name} {kind}: {len(mine)} points "
+                             f"between the grid's, worst {error:+.2%} at slew {slew:g}, load {load:g} (table "
                              f"{stated:.5g}, ngspice {found:.5g}; bound {bound})")
                 lines += [f"FAIL   {line}" for line in failed]
     if not lines:
         raise CheckError(f"no arc of {cell} to check")
     return lines
-
-
-def point_load(indices: dict, name: str, loads: list[float], load: float) -> float:
-    """The load index of an also output at the arc output's load, on the grid or at an interval's middle."""
-    index = indices[name]
-    if load in loads:
-        return index[loads.index(load)]
-    position = min(range(len(loads) - 1), key=lambda j: abs((loads[j] + loads[j + 1]) / 2 - load))
-    return (index[position] + index[position + 1]) / 2
 
 
 def main(args) -> int:

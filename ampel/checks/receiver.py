@@ -5,6 +5,8 @@ from __future__ import annotations
 from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
+from ampel.characterise import share_pairs, supply_share_decks, supply_shares_of
+from ampel.checks.raw import raw_static_ports
 from ampel.bench.runner import DeckError, run_all
 from ampel.checks import CheckError, report
 from ampel.kit.corners import corner as corner_named
@@ -16,11 +18,15 @@ from ampel.liberty.tree import unquote
 from ampel.measure import MeasureError
 from ampel.measure.energy import Output, edge_energy
 from ampel.measure.timing import delay_and_slew
-from ampel.pad import load_pad
+from ampel.pad import load_pad, net
 from ampel.pending import rows
 
 RELATIVE = 0.05
 BUFFER_PIN = "INP_DIS"
+
+# a share read back from a supply that only PAD's capacitance moves, within 10 %:
+# a factor of 2 or a swapped sign fails
+SHARE_RELATIVE = 0.10
 
 
 def receiver_groups(cell, related: str) -> list[str]:
@@ -46,11 +52,12 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
     templates = access.templates(library)
     lines = []
 
-    # receiver energy on exactly one table per edge of its input
+    # receiver energy on the outputs of its own transient, once each
     carriers = receiver_groups(cell, receiver.related)
-    ok = carriers == [receiver.pin]
+    expected = [receiver.pin, *receiver.also]
+    ok = sorted(carriers) == sorted(expected)
     lines.append(f"{'pass' if ok else 'FAIL'} internal_power related to {receiver.related} is written on "
-                 f"{', '.join(carriers) or 'no pin'} ({receiver.pin} alone expected)")
+                 f"{', '.join(carriers) or 'no pin'} ({', '.join(expected)} expected, one group each)")
 
     # written energy of the arc, the receiver taken out
     when = pad.when(arc.levels, list(arc.levels))
@@ -80,15 +87,28 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
     meta = decks[0].points[0]
     unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     state = pad.full_levels(levels)
+
+    # the entered states' static power and PAD's capacitance to each supply, as the library's run had them
+    ports = raw_static_ports(pad, corner_name, kit, build)
+    statics = {key: sum(shares.values()) for key, shares in ports.items()}
+    try:
+        shares = supply_shares_of(bench, run_all(supply_share_decks(bench), pad.peak_memory_mb, build,
+                                                 label="check receiver"), header)
+    except DeckError as error:
+        raise CheckError(str(error)) from None
     for edge, kind in (("r", "rise_power"), ("f", "fall_power")):
-        volts = bench.held_volts({**state, arc.related: int(edge == "r")}, (arc.related, arc.pin))
+        entered = pad.settled({**state, arc.related: int(edge == "r")})
+        volts = bench.held_volts(entered, (arc.related, arc.pin))
+        static = statics.get(tuple(entered[name] for name in pad.logic_inputs))
+        if static is None:
+            raise CheckError(f"edge {edge}: the entered state {pad.when(entered)} is not in the static sweep")
         try:
             direction, _, _ = delay_and_slew(values, edge, header.slew_derate, bench.pin_high(arc.pin))
             own = rise_cap if direction == "rise" else fall_cap
             output = Output("", direction == "rise", bench.pin_high(arc.pin), own * header.capacitance_unit_f,
-                            load * header.capacitance_unit_f)
+                            load * header.capacitance_unit_f, share_pairs(bench, shares, arc.pin, header))
             energy = edge_energy(values, volts, edge, meta[f"start_{edge}"] * 1e-9,
-                                 (meta[f"end_{edge}"] - meta["tail"]) * 1e-9, values[f"ptail_{edge}"], (output,),
+                                 (meta[f"end_{edge}"] - meta["tail"]) * 1e-9, static, (output,),
                                  windows=arc.windows)
         except (MeasureError, KeyError, TypeError) as error:
             raise CheckError(f"edge {edge}: {error}") from None
@@ -99,6 +119,23 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
         lines.append(f"{'pass' if ok else 'FAIL'} {kind} at slew {slew:g}, load {load:g}: written with the receiver "
                      f"taken out {stated:.5g}, simulated with {BUFFER_PIN} high {simulated:.5g} ({error:+.2%}, bound "
                      f"{RELATIVE:.0%})")
+
+        # PAD's share of a supply that neither the driver nor its input draws on, against that supply's charge
+        swing = values[f"v{energy.window_index}_end_{edge}"] - values[f"vstart_{edge}"]
+        for supply, farads in sorted(shares.get(arc.pin, {}).items()):
+            if supply in (pad.pins[arc.pin]["power"], pad.pins[arc.related]["power"]) or not farads \
+                    or not bench.supply_voltage(supply):
+                continue
+            expected = -farads * header.capacitance_unit_f * swing
+            held_current = ports[tuple(entered[name] for name in pad.logic_inputs)].get(supply, 0.0) / \
+                bench.supply_voltage(supply)
+            found = -values[f"q{energy.window_index}_{net(supply).lower()}_{edge}"] - held_current * energy.window
+            error = (found - expected) / abs(expected)
+            ok = abs(error) <= SHARE_RELATIVE
+            lines.append(f"{'pass' if ok else 'FAIL'} {arc.pin}'s share of {supply} on the driven "
+                         f"{'rise' if edge == 'r' else 'fall'}: {supply} delivered {found * 1e12:.4g} pC, "
+                         f"-C dV = {expected * 1e12:.4g} pC with C = {farads:.4g} pF ({error:+.1%}, bound "
+                         f"{SHARE_RELATIVE:.0%})")
     return lines
 
 

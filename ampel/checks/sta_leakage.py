@@ -21,9 +21,10 @@ STA_RUNS = 512
 
 # OpenSTA 3.1.0 keeps Liberty values as 32-bit floats: a written 2291466.12345 nW
 # reads back as 2.291465876624e-03 W, rounded once as read and once in its unit.
-# Its figure therefore resolves a state to about two float spacings of the
-# largest value it sums, 0.55 nW at 2.29 mW, past the class bound; that
-# resolution is added to the bound, and each line names it.
+# Its figure therefore resolves a state to about two float spacings of its
+# value, 0.55 nW at 2.29 mW, past the class bound, and a run at duty 0.5 to two
+# spacings of the duty-weighted mean magnitude; that resolution is added to the
+# bound, and each line names it.
 FLOAT_SHARE = 2.0 ** -22
 INSTANCE = "dut"
 MARK = "ampel-run"
@@ -215,9 +216,9 @@ def run_sta(library: Path, cell: str, inputs: list[str], runs: dict[str, dict[st
     return parse_report(run_tcl(script, folder, sta), list(runs))
 
 
-def within(found: float, reference: float, bound_w: float, largest: float | None = None) -> bool:
-    """Within the class bound plus OpenSTA's resolution at the largest value it sums (the reference by default)."""
-    return abs(found - reference) <= bound_w + FLOAT_SHARE * abs(reference if largest is None else largest)
+def within(found: float, reference: float, bound_w: float, magnitude: float | None = None) -> bool:
+    """Within the class bound plus OpenSTA's resolution at the magnitude it sums (the reference by default)."""
+    return abs(found - reference) <= bound_w + FLOAT_SHARE * abs(reference if magnitude is None else magnitude)
 
 
 def _bits(key: tuple) -> str:
@@ -331,8 +332,9 @@ def compare(library: Path, cell: str, inputs: list[str], simulated: dict[tuple, 
         unsimulated = int((inside & legal & ~taken).sum())
         expected = float(expected_space[inside].mean())
         found = figures[name]
-        largest = float(numpy.abs(expected_space[inside]).max())
-        ok = within(found, expected, bound_w, largest)
+        # OpenSTA's rounding weighs each combination by its duty, as the average does
+        weighted = float(numpy.abs(expected_space[inside]).mean())
+        ok = within(found, expected, bound_w, weighted)
         rest = f" and {unsimulated} legal combinations not simulated" if unsimulated else ""
         lines.append(f"{'pass' if ok else 'FAIL'} {name}: OpenSTA {found:.9g} W, expected {expected:.9g} W "
                      f"({found - expected:+.3g} W; {counted - illegal - unsimulated} simulated states, "

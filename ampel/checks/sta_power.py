@@ -167,6 +167,9 @@ def sta_settings(library: Path, verilog: Path, inputs: list[str], outputs: list[
             activities += [pin, f"{density:.9g}", "0.5"]
         else:
             activities += [pin, "0", str(levels[pin])]
+    # The board's PAD is set on the instance pin. Where the pad drives PAD,
+    # OpenSTA gives it OUT's activity through PAD's function, and IN and IN_H
+    # follow, which the check must see for itself.
     if case.toggled == pad:
         activities += [pad, f"{density:.9g}", "0.5"]
     return "\n".join([f"set library {tcl_word(library)}", f"set verilog {tcl_word(verilog)}",
