@@ -2,9 +2,11 @@
 
 from __future__ import annotations
 
+import re
 from difflib import get_close_matches
 
 from ampel.liberty.tree import Group, unquote
+from ampel.logic import TOKEN, evaluate
 
 
 def _names(text: str) -> frozenset[str]:
@@ -217,3 +219,124 @@ def known_attributes(kind: str, library: Group | None = None) -> frozenset[str] 
 
 def nearest(name: str, known) -> list[str]:
     return get_close_matches(name, sorted(known), n=3, cutoff=0.6)
+
+
+# value types
+NUMBER = "a number"
+NON_NEGATIVE = "a non-negative number"
+PERCENT = "a percentage from 0 to 100"
+FRACTION = "a number from 0 to 1"
+WHOLE = "a whole number"
+BOOLEAN = "true or false"
+TEXT = "a string"
+EXPRESSION = "a Boolean expression of pin names"
+
+NUMBER_TEXT = re.compile(r"^[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?$")
+WORD = re.compile(r"^[A-Za-z0-9_.\-+\[\]$/]+$")
+
+TYPES: dict[str, object] = {
+    **dict.fromkeys(_names("""
+        area capacitance rise_capacitance fall_capacitance max_capacitance min_capacitance
+        max_transition min_transition max_fanout min_fanout fanout_load pin_cap wire_cap wire_res
+        default_max_capacitance default_max_transition default_max_fanout default_fanout_load
+        default_input_pin_cap default_output_pin_cap default_inout_pin_cap default_max_utilization
+        default_wire_load_area default_wire_load_capacitance default_wire_load_resistance
+        min_period min_pulse_width_high min_pulse_width_low max_input_noise_width min_input_noise_width
+        pulling_resistance default_output_pin_fall_res default_output_pin_rise_res
+        default_inout_pin_fall_res default_inout_pin_rise_res
+    """), NON_NEGATIVE),
+    **dict.fromkeys(_names("""
+        cell_leakage_power default_cell_leakage_power value nom_process nom_temperature nom_voltage
+        process temperature voltage drive_current pulling_current
+        default_intrinsic_fall default_intrinsic_rise default_slope_fall default_slope_rise
+        default_rise_delay_intercept default_fall_delay_intercept default_rise_pin_resistance
+        default_fall_pin_resistance intrinsic_rise intrinsic_fall slope_rise slope_fall
+        rise_resistance fall_resistance em_temp_degradation_factor
+    """) | K_FACTORS, NUMBER),
+    **dict.fromkeys(_names("""
+        input_threshold_pct_rise input_threshold_pct_fall output_threshold_pct_rise output_threshold_pct_fall
+        slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+        slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+    """), PERCENT),
+    "slew_derate_from_library": FRACTION,
+    **dict.fromkeys(_names("bit_width bit_from bit_to ocv_arc_depth"), WHOLE),
+    **dict.fromkeys(_names("""
+        always_on clock dont_fault dont_touch dont_use downto has_builtin_pad hysteresis interface_timing
+        inverted_output is_analog is_clock_cell is_clock_gating_cell is_decap_cell is_filler_cell
+        is_isolation_cell is_isolated is_level_shifter is_macro_cell is_memory_cell is_pad is_pll_feedback_pin
+        is_pll_output_pin is_pll_reference_pin is_soi is_tap_cell is_unbuffered is_unconnected map_only
+        pad_cell power_gating_cell primary_output test_output_only use_for_size_only
+        clock_gate_clock_pin clock_gate_enable_pin clock_gate_obs_pin clock_gate_out_pin clock_gate_test_pin
+        level_shifter_data_pin level_shifter_enable_pin isolation_cell_data_pin isolation_cell_enable_pin
+        alive_during_power_up alive_during_partial_power_down permit_power_down
+    """), BOOLEAN),
+    **dict.fromkeys(_names("function three_state x_function when when_start when_end state_function"),
+                    EXPRESSION),
+    **dict.fromkeys(_names("""
+        comment date revision related_pin related_power_pin related_ground_pin related_pg_pin related_bias_pin
+        voltage_name bus_type bus_naming_style time_unit voltage_unit current_unit leakage_power_unit
+        pulling_resistance_unit default_operating_conditions sdf_cond variable_1 variable_2 variable_3
+        variable_4 input_voltage output_voltage
+    """), TEXT),
+    "direction": frozenset({"input", "output", "inout", "internal"}),
+    "timing_sense": frozenset({"positive_unate", "negative_unate", "non_unate"}),
+    "timing_type": frozenset("""
+        combinational combinational_rise combinational_fall three_state_enable three_state_disable
+        three_state_enable_rise three_state_enable_fall three_state_disable_rise three_state_disable_fall
+        rising_edge falling_edge preset clear hold_rising hold_falling setup_rising setup_falling
+        recovery_rising recovery_falling skew_rising skew_falling removal_rising removal_falling
+        min_pulse_width minimum_period max_clock_tree_path min_clock_tree_path non_seq_setup_rising
+        non_seq_setup_falling non_seq_hold_rising non_seq_hold_falling nochange_high_high nochange_high_low
+        nochange_low_high nochange_low_low
+    """.split()),
+    "pg_type": frozenset("""
+        primary_power primary_ground backup_power backup_ground internal_power internal_ground pwell nwell
+        deeppwell deepnwell
+    """.split()),
+    "delay_model": frozenset({"table_lookup", "generic_cmos", "piecewise_cmos", "dcm", "polynomial"}),
+    "tree_type": frozenset({"best_case_tree", "balanced_tree", "worst_case_tree"}),
+    "base_type": frozenset({"array"}),
+    "data_type": frozenset({"bit"}),
+}
+
+
+def value_type(name: str):
+    """The type Liberty gives an attribute's value, or None where the table holds none."""
+    return TYPES.get(name)
+
+
+def type_fault(name: str, value: str) -> str | None:
+    """Why the value does not fit the attribute's type, or None when it fits or the type is not held."""
+    kind = TYPES.get(name)
+    text = value.strip()
+    quoted_text = len(text) >= 2 and text[0] == text[-1] == '"'
+    plain = unquote(text).strip()
+    if kind is None:
+        return None
+    if isinstance(kind, frozenset):
+        if plain in kind:
+            return None
+        return f"one of {', '.join(sorted(kind))}" if len(kind) <= 12 else "a Liberty timing type"
+    if kind == TEXT:
+        return None if quoted_text and '"' not in text[1:-1] or WORD.match(text) else f"{TEXT} (quote it)"
+    if kind == EXPRESSION:
+        if not quoted_text:
+            return f"{kind} in quotes"
+        try:
+            evaluate(plain, {token: 0 for token, _ in TOKEN.findall(plain) if token})
+        except ValueError:
+            return kind
+        return None
+    if kind == BOOLEAN:
+        # The kit writes always_on : FALSE, which OpenSTA reads.
+        return None if plain.lower() in ("true", "false") else kind
+    if not NUMBER_TEXT.match(plain):
+        return kind
+    number = float(plain)
+    if kind == WHOLE and not re.fullmatch(r"[+-]?\d+", plain):
+        return kind
+    if kind in (NON_NEGATIVE, PERCENT, FRACTION) and number < 0:
+        return kind
+    if kind == PERCENT and number > 100 or kind == FRACTION and number > 1:
+        return kind
+    return None

@@ -9,9 +9,9 @@ from collections import Counter
 from contextlib import contextmanager
 from pathlib import Path
 
-from ampel.liberty.attributes import known_attributes, nearest
+from ampel.liberty.attributes import known_attributes, nearest, type_fault
 from ampel.liberty.tree import Attribute, Complex, Group, difference, number, quoted, unquote
-from ampel.liberty.writer import format_group, write_library
+from ampel.liberty.writer import format_group
 
 GROUP_STEP = re.compile(r"^([A-Za-z_][A-Za-z0-9_.]*)\s*(?:\((.*)\))?$")
 ATTRIBUTE_STEP = re.compile(r"^[A-Za-z_][A-Za-z0-9_.]*$")
@@ -371,7 +371,10 @@ def scale(library: Group, kind: str, factor: float) -> Group:
     """
     _expect_library(library)
     if not math.isfinite(factor):
-        raise EditError(f"scale factor {factor} is not a finite number")
+        raise EditError(f"scale factor {factor} for {kind} is not a finite number")
+    # a factor of zero or less would turn delays, capacitances and energies into nonsense
+    if factor <= 0:
+        raise EditError(f"scale factor {number(factor)} for {kind} is refused: the factor must be above zero")
     scaled = copy.deepcopy(library)
     found = {"groups": 0, "scaled": 0}
     _scale_group(scaled, kind, factor, _step(scaled), found)
@@ -445,6 +448,11 @@ def edit(library: Group, path: str, value: str, new: bool = False) -> Group:
         hint = f"; nearest known: {', '.join(close)}" if close else "; no known name is near it"
         raise EditError(f"{name} is not a Liberty attribute of {target.kind} groups, in {where}{hint}")
 
+    # refuse a value that does not fit the attribute's type
+    fault = type_fault(name, value)
+    if fault:
+        raise EditError(f"{name} = {value.strip()} is refused: {name} takes {fault}, in {where}")
+
     target.set(name, value.strip())
     return edited
 
@@ -458,11 +466,6 @@ def split_setting(text: str) -> tuple[str, str]:
 
 
 # files
-def _read(path) -> Group:
-    from ampel.liberty.reader import read_library
-    return read_library(path)
-
-
 def leading_comments(text: str) -> list[str]:
     """Comments ahead of the library group, each as written."""
     comments, at = [], 0
@@ -506,19 +509,38 @@ def merge_files(sources: list, output, name: str | None = None) -> Path:
     return output
 
 
+def _read_with_notes(source) -> tuple[Group, list[str]]:
+    """The library and the comments ahead of it, such as a sample's notes."""
+    from ampel.liberty.reader import parse_text
+    text = Path(source).read_text(encoding="utf-8")
+    return parse_text(text, str(source)), leading_comments(text)
+
+
+def _write(library: Group, output, first_line: str, notes: list[str]) -> Path:
+    if "*/" in first_line:
+        raise EditError(f"comment line {first_line!r} would end the comment early")
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text("\n".join([f"/* {first_line} */", *notes, format_group(library)]))
+    return output
+
+
 def subset_file(source, output, cells: list[str]) -> Path:
     with _naming(source):
-        library = subset(_read(source), cells)
-    return write_library(library, output, f"Cells {', '.join(cells)} of {Path(source).name}, taken by ampel")
+        library, notes = _read_with_notes(source)
+        library = subset(library, cells)
+    return _write(library, output, f"Cells {', '.join(cells)} of {Path(source).name}, taken by ampel", notes)
 
 
 def scale_file(source, output, kind: str, factor: float) -> Path:
     with _naming(source):
-        library = scale(_read(source), kind, factor)
-    return write_library(library, output, f"{Path(source).name} with {kind} scaled by {number(factor)} by ampel")
+        library, notes = _read_with_notes(source)
+        library = scale(library, kind, factor)
+    return _write(library, output, f"{Path(source).name} with {kind} scaled by {number(factor)} by ampel", notes)
 
 
 def edit_file(source, output, path: str, value: str, new: bool = False) -> Path:
     with _naming(source):
-        library = edit(_read(source), path, value, new=new)
-    return write_library(library, output, f"{Path(source).name} with {path} set to {value} by ampel")
+        library, notes = _read_with_notes(source)
+        library = edit(library, path, value, new=new)
+    return _write(library, output, f"{Path(source).name} with {path} set to {value} by ampel", notes)
