@@ -26,9 +26,10 @@ def command_pad(args) -> int:
     check_ports(pad, kit_ports(pad.cell, fd_io_spice(args.kit)), port_directions(pad.cell, args.kit))
     if pad.leakage:
         check_partition(pad.logic_inputs, [entry.when for entry in pad.leakage], [entry.name for entry in pad.leakage])
-    print(f"{pad.path}: {len(pad.pins)} pins and {len(pad.supplies)} supplies agree with the kit netlist's ports "
-          f"and the kit Verilog's directions; {len(pad.static_states())} static states, {len(pad.arcs)} arcs, "
-          f"{len(pad.input_power)} input pin tables")
+    unmodelled = [name for name in pad.open if name not in pad.pins]
+    print(f"{pad.path}: {len(pad.pins)} pins, {len(pad.supplies)} supplies and {len(unmodelled)} open ports account "
+          f"for every port of the kit netlist and the kit Verilog, with the kit's directions; "
+          f"{len(pad.static_states())} static states, {len(pad.arcs)} arcs, {len(pad.input_power)} input pin tables")
     return 0
 
 
@@ -116,6 +117,13 @@ def command_edit(args) -> int:
     from ampel.liberty.edit import edit_file, split_setting
     path, value = split_setting(args.set)
     print(f"wrote {edit_file(args.source, args.output, path, value, new=args.new)}")
+    return 0
+
+
+def command_verilog(args) -> int:
+    from ampel.kit.verilog import write_views
+    for path in write_views(args.cells, args.output, args.kit):
+        print(f"wrote {path}")
     return 0
 
 
@@ -211,6 +219,12 @@ def main(argv: list[str] | None = None) -> int:
                       help="add an attribute that Liberty does not define for that group")
     edit.add_argument("-o", "--output", type=Path, required=True)
     edit.set_defaults(run=command_edit)
+
+    verilog = commands.add_parser("verilog", help="write each pad's Verilog view from the kit's blackbox Verilog")
+    verilog.add_argument("cells", nargs="+", metavar="CELL")
+    verilog.add_argument("-o", "--output", type=Path, default=Path("verilog"),
+                         help="folder of the views, one CELL.v each (default verilog)")
+    verilog.set_defaults(run=command_verilog)
 
     trip = commands.add_parser("roundtrip", help="read, write and read back every sky130_fd_io Liberty of the kit")
     trip.add_argument("--jobs", type=int, default=0, help="processes (default one per core)")

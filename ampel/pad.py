@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ampel.logic import evaluate, sample_members
-from ampel.resources import pads_folder
+from ampel.resources import data_folder, pads_folder
 
 
 class PadError(ValueError):
@@ -282,11 +282,22 @@ def _windows(value, source: _Source, index: int) -> int:
     return value
 
 
+def _pad_files() -> str:
+    """Where pad files were looked for, and the pads found there."""
+    folder = pads_folder()
+    known = ", ".join(sorted(path.stem for path in folder.glob("*.toml"))) or "none"
+    if folder == data_folder("pads"):
+        return f"ampel's own pad files are {known}; --pads FOLDER reads pad files from another folder"
+    return f"the folder {folder} given by --pads holds {known}"
+
+
 def load_pad(cell_or_path: str | Path) -> Pad:
     """Read a pad file and check it: known keys and pins, directions, levels, numbers in range."""
     path = Path(cell_or_path)
     if not path.suffix:
         path = pads_folder() / f"{cell_or_path}.toml"
+        if not path.exists():
+            raise FileNotFoundError(f"pad {cell_or_path} has no pad file: {_pad_files()}")
     if not path.exists():
         raise FileNotFoundError(f"pad file {path} does not exist")
     text = path.read_text()
@@ -518,17 +529,37 @@ def load_pad(cell_or_path: str | Path) -> Pad:
 
 
 def check_ports(pad: Pad, ports: list[str], directions: dict[str, str] | None = None):
-    """The pad file against the prepared netlist's ports and, where given, the kit's port directions."""
+    """The pad file against the prepared netlist's ports and, where given, the kit Verilog's ports.
+
+    Every port of the kit's Verilog module, a bus bit by bit, must be a pin, a
+    supply or open, and each pin must have the kit's direction.
+    """
     source = _Source(pad.path, Path(pad.path).read_text())
-    for name in list(pad.pins) + list(pad.supplies) + pad.open:
+
+    def table(name: str) -> str | None:
+        return "pins" if name in pad.pins else "supplies" if name in pad.supplies else None
+
+    named = list(pad.pins) + list(pad.supplies) + pad.open
+    for name in named:
         if name not in ports:
-            table = "pins" if name in pad.pins else "supplies" if name in pad.supplies else None
             raise source.error(f"{name} is not a port of {pad.cell} in the prepared netlist",
-                               name if table else "open", table)
+                               name if table(name) else "open", table(name))
+
+    # the kit's Verilog view
+    if directions is not None:
+        for name in named:
+            if name not in directions:
+                raise source.error(f"{name} is not a port of {pad.cell} in the kit's Verilog",
+                                   name if table(name) else "open", table(name))
+        for port, direction in directions.items():
+            if port not in named:
+                raise source.error(f"port {port} ({direction}) of {pad.cell} in the kit's Verilog is neither a pin, "
+                                   f"a supply nor open", "open")
+        for name, direction in directions.items():
+            if name in pad.pins and pad.pins[name]["direction"] != direction:
+                raise source.error(f"direction {pad.pins[name]['direction']} where the kit's Verilog says "
+                                   f"{direction}", name, "pins")
+
     for port in ports:
-        if port not in pad.pins and port not in pad.supplies and port not in pad.open:
+        if port not in named:
             raise source.error(f"port {port} of {pad.cell} is neither a pin, a supply nor open", None, "pins")
-    for name, direction in (directions or {}).items():
-        if name in pad.pins and pad.pins[name]["direction"] != direction:
-            raise source.error(f"direction {pad.pins[name]['direction']} where the kit's Verilog says {direction}",
-                               name, "pins")

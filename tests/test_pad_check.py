@@ -134,3 +134,49 @@ def test_sample_says_what_it_leaves_out(tmp_path):
     head = path.read_text().splitlines()[:3]
     assert head[1].startswith("/* CI sample only: left out 9 part(s)") and "ENABLE_H" in head[1]
     assert head[2] == "/* Left out after a failed measurement: arc X */"
+
+
+GPIO = "sky130_fd_io__top_gpiov2"
+
+
+@pytest.mark.parametrize("cell, port", [(GPIO, "AMUXBUS_B"), (CELL, "PAD_A_ESD_H")])
+def test_kit_port_missing_from_pad_file(tmp_path, capsys, cell, port):
+    report(f"{cell}: {port} taken out of open, `ampel pad` fails naming file, line and key")
+    text = (data_folder("pads") / f"{cell}.toml").read_text()
+    assert f'"{port}", ' in text or f', "{port}"' in text
+    folder = tmp_path / "pads"
+    folder.mkdir()
+    pad = folder / f"{cell}.toml"
+    pad.write_text(text.replace(f'"{port}", ', "").replace(f', "{port}"', ""))
+    try:
+        code = main(["--pads", str(folder), "pad", cell])
+    finally:
+        use_pads(None)
+    message = capsys.readouterr().err
+    assert code == 1
+    assert (f"{pad}:{line_of(pad.read_text(), 'open = [')}: open: port {port} (inout) of {cell} in the kit's "
+            f"Verilog is neither a pin, a supply nor open") in message
+
+
+def test_every_kit_port_accounted_for(capsys):
+    report("both pad files account for every port of the kit's Verilog module, DM bit by bit")
+    for cell in (CELL, GPIO):
+        assert main(["pad", cell]) == 0
+        assert "account for every port of the kit netlist and the kit Verilog" in capsys.readouterr().out
+
+
+def test_port_the_kit_lacks(tmp_path):
+    report("an open port that the kit's Verilog does not have is refused")
+    ports = kit_ports(CELL, fd_io_spice()) + ["AMUXBUS_C"]
+    pad = written(tmp_path, TEXT.replace('open = ["AMUXBUS_A"', 'open = ["AMUXBUS_C", "AMUXBUS_A"'))
+    with pytest.raises(PadError, match=rf"{re.escape(str(pad))}:\d+: open: AMUXBUS_C is not a port of {CELL} in "
+                                       "the kit's Verilog"):
+        check_ports(load_pad(pad), ports, port_directions(CELL))
+
+
+def test_pad_without_pad_file(capsys):
+    report("a pad name with no pad file names the pad and the pad files there are, not a path")
+    assert main(["pad", "sky130_fd_io__top_nopad"]) == 1
+    message = capsys.readouterr().err
+    assert message.startswith("ampel pad: pad sky130_fd_io__top_nopad has no pad file: ampel's own pad files are ")
+    assert f"{CELL}" in message and GPIO in message and "/" not in message.split("--pads FOLDER")[0]

@@ -253,8 +253,8 @@ def test_partition_over_twenty_inputs():
 
 def test_bus_bit_pin_reaches_opensta(tmp_path):
     from ampel.checks.sta_leakage import netlist, run_sta
-    report("a leakage when on DM[2]: the escaped port carries its level to OpenSTA")
-    assert ".\\DM[2] (in1)" in netlist("P", ["OE_N", "DM[2]", "OUT"])
+    report("a leakage when on DM[2]: the bus DM, joined from its bits, carries DM[2]'s level to OpenSTA")
+    assert ".DM({in1, in3, in4})" in netlist("P", ["OE_N", "DM[2]", "OUT", "DM[1]", "DM[0]"])
     text = (CASES / "inout_pad.lib").read_text()
     text = text.replace('when : "!OE_N";\n      related_pg_pin : VDDIO;\n      value : 100;',
                         'when : "!OE_N & DM[2]";\n      related_pg_pin : VDDIO;\n      value : 100;\n    }\n'
@@ -262,6 +262,6 @@ def test_bus_bit_pin_reaches_opensta(tmp_path):
                         '      value : 50;', 1)
     path = tmp_path / "bus_bit.lib"
     path.write_text(text)
-    runs = {f"DM[2]={level}": {"OE_N": 0, "DM[2]": level, "OUT": 0} for level in (0, 1)}
-    found = run_sta(path, "P", ["OE_N", "DM[2]", "OUT"], runs, tmp_path / "sta")
+    runs = {f"DM[2]={level}": {"OE_N": 0, "DM[2]": level, "OUT": 0, "DM[1]": 1, "DM[0]": 0} for level in (0, 1)}
+    found = run_sta(path, "P", ["OE_N", "DM[2]", "OUT", "DM[1]", "DM[0]"], runs, tmp_path / "sta")
     assert found == pytest.approx({"DM[2]=0": 50e-9, "DM[2]=1": 100e-9}, rel=1e-6)

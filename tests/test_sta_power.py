@@ -16,7 +16,7 @@ from ampel.liberty.reader import read_library
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "inout_pad.lib"
-LEVELS = {"OUT": 0, "OE_N": 0, "DM[2]": 1, "PAD": 0}
+LEVELS = {"OUT": 0, "OE_N": 0, "DM[2]": 1, "DM[1]": 1, "DM[0]": 0, "PAD": 0}
 
 # OpenSTA 3.1.0 on tests/cases/inout_pad.lib, OUT at 1e6 transitions/s, no external load
 RECORDED = """ampel-run sta-power

@@ -11,6 +11,7 @@ from pathlib import Path
 from ampel.checks import CheckError, as_characterised, report
 from ampel.checks.raw import raw_static_powers
 from ampel.checks.static import CLASS_FRACTION, agree
+from ampel.kit.verilog import connections as port_connections
 from ampel.liberty import access
 from ampel.liberty.reader import read_library
 from ampel.liberty.tree import Group, unquote
@@ -122,15 +123,10 @@ def written_power(written: Written, levels: dict[str, int]) -> float:
     return total
 
 
-def identifier(name: str) -> str:
-    """Verilog name of a pin; a name with a bus index such as DM[2] is escaped."""
-    return name if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name) else f"\\{name} "
-
-
 def netlist(cell: str, inputs: list[str]) -> str:
-    """One pad whose logic inputs are top-level ports in0, in1, ..."""
+    """One pad whose logic inputs are top-level ports in0, in1, ...; the bits of a bus such as DM join in one."""
     ports = [f"in{index}" for index in range(len(inputs))]
-    connections = ", ".join(f".{identifier(pin)}({port})" for pin, port in zip(inputs, ports))
+    connections = ", ".join(port_connections(dict(zip(inputs, ports))))
     return (f"// one {cell}, logic inputs as ports\nmodule one_pad ({', '.join(ports)});\n"
             f"  input {', '.join(ports)};\n  {cell} {INSTANCE} ({connections});\nendmodule\n")
 

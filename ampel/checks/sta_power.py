@@ -11,7 +11,8 @@ from pathlib import Path
 from ampel.bench.render import Bench, Deck, ramp_ns
 from ampel.bench.runner import DeckError, run_all
 from ampel.checks import CheckError, report
-from ampel.checks.sta_leakage import FIGURES, INSTANCE, KNOWN, MARK, identifier, run_tcl
+from ampel.checks.sta_leakage import FIGURES, INSTANCE, KNOWN, MARK, run_tcl
+from ampel.kit.verilog import connections as port_connections
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.liberty import access
@@ -112,7 +113,7 @@ class StaPower:
 def netlist(cell: str, inputs: list[str], driven: str) -> str:
     """One pad: its logic inputs as ports in0, in1, ..., the driven pin on the inout port pad."""
     ports = [f"in{index}" for index in range(len(inputs))]
-    connections = [f".{identifier(driven)}(pad)"] + [f".{identifier(pin)}({port})" for pin, port in zip(inputs, ports)]
+    connections = port_connections({driven: "pad", **dict(zip(inputs, ports))})
     return (f"// one {cell}, logic inputs as ports, {driven} on port pad\n"
             f"module one_pad (pad, {', '.join(ports)});\n  inout pad;\n  input {', '.join(ports)};\n"
             f"  {cell} {INSTANCE} ({', '.join(connections)});\nendmodule\n")

@@ -1,32 +1,116 @@
-"""Port directions from the kit's Verilog"""
+"""Ports and views from the kit's Verilog"""
 
 from __future__ import annotations
 
 import re
+from dataclasses import dataclass
+from pathlib import Path
 
 from ampel.kit.corners import kit_path
 
 DIRECTION = re.compile(r"^\s*(input|output|inout)\b([^;]*);", re.M)
+RANGE = re.compile(r"\s*\[\s*(\d+)\s*:\s*(\d+)\s*\]")
+BIT = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\[(\d+)\]$")
+BLACKBOX = "sky130_fd_io__blackbox_pp.v"
+
+
+@dataclass
+class Port:
+    """One port of a module; a bus keeps its declared range, first index first."""
+
+    name: str
+    direction: str
+    range: tuple[int, int] | None = None
+
+    def bits(self) -> list[str]:
+        if self.range is None:
+            return [self.name]
+        first, last = self.range
+        step = 1 if last >= first else -1
+        return [f"{self.name}[{bit}]" for bit in range(first, last + step, step)]
+
+
+def split_bit(name: str) -> tuple[str, int] | None:
+    """Bus name and index of a bit name such as DM[2]; None for a plain name."""
+    found = BIT.match(name)
+    return (found.group(1), int(found.group(2))) if found else None
+
+
+def blackbox_path(kit: str = "sky130A") -> Path:
+    path = kit_path(kit) / "libs.ref" / "sky130_fd_io" / "verilog" / BLACKBOX
+    if not path.exists():
+        raise FileNotFoundError(f"kit Verilog {path} does not exist")
+    return path
+
+
+def module_text(cell: str, kit: str = "sky130A") -> str:
+    """The cell's module in the kit's power-pin blackbox Verilog, `module` to `endmodule`."""
+    path = blackbox_path(kit)
+    found = re.search(rf"^module\s+{re.escape(cell)}\s*\(.*?^endmodule\b", path.read_text(), re.M | re.S)
+    if not found:
+        raise ValueError(f"{path}: no module {cell}")
+    return found.group(0)
+
+
+def module_ports(cell: str, kit: str = "sky130A") -> list[Port]:
+    """Ports of the cell's module in their declaration order, supplies included."""
+    ports = []
+    for kind, names in DIRECTION.findall(module_text(cell, kit)):
+        bus = RANGE.match(names)
+        names = names[bus.end():] if bus else names
+        for name in (part.strip() for part in names.split(",")):
+            if name:
+                ports.append(Port(name, kind, (int(bus.group(1)), int(bus.group(2))) if bus else None))
+    return ports
 
 
 def port_directions(cell: str, kit: str = "sky130A") -> dict[str, str]:
-    """Direction of each port of the cell in the kit's power-pin blackbox Verilog."""
-    path = kit_path(kit) / "libs.ref" / "sky130_fd_io" / "verilog" / "sky130_fd_io__blackbox_pp.v"
-    if not path.exists():
-        raise FileNotFoundError(f"kit Verilog {path} does not exist")
-    found = re.search(rf"^module\s+{re.escape(cell)}\s*\((.*?)^endmodule", path.read_text(), re.M | re.S)
-    if not found:
-        raise ValueError(f"{path}: no module {cell}")
-    directions = {}
-    for kind, names in DIRECTION.findall(found.group(1)):
-        bus = re.match(r"\s*\[\s*(\d+)\s*:\s*(\d+)\s*\]", names)
-        names = names[bus.end():] if bus else names
-        for name in (part.strip() for part in names.split(",")):
-            if not name:
-                continue
-            if bus:
-                high, low = sorted((int(bus.group(1)), int(bus.group(2))), reverse=True)
-                directions.update({f"{name}[{bit}]": kind for bit in range(low, high + 1)})
-            else:
-                directions[name] = kind
-    return directions
+    """Direction of each port of the cell in the kit's power-pin blackbox Verilog, a bus bit by bit."""
+    return {bit: port.direction for port in module_ports(cell, kit) for bit in port.bits()}
+
+
+def connections(nets: dict[str, str]) -> list[str]:
+    """Named port connections, the bits of a bus joined into one concatenation, highest bit first.
+
+    A bus is connected whole, so its bits must run without a gap.
+    """
+    buses: dict[str, dict[int, str]] = {}
+    order: list[str] = []
+    for pin, net in nets.items():
+        bit = split_bit(pin)
+        name = bit[0] if bit else pin
+        if name not in order:
+            order.append(name)
+        if bit:
+            buses.setdefault(name, {})[bit[1]] = net
+        elif name in buses:
+            raise ValueError(f"{name} is connected both whole and by bit")
+    found = []
+    for name in order:
+        if name not in buses:
+            found.append(f".{name}({nets[name]})")
+            continue
+        bits = buses[name]
+        if sorted(bits) != list(range(min(bits), max(bits) + 1)):
+            raise ValueError(f"bus {name} is connected at bits {sorted(bits)}, which leave a gap")
+        found.append(f".{name}({{{', '.join(bits[bit] for bit in sorted(bits, reverse=True))}}})")
+    return found
+
+
+def view(cell: str, kit: str = "sky130A", command: str | None = None) -> str:
+    """One cell's Verilog view: the kit's module as written, headed by a line that names its generator."""
+    command = command or f"ampel verilog {cell}"
+    return (f"// Generated by `{command}` from the kit's {BLACKBOX}; do not edit\n"
+            f"`timescale 1ns / 1ps\n`default_nettype none\n\n(* blackbox *)\n{module_text(cell, kit)}\n\n"
+            f"`default_nettype wire\n")
+
+
+def write_views(cells: list[str], folder: Path, kit: str = "sky130A") -> list[Path]:
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in cells:
+        path = folder / f"{cell}.v"
+        path.write_text(view(cell, kit))
+        written.append(path)
+    return written

@@ -19,6 +19,15 @@ library (inout_pad) {
     voltage : 1.8;
   }
   default_operating_conditions : typical;
+  bus_naming_style : "%s[%d]";
+  type (dm_bus) {
+    base_type : array;
+    data_type : bit;
+    bit_width : 3;
+    bit_from : 2;
+    bit_to : 0;
+    downto : true;
+  }
   cell (P) {
     area : 1;
     pad_cell : true;
@@ -56,11 +65,23 @@ library (inout_pad) {
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
     }
-    pin (DM[2]) {
+    bus (DM) {
+      bus_type : dm_bus;
       direction : input;
-      capacitance : 0.01;
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
+      pin ("DM[2]") {
+        direction : input;
+        capacitance : 0.01;
+      }
+      pin ("DM[1]") {
+        direction : input;
+        capacitance : 0.01;
+      }
+      pin ("DM[0]") {
+        direction : input;
+        capacitance : 0.01;
+      }
     }
     pin (PAD) {
       direction : inout;
