@@ -7,7 +7,7 @@ SAMPLE_CELLS = sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
 WHOLE_PADS = sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
 INSTALLED = build/.installed
 
-.PHONY: sample samples test checks checks-whole roundtrip signoff clean install
+.PHONY: sample samples test checks checks-whole checks-padded roundtrip signoff clean install
 
 # install the package and its test extra, again whenever a source or data file changes
 SOURCES := pyproject.toml $(shell find ampel pads decks spec -type f -not -name '*.pyc' 2>/dev/null)
@@ -36,7 +36,7 @@ test: $(INSTALLED)
 # own checks on the sample, one stream per pad and one for the checks on the
 # whole-pad libraries, two at a time; each stream's log prints when it ends
 PAD_CHECKS = raw static hand sta-leakage arcs
-CHECK_STREAMS = $(SAMPLE_CELLS:%=checks-%) checks-whole
+CHECK_STREAMS = $(SAMPLE_CELLS:%=checks-%) checks-whole checks-padded
 checks: $(INSTALLED)
 	@$(MAKE) --no-print-directory -j2 $(CHECK_STREAMS)
 
@@ -61,6 +61,10 @@ checks-whole: $(INSTALLED)
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_gpiov2_$(CORNER).lib --cell sky130_fd_io__top_gpiov2 \
 	    --corner $(CORNER) -o build/compare/whole; \
 	} > build/checks/whole.log 2>&1; status=$$?; cat build/checks/whole.log; exit $$status
+
+# a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA against the sample's library
+checks-padded: $(INSTALLED)
+	@$(PYTHON) tests/padded_netlist.py build/lib/$(CORNER)/ampel_pads_$(CORNER).lib
 
 # committed Liberty samples: the CI sample's merged library and each whole pad at the corner
 lib/ampel_pads_sample_$(CORNER).lib: sample
