@@ -122,7 +122,7 @@ def command_edit(args) -> int:
 
 def command_verilog(args) -> int:
     from ampel.kit.verilog import write_views
-    for path in write_views(args.cells, args.output, args.kit):
+    for path in write_views(args.cells, args.output, args.kit, args.library):
         print(f"wrote {path}")
     return 0
 
@@ -222,6 +222,8 @@ def main(argv: list[str] | None = None) -> int:
 
     verilog = commands.add_parser("verilog", help="write each pad's Verilog view from the kit's blackbox Verilog")
     verilog.add_argument("cells", nargs="+", metavar="CELL")
+    verilog.add_argument("--library", type=Path,
+                         help="written Liberty whose arcs give each view a specify block (delays min:typ:max)")
     verilog.add_argument("-o", "--output", type=Path, default=Path("verilog"),
                          help="folder of the views, one CELL.v each (default verilog)")
     verilog.set_defaults(run=command_verilog)
