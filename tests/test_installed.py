@@ -34,7 +34,7 @@ def test_pad_check_from_another_folder(tmp_path):
     report("`ampel pad` checks the packaged pad file from an empty folder")
     done = subprocess.run([installed(), "pad", CELL], capture_output=True, text=True, cwd=tmp_path)
     assert done.returncode == 0, done.stderr
-    assert "agree with the kit netlist's ports" in done.stdout
+    assert "account for every port of the kit netlist and the kit Verilog" in done.stdout
     assert list(tmp_path.iterdir()) == []
 
 
