@@ -15,12 +15,110 @@ state. ``ampel.liberty.table`` turns a table into numpy index vectors and
 values, with bilinear lookup inside the grid and linear extrapolation
 outside it from the edge interval, as OpenSTA does.
 
+Written cells
+-------------
+
+A written cell is a drop-in for the kit's own: a netlist written for the
+kit's pads links to it unchanged. The cell has every port of the pad's
+module in the kit's power-pin blackbox Verilog
+(``libs.ref/sky130_fd_io/verilog/sky130_fd_io__blackbox_pp.v``), with the
+kit's directions. The supplies are ``pg_pin`` groups, and every other port is
+a ``pin``, or a ``bus`` where the module declares a range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port of the kit's module
+     - written as
+   * - a pin of the pad file
+     - its direction and supplies from the pad file, the capacitance where it
+       was measured, and the arcs, tables and function of its results
+   * - a port that the pad file lists as ``open`` only (AMUXBUS_A, AMUXBUS_B,
+       the PAD_A_* taps)
+     - the kit's direction alone: no arc, no capacitance and no supply, since
+       no run measures anything there
+   * - a range such as ``input [2:0] DM``
+     - ``bus (DM)`` with a ``bus_type`` that names a library ``type`` group
+       (``base_type : array``, ``data_type : bit``, ``bit_width``,
+       ``bit_from``, ``bit_to``, ``downto``), and one ``pin ("DM[2]")`` group
+       per bit inside it with that bit's own attributes
+
+Bits are grouped by name, so the buses of gpio_ovtv2 (``SLEW_CTL[1:0]``,
+``IB_MODE_SEL[1:0]``) are written the same way. The bus group carries the
+direction and supplies that its bits share, and the type is named after the
+cell and the bus (``sky130_fd_io__top_gpiov2_dm_bus``), as the kit names it.
+Bit names stay as they are in ``when`` and ``function`` strings
+(``DM[2] & DM[1] & !DM[0]``), and every library carries
+``bus_naming_style : "%s[%d]"``. Yosys 0.69 reads such a cell as
+``input [2:0] DM``, so ``.DM(3'b110)`` connects in Yosys and OpenSTA alike.
+Note that a netlist must connect a bus whole: an escaped bit name such as
+``.\DM[2] (x)`` does not reach the bus in OpenSTA. The checks that write
+their own netlists join the bits into one concatenation.
+
+``ampel pad CELL`` requires the pad file to account for every port of the
+kit's module, bus bits one by one, as a pin, a supply or ``open``, with the
+kit's direction for each pin. A port that the pad file leaves out stops the
+command with the file, the line and the key (``open``).
+
+Verilog views
+~~~~~~~~~~~~~
+
+``ampel verilog CELL... --library LIB -o verilog`` copies each pad's module
+out of the kit's blackbox Verilog into ``verilog/CELL.v``, with a first line
+that names the command. The module keeps the kit's ports, supplies included,
+as the kit declares them. signoff's liberty check compares the written pins
+and directions with these views through ``[library] verilog`` in
+``signoff/sample.toml``, and it requires a ``specify`` delay in the view for
+every arc of the library, within that arc's tables. The generator therefore
+adds one path for each related pin and pin that ``LIB`` times, its rise and
+fall delays written ``min:typ:max`` as the least, median and greatest entries
+of that pair's ``cell_rise`` and ``cell_fall`` tables over every ``when``.
+The xres4v2 view written from the committed sample library of ``make
+sample`` at ``tt_tt_025C_1v80_3v30`` holds, in ns:
+
+.. code-block:: verilog
+
+   specify
+     (PAD => XRES_H_N) = (158.4721:161.7946:165.1413, 152.714:160.756:171.585);
+   endspecify
+
+The committed views of xres4v2 and gpiov2 are written from the committed
+sample library, ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, so
+regenerate them whenever that library changes::
+
+    python3 -m ampel.cli verilog sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2 \
+        --library lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib
+
+``tests/test_verilog_views.py`` fails when a committed view differs from
+what the generator writes. The generator also takes gpio_ovtv2, whose
+``SLEW_CTL[1:0]`` and ``IB_MODE_SEL[1:0]`` stay buses.
+
+Padded netlist
+~~~~~~~~~~~~~~
+
+``tests/cases/padded_top.v`` is a chip top as a user of the kit writes it:
+a gpiov2 in DM 110 (``.DM(3'b110)``) and an xres4v2, with the analog and
+ESD pins on nets and top-level ports, every port connected and the supplies
+under ``ifdef USE_POWER_PINS``. ``make checks`` runs
+``tests/padded_netlist.py`` on the sample's merged library, which reads the
+case in Yosys (``synth/padded_top.tcl``, with ``hierarchy -check``) and in
+OpenSTA (``sta/padded_top.tcl``: ``link_design``, ``report_checks`` and
+``report_power`` under the constraints in ``tests/cases/padded_top.sdc``).
+Any warning or error of either tool, a missing tool or library, or a report
+that does not appear fails it. Note that OpenSTA 3.1.0 ignores ``ifdef``
+lines and so reads the supply connections too, which it makes to the
+``pg_pin`` groups, while Yosys reads the case without ``USE_POWER_PINS`` and
+leaves them out. To run the check on your own libraries::
+
+    python3 tests/padded_netlist.py build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib
+
 Edits
 -----
 
 Each edit reads and writes whole files, and the written file's first line
-names the command that made it. A failed edit writes nothing, and its message
-starts with the file it read.
+names the command that made it. The comment lines at the top of the input
+follow it, so a library from ``--sample`` stays marked as a partial one. A
+failed edit writes nothing, and its message starts with the file it read.
 
 .. list-table::
    :header-rows: 1
@@ -36,11 +134,58 @@ starts with the file it read.
    * - ``ampel scale IN.lib --attribute KIND --factor F -o OUT.lib``
      - multiplies every table of a group kind (``rise_power``) or every simple
        attribute of a name (``cell_leakage_power``), and nothing else; each
-       number keeps at least the significant digits it had (7 or more)
+       number keeps at least the significant digits it had (7 or more); a
+       factor of zero or less is refused
    * - ``ampel edit IN.lib --set PATH=VALUE -o OUT.lib``
      - sets one simple attribute, adding it where it is absent; an attribute
        that Liberty does not define for that group is refused, with the
-       nearest known names, unless ``--new`` is given
+       nearest known names, unless ``--new`` is given, and so is a value that
+       does not fit the attribute's type
+
+``ampel.liberty.attributes`` gives each attribute that it types one of the
+types below. The table holds the attributes that the kit's files and the
+written libraries use, and every such value in the kit's files at
+``tt_tt_025C_1v80_3v30`` fits its type (``tests/test_typed_edit.py``). An
+attribute with no type there, or one added with ``--new``, takes any value
+on one line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - type
+     - attributes (examples)
+     - accepted values
+   * - non-negative number
+     - ``area``, ``capacitance``, ``max_capacitance``, ``max_transition``,
+       ``fanout_load``
+     - a number of zero or more, quoted or not (``2.5``, ``"2.5"``, ``1e-3``)
+   * - number
+     - ``cell_leakage_power``, ``value``, ``nom_voltage``, the ``k_*`` factors
+     - any number
+   * - percentage, fraction
+     - the ``*_threshold_pct_*`` attributes, ``slew_derate_from_library``
+     - 0 to 100, 0 to 1
+   * - whole number
+     - ``bit_width``, ``bit_from``, ``bit_to``
+     - digits only
+   * - Boolean
+     - ``is_pad``, ``dont_use``, ``always_on``, ``downto``
+     - ``true`` or ``false``, in any case
+   * - expression
+     - ``function``, ``three_state``, ``when``
+     - a quoted Boolean expression of pin names
+   * - one of a list
+     - ``direction``, ``timing_sense``, ``timing_type``, ``pg_type``,
+       ``delay_model``
+     - a word of the list
+   * - string
+     - ``related_power_pin``, ``comment``, ``bus_type``, ``time_unit``
+     - one word, or any text in quotes
+
+For example, ``ampel edit IN.lib --set
+"cell(sky130_fd_io__top_xres4v2)/pin(XRES_H_N)/max_capacitance=abc" -o
+OUT.lib`` stops with ``max_capacitance = abc is refused: max_capacitance
+takes a non-negative number``.
 
 Merge pairs header statements by key, not by place. Simple attributes must
 agree by name, ``voltage_map`` lines by supply name, and groups such as
