@@ -372,7 +372,7 @@ def scale(library: Group, kind: str, factor: float) -> Group:
     _expect_library(library)
     if not math.isfinite(factor):
         raise EditError(f"scale factor {factor} for {kind} is not a finite number")
-    # a factor of zero or less would turn delays, capacitances and energies into nonsense
+    # refuse a factor that would erase or flip the sign of every figure
     if factor <= 0:
         raise EditError(f"scale factor {number(factor)} for {kind} is refused: the factor must be above zero")
     scaled = copy.deepcopy(library)

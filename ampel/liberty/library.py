@@ -63,7 +63,7 @@ def build_library(name: str, header, cells: list[tuple[dict, object]]) -> Group:
         used.add(INPUT_TEMPLATE)
     _templates(library, size_1, size_2, used)
 
-    # bus types ahead of the cells that name them
+    # write bus types ahead of the cells that name them
     built = [build_cell(results, pad) for results, pad in cells]
     for (results, _), cell in zip(cells, built):
         for bus in cell.groups("bus"):
@@ -165,7 +165,7 @@ def build_cell(results: dict, pad) -> Group:
                 power.add(_table(kind, INPUT_TEMPLATE, entry["slews"], None, entry[kind]))
         return pin
 
-    # every signal port of the kit's module: the pad file's pins, then the ports it leaves open
+    # take every signal port of the kit's module: the pad file's pins, then the ports it leaves open
     ports = [port for port in module_ports(results["cell"], results["kit"]) if port.name not in pad.supplies]
     directions = {bit: port.direction for port in ports for bit in port.bits()}
     unknown = [name for name in pad.pins if name not in directions]
@@ -178,7 +178,7 @@ def build_cell(results: dict, pad) -> Group:
                          f"neither a pin nor open")
     names = list(pad.pins) + [name for name in directions if name not in pad.pins]
 
-    # a bus where the first of its bits comes, its bits in the kit's order
+    # place a bus where its first bit comes, its bits in the kit's order
     buses = {port.name: port for port in ports if port.range is not None}
     for name in names:
         bit = split_bit(name)
