@@ -62,9 +62,11 @@ checks-whole: $(INSTALLED)
 	    --corner $(CORNER) -o build/compare/whole; \
 	} > build/checks/whole.log 2>&1; status=$$?; cat build/checks/whole.log; exit $$status
 
-# a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA against the sample's library
+# a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA, against the sample's
+# library and against the two whole-pad libraries
 checks-padded: $(INSTALLED)
-	@$(PYTHON) tests/padded_netlist.py build/lib/$(CORNER)/ampel_pads_$(CORNER).lib
+	@$(PYTHON) tests/padded_netlist.py build/lib/$(CORNER)/ampel_pads_$(CORNER).lib \
+	  && $(PYTHON) tests/padded_netlist.py $(WHOLE_PADS:%=lib/%_$(CORNER).lib)
 
 # committed Liberty samples: the CI sample's merged library and each whole pad at the corner
 lib/ampel_pads_sample_$(CORNER).lib: sample

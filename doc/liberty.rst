@@ -100,8 +100,8 @@ Padded netlist
 a gpiov2 in DM 110 (``.DM(3'b110)``) and an xres4v2, with the analog and
 ESD pins on nets and top-level ports, every port connected and the supplies
 under ``ifdef USE_POWER_PINS``. ``make checks`` runs
-``tests/padded_netlist.py`` on the sample's merged library, which reads the
-case in Yosys (``synth/padded_top.tcl``, with ``hierarchy -check``) and in
+``tests/padded_netlist.py`` on the sample's merged library and on the two
+whole-pad libraries in ``lib/``. It reads the case in Yosys (``synth/padded_top.tcl``, with ``hierarchy -check``) and in
 OpenSTA (``sta/padded_top.tcl``: ``link_design``, ``report_checks`` and
 ``report_power`` under the constraints in ``tests/cases/padded_top.sdc``).
 Any warning or error of either tool, a missing tool or library, or a report
