@@ -223,7 +223,8 @@ def main(argv: list[str] | None = None) -> int:
     verilog = commands.add_parser("verilog", help="write each pad's Verilog view from the kit's blackbox Verilog")
     verilog.add_argument("cells", nargs="+", metavar="CELL")
     verilog.add_argument("--library", type=Path,
-                         help="written Liberty whose arcs give each view a specify block (delays min:typ:max)")
+                         help="written Liberty whose functions and arcs give each view its assigns and a specify "
+                              "block (delays min:typ:max)")
     verilog.add_argument("-o", "--output", type=Path, default=Path("verilog"),
                          help="folder of the views, one CELL.v each (default verilog)")
     verilog.set_defaults(run=command_verilog)

@@ -63,28 +63,34 @@ command with the file, the line and the key (``open``).
 Verilog views
 ~~~~~~~~~~~~~
 
-``ampel verilog CELL... --library LIB -o verilog`` copies each pad's module
-out of the kit's blackbox Verilog into ``verilog/CELL.v``, with a first line
-that names the command. The module keeps the kit's ports, supplies included,
-as the kit declares them. signoff's liberty check compares the written pins
-and directions with these views through ``[library] verilog`` in
-``signoff/sample.toml``, and it requires a ``specify`` delay in the view for
-every arc of the library, within that arc's tables. The generator therefore
-adds one path for each related pin and pin that ``LIB`` times, its rise and
-fall delays written ``min:typ:max`` as the least, median and greatest entries
-of that pair's ``cell_rise`` and ``cell_fall`` tables over every ``when``.
-The xres4v2 view written from the committed sample library of ``make
-sample`` at ``tt_tt_025C_1v80_3v30`` holds, in ns:
+``ampel verilog CELL... -o verilog`` copies each pad's module out of the
+kit's blackbox Verilog into ``verilog/CELL.v``, with a first line that names
+the command. The module keeps the kit's ports, supplies included, as the kit
+declares them. signoff reads such a view through ``[library] verilog`` in
+``signoff/sample.toml``: its liberty check compares the written pins and
+directions with the view, and requires a ``specify`` delay for every arc of
+the library, within that arc's tables, and its logic check simulates the view
+against the transistors. A blackbox drives every output to z: on the
+blackbox view of xres4v2, ``signoff run signoff/sample.toml --only logic``
+found all 222 steps of XRES_H_N different. With ``--library LIB``
+the generator therefore adds two parts from a written library, and drops the
+blackbox attribute:
 
-.. code-block:: verilog
+.. list-table::
+   :header-rows: 1
 
-   specify
-     (PAD => XRES_H_N) = (158.4721:161.7946:165.1413, 152.714:160.756:171.585);
-   endspecify
+   * - part
+     - from the library
+   * - ``assign`` of each output
+     - its ``function``, and ``1'bz`` where its ``three_state`` holds
+       (``assign PAD = (OE_N) ? 1'bz : (OUT);``)
+   * - ``specify`` path of each related pin and pin
+     - rise and fall delays written ``min:typ:max``, the least, median and
+       greatest entries of that pair's ``cell_rise`` and ``cell_fall`` tables
+       over every ``when``, in ns
 
 The committed views of xres4v2 and gpiov2 are written from the committed
-sample library, ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, so
-regenerate them whenever that library changes::
+sample library, so regenerate them whenever that library changes::
 
     python3 -m ampel.cli verilog sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2 \
         --library lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib
