@@ -72,9 +72,9 @@ def test_vinref_missing_everywhere(tmp_path):
     path = written(tmp_path, text)
     with pytest.raises(PadError) as caught:
         checked(path)
-    line = line_of(path.read_text(), "[pins]")
-    assert str(caught.value) == (f"{path}:{line}: pins.VINREF: port VINREF of {CELL} is neither a pin, a supply "
-                                 "nor open")
+    line = line_of(path.read_text(), "open =")
+    assert str(caught.value) == (f"{path}:{line}: open: port VINREF (input) of {CELL} in the kit's Verilog is "
+                                 "neither a pin, a supply nor open")
 
 
 def test_vinref_without_volts(tmp_path):

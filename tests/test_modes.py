@@ -456,7 +456,7 @@ def test_missing_output_fails():
 
 
 # receiver energy
-RECEIVER = dict(sense="positive_unate", slews=[0.1, 0.5, 1.5], loads=[0.5, 2.0],
+RECEIVER = dict(pin="IN", sense="positive_unate", slews=[0.1, 0.5, 1.5], loads=[0.5, 2.0],
                 rise_power=[[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]],
                 fall_power=[[100.0, 130.0], [170.0, 190.0], [230.0, 290.0]])
 
@@ -480,7 +480,7 @@ def by_hand(rows, slew):
 def test_receiver_energy_at_an_off_grid_point():
     report("receiver energy at transition 1.2 (last slew interval) and load 0.0 (below the first) is taken out")
     arc = out_to_pad_arc()
-    taken = take_out_receiver(arc, RECEIVER)
+    taken = take_out_receiver(arc, [RECEIVER])
     t, u = 0.7, -1.0 / 3.0
     rise = (1 - t) * (1 - u) * 3.0 + t * (1 - u) * 7.0 + (1 - t) * u * 5.0 + t * u * 11.0
     fall = (1 - t) * (1 - u) * 170.0 + t * (1 - u) * 230.0 + (1 - t) * u * 190.0 + t * u * 290.0
@@ -493,7 +493,7 @@ def test_receiver_energy_at_an_off_grid_point():
 def test_receiver_energy_every_point():
     report("every point takes out the receiver's own edge, read at its own transition")
     arc = out_to_pad_arc()
-    taken = take_out_receiver(arc, RECEIVER)
+    taken = take_out_receiver(arc, [RECEIVER])
     for kind, transition in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
         for row in range(2):
             for column in range(2):
@@ -502,11 +502,23 @@ def test_receiver_energy_every_point():
     assert arc == out_to_pad_arc()
 
 
+def test_two_receivers_both_taken_out():
+    report("IN's and IN_H's receiver energy both come out of the driver's, each at its own lookup")
+    arc = out_to_pad_arc()
+    second = dict(RECEIVER, pin="IN_H", rise_power=[[0.5, 0.5], [0.5, 0.5], [0.5, 0.5]],
+                  fall_power=[[-2.0, -2.0], [-2.0, -2.0], [-2.0, -2.0]])
+    one, both = take_out_receiver(arc, [RECEIVER]), take_out_receiver(arc, [RECEIVER, second])
+    for row in range(2):
+        for column in range(2):
+            assert both["rise_power"][row][column] == pytest.approx(one["rise_power"][row][column] - 0.5, rel=1e-12)
+            assert both["fall_power"][row][column] == pytest.approx(one["fall_power"][row][column] + 2.0, rel=1e-12)
+
+
 def test_garbled_receiver_table_fails():
     report("a receiver table with a row short a value fails")
     receiver = dict(RECEIVER, rise_power=[[1.0, 2.0], [3.0], [7.0, 11.0]])
     with pytest.raises(ValueError):
-        take_out_receiver(out_to_pad_arc(), receiver)
+        take_out_receiver(out_to_pad_arc(), [receiver])
 
 
 def test_arc_transition_short_a_row_fails():
@@ -514,7 +526,7 @@ def test_arc_transition_short_a_row_fails():
     arc = out_to_pad_arc()
     arc["rise_transition"] = arc["rise_transition"][:1]
     with pytest.raises((MeasureError, ValueError)):
-        take_out_receiver(arc, RECEIVER)
+        take_out_receiver(arc, [RECEIVER])
 
 
 def test_receiver_of_a_negative_arc_fails():
@@ -522,9 +534,9 @@ def test_receiver_of_a_negative_arc_fails():
     arc = out_to_pad_arc()
     arc["sense"] = "negative_unate"
     with pytest.raises(MeasureError, match="positive unate"):
-        take_out_receiver(arc, RECEIVER)
+        take_out_receiver(arc, [RECEIVER])
     with pytest.raises(MeasureError, match="positive unate"):
-        take_out_receiver(out_to_pad_arc(), dict(RECEIVER, sense="negative_unate"))
+        take_out_receiver(out_to_pad_arc(), [dict(RECEIVER, sense="negative_unate")])
 
 
 # modes in either order

@@ -16,7 +16,7 @@ from ampel.liberty.reader import read_library
 
 CASES = Path(__file__).parent / "cases"
 LIBRARY = CASES / "inout_pad.lib"
-LEVELS = {"OUT": 0, "OE_N": 0, "DM[2]": 1, "PAD": 0}
+LEVELS = {"OUT": 0, "OE_N": 0, "DM[2]": 1, "DM[1]": 1, "DM[0]": 0, "PAD": 0}
 
 # OUT toggling with no external load on the test cell
 UNLOADED = Case("output", {"OE_N": 0}, "OUT", {"PAD": 0.0}, True, "PAD")

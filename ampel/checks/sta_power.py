@@ -11,7 +11,8 @@ from pathlib import Path
 from ampel.bench.render import Bench, Deck, ramp_ns
 from ampel.bench.runner import DeckError, run_all
 from ampel.checks import CheckError, report
-from ampel.checks.sta_leakage import FIGURES, INSTANCE, KNOWN, MARK, identifier, run_tcl
+from ampel.checks.sta_leakage import FIGURES, INSTANCE, KNOWN, MARK, run_tcl
+from ampel.kit.verilog import connections as port_connections
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.liberty import access
@@ -133,8 +134,7 @@ def netlist(cell: str, inputs: list[str], pad: str, outputs: list[str]) -> str:
     """One pad: its logic inputs on ports in0, in1, ..., its pad pin on inout port pad, its outputs on out0, ..."""
     ports = [f"in{index}" for index in range(len(inputs))]
     out_ports = [f"out{index}" for index in range(len(outputs))]
-    connections = [f".{identifier(pad)}(pad)"] + [f".{identifier(pin)}({port})" for pin, port in zip(inputs, ports)]
-    connections += [f".{identifier(pin)}({port})" for pin, port in zip(outputs, out_ports)]
+    connections = port_connections({pad: "pad", **dict(zip(inputs, ports)), **dict(zip(outputs, out_ports))})
     return (f"// one {cell}: logic inputs, its pad pin and its outputs on ports\n"
             f"module one_pad (pad, {', '.join(ports + out_ports)});\n  inout pad;\n  input {', '.join(ports)};\n"
             + (f"  output {', '.join(out_ports)};\n" if out_ports else "")
