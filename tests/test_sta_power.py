@@ -15,7 +15,7 @@ from ampel.checks import sta_power
 from ampel.liberty.reader import read_library
 
 CASES = Path(__file__).parent / "cases"
-LIBRARY = CASES / "inout_pad.lib"
+LIBRARY = CASES / "inout_pad_receiver.lib"
 LEVELS = {"OUT": 0, "OE_N": 0, "DM[2]": 1, "DM[1]": 1, "DM[0]": 0, "PAD": 0}
 
 # OUT toggling with no external load on the test cell

@@ -132,22 +132,6 @@ library (inout_pad) {
       function : "PAD";
       related_power_pin : VCCD;
       related_ground_pin : VSSD;
-      timing () {
-        related_pin : "PAD";
-        timing_sense : positive_unate;
-        cell_rise (scalar) {
-          values ("1");
-        }
-        cell_fall (scalar) {
-          values ("1");
-        }
-        rise_transition (scalar) {
-          values ("0.1");
-        }
-        fall_transition (scalar) {
-          values ("0.1");
-        }
-      }
       internal_power () {
         related_pin : "PAD";
         rise_power (scalar) {
