@@ -271,6 +271,28 @@ def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
     return left
 
 
+def capacitance_of(results, header) -> dict[str, dict[str, float]]:
+    """Rise and fall capacitance of every ramped pin, in the library's unit."""
+    capacitance = {}
+    for result in results:
+        for meta in result.deck.points[0]["pins"]:
+            key = net(meta["pin"]).lower()
+            rise, fall = pin_capacitance({"q_rise": result.values[0][f"q_rise_{key}"],
+                                          "q_fall": result.values[0][f"q_fall_{key}"]}, meta["swing"])
+            capacitance[meta["pin"]] = dict(rise=rise / header.capacitance_unit_f,
+                                            fall=fall / header.capacitance_unit_f)
+    return capacitance
+
+
+def arc_decks(bench: Bench, arc, capacitance: dict) -> tuple[list[float], tuple[float, float], list]:
+    """An arc's load index, its output's rise and fall capacitance and its edge decks, as characterise renders them."""
+    loads, pin_caps = _output_loads(arc, capacitance)
+    title = f"{arc.related} to {arc.pin} {bench.pad.when(arc.levels, list(arc.levels))}"
+    decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews, loads, arc.window_ns, title,
+                       also=arc.also, output_capacitance=pin_caps, windows=arc.windows)
+    return loads, pin_caps, decks
+
+
 def supply_share_decks(bench: Bench) -> list:
     """One capacitance deck for each pin whose capacitance to each supply the pad file asks for, in its state."""
     return [deck for pin, levels in bench.pad.supply_shares.items()
@@ -501,14 +523,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
                            by_pg=entry["by_pg"]))
 
     # pin capacitance
-    capacitance = {}
-    for result in cap_results:
-        for meta in result.deck.points[0]["pins"]:
-            key = net(meta["pin"]).lower()
-            rise, fall = pin_capacitance({"q_rise": result.values[0][f"q_rise_{key}"],
-                                          "q_fall": result.values[0][f"q_fall_{key}"]}, meta["swing"])
-            capacitance[meta["pin"]] = dict(rise=rise / header.capacitance_unit_f,
-                                            fall=fall / header.capacitance_unit_f)
+    capacitance = capacitance_of(cap_results, header)
 
     # edge decks, with the bench capacitor of each load index
     arcs_run = []
@@ -516,11 +531,9 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         if pad.modes and not any(in_mode(pad, mode, arc.levels) for mode in carried):
             misses.append(miss("arc", f"{arc.related} to {arc.pin}", "its mode is left out", arc_key(cell, arc)))
             continue
-        loads, pin_caps = _output_loads(arc, capacitance)
         title = f"{arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
         try:
-            decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews, loads, arc.window_ns, title,
-                               also=arc.also, output_capacitance=pin_caps, windows=arc.windows)
+            loads, pin_caps, decks = arc_decks(bench, arc, capacitance)
             second = []
             if arc.external:
                 second = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews[:1], loads[-1:],

@@ -246,6 +246,9 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--library", type=Path, help="Liberty file that holds those arcs (check side-states)")
     check.add_argument("--pair", dest="pairs", action="append", metavar="FROM-TO",
                        help="only this arc of the pad file (check between; repeatable)")
+    check.add_argument("--at", action="append", metavar="SLEW,LOAD",
+                       help="only this point of the arc's own output, in the library's units (check between; "
+                            "repeatable)")
     check.add_argument("--libraries", nargs="+", metavar="LIB",
                        help="written libraries (check miss-rows; default build/lib/**/*.lib and lib/*.lib)")
     check.set_defaults(run=command_check)

@@ -2,38 +2,87 @@ CI budget
 =========
 
 CI runs ``.ci/run`` on a fresh clone. It installs what it uses, runs
-``make test`` and ``make roundtrip``, builds the sample from a cold cache with ``make sample``,
-runs ``make checks``, runs ``signoff run signoff/sample.toml`` with its two
-planted faults and its ``[[rebuilt]]`` comparison with the committed sample
-library, prints ``signoff/pending``, and fails when signoff fails or
-when an accuracy check stands on the pending list as a missed figure.
+``make test`` and ``make roundtrip``, builds the sample from a cold cache with
+``make sample``, then runs ``make checks`` in the background while it runs
+``signoff run signoff/sample.toml`` with its four planted faults and its
+``[[rebuilt]]`` comparison with the committed sample library. It prints the
+checks' log, ``signoff/pending`` and the rows below, and fails when a check
+or signoff fails or when an accuracy check stands on the pending list as a
+missed figure. The checks run beside signoff because signoff's gpiov2 arcs
+run as one ngspice process for most of its arcs check, which leaves the
+second core free; the checks' decks go through the same cache, whose entries
+are written whole or not at all.
 
 The CI sample holds two pads at ``tt_tt_025C_1v80_3v30``.
-``sky130_fd_io__top_xres4v2`` runs its static sweep (96 legal states, which
-gives the functions and the eight leakage classes), PAD to XRES_H_N with
-INP_SEL_H low and both enables high (7 x 7 points), FILT_IN_H to XRES_H_N
-(7 x 7), the DISABLE_PULLUP_H edges (7 slews) and the pin capacitances. The
-other three PAD to XRES_H_N states, the two INP_SEL_H to XRES_H_N arcs and
-the other input pins are in the pad file and are built by ``make samples``
-into the committed whole-pad library; ``make checks`` simulates the
-INP_SEL_H arcs in every side state against that library.
-``sky130_fd_io__top_gpiov2`` runs the DM 110 static sweep (12 states), each
-of its nine leakage classes at its representative, the two pull states and
-every pin capacitance (17 static states, 3 capacitance decks). With one
-sampled member a class as well (26 states), the sample took 40.7 CPU minutes
-in CI run 7, over its row, so the sampled members are cut from the sample
-and checked by the whole-pad run. Its two arcs, OUT to PAD and PAD to IN with IN_H, are
-cut from the sample: at 8 points a deck each takes about 40 CPU minutes of
-ngspice, which the 40-minute row cannot hold. ``make samples`` builds them
-into ``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``, and ``make
-checks`` still simulates OUT to PAD in CI: ``check receiver`` at one point
-with the input buffer off, ``check hand`` at the least and greatest load,
-and ``check sta-power`` one periodic transient of four periods.
+``sky130_fd_io__top_xres4v2`` runs its static sweep (192 legal states with
+PULLUP_H at both levels, which gives the functions and the 54 leakage
+classes), PAD to XRES_H_N with INP_SEL_H low and both enables high (7 x 7
+points), FILT_IN_H to XRES_H_N (7 x 7), the DISABLE_PULLUP_H edges (7 slews)
+and the pin capacitances. The other three PAD to XRES_H_N states, the two
+INP_SEL_H to XRES_H_N arcs and the other input pins are in the pad file and
+are built by ``make samples`` into the committed whole-pad library; ``make
+checks`` simulates the INP_SEL_H arcs in every side state against that
+library. ``sky130_fd_io__top_gpiov2`` runs the DM 110 static sweep (12
+states), each of its 50 leakage classes at its representative, the two pull
+states, every pin capacitance with PAD's supply shares, and both arcs on the
+cut grid of *The general purpose pad*. Its sampled members (150 states), the
+kit's 18 states and the rest of the grid run in ``make samples``.
 
-``make checks`` runs in two streams at once, one per sample pad and one for
-the checks on the committed whole-pad libraries (``check side-states``,
-``check receiver``, ``check sta-power`` and ``ampel compare kit``), because
-each of their decks is one single-threaded ngspice process.
+.. list-table:: ngspice CPU of the sample by pad and bench (summed from the cached decks' own usage on the 8-core development machine, {USAGE_RUN})
+   :header-rows: 1
+
+   * - pad
+     - static
+     - capacitance
+     - edge
+     - total
+   * - xres4v2
+     - 24 decks, 23.4 CPU min
+     - 1 deck, 0.1 CPU min
+     - 15 decks, 2.8 CPU min
+     - 26.2 CPU min
+   * - gpiov2
+     - 7 decks, 14.7 CPU min
+     - 4 decks, 3.2 CPU min
+     - {GPIO_EDGE}
+     - {GPIO_TOTAL}
+
+``make checks`` runs five streams, two at a time: one per sample pad, one for
+the checks on the committed whole-pad libraries (``check miss-rows``,
+``check side-states``, ``check receiver``, ``check sta-power`` and ``ampel
+compare kit``), one for ``check between`` on the sample's gpiov2 arcs, and
+one for the padded netlist in Yosys and OpenSTA.
+
+What signoff judges
+-------------------
+
+.. list-table:: signoff's items per pad, in CI (the sample) and in the whole-library run (``signoff/pads.toml``)
+   :header-rows: 1
+
+   * - pad
+     - item
+     - in CI
+     - whole-library run only
+   * - xres4v2
+     - arcs
+     - PAD to XRES_H_N (one state), FILT_IN_H to XRES_H_N
+     - the other PAD states, INP_SEL_H to XRES_H_N
+   * - xres4v2
+     - leakage, energy, capacitance, logic
+     - three leakage states, each input pin's rise plus fall energy, every input pin, every vector
+     - the same on the whole library
+   * - gpiov2
+     - arcs
+     - OUT to PAD on the cut grid (its small-load items stand as ``tool:`` rows)
+     - OUT to PAD on the whole grid
+   * - gpiov2
+     - PAD to IN and IN_H, their energy, OE_N's capacitance
+     - not judged: PAD cannot be driven (``ampel:signoff/gpiov2-pad-in``); ``check between`` stands in
+     - not judged, for the same reason
+   * - gpiov2
+     - leakage, logic
+     - three leakage states; every vector but PAD with OE_N high (a ``tool:`` row)
+     - the same on the whole library
 
 Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 ``build/ci-figures.txt``.

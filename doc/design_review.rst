@@ -319,9 +319,8 @@ libraries in OpenSTA and on toy ngspice decks.
        5 % class writes 75 of the 96 states more than that from their own simulation, worst 64.9 pW (2.4 %)
        at 1011111, and each pull-up state by its share of the class spread.
      - medium
-     - Kept: the 5 % class rule is the plan's. The worst state error is printed by ``check sta-leakage``
-       and the miss stands on ``signoff/pending``.
-     - ``ampel:leakage/state-error`` on ``signoff/pending``
+     - Replaced by row T4: classes now agree within the absolute bound alone.
+     - Row T4.
    * - D4
      - A retry that also stops short was accepted: ngspice's ``avg``, ``integ`` and ``max`` cut ``to=`` at
        the end of the plot without an error.
@@ -451,11 +450,10 @@ and its second review round (rows G1 to G6); the other rows come from the runs a
        (0.01, 0.01) was 2.11 pJ, and the receiver energy taken out of OUT to PAD at small loads is read
        between that slew and 4.17 ns.
      - medium
-     - Not fixed. Leaving the switching input's source out of every edge was tried on the same raw values:
-       it moved xres4v2's FILT_IN_H to XRES_H_N rise_power from +17.09 pJ to -1.75 pJ, because FILT_IN_H's
-       source charges the glitch filter (18.8 pJ over the window) that its 0.0177 pF pin capacitance does not
-       show, and OpenSTA would then count that energy nowhere. The input's energy less 1/2 C V^2 stays
-       (row R1), and the receiver's error stands on ``signoff/pending`` with its figures.
+     - Replaced by row T2: the switching input's source is no longer counted. That moved xres4v2's FILT_IN_H
+       to XRES_H_N rise_power from +17.09 pJ to -1.75 pJ, because FILT_IN_H's source charges the glitch
+       filter (18.85 pJ over the window) that its pin capacitance does not show, so OpenSTA counts that energy
+       nowhere; it stands on ``signoff/pending`` as ``ampel:case/filt-in-h-filter-charge``.
      - ``ampel check receiver`` in ``make checks``.
    * - G4
      - Modes DM 011 then DM 110: the functions were taken from the first mode even when it failed its
@@ -512,8 +510,8 @@ and its second review round (rows G1 to G6); the other rows come from the runs a
        ``pin (DM[1])`` and ``pin (DM[0])`` unquoted, and signoff's liberty item fails (CI run 7). OpenSTA read
        the same file without a message.
      - high
-     - A pin name that is not an identifier is written quoted, ``pin ("DM[2]")``, which Yosys reads.
-     - CI run 8's liberty item; ``yosys read_liberty -lib`` on the committed libraries.
+     - Replaced by row H1: DM is a ``bus`` with its ``type``, as the kit writes it.
+     - Row H1.
    * - G13
      - signoff judges PAD with OE_N high by pulling it to each rail through a conductance set by ``step_ns``
        alone, so through PAD's 0.618 pF the time constant is 1.76 steps at any ``step_ns``; PAD reached
@@ -529,3 +527,241 @@ and its second review round (rows G1 to G6); the other rows come from the runs a
      - The sampled members are cut from the sample (each class keeps its representative) and run in the
        whole-pad build.
      - CI run 8.
+
+The revised power method
+------------------------
+
+A fresh reviewer read the specification, the plan and the landed gpiov2 and
+xres4v2 libraries and worked their energies and leakage through OpenSTA 3.1.0
+(rows T1 to T5); a second one worked the revised rules (rows U1 to U5). Their
+cases are in the plan's review document. The fixes below were built and run;
+"whole-pad run 3" is the gpiov2 build at tt with the grids that between
+run 1 refined and "whole-pad run 4" the one with the grids that between run 2
+refined, which is the library in ``lib/``; every figure below that both runs
+give is the same in each. "Noise run 2" and "sensitivity run 1" are the
+gpiov2 runs that set its classes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - T1
+     - The power comparison left IN unconnected, so the receiver energy taken out of OUT to PAD was never
+       charged back (-6.82 % with IN open, +20.0 % with IN connected and PAD's groups read twice).
+     - high
+     - ``check sta-power`` connects PAD, IN and IN_H and runs an output case and an input case against one
+       ngspice transient each; OpenSTA's second reading of PAD's groups is printed by name and taken out.
+       Output case -1.80 %, input case +0.96 %.
+     - ``ampel check sta-power`` in ``make checks``; ``test_settings_set_pad_activity_on_the_instance_in_the_input_case``,
+       ``test_netlist_connects_the_outputs``.
+   * - T2
+     - IN's table held the PAD source's loss in the pad's series resistance (1.93 pJ of 2.11 pJ at 0.01 ns),
+       the board's energy.
+     - high
+     - The dynamic energy sums the supplies and held ports only; the switching input's source is never
+       counted and no 1/2 C V^2 is added or taken out. In whole-pad run 4, IN's rise_power at (0.01 ns,
+       0.01 pF) is 2.280 pJ and its fall_power 2.604 pJ; of each, 2.10 pJ is the share term of PAD's
+       capacitance to VDDIO, VDDIO_Q and VCCHIB (row W11), added on the rise and taken out on the fall.
+     - ``test_input_source_energy_never_counted``; ``ampel check raw``.
+   * - T3
+     - The load term was V C dV with the nominal C: at 550.618 pF a 0.21 % quadrature difference is 12.7 pJ
+       against a written energy of a few pJ.
+     - high
+     - The load term is V times the bench capacitor's integrated charge plus the pin's C dV. At 550.618 pF
+       the two load terms differ by 12.26 pJ, and OUT to PAD's rise_power there is 9.93 pJ (-3.01 pJ
+       before). The point run again with a tenth of the largest step agrees within -1.00 % (rise) and
+       -0.23 % (fall).
+     - ``test_load_term_follows_measured_charge``, ``test_rising_output_hand_calculation``; the second
+       simulation in every ``characterise`` of a PAD driver.
+   * - T4
+     - ``when : "!DISABLE_PULLUP_H"`` charged xres4v2's pull-up whatever PULLUP_H did, and classes merged
+       states within 5 %: 75 of 96 states were written more than 10.4 pW from their simulation.
+     - high
+     - PULLUP_H is a logic input of the sweep (192 legal states), classes agree within the absolute bound
+       alone (54 classes, the widest 10.3 pW), and the pull-up with PULLUP_H high is written at 2.650 nW
+       against 2.291 mW with it low.
+     - ``test_three_states_9_11_30_pw_apart``, ``test_pairs_by_the_absolute_bound``,
+       ``tests/test_pullup_h.py``; ``ampel check static`` and ``check hand`` in ``make checks``.
+   * - T5
+     - Models whose rows said they missed stayed in the library.
+     - high
+     - The writer leaves out every item that a ``miss:`` row names by its key, and ``ampel check miss-rows``
+       fails on a written library that still carries one. ``characterise`` stops on a loss that no row names.
+     - ``tests/test_leftout.py``; ``ampel check miss-rows`` in ``make checks``.
+   * - U1
+     - OUT to PAD rising into 550.618 pF reaches a PAD slew of 44.6 ns, past IN's last 25 ns.
+     - medium
+     - The receiver tables are read with OpenSTA's own lookup, extrapolation included, and ``characterise``
+       reports the share read past the last slew: at 14 points, the largest 31.2 pJ of 75.6 pJ taken out.
+     - ``test_receiver_energy_at_an_off_grid_point``; whole-pad run 4.
+   * - U2
+     - Merging gpiov2 states within 10.4 pW has no end: one-pin changes move its leakage by up to 180 pW.
+     - high
+     - Exactness is claimed for DM = 110 with SLOW low only; states of other modes are don't-cares. gpiov2's
+       own bound is 72.4 pW (noise run 2). Sensitivity run 1 split its nine classes on the driver's state,
+       HLD_OVR, OUT, INP_DIS and ENABLE_INP_H into 50, and the 150 sampled members (3 a class) all lie within
+       the bound; a member past it stops the run.
+     - ``test_named_member_just_past_fails_the_build``, ``test_named_class_miss``; whole-pad run 4.
+   * - U3
+     - Leaving out one class opens a hole that OpenSTA charges at ``cell_leakage_power`` per power pg pin.
+     - medium
+     - Static power is left out for the whole cell (``ampel:leakage/CELL``), and dropping PAD to IN's or IN_H's
+       power drops OUT to PAD's too.
+     - ``test_leakage_goes_for_the_whole_cell``, ``test_receiver_power_goes_with_the_driver_power``.
+   * - U4
+     - The input case compared the board source's energy with OpenSTA's PAD switching power.
+     - medium
+     - The input case compares the supplies and held ports with OpenSTA's total less PAD's switching power,
+       with PAD's activity set on the instance pin.
+     - ``ampel check sta-power`` input case.
+   * - U5
+     - Two PAD slews (0.01 and 25 ns) in a cut grid miss between points by -13.4 %.
+     - medium
+     - The CI sample's PAD to IN grid keeps four slews (0.01, 2.09, 4.17 and 25 ns) and five loads, and OUT
+       to PAD three slews and five loads; each load was added where ``ampel check between`` on the sample
+       missed (*The general purpose pad*).
+     - The CI sample and ``ampel check between`` on it in ``make checks`` ({CI_RUN}).
+
+Review of the revised build
+---------------------------
+
+A fresh reviewer read the specification, the plan and an amendment that
+described this build's changes to it: PAD's capacitance to each supply taken
+out per edge (A1), the written-out model section and the kit FET subcircuits
+cut to their bins (A2), OpenSTA's resolution in the leakage comparison (A3),
+``check static`` on the sweep's own decks (A4), PAD's activity in the power
+comparison (A5), the between-points check (A6) and edge segments per corner
+(A7). The reviewer found no fault in A2 and A4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - A5-1
+     - Setting PAD's activity on the instance pin in the output case hid a wrong PAD function: with
+       ``function : "OE_N"`` the check still gave the right total. IN read 0 only because the check set the
+       default input density equal to OUT's rate.
+     - high
+     - The output case sets neither; OpenSTA's own propagation from OUT is tested, and PAD's pin is set only
+       where the board drives it.
+     - Fault ``pad_function_wrong`` in ``signoff/sample.toml``.
+   * - A1-1
+     - A sign error in PAD's supply share would move OUT to PAD's rise and fall by 4.2 pJ and pass every
+       check, because check receiver applies the same share to both of its sides.
+     - medium
+     - ``check receiver`` reads PAD's share of VDDIO_Q back from that supply's charge in the driven edge
+       with the input buffer off: +3.6 % (rise) and +6.2 % (fall), bound 10 %.
+     - Fault ``share_sign_swapped`` in ``signoff/sample.toml``.
+   * - A3-1
+     - The runs at duty 0.5 took OpenSTA's resolution at the largest value summed (0.62 nW), far above its
+       real error there (0.89 pW), so a wrong group over 1/32 of the space passed.
+     - medium
+     - The resolution is weighed by duty, as the average is.
+     - ``test_duty_weighted_resolution``.
+   * - A6-1
+     - PAD to IN and IN_H moved their loads together, and IN's energy depends on IN_H's load by up to 13.6 %,
+       which OpenSTA could never see.
+     - medium
+     - Each output takes its own loads with the other at its least, and IN_H's table holds what its load adds.
+       The between-points check judges the edge's energy as OpenSTA charges it (IN's table at its least load
+       plus IN_H's).
+     - ``test_also_output_has_its_own_load_and_prefix``; ``ampel check between``.
+   * - A1-2
+     - A share measured with the receiver on is accepted: VDDIO_Q reads -0.084 pF against +0.065 pF.
+     - low
+     - A share whose rise and fall charges do not mirror each other within 5 % is refused. gpiov2 and
+       gpio_ovtv2 carry shares; xres4v2's receiver cannot be turned off, so its PAD tables keep the plan's
+       split between the edges.
+     - ``test_share_refused_with_the_receiver_on``.
+   * - A7-1
+     - Stretching xres4v2's segment 1.5 times at ss also stretched the largest internal step to 15 ns, which
+       moved a FILT_IN_H energy by 1.33 % against a 1 ns step.
+     - low
+     - The largest step stays that of the pad file's segment. The step rule itself is not validated at any
+       corner yet (``ampel:step-rule``), and the 10 ns step differed by 1.12 % at ss.
+     - ``test_window_scale``; ``ampel:step-rule`` on ``signoff/pending`` with the figures.
+
+Found by building the drop-in pins and the revised method
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - H1
+     - A netlist written for the kit (gpiov2 with ``.DM(3'b110)``, AMUXBUS_A/B and PAD_A_* on nets, and xres4v2)
+       did not link: Yosys 0.69 stopped at a port the library lacked, and OpenSTA gave 9 "port not found"
+       warnings.
+     - high
+     - Every written cell has every port of the kit's blackbox module with its direction, a declared range is a
+       ``bus`` with its ``type``, and ``ampel pad`` requires the pad file to account for every kit port.
+     - ``tests/test_padded_netlist.py``, ``tests/test_bus.py``; ``make checks`` (padded netlist); signoff's
+       liberty pins item against ``verilog/{cell}.v``.
+   * - W9
+     - xres4v2 at ss: three FILT_IN_H points falling into 0.0254654 pF left five window ends before the quiet
+       tail of their 2000 ns segment, and their last step (+0.505 %) just missed the 0.5 % rule, so the arc
+       was left out and ``characterise`` exited 0.
+     - medium
+     - A pad file can stretch the segment at a corner (``window_scale``, 1.5 at ss for xres4v2), and
+       ``characterise`` now exits non-zero when it leaves out an item that no ``miss:`` row names.
+     - ``tests/test_window_scale.py``, ``test_unlisted_miss_writes_nothing``.
+   * - W10
+     - Every gpiov2 deck spent about 48 s loading, 42 s of it copying each binned kit FET subcircuit (40 to 56
+       model cards) for each of 1009 instances, and 10.5 s reading every section's includes of the kit's
+       ``.lib``.
+     - high
+     - Decks write out the corner's model section, and the prepared netlist points each FET at a copy of its
+       kit subcircuit cut to the cards that can bin it. gpiov2 loads in about 3 s and xres4v2 in 0.8 s, and
+       every printed value of a static and an edge deck is bit-identical.
+     - Load probe on both decks; ``test_bin_cut_keeps_the_cards_that_hold_a_size`` and the other bin-cut tests.
+   * - W11
+     - With the supply-only energy, check receiver gave +18.4 % (rise) and -9.0 % (fall) while rise plus fall
+       agreed within 0.03 %: a board edge on PAD exchanges PAD's capacitance to VDDIO (0.121 pF), VDDIO_Q
+       (0.065 pF) and VCCHIB (0.012 pF) with those supplies, and a driven edge draws it on the fall.
+     - high
+     - The energy that the supplies put into a pin's capacitance to them (-sum V C dV) is taken out of every
+       edge that moves the pin, for pins whose shares the pad file names (row A1-1). check receiver: +1.03 %
+       and -0.26 %.
+     - ``test_second_output_in_the_same_transient``; ``ampel check receiver`` in ``make checks``.
+   * - W12
+     - Between the kit's grid points, OUT to PAD cell_fall missed by +9.1 % at 52.4 pF and rise_transition by
+       -8.95 % at 9.0 pF, and PAD to IN cell_rise by +5.46 % at 2.09 ns (between run 1). With the external
+       loads 8.404 and 51.82 pF added (whole-pad run 3), OUT to PAD still missed: fall_transition +8.01 % at
+       33.8 pF and rise_transition -5.70 % at 6.0 pF (between run 2).
+     - medium
+     - PAD to IN gains the slew 2.09 ns. OUT to PAD takes the plan's three added loads where they split the
+       missing intervals geometrically: 5.824 pF between 2.345 and 14.46 pF, 26.52 and 48.64 pF between 14.46
+       and 89.19 pF (whole-pad run 4). Between run 3 passes all 18 tables: worst OUT to PAD +4.43 % (cell_rise
+       at 1.98 pF), PAD to IN +2.82 %, PAD to IN_H +2.57 %.
+     - ``ampel check between`` on the whole-pad library (between runs 2 and 3).
+   * - W13
+     - ``check hand`` took each poly resistor at its drawn width. Once the prepared netlist carried the
+       metal links of ``sky130_fd_io__com_xres_weak_pu`` as the kit's ``res_generic_m1`` shorts, the pull-up
+       read 4097 ohm and the pull-up state -13.8 % against V^2/R.
+     - medium
+     - The hand calculation takes the kit's own width loss off each poly resistor (4 sw_polycd - poly_dw,
+       0.056 um at tt, read from the kit's models): 4405 ohm, -7.3 %.
+     - ``test_pull_resistance_by_hand``, ``test_kit_poly_width_loss``; ``ampel check hand`` in ``make checks``.
+   * - W14
+     - signoff built each planted fault's copy with ``make sample``, which installed the patched package into
+       the one site-packages for every copy at once: two copies raced ("No such file or directory" in pip),
+       and the last patched package stayed installed after the run.
+     - medium
+     - The faults build with ``make sample INSTALLED=``, which runs each copy's own source and installs
+       nothing.
+     - signoff's faults check in CI.

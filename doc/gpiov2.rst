@@ -149,101 +149,115 @@ Leakage classes
 ---------------
 
 Twenty inputs cannot be swept whole, so the pad file names the classes as
-``when`` expressions. ``ampel`` checks over all 2^20 combinations that they
-partition the input space, and simulates each class at its representative
-and at ``members`` further legal states drawn with the fixed ``seed``. Every
-simulated state must agree with its class's representative within 5 % or
-``leakage_w``. A class is written with the mean of its simulated states, and
-a class that misses stays in the library (its share of the space would
-otherwise fall back on ``cell_leakage_power``) and is listed with its error.
+``when`` expressions. ``ampel pad`` checks over all 2^20 combinations that
+they partition the input space. The library claims its static power for the
+states of the mode it carries, DM = 110 with SLOW, IB_MODE_SEL and VTRIP_SEL
+low, with every other pin free; its first lines say so. States of the other
+modes still fall in one class each, so that the partition stays whole, and
+no accuracy is claimed for them.
 
-The classes come from exploration run 1, which changed one input at a time
-from the base state, from ENABLE_H low, and from the driven states with OUT
-low and high (65 states, 10 us to settle). The two resistive pulls against a
-held PAD draw about 2.3 mW. Elsewhere the leakage is set by PAD's level, by
-ENABLE_H and by the input buffer (INP_DIS, and ENABLE_INP_H with ENABLE_H
-low); DM, SLOW, OUT, OE_N, the hold and the analog pins each moved it by less
-than 2 %.
+Within the claimed states every class must hold within the pad's own bound
+of ``spec/limits.toml``, 7.24e-11 W (noise run 2: ``ampel noise
+sky130_fd_io__top_gpiov2``, the largest change of a state's static power
+between reltol 1e-3 and 1e-4). No relative tolerance applies. Each class is
+simulated at its representative and at ``members`` (3) further claimed
+states drawn with the fixed ``seed``; these members are an accuracy gate:
+one that lies past the bound from its class's written value stops the
+build, and the class is split on the pin that separates it.
 
-.. list-table:: Leakage classes (whole-pad run of gpiov2, 12 sampled members a class)
+The split comes from sensitivity run 1 (``ampel sensitivity
+sky130_fd_io__top_gpiov2``), which changed one pin at a time from each
+class's representative. PAD's level, ENABLE_H and the input buffer (INP_DIS,
+and ENABLE_INP_H with ENABLE_H low) set the leakage to within a few nW;
+within those, the driver's state (OE_N, OUT) and HLD_OVR each move it by 50
+to 120 pW, past the bound. The nine classes of the first build became 50:
+
+.. list-table:: Leakage classes (whole-pad run 4 of gpiov2, 3 sampled members a class)
    :header-rows: 1
 
-   * - class
+   * - family
+     - classes
      - written
-     - simulated states
-     - states
-   * - pull_down_against_pad
-     - 2.301 mW
-     - 2.301 mW
-     - 13
-   * - pull_up_against_pad
-     - 2.275 mW
-     - 2.275 mW
-     - 13
-   * - enabled_pad_low
-     - 8.781 nW
-     - 8.282 to 9.035 nW
-     - 22
-   * - enabled_pad_low_input_disabled
-     - 8.638 nW
-     - 8.160 to 8.972 nW
-     - 16
-   * - enabled_pad_high
-     - 9.766 nW
-     - 9.258 to 10.12 nW
-     - 22
-   * - enabled_pad_high_input_disabled
-     - 9.550 nW
-     - 9.197 to 9.799 nW
-     - 15
-   * - disabled_pad_low
-     - 6.601 nW
-     - 6.464 to 6.732 nW
-     - 14
-   * - disabled_pad_low_input_enabled
-     - 7.137 nW
-     - 6.991 to 7.214 nW
-     - 13
-   * - disabled_pad_high
-     - 7.659 nW
-     - 7.516 to 7.972 nW
-     - 13
+     - widest class
+   * - pull against a held PAD (DM 011 and 111 pull-down, DM 010 and 111 pull-up)
+     - 2
+     - 2.301 mW, 2.275 mW
+     - no accuracy claimed (not DM 110)
+   * - ENABLE_H high, PAD low, by INP_DIS, driver state and HLD_OVR
+     - 12
+     - 8.560 to 9.017 nW
+     - 30.4 pW
+   * - ENABLE_H high, PAD high, by INP_DIS, driver state and HLD_OVR
+     - 12
+     - 9.441 to 10.12 nW
+     - 37.1 pW
+   * - ENABLE_H low, PAD low, by ENABLE_INP_H, OUT, HLD_OVR and INP_DIS
+     - 12
+     - 6.572 to 7.211 nW
+     - 69.9 pW
+   * - ENABLE_H low, PAD high, by ENABLE_INP_H, OUT, HLD_OVR and INP_DIS
+     - 12
+     - 7.623 to 8.140 nW
+     - 78.0 pW
 
-Three classes miss the agreement rule: enabled_pad_low (worst 8.282 nW
-against its representative's 9.015 nW), enabled_pad_low_input_disabled
-(8.160 against 8.740 nW) and enabled_pad_high (9.258 against 9.947 nW). Each
-stands on ``signoff/pending`` with its figures. The pull states agree with
-V^2/R of the weak resistor and PAD's series resistor (4340 ohm, 2.509 mW) to
--8.3 % (pull-down, 2.301 mW) and -9.4 % (pull-up, 2.275 mW), as written and
-as OpenSTA reads them (``ampel check hand``). The kit's 18 leakage states
-read 6.62 to 9.95 nW here against the kit's 7.00 to 8.81 nW, at most 14 %
-apart (``kit_lkg5``, PAD high).
+The widest class is the span of its simulated members (least to greatest);
+each lies within the bound of the written mean. ``characterise`` prints every
+class with its mean, least, greatest and count. The pull states agree with
+V^2/R of the weak resistor and PAD's series resistor to -8.3 % (pull-down)
+and -9.4 % (pull-up), as written and as OpenSTA reads them (``ampel check
+hand``).
+
+Sensitivity run 1 also held each pin that the benches leave open at each
+rail in the base state:
+
+.. list-table:: Open pins held at a rail (sensitivity run 1)
+   :header-rows: 1
+
+   * - pin
+     - change of static power
+   * - AMUXBUS_A, AMUXBUS_B at 3.3 V
+     - +287 pW, past the bound
+   * - PAD_A_NOESD_H, PAD_A_ESD_0_H, PAD_A_ESD_1_H
+     - PAD itself through its ESD resistors: 69.8 mW held opposite to PAD
+
+Neither is modelled yet: the benches leave these pins open, and both stand
+on ``signoff/pending`` (``ampel:state-pins/AMUXBUS`` and
+``ampel:state-pins/analog-taps``).
 
 Arcs
 ----
 
 OUT to PAD is characterised on the kit's grid for that arc: seven slews to
-1.5 ns, and seven loads whose index is the measured PAD capacitance plus the
-kit's external loads (0.01 to 550 pF). The kit's timing index already holds
-the kit's own 1.117 pF, so its external loads are taken from its power
+1.5 ns, and loads whose index is the measured PAD capacitance plus the kit's
+external loads (0.01 to 550 pF) with three loads added where interpolation
+missed (5.824, 26.52 and 48.64 pF, below). The kit's timing index already
+holds the kit's own 1.117 pF, so its external loads are taken from its power
 index. The bench capacitor is the index less PAD's ``rise_capacitance`` on a
 rising edge and ``fall_capacitance`` on a falling one, so each edge runs in a
-transient of its own.
+transient of its own. A rising edge's energy takes out V times the charge
+that PAD's net took in (*Dynamic energy* in *Characterising a pad*), and the
+least slew at the greatest load runs a second time with a tenth of the
+largest step: in whole-pad run 4 it gave -1.00 % (rise) and -0.23 % (fall)
+at 550.6 pF, against the 5 % bound.
 
 PAD to IN and PAD to IN_H come from one transient with the driver off,
 IB_MODE_SEL and VTRIP_SEL low, PAD slews to PAD's ``max_transition`` of
-25 ns (the kit's delay index runs to 1500 ns), and the kit's loads of each
-output at the same grid position.
+25 ns (the kit's delay index runs to 1500 ns) with 2.09 ns added, and each
+output on its own load axis: IN's loads with IN_H at its least, then IN_H's
+loads with IN at its least. IN's table carries the receiver's whole energy
+at IN_H's least load, and IN_H's table what IN_H's own load adds, so OpenSTA,
+which adds both, charges each PAD edge once.
 
-The receiver's energy is written once per PAD edge, in IN's table: the whole
-transient's energy with both outputs' V C dV taken out. IN_H's arc carries
-timing only. Because OpenSTA charges IN's table whenever PAD toggles, the
-OUT to PAD energy has the receiver's energy taken out, read from IN's table
-at the PAD transition that the point reached. ``ampel check receiver``
-simulates one OUT to PAD point again with INP_DIS high and compares it with
-the written energy.
+OpenSTA charges IN's and IN_H's tables whenever PAD toggles, so the OUT to
+PAD energy has the receiver's energy taken out, read with OpenSTA's own
+lookup at the PAD transition that the point reached. At the greatest loads
+that transition (up to 44.6 ns) lies past IN's last slew of 25 ns, so the
+lookup extrapolates, as OpenSTA would: ``characterise`` reports 14 such
+points, where at most 31.2 pJ of a point's 75.6 pJ taken out is read past the
+table. ``ampel check receiver`` simulates one OUT to PAD point again with
+INP_DIS high and compares it with the written energy.
 
-.. list-table:: Arcs against the kit's tables at the grid corners (whole-pad run of gpiov2; the kit read at the same external load)
+.. list-table:: Arcs at the grid corners (whole-pad run 4 of gpiov2; the kit read at the same external load)
    :header-rows: 1
 
    * - table
@@ -253,47 +267,84 @@ the written energy.
      - 1.777 ns (kit 3.091)
      - 34.69 ns (kit 40.58)
    * - OUT to PAD cell_fall
-     - 1.840 ns (kit 3.307)
+     - 1.84 ns (kit 3.307)
      - 22.25 ns (kit 22.44)
    * - OUT to PAD rise_transition
      - 0.592 ns (kit 1.204)
      - 44.56 ns (kit 51.01)
    * - OUT to PAD fall_transition
-     - 0.514 ns (kit 0.841)
+     - 0.5137 ns (kit 0.8413)
      - 21.86 ns (kit 17.87)
    * - OUT to PAD rise_power
-     - 11.85 pJ (kit 32.86)
-     - -3.02 pJ (kit 3.31)
+     - 13.5 pJ (kit 33.27)
+     - 9.956 pJ (kit 3.252)
    * - OUT to PAD fall_power
-     - 19.96 pJ (kit 19.49)
-     - 22.28 pJ (kit 39.29)
+     - 21.78 pJ (kit 20.63)
+     - 22.31 pJ (kit 39.29)
    * - PAD to IN cell_rise
-     - 0.782 ns (kit 1.152)
-     - 5.959 ns (kit 6.444)
+     - 0.7823 ns (kit 1.152)
+     - 5.958 ns (kit 6.444)
    * - PAD to IN cell_fall
-     - 0.891 ns (kit 1.310)
-     - 6.771 ns (kit 7.649)
+     - 0.8912 ns (kit 1.31)
+     - 6.772 ns (kit 7.649)
+   * - PAD to IN rise_transition
+     - 0.02403 ns (kit 0.07483)
+     - 1.332 ns (kit 1.499)
+   * - PAD to IN fall_transition
+     - 0.0345 ns (kit 0.08838)
+     - 0.8667 ns (kit 0.9277)
    * - PAD to IN rise_power
-     - 2.11 pJ (kit 3.22)
-     - 41.3 pJ (kit 38.5)
+     - 2.28 pJ (kit 3.224)
+     - 44.4 pJ (kit 38.48)
    * - PAD to IN fall_power
-     - 6.75 pJ (kit 3.54)
-     - 12.18 pJ (kit 14.95)
+     - 2.604 pJ (kit 3.535)
+     - 10.27 pJ (kit 14.95)
    * - PAD to IN_H cell_rise
-     - 0.878 ns (kit 1.216)
-     - 7.501 ns (kit 8.031)
+     - 0.8779 ns (kit 1.216)
+     - 7.508 ns (kit 8.031)
    * - PAD to IN_H cell_fall
-     - 0.727 ns (kit 1.029)
-     - 7.962 ns (kit 8.702)
+     - 0.7274 ns (kit 1.029)
+     - 7.964 ns (kit 8.702)
+   * - PAD to IN_H rise_transition
+     - 0.07563 ns (kit 0.1228)
+     - 3.457 ns (kit 3.737)
+   * - PAD to IN_H fall_transition
+     - 0.0593 ns (kit 0.1075)
+     - 2.614 ns (kit 2.701)
+   * - PAD to IN_H rise_power (what IN_H's load adds)
+     - 0 pJ
+     - -0.317 pJ
+   * - PAD to IN_H fall_power (what IN_H's load adds)
+     - 0 pJ
+     - -0.2307 pJ
 
-The receiver's energy is less exact than the rest. At a PAD slew of 0.01 ns
-the PAD source delivers about 2 pJ beyond 1/2 C V^2, the loss of charging
-PAD through the pad's series resistance, and the table holds it. ``ampel
-check receiver`` at 0.01 ns and 0.998 pF gives +4.66 % on the rising edge
-and -16.17 % on the falling edge, and at 550.6 pF the PAD slew of 44.7 ns
-lies past the table's 25 ns, so the written rise_power there is -3.02 pJ.
-Both stand on ``signoff/pending``. *Comparing with the kit* gives the
-median errors of every table.
+The kit's pad tables come from netlists with parasitics, which the kit's
+``sky130_fd_io.spice`` lacks, so most delays come out below the kit's.
+*Comparing with the kit* gives the median errors of every table.
+
+``ampel check between`` runs every table at the middle of each grid
+interval against a direct ngspice run. On the kit's grid, OUT to PAD's
+cell_fall missed by +9.1 % at 52.4 pF and rise_transition by -8.95 % at
+9.0 pF, and PAD to IN's cell_rise by +5.46 % at 2.09 ns (between run 1).
+With 8.404 and 51.82 pF added, OUT to PAD's transitions still missed by
++8.01 % at 33.8 pF and -5.70 % at 6.0 pF (between run 2). With the final
+grid every table passes (between run 3):
+
+.. list-table:: Between the grid's points (between run 3, whole-pad run 4)
+   :header-rows: 1
+
+   * - arc
+     - points a table
+     - worst table
+   * - OUT to PAD
+     - 30
+     - cell_rise +4.43 % at 0.01 ns, 1.98 pF
+   * - PAD to IN
+     - 26
+     - cell_rise +2.82 % at 1.05 ns, 0.01 pF
+   * - PAD to IN_H
+     - 26
+     - cell_rise +2.57 % at 1.05 ns, 0.01 pF
 
 Capacitance
 -----------
@@ -304,7 +355,7 @@ charge over swing of a ramp from 10 % to 90 % of VDDIO. Every input pin is
 measured the same way in the base state, up to eight pins to a deck, each in
 a time slot of its own, each ramped away from its base level and back.
 
-.. list-table:: Pin capacitance in pF (whole-pad run of gpiov2)
+.. list-table:: Pin capacitance in pF (whole-pad run 4 of gpiov2)
    :header-rows: 1
 
    * - pin
@@ -332,44 +383,105 @@ a time slot of its own, each ramped away from its base level and back.
 The kit netlist has no parasitics, which is why most pins come out below the
 kit's figures.
 
+The same ramps measure PAD's share to each supply, the charge that each
+supply gives up while PAD swings, over the swing. They are taken with
+INP_DIS high (``supply_shares`` in the pad file): with the receiver on, its
+crowbar current during the ramp swamps the share (VDDIO_Q read -0.084 pF),
+and a share whose rising and falling charges differ by more than 5 % is
+refused. PAD's shares are 0.121 pF to VDDIO, 0.0654 pF to VDDIO_Q and
+0.0116 pF to VCCHIB.
+
+A board edge on PAD charges these shares from the supplies, and the
+specification's dynamic energy would count that on the receiver's table
+although the board's driver pays for PAD's whole capacitance. Every edge that
+moves PAD therefore has -sum V C dV of the shares taken out: 2.10 pJ added to
+IN's rise_power and taken out of its fall_power, so that a rise and a fall
+together are unchanged. ``ampel check receiver`` reads the shares back from
+one simulated OUT to PAD edge.
+
 OpenSTA on an inout pin
 -----------------------
 
+``ampel check sta-power`` closes the energy end to end: OpenSTA's
+``report_power`` on one gpiov2 instance against one ngspice transient of the
+same toggling, the supplies' energy over four whole periods after two
+settling ones, within the specification's 5 %. It runs two cases, each with
+its own ``sta/power.tcl`` settings and no default input activity:
+
+* output: OE_N low, OUT at 1e7 transitions/s with a 1 ns slew, 10 pF on PAD,
+  IN and IN_H connected, so that the receiver energy that OUT to PAD leaves
+  to IN's table is charged back;
+* input: OE_N high, the board toggles PAD at 1e7 transitions/s with a 1 ns
+  slew, 0.1 pF on IN and on IN_H. PAD's switching power is the board's and is
+  taken out of OpenSTA's total; ngspice leaves PAD's source out.
+
 OpenSTA 3.1.0 reads every ``internal_power`` group of an inout pin a second
 time as that pin's input power. The library keeps Liberty's meaning, each
-energy once. ``ampel check sta-power`` compares OpenSTA's output reading of
-one gpiov2 with OUT toggling at 1e7 transitions/s into 10 pF with one ngspice
-transient of the same toggling (the supplies' energy over four whole periods
-after two settling ones).
+energy once, and the check takes the second reading out and prints it.
 
-.. list-table:: OpenSTA against ngspice (check sta-power, whole-pad library)
+.. list-table:: OpenSTA against ngspice (check sta-power, {STA_RUN})
    :header-rows: 1
 
-   * - figure
-     - value
-   * - ngspice, four periods of 200 ns
-     - 804.3 uW
-   * - OpenSTA output reading
-     - 749.4 uW (-6.82 %)
-   * - OpenSTA total with the second reading
-     - 921.4 uW
-   * - read twice
-     - 172.0 uW (PAD's OUT to PAD group)
+   * - case
+     - ngspice
+     - OpenSTA
+     - read twice
+   * - output
+     - {STA_OUT_NG}
+     - {STA_OUT_STA}
+     - {STA_OUT_TWICE}
+   * - input
+     - {STA_IN_NG}
+     - {STA_IN_STA}
+     - 0 W
 
-The output reading misses the 5 % bound, and both figures stand on
-``signoff/pending``. OpenSTA also evaluates PAD at OUT's level in leakage
-``when`` expressions whatever the duty of PAD's port, so the checks set PAD's
-level on the instance pin, and you do the same in a design where PAD is an
-input.
+The second reading stands on ``signoff/pending``
+(``ampel:sta-power/inout-double-reading``). OpenSTA also evaluates PAD at
+OUT's level in leakage ``when`` expressions whatever the duty of PAD's port,
+so the checks set PAD's level on the instance pin, and you do the same in a
+design where PAD is an input.
 
 CI sample
 ---------
 
-The CI sample of gpiov2 is the DM = 110 static sweep (12 states), each
-leakage class at its representative, the two pull states and every pin
-capacitance. The sampled members of each class run in the whole-pad build. Its arcs are cut from the sample for the
-budget (*CI budget*) and built whole by ``make samples`` into
-``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``. ``make checks``
-still simulates OUT to PAD in CI twice: ``check receiver`` at one point with
-the input buffer off, and ``check hand`` at the least and greatest load for
-the VSSIO charge of a falling PAD.
+The CI sample of gpiov2 (``ampel characterise ... --sample``) is the
+DM = 110 static sweep, each leakage class at its representative, the two
+pull states, every pin capacitance and PAD's shares, and both arcs on a grid
+cut from the whole one:
+
+.. list-table:: The sample's cut grid
+   :header-rows: 1
+
+   * - arc
+     - slews (ns)
+     - loads (pF)
+   * - OUT to PAD
+     - 0.01, 0.76, 1.5
+     - external 0.01, 0.06167, 0.3803, 2.345, 14.46 (index adds PAD's 0.618)
+   * - PAD to IN with IN_H
+     - 0.01, 2.09, 4.17, 25
+     - IN 0.01, 0.0228, 0.05198, 0.1185, 1.404, IN_H at the same grid positions
+
+The cut keeps at least three slews of each arc, as interpolation needs them:
+with PAD's 0.01 and 25 ns alone, the whole-pad rows read IN ``cell_rise`` at
+4.17 ns 13.4 % off, and with 0.01, 4.17 and 25 ns at most 3.6 % (row U5 of
+*Design review*). The loads were added where ``ampel check between`` on the
+sample missed: on a cut with three loads each, OUT to PAD's fall_transition
+by +11.2 % at 1.13 ns between 0.01 and 2.345 pF, and PAD to IN's by +8.6 %
+between 0.01 and 0.1185 pF; with four loads each, OUT to PAD's by +5.7 %
+between 0.01 and 0.3803 pF and PAD to IN's by +5.4 % between 0.01 and
+0.05198 pF. It leaves out OUT to PAD's loads past 14.46 pF, whose
+decks run longest (up to 550 pF, a PAD slew of 44.6 ns), the kit's 18
+leakage states and the 150 sampled members of the classes: these run in
+``make samples``, which builds the whole grid into
+``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``.
+
+In CI, signoff judges OUT to PAD on the cut grid. It cannot drive PAD, so
+``make checks`` runs ``ampel check between`` on PAD to IN and IN_H of the
+sample's library: a direct ngspice run at the middle of every interval, at
+the least and greatest load and slew, against the table within 5 % or 2 ps
+for timing and 5 % for energy. signoff loads PAD with the table's index on
+top of PAD's own capacitance, which OpenSTA already counts in the index, so
+its OUT to PAD items at small loads stand as ``tool:`` rows, and ``ampel
+check between --at`` runs those points with the bench's load instead.
+

@@ -309,7 +309,8 @@ Checks
    * - ``ampel check hand CELL``
      - each ``[[pull]]`` state of the pad file against VDDIO^2 / R, with R the
        kit's named resistor subcircuits solved as a resistor network (poly at
-       the model's sheet resistance, metal links as shorts), bound 15 %, as
+       the model's sheet resistance over the drawn width less the model's
+       0.056 um, metal links as shorts), bound 15 %, as
        written and as OpenSTA reports it; where the pull names a ``relieved``
        state (xres4v2's pull-up with PULLUP_H high), the difference of the two
        against the same V^2/R; and the ground charge of a falling output of
@@ -320,7 +321,8 @@ Checks
      - the receiver's energy is on exactly one table per PAD edge (IN's), and
        one OUT to PAD point (first slew, third load) simulated again with
        INP_DIS high against the written energy, which has the receiver's
-       energy taken out, within 5 % on both edges
+       energy taken out, within 5 % on both edges; the same edge's supply
+       charges read PAD's shares back against the written ones, within 10 %
    * - ``ampel check arcs CELL``
      - every input in the support of a written output function has a timing
        arc in the library, is left out of a ``--sample`` library as its first
@@ -354,10 +356,30 @@ Checks
        representative, and with each open or analog pin held at each rail in
        the base state, against the pad's bound
 
-Two planted faults in ``signoff/sample.toml`` prove the first two checks:
-``tests/faults/energy_keeps_leakage.patch`` and
-``tests/faults/pullup_when_swapped.patch``. Each copy of the project reuses
-the cached raw values, so a fault costs only the processing.
+Four planted faults in ``signoff/sample.toml`` prove four of the checks,
+each a patch that signoff applies to a copy of the project:
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what the patch does
+     - caught by
+   * - ``energy_keeps_leakage``
+     - leaves the entered state's static power in the dynamic energy
+     - ``check raw`` on xres4v2
+   * - ``pullup_when_swapped``
+     - writes xres4v2's pull-up class under the opposite DISABLE_PULLUP_H
+     - ``check static`` on xres4v2
+   * - ``pad_function_wrong``
+     - writes gpiov2's PAD function as OE_N
+     - ``check sta-power`` on the sample's gpiov2
+   * - ``share_sign_swapped``
+     - swaps the sign of each measured share of a pin's capacitance to a supply
+     - ``check receiver`` on the whole gpiov2 library
+
+Each copy of the project reuses the cached raw values, so a fault costs only
+the processing.
 
 Figures
 -------
@@ -416,8 +438,8 @@ read for comparison only.
    * - DISABLE_PULLUP_H capacitance
      - 0.01083 pF
      - 0.01832 pF
-   * - pull-up state against VDDIO^2 / R (R = 48.2 ohm x 100 squares)
-     - +1.4 %
+   * - pull-up state against VDDIO^2 / R (R = 48.2 ohm x 68 um / 0.744 um = 4405 ohm)
+     - -7.3 %
      -
    * - VSSD charge of a falling edge, 0.01 to 2.72256 pF, against C V
      - -0.1 %
@@ -446,85 +468,60 @@ from a run of the whole pad file: the static sweep, the four PAD to XRES_H_N
 states, FILT_IN_H and the two INP_SEL_H arcs (7 x 7 points each), the input
 pins' own tables and the pin capacitances. It also copies the CI sample's
 merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
-signoff holds against every CI build. Whole-pad run 1 is that target on the
-8-core development machine, on the tree of commit 23c3481, with the CI
-sample's decks already in the cache (the CPU time below counts every deck of
-the run).
+signoff holds against every CI build. Whole-pad run 2 of xres4v2 is that
+target on the 8-core development machine, read from the cache of the runs
+before it; its CPU time is the sum of the usage that each of its decks
+recorded when it ran.
 
-.. list-table:: Whole-pad run 1
+.. list-table:: Whole-pad run 2 of xres4v2
    :header-rows: 1
 
    * - figure
      - value
    * - decks, ngspice CPU time
-     - 74 decks, 50.3 CPU min (static 15.8, edge 33.0, capacitance 1.6),
-       counted on the loaded 8-core machine, where the CI sample's decks
-       read 27.5 CPU min against 18.5 on two cores
+     - 79 decks, 33.6 CPU min (static 23.4 over 24 decks, edge 10.2 over 54,
+       capacitance 0.1), on the loaded 8-core machine
    * - peak resident memory of one ngspice process
-     - 135 MB
+     - 84 MB
    * - points run again with a tenth of the largest step
      - one: INP_SEL_H falling at 0.01 ns into 2.72714 pF with PAD high
    * - tables left out
-     - ENABLE_H internal power: its falling edge at 0.01 ns never settles in
-       2000 ns (steps of 3 % to 5 % each), listed on ``signoff/pending``
-   * - INP_SEL_H to XRES_H_N at 0.01 ns, 0.01 pF
-     - 161.5 ns rise and 149.1 ns fall with PAD high, 160.4 ns and 150.1 ns
-       with FILT_IN_H high
+     - ENABLE_H internal power: its rising edge at 0.01 ns never settles in
+       2000 ns (window steps of +0.69 % to -46.5 %), listed on
+       ``signoff/pending``
+   * - tables with negative values
+     - FILT_IN_H to XRES_H_N rise_power (49 of 49, least -1.888 pJ),
+       DISABLE_PULLUP_H fall_power (7 of 7, least -3.282 pJ), INP_SEL_H
+       rise_power (3 of 7, least -0.0426 pJ)
 
-.. list-table:: Leakage classes of sky130_fd_io__top_xres4v2, whole-pad run 1
+The sweep covers all 192 legal states, PULLUP_H at both levels, and forms
+54 classes within the pad's bound of 10.4 pW: 35 classes from 1.269 to
+2.940 nW, where the pull-up is off or PULLUP_H is high, and 19 classes at
+2.291 mW, where the pull-up is on and PULLUP_H is held low. The widest class
+spans 10.3 pW between its least and greatest member. ``cell_leakage_power``
+is the base state's 2.702 nW. The ``when`` of each class is in the library.
+
+Leaving the switching input's source out of the edge energy (*Dynamic
+energy*) changed xres4v2's input-pin and FILT_IN_H tables, on the same raw
+values:
+
+.. list-table:: xres4v2 energies before and after the supply-only rule (least slew, least load)
    :header-rows: 1
 
-   * - class
-     - mean
-     - spread
-     - states
-     - states named by
-   * - 1
-     - 1.321 nW
-     - 1.69 %
-     - 6
-     - ENABLE_H, PAD and EN_VDDIO_SIG_H low, XRES_H_N low
-   * - 2
-     - 1.608 nW
-     - 2.66 %
-     - 12
-     - EN_VDDIO_SIG_H high, XRES_H_N low
-   * - 3
-     - 1.712 nW
-     - 0.20 %
-     - 3
-     - INP_SEL_H and PAD high, FILT_IN_H low, EN_VDDIO_SIG_H low
-   * - 4
-     - 1.907 nW
-     - 0.87 %
-     - 3
-     - ENABLE_H high, PAD low, XRES_H_N low
-   * - 5
-     - 2.353 nW
-     - 0.30 %
-     - 2
-     - FILT_IN_H and INP_SEL_H high, ENABLE_H and PAD low
-   * - 6
-     - 2.652 nW
-     - 4.77 %
-     - 21
-     - XRES_H_N high through PAD, or through FILT_IN_H with EN_VDDIO_SIG_H or PAD high
-   * - 7
-     - 2.940 nW
-     - 0.00 %
-     - 1
-     - ENABLE_H, FILT_IN_H and INP_SEL_H high, PAD low
-   * - 8
-     - 2.291 mW
-     - 0.00 %
-     - 48
-     - DISABLE_PULLUP_H low, PULLUP_H held at 0 V
+   * - table
+     - input source counted
+     - supplies and held ports only
+   * - DISABLE_PULLUP_H rise_power, 0.01 and 1.5 ns
+     - 0.746, 4.147 pJ
+     - 0.737, 4.166 pJ
+   * - FILT_IN_H to XRES_H_N rise_power
+     - +17.09 pJ
+     - -1.75 pJ
 
-Classes 1 to 7 have the pull-up disabled. The ``when`` of each class is in
-the library. ``cell_leakage_power`` is the
-base state's 2.702 nW. ``ampel check sta-leakage`` reads every class through
-OpenSTA within 0.17 % of its member nearest the class mean, and every legal
-state within 2.39 % of its own simulation (at 1011111, class 6).
+FILT_IN_H's own source delivers 18.85 pJ over each rising edge's window into
+the glitch filter, which its 0.00188 pF pin capacitance does not show, so
+OpenSTA counts that energy nowhere. It stands on ``signoff/pending`` as
+``ampel:case/filt-in-h-filter-charge``.
 
 Rules for parts not built yet
 -----------------------------
@@ -532,9 +529,6 @@ Rules for parts not built yet
 These rules come from the second review of the plan and apply when the
 parts are built; each part stands on ``signoff/pending``.
 
-* gpiov2 with its input buffer on: subtract the load energy of every output
-  that switches, write the receiver energy once per PAD edge in one table,
-  and take it out of OUT to PAD.
 * A regulated output (top_sio with VREG_EN): rise_power is the dynamic energy
   plus V C (settled swing - dV) less C V^2, with V the related_power_pin's
   voltage.

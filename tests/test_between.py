@@ -43,3 +43,18 @@ def test_time_floor_two_ps(found, stated, passes):
 def test_energy_bound_of_the_table_value(found, stated, passes):
     report(f"energy {found:g} against a table's {stated:g}: {'within' if passes else 'past'} 5 % of the table")
     assert within(found, stated, "energy", 1000.0) is passes
+
+
+@pytest.mark.parametrize("text, point", [("1.13,1.796", (1.13, 1.796)), ("0.01,0.628", (0.01, 0.628))])
+def test_named_point_parsed(text, point):
+    report(f"--at {text}: slew and index load")
+    from ampel.checks.between import parse_point
+    assert parse_point(text) == point
+
+
+@pytest.mark.parametrize("text", ["1.13", "1.13,x", "1.13,1.796,2", "0,1.796", "1.13,-1", ""])
+def test_named_point_garbled_fails(text):
+    report(f"--at {text!r} is refused")
+    from ampel.checks.between import parse_point
+    with pytest.raises(SystemExit):
+        parse_point(text)

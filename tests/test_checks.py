@@ -86,8 +86,8 @@ def test_raw_static_at_and_past_its_bound(tmp_path, monkeypatch, value_nw, verdi
     lines = gpio_case(tmp_path, monkeypatch, value_nw)
     members = class_size(load_pad(GPIO).sampled(), "pull_down_against_pad")
     assert lines[0].startswith(f"{verdict} static pull_down: raw mean of its class's {members} states 2e-06 W")
-    assert lines[1] == (f"not run: energy of an edge into pull_down, as the library's run of {GPIO} has no edge "
-                        f"deck: the CI sample takes none of the pad file's 2 arcs and 0 input pin tables")
+    assert lines[1] == ("not run: energy of an edge into pull_down, as RECOMPUTED in ampel.checks.raw names no edge "
+                        "for it")
 
 
 def test_raw_whole_library_without_an_edge_says_so(tmp_path, monkeypatch):
@@ -133,3 +133,41 @@ def test_pad_as_characterised():
     print("checks: a sample library of a pad file without a sample fails")
     with pytest.raises(PadError, match="no sample is defined"):
         as_characterised(replace(pad, sample={}), head)
+
+
+# pull resistance by nodal analysis
+PULL_NETLIST = """* pull resistor test netlist
+.SUBCKT sky130_test_short A B
+RI1 A B sky130_fd_pr__res_generic_m1 W=0.66 L=0.01
+.ENDS sky130_test_short
+.SUBCKT pull RA RB VGND
+XR1 RA mid sky130_fd_pr__res_generic_po W=0.8 L=40 m=1
+XR2 mid RB sky130_fd_pr__res_generic_po W=0.8 L=8 m=1
+XR3 mid RB sky130_fd_pr__res_generic_po W=0.8 L=8 m=1
+XS1 mid tap sky130_test_short
+XR4 tap RB sky130_fd_pr__res_generic_po W=0.4 L=2 m=1
+.ENDS pull
+"""
+
+
+def test_pull_resistance_by_hand(tmp_path):
+    netlist = tmp_path / "pull.sp"
+    netlist.write_text(PULL_NETLIST)
+    # 48.2 ohm/sq, 0.056 um off each width: 40/0.744 in series with 8/0.744 || 8/0.744 || 2/0.344
+    squares = 40 / 0.744 + 1 / (2 * 0.744 / 8 + 0.344 / 2)
+    assert hand.resistance(netlist, ["pull"], 48.2, 0.056) == pytest.approx(48.2 * squares, rel=1e-5)
+    assert hand.resistance(netlist, ["pull"], 48.2) == pytest.approx(48.2 * (50 + 1 / (0.2 + 0.2)), rel=1e-5)
+
+
+def test_pull_resistance_narrower_than_the_loss_fails(tmp_path):
+    netlist = tmp_path / "pull.sp"
+    netlist.write_text(PULL_NETLIST)
+    with pytest.raises(CheckError, match="no wider"):
+        hand.resistance(netlist, ["pull"], 48.2, 0.4)
+    with pytest.raises(CheckError, match="no nopull"):
+        hand.resistance(netlist, ["nopull"], 48.2, 0.056)
+
+
+def test_kit_poly_width_loss():
+    # poly_dw = -0.056u and sw_polycd = 0 at tt in the kit's continuous models
+    assert hand.poly_width_loss("sky130A") == pytest.approx(0.056)

@@ -8,6 +8,7 @@ from ampel.checks.arcs import compare as compare_arcs
 from ampel.checks.receiver import receiver_groups
 from ampel.checks.sta_leakage import partition_faults, written_leakage
 from ampel.liberty import access
+from ampel.liberty.table import Table
 from ampel.liberty.reader import read_library
 from ampel.liberty.tree import unquote
 from ampel.pad import load_pad
@@ -65,12 +66,16 @@ def test_every_implied_arc_written_or_listed():
 
 
 def test_receiver_energy_once_per_pad_edge():
-    report("gpiov2: PAD's receiver energy is on IN's table alone, one rise and one fall table")
+    report("gpiov2: PAD's receiver energy on IN's table, IN_H's table only what IN_H's load adds")
     cell = access.cell(read_library(ROOT / "lib" / f"{GPIO}_{CORNER}.lib"), GPIO)
-    assert receiver_groups(cell, "PAD") == ["IN"]
-    groups = [group for group in access.pin(cell, "IN").groups("internal_power")
-              if unquote(group.attribute("related_pin") or "") == "PAD"]
-    assert len(groups) == 1
-    assert [table.kind for table in groups[0].groups() if table.kind.endswith("_power")] == ["rise_power",
-                                                                                               "fall_power"]
-    assert not access.pin(cell, "IN_H").groups("internal_power")
+    assert receiver_groups(cell, "PAD") == ["IN", "IN_H"]
+    for name in ("IN", "IN_H"):
+        groups = [group for group in access.pin(cell, name).groups("internal_power")
+                  if unquote(group.attribute("related_pin") or "") == "PAD"]
+        assert len(groups) == 1
+        tables = [table for table in groups[0].groups() if table.kind.endswith("_power")]
+        assert [table.kind for table in tables] == ["rise_power", "fall_power"]
+        if name == "IN_H":
+            # IN_H at its least load adds nothing to IN's table
+            for table in tables:
+                assert all(value == 0.0 for value in Table(table).values[:, 0])

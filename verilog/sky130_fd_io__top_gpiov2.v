@@ -83,4 +83,9 @@ inout        VSSIO           ;
   assign IN_H = !INP_DIS & PAD;
   assign TIE_HI_ESD = 1'b1;
   assign TIE_LO_ESD = 1'b0;
+  specify
+    (OUT => PAD) = (1.77706:2.12356:3.77565, 1.84033:2.38739:4.4531);
+    (PAD => IN) = (0.78227:1.72707:5.95813, 0.8912:1.9457:6.7716);
+    (PAD => IN_H) = (0.87791:1.850455:7.50765, 0.7274:1.81035:7.9636);
+  endspecify
 endmodule

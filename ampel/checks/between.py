@@ -74,7 +74,8 @@ def arc_tables(cell, library, arc, pin: str) -> dict[str, Table] | None:
 
 
 def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path,
-          pairs: list[str] | None = None) -> list[str]:
+          pairs: list[str] | None = None, named: list[tuple[float, float]] | None = None) -> list[str]:
+    """Every between point of each chosen arc, or only the named (slew, index load) points of its own output."""
     if not library_path.exists():
         raise CheckError(f"{library_path} does not exist")
     source = library_path.read_text()
@@ -113,13 +114,15 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
         least = {name: indices[name][0] for name in arc.also}
         targets = []
         for name, index in indices.items():
+            if named:
+                targets += [(name, slew, load, "named point", (slew, load, dict(least)))
+                            for slew, load in named if name == arc.pin]
+                continue
             for slew, load, where in between_points(slews, index):
                 at = (slew, load, dict(least)) if name == arc.pin else \
                     (slew, indices[arc.pin][0], {**least, name: load})
                 targets.append((name, slew, load, where, at))
-        bases = [(slew, indices[arc.pin][0], dict(least)) for slew in sorted({t[1] for t in targets if t[0] != arc.pin})]
-        runs = list({(s, l, tuple(sorted(a.items()))): (s, l, a) for s, l, a in [t[4] for t in targets] + bases}
-                    .values())
+        runs = list({(s, l, tuple(sorted(a.items()))): (s, l, a) for s, l, a in [t[4] for t in targets]}.values())
         title = f"check between, {arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
         decks = edge_decks(bench, arc.related, arc.pin, arc.levels, [], [], arc.window_ns, title, also=arc.also,
                            output_capacitance=(rise_cap, fall_cap), windows=arc.windows, points=runs)
@@ -146,6 +149,8 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
 
         for name in tables:
             mine = [target for target in targets if target[0] == name]
+            if not mine:
+                continue
             sense_rise = point_at(mine[0][4])[f"{name}:dir_r"] == "rise"
             edges = {"cell_rise": "r" if sense_rise else "f", "rise_transition": "r" if sense_rise else "f",
                      "cell_fall": "f" if sense_rise else "r", "fall_transition": "f" if sense_rise else "r",
@@ -164,9 +169,12 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
                         for receiver in receivers:
                             found -= receiver[kind].lookup(point[f"{name}:slew_{edge}"], 0.0)
                     else:
-                        base = point_at((slew, indices[arc.pin][0], dict(least)))
-                        found = point[f"power_{edge}"] - base[f"power_{edge}"]
-                    error = (found - stated) / abs(stated) if stated else float("inf")
+                        # A further output's table holds what its load adds, so the edge's
+                        # energy as OpenSTA charges it is the arc output's table at its
+                        # least load plus this one; that sum is judged.
+                        stated += tables[arc.pin][kind].lookup(slew, indices[arc.pin][0])
+                        found = point[f"power_{edge}"]
+                    error = (found - stated) / abs(stated) if stated else (0.0 if found == stated else float("inf"))
                     if worst is None or abs(error) > abs(worst[0]):
                         worst = (error, slew, load, found, stated)
                     if not within(found, stated, judged, time_unit_ps):
@@ -174,8 +182,10 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
                                       f"ngspice {found:.5g} ({error:+.2%})")
                 error, slew, load, found, stated = worst
                 bound = "5 %" if judged == "energy" else f"5 % or {TIME_FLOOR_PS:g} ps"
-                lines.append(f"{'FAIL' if failed else 'pass'} {arc.related} to {name} {kind}: {len(mine)} points "
-                             f"between the grid's, worst {error:+.2%} at slew {slew:g}, load {load:g} (table "
+                if judged == "energy" and name != arc.pin:
+                    bound += f", with {arc.pin}'s table at its least load"
+                lines.append(f"{'FAIL' if failed else 'pass'} {arc.related} to {name} {kind}: {len(mine)} "
+                             f"{'named points' if named else 'points between the grid' + chr(39) + 's'}, worst {error:+.2%} at slew {slew:g}, load {load:g} (table "
                              f"{stated:.5g}, ngspice {found:.5g}; bound {bound})")
                 lines += [f"FAIL   {line}" for line in failed]
     if not lines:
@@ -187,4 +197,19 @@ def main(args) -> int:
     if args.library is None:
         raise SystemExit("check between needs --library, the Liberty file that holds the arcs")
     pairs = args.pairs or None
-    return report("between", args, lambda: check(args.cell, args.corner, args.kit, args.build, args.library, pairs))
+    named = [parse_point(text) for text in args.at or []]
+    if named and not pairs:
+        raise SystemExit("check between --at needs --pair, the arc whose output the points index")
+    return report("between", args, lambda: check(args.cell, args.corner, args.kit, args.build, args.library, pairs,
+                                                 named or None))
+
+
+def parse_point(text: str) -> tuple[float, float]:
+    """SLEW,LOAD in the library's units."""
+    try:
+        slew, load = (float(part) for part in text.split(","))
+    except ValueError:
+        raise SystemExit(f"check between --at {text}: give SLEW,LOAD, two numbers") from None
+    if slew <= 0 or load <= 0:
+        raise SystemExit(f"check between --at {text}: slew and load must be positive")
+    return slew, load

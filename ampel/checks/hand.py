@@ -5,9 +5,10 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ampel.bench.render import Bench, edge_decks
-from ampel.bench.runner import cache_read, deck_key
-from ampel.checks import CheckError, report, libtext
+from ampel.bench.render import Bench, capacitance_decks
+from ampel.bench.runner import DeckError, run_all
+from ampel.characterise import arc_decks, capacitance_of
+from ampel.checks import CheckError, as_characterised, libtext, report
 from ampel.checks.sta_leakage import run_sta
 from ampel.kit.corners import corner as corner_named, kit_path
 from ampel.kit.header import kit_header
@@ -29,7 +30,20 @@ def poly_sheet_resistance(kit: str) -> float:
     return float(found.group(1))
 
 
-def _elements(subcircuits: dict, name: str, nodes: list[str], prefix: str, sheet: float) -> list[tuple]:
+def poly_width_loss(kit: str) -> float:
+    """Drawn less electrical poly width in um at tt: 4 sw_polycd - poly_dw, as the kit's r_tot takes it."""
+    models = kit_path(kit) / "libs.tech" / "combined" / "continuous"
+    found = re.search(r"\bpoly_dw\s*=\s*(-?[0-9.]+(?:[eE][+-]?[0-9]+)?)u\b", (models / "models_resistors.spice").read_text())
+    if not found:
+        raise CheckError(f"{models / 'models_resistors.spice'}: no poly_dw")
+    polycd = re.search(r"\bsw_polycd\s*=\s*\{\s*([0-9.]+(?:[eE][+-]?[0-9]+)?)", (models / "parameters_fet_tt.spice").read_text())
+    if not polycd:
+        raise CheckError(f"{models / 'parameters_fet_tt.spice'}: no sw_polycd")
+    return 4 * float(polycd.group(1)) * 1e6 - float(found.group(1))
+
+
+def _elements(subcircuits: dict, name: str, nodes: list[str], prefix: str, sheet: float,
+              loss: float = 0.0) -> list[tuple]:
     """Resistors of a subcircuit, instances expanded, as (node, node, ohm); metal is a short."""
     subcircuit = subcircuits.get(name)
     if subcircuit is None:
@@ -46,16 +60,18 @@ def _elements(subcircuits: dict, name: str, nodes: list[str], prefix: str, sheet
         if model and model.startswith("sky130_fd_pr__res_generic_po"):
             width = float(re.search(r"\bW=([0-9.]+)", statement, re.I).group(1))
             length = float(re.search(r"\bL=([0-9.]+)", statement, re.I).group(1))
-            found.append((local(tokens[1]), local(tokens[2]), sheet * length / width))
+            if width <= loss:
+                raise CheckError(f"{name}: {tokens[0]} is {width:g} um wide, no wider than the {loss:g} um the kit takes off")
+            found.append((local(tokens[1]), local(tokens[2]), sheet * length / (width - loss)))
         elif model and model.startswith("sky130_fd_pr__res_generic_m"):
             found.append((local(tokens[1]), local(tokens[2]), METAL_OHM))
         elif model and model in subcircuits:
             pins = [t for t in tokens[1:] if t != model and "=" not in t]
-            found += _elements(subcircuits, model, [local(pin) for pin in pins], f"{prefix}{tokens[0]}.", sheet)
+            found += _elements(subcircuits, model, [local(pin) for pin in pins], f"{prefix}{tokens[0]}.", sheet, loss)
     return found
 
 
-def resistance(netlist: Path, names: list[str], sheet: float) -> float:
+def resistance(netlist: Path, names: list[str], sheet: float, loss: float = 0.0) -> float:
     """Series resistance of subcircuits between their first two ports, by nodal analysis."""
     import numpy
 
@@ -66,7 +82,7 @@ def resistance(netlist: Path, names: list[str], sheet: float) -> float:
         if subcircuit is None:
             raise CheckError(f"{netlist}: no {name}")
         ports = subcircuit_ports(subcircuit)
-        elements = _elements(subcircuits, name, ports, "", sheet)
+        elements = _elements(subcircuits, name, ports, "", sheet, loss)
         nodes = sorted({node for a, b, _ in elements for node in (a, b)})
         if ports[0] not in nodes or ports[1] not in nodes:
             raise CheckError(f"{name}: no resistor reaches {ports[0]} and {ports[1]}")
@@ -106,7 +122,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
         raise CheckError(f"{pad.path}: no [[pull]] state to compare with V^2/R")
     vddio = corner.supply_voltages()["VDDIO"]
     for pull in pad.pulls:
-        ohm = resistance(netlist, pull["resistors"], poly_sheet_resistance(kit))
+        ohm = resistance(netlist, pull["resistors"], poly_sheet_resistance(kit), poly_width_loss(kit))
         hand = vddio ** 2 / ohm
         names = [pull["state"]] + ([pull["relieved"]] if "relieved" in pull else [])
         written, seen = {}, {}
@@ -141,26 +157,32 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
     if not pad.charge_arc:
         return lines
 
-    # ground charge of a falling output edge against C V
-    arc = next(a for a in pad.arcs if a.related == pad.charge_arc[0] and a.pin == pad.charge_arc[1])
-    pin_text = libtext.pin_body(text, arc.pin)
-    rise_cap = float(libtext.attribute(pin_text, "rise_capacitance") or 0.0)
-    fall_cap = float(libtext.attribute(pin_text, "fall_capacitance") or 0.0)
-    own = float(libtext.attribute(pin_text, "capacitance") or 0.0)
-    low, high = (own + arc.loads[0], own + arc.loads[-1]) if arc.external else (arc.loads[0], arc.loads[-1])
-    decks = edge_decks(bench, arc.related, arc.pin, arc.levels, arc.slews[:1], [low, high], arc.window_ns, "hand O1",
-                       output_capacitance=(rise_cap, fall_cap))
+    # ground charge of a falling output edge against C V, from the arc's own decks at its least slew
+    pad = as_characterised(pad, library.read_text())
+    bench = Bench(pad, corner, netlist, header, kit)
+    arc = next((a for a in pad.arcs if (a.related, a.pin) == pad.charge_arc), None)
+    if arc is None:
+        raise CheckError(f"the library's run of {cell} has no {pad.charge_arc[0]} to {pad.charge_arc[1]} arc")
+    try:
+        capacitance = capacitance_of(run_all(capacitance_decks(bench, pad.capacitance, "pin capacitance"),
+                                             pad.peak_memory_mb, build, label="hand O1"), header)
+        loads, _, decks = arc_decks(bench, arc, capacitance)
+        results = run_all(decks, pad.peak_memory_mb, build, label="hand O1")
+    except DeckError as error:
+        raise CheckError(str(error)) from None
+    low, high = loads[0], loads[-1]
     ground = pad.pins[arc.pin]["ground"]
     charges = {}
-    for deck in decks:
-        values = cache_read(deck_key(deck), build / "cache")
-        if values is None:
-            from ampel.bench.runner import run_all
-            values = run_all([deck], pad.peak_memory_mb, build, label="hand O1")[0].values
-        for meta, point in zip(deck.points, values):
+    for result in results:
+        for meta, point in zip(result.deck.points, result.values):
+            if meta["slew"] != arc.slews[0] or meta["load"] not in (low, high) or \
+                    any(meta["also_loads"][name] != values[0] for name, values in arc.also.items()):
+                continue
             quiet = (meta["end_f"] - meta["tail"]) * 1e-9
-            last = max(k for k in range(7) if point[f"tw{k}_f"] <= quiet)
+            last = max(k for k in range(meta["windows"]) if point[f"tw{k}_f"] <= quiet)
             charges[meta["load"]] = point[f"q{last}_{net(ground).lower()}_f"]
+    if set(charges) != {low, high}:
+        raise CheckError(f"the arc's decks hold no point at slew {arc.slews[0]:g} and loads {low:g}, {high:g}")
     supply = corner.supply_voltages()[pad.pins[arc.pin]["power"]]
     delta = charges[high] - charges[low]
     expected = (high - low) * header.capacitance_unit_f * supply

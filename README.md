@@ -23,6 +23,23 @@ make test       # installs the package and passes the tests
 `sky130_fd_io__top_gpiov2`) to `build/cells/tt_tt_025C_1v80_3v30/` and merges
 them into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 
+## Pads and corners
+
+| pad | what the library carries | committed library |
+|---|---|---|
+| `sky130_fd_io__top_xres4v2` | the reset pad: every legal state, PAD, FILT_IN_H and INP_SEL_H to XRES_H_N, the input pins' own energy | `lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib` |
+| `sky130_fd_io__top_gpiov2` | the general purpose pad in DM 110 with SLOW low: OUT to PAD, PAD to IN and IN_H, 50 leakage classes | `lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` |
+
+The corners are `tt_tt_025C_1v80_3v30`, `ss_ss_100C_1v60_3v00` and
+`ff_ff_n40C_1v95_5v50` (process, temperature, VCCD and VDDIO). Only tt is
+built and committed; the other two run (`--corner`), and what they leave out
+stands on `signoff/pending`. `--sample` runs the pad file's CI sample (the
+part that `make sample` runs: fewer states and a cut grid, each left-out part
+named in the library's first lines); without it the whole pad runs. A whole
+gpiov2 takes about an hour of ngspice CPU and xres4v2 about as much again
+(*CI budget* and *Characterising a pad* give the measured runs); `make
+samples` builds both into `lib/`.
+
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
 one of the kit's 627 sky130_fd_io Liberty files.
@@ -66,14 +83,18 @@ processes, which are otherwise one per core.
 | `ampel check raw CELL` | recomputes one edge energy and one leakage class from the raw ngspice charges |
 | `ampel check static CELL` | re-simulates two states of each written leakage class |
 | `ampel check sta-leakage CELL` | OpenSTA's `report_power` leakage of the pad against the simulated static power, per class and at duty 0.5 |
-| `ampel check sta-power CELL [--library FILE]` | OpenSTA's `report_power` of gpiov2 with OUT toggling into 10 pF on PAD, without the second reading of PAD's groups, against one periodic ngspice transient within 5 % |
+| `ampel check sta-power CELL [--library FILE]` | OpenSTA's `report_power` of gpiov2 with OUT toggling into 10 pF on PAD, and with the board toggling PAD, each without the second reading of PAD's groups, against one periodic ngspice transient within 5 % |
 | `ampel check hand CELL` | each pull state of the pad file against V^2/R of the kit's resistors (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
 | `ampel check receiver CELL --library FILE` | the receiver energy on one table per PAD edge, and one OUT to PAD point simulated again with the input buffer off against the written energy |
 | `ampel compare kit LIB --cell CELL --corner CORNER` | pairs every written table with the kit's and fails when the median delay and slew error passes 25 % (*Comparing with the kit*) |
 | `ampel drive-modes CELL` | simulates each DM code of gpiov2 and compares the strength of each side and the input buffer with the pad file's table |
 | `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` (`--pending FILE` from another folder) |
 | `ampel check side-states CELL --related PIN --library FILE` | the arcs from PIN at their first slew in every side state that their `when` leaves free, against the library |
+| `ampel check between CELL --library FILE [--pair FROM-TO] [--at SLEW,LOAD]` | each table at the middle of every grid interval (or at the named points) against a direct ngspice run, 5 % or 2 ps |
+| `ampel check miss-rows` | no written library carries an item that a `miss:` row of `signoff/pending` names |
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
+| `ampel sensitivity CELL` | static power with one logic input changed from each class's representative, and each open or analog pin held at each rail |
+| `ampel verilog CELL... --library FILE` | writes `verilog/CELL.v`, signoff's Verilog view of each pad, from the kit's blackbox Verilog and the library's functions |
 | `make checks` | every check above on the CI sample |
 | `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2 and gpiov2 pads at tt |
 | `make signoff` | `signoff run signoff/sample.toml` |
