@@ -57,6 +57,8 @@ checks-whole: $(INSTALLED)
 	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib \
 	  && $(AMPEL) compare kit build/lib/$(CORNER)/ampel_pads_$(CORNER).lib --cell sky130_fd_io__top_xres4v2 \
 	    --corner $(CORNER) \
+	  && $(AMPEL) compare kit build/lib/$(CORNER)/ampel_pads_$(CORNER).lib --cell sky130_fd_io__top_gpiov2 \
+	    --corner $(CORNER) \
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_xres4v2_$(CORNER).lib --cell sky130_fd_io__top_xres4v2 \
 	    --corner $(CORNER) -o build/compare/whole \
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_gpiov2_$(CORNER).lib --cell sky130_fd_io__top_gpiov2 \

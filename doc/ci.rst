@@ -28,7 +28,7 @@ states, every pin capacitance with PAD's supply shares, and both arcs on the
 cut grid of *The general purpose pad*. Its sampled members (150 states), the
 kit's 18 states and the rest of the grid run in ``make samples``.
 
-.. list-table:: ngspice CPU of the sample by pad and bench (summed from the cached decks' own usage on the 8-core development machine, {USAGE_RUN})
+.. list-table:: ngspice CPU of the sample by pad and bench (summed from the cached decks' own usage on the 8-core development machine, the sample as committed)
    :header-rows: 1
 
    * - pad
@@ -44,8 +44,8 @@ kit's 18 states and the rest of the grid run in ``make samples``.
    * - gpiov2
      - 7 decks, 14.7 CPU min
      - 4 decks, 3.2 CPU min
-     - {GPIO_EDGE}
-     - {GPIO_TOTAL}
+     - 9 decks, 22.6 CPU min
+     - 40.5 CPU min
 
 ``make checks`` runs five streams, two at a time: one per sample pad, one for
 the checks on the committed whole-pad libraries (``check miss-rows``,

@@ -203,9 +203,10 @@ to 120 pW, past the bound. The nine classes of the first build became 50:
 The widest class is the span of its simulated members (least to greatest);
 each lies within the bound of the written mean. ``characterise`` prints every
 class with its mean, least, greatest and count. The pull states agree with
-V^2/R of the weak resistor and PAD's series resistor to -8.3 % (pull-down)
-and -9.4 % (pull-up), as written and as OpenSTA reads them (``ampel check
-hand``).
+V^2/R of the weak resistor and PAD's series resistor (4655 ohm with the
+kit's width loss, 2.339 mW) to -1.6 % (pull-down, 2.301 mW) and -2.8 %
+(pull-up, 2.275 mW), as written and as OpenSTA reads them (``ampel check
+hand`` in ``make checks`` of commit 81c226e).
 
 Sensitivity run 1 also held each pin that the benches leave open at each
 rail in the base state:
@@ -419,7 +420,7 @@ OpenSTA 3.1.0 reads every ``internal_power`` group of an inout pin a second
 time as that pin's input power. The library keeps Liberty's meaning, each
 energy once, and the check takes the second reading out and prints it.
 
-.. list-table:: OpenSTA against ngspice (check sta-power, {STA_RUN})
+.. list-table:: OpenSTA against ngspice (check sta-power, ``make checks`` on the whole-pad library of commit 81c226e)
    :header-rows: 1
 
    * - case
@@ -427,12 +428,12 @@ energy once, and the check takes the second reading out and prints it.
      - OpenSTA
      - read twice
    * - output
-     - {STA_OUT_NG}
-     - {STA_OUT_STA}
-     - {STA_OUT_TWICE}
+     - 804.3 uW
+     - 789.7 uW (-1.82 %)
+     - 187.0 uW
    * - input
-     - {STA_IN_NG}
-     - {STA_IN_STA}
+     - 40.55 uW
+     - 41.17 uW (+1.51 %)
      - 0 W
 
 The second reading stands on ``signoff/pending``
@@ -457,7 +458,7 @@ cut from the whole one:
      - loads (pF)
    * - OUT to PAD
      - 0.01, 0.76, 1.5
-     - external 0.01, 0.06167, 0.3803, 2.345, 14.46 (index adds PAD's 0.618)
+     - external 0.01, 0.06167, 0.3803, 2.345, 14.46, 89.19 (index adds PAD's 0.618)
    * - PAD to IN with IN_H
      - 0.01, 2.09, 4.17, 25
      - IN 0.01, 0.0228, 0.05198, 0.1185, 1.404, IN_H at the same grid positions
@@ -470,8 +471,11 @@ sample missed: on a cut with three loads each, OUT to PAD's fall_transition
 by +11.2 % at 1.13 ns between 0.01 and 2.345 pF, and PAD to IN's by +8.6 %
 between 0.01 and 0.1185 pF; with four loads each, OUT to PAD's by +5.7 %
 between 0.01 and 0.3803 pF and PAD to IN's by +5.4 % between 0.01 and
-0.05198 pF. It leaves out OUT to PAD's loads past 14.46 pF, whose
-decks run longest (up to 550 pF, a PAD slew of 44.6 ns), the kit's 18
+0.05198 pF. OUT to PAD reaches 89.19 pF, a board load, because with loads to
+14.46 pF only ``ampel compare kit`` read the sample's gpiov2 at 25.3 % over
+its 24 paired points, past the 25 % gate, where the whole grid reads 19.1 %.
+The sample leaves out 550 pF, whose decks run longest (a PAD slew of
+44.6 ns), the loads that the whole grid adds between the kit's, the kit's 18
 leakage states and the 150 sampled members of the classes: these run in
 ``make samples``, which builds the whole grid into
 ``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``.
@@ -480,8 +484,12 @@ In CI, signoff judges OUT to PAD on the cut grid. It cannot drive PAD, so
 ``make checks`` runs ``ampel check between`` on PAD to IN and IN_H of the
 sample's library: a direct ngspice run at the middle of every interval, at
 the least and greatest load and slew, against the table within 5 % or 2 ps
-for timing and 5 % for energy. signoff loads PAD with the table's index on
-top of PAD's own capacitance, which OpenSTA already counts in the index, so
+for timing and 5 % for energy. The sample's OUT to PAD intervals above
+2.345 pF are wider than the whole grid's, which needed 5.824, 26.52 and
+48.64 pF there, and no check in CI reads them between their points; that
+stands on ``signoff/pending`` (``ampel:sample-between``). signoff loads PAD
+with the table's index on top of PAD's own capacitance, which OpenSTA already
+counts in the index, so
 its OUT to PAD items at small loads stand as ``tool:`` rows, and ``ampel
 check between --at`` runs those points with the bench's load instead.
 

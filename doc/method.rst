@@ -384,13 +384,14 @@ the processing.
 Figures
 -------
 
-The figures below come from CI run 1: ``bash .ci/run`` in a fresh clone
-of commit 27f9f81 on the 8-core development machine, whose ``make sample``
-and ``make checks`` built and checked the sample at ``tt_tt_025C_1v80_3v30``. The kit's
-figures are those of ``sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``,
-read for comparison only.
+The figures below come from {CI_RUN}: ``bash .ci/run`` in a fresh clone
+of commit {CI_COMMIT} on two cores of the 8-core development machine, whose
+``make sample`` and ``make checks`` built and checked the sample at
+``tt_tt_025C_1v80_3v30``. The kit's figures are those of
+``sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``, read for comparison
+only. A leakage figure is the written class that holds the state.
 
-.. list-table:: sky130_fd_io__top_xres4v2, CI run 1
+.. list-table:: sky130_fd_io__top_xres4v2, {CI_RUN}
    :header-rows: 1
 
    * - figure
@@ -403,16 +404,16 @@ read for comparison only.
      - ``1``, ``0``
      - ``1``, ``0``
    * - leakage, kit state 1 (EN_VDDIO_SIG_H low)
-     - 2.702 nW
+     - 2.697 nW
      - 1.866 nW
    * - leakage, kit state 2 (EN_VDDIO_SIG_H high)
-     - 2.606 nW
+     - 2.608 nW
      - 2.194 nW
    * - leakage, pull-up on, PULLUP_H held low
      - 2.291 mW
      - none
    * - leakage, PAD low
-     - 1.898 nW
+     - 1.903 nW
      - none
    * - PAD to XRES_H_N cell_rise, 0.01 ns, 0.01 pF
      - 162.8 ns
@@ -421,19 +422,19 @@ read for comparison only.
      - 152.7 ns
      - 177.2 ns
    * - PAD to XRES_H_N rise_power, 0.01 ns, 0.01 pF
-     - 17.41 pJ
+     - 16.96 pJ
      - 14.69 pJ
    * - PAD to XRES_H_N fall_power, 0.01 ns, 0.01 pF
-     - 12.17 pJ
+     - 11.67 pJ
      - 8.94 pJ
    * - DISABLE_PULLUP_H rise_power, 0.01 and 1.5 ns
-     - 0.746, 4.147 pJ
+     - 0.737, 4.166 pJ
      - 0.798, 3.670 pJ
    * - DISABLE_PULLUP_H fall_power, 0.01 and 1.5 ns
-     - -0.049, -3.274 pJ
+     - -0.072, -3.282 pJ
      - -0.005, -2.689 pJ
    * - PAD capacitance
-     - 0.2387 pF
+     - 0.2410 pF
      - 0.9324 pF
    * - DISABLE_PULLUP_H capacitance
      - 0.01083 pF

@@ -35,10 +35,11 @@ The corners are `tt_tt_025C_1v80_3v30`, `ss_ss_100C_1v60_3v00` and
 built and committed; the other two run (`--corner`), and what they leave out
 stands on `signoff/pending`. `--sample` runs the pad file's CI sample (the
 part that `make sample` runs: fewer states and a cut grid, each left-out part
-named in the library's first lines); without it the whole pad runs. A whole
-gpiov2 takes about an hour of ngspice CPU and xres4v2 about as much again
-(*CI budget* and *Characterising a pad* give the measured runs); `make
-samples` builds both into `lib/`.
+named in the library's first lines); without it the whole pad runs. From a
+cold cache a whole gpiov2 takes about 132 CPU minutes of ngspice (54 decks)
+and a whole xres4v2 about 34 (79 decks), summed from the decks' own usage of
+whole-pad run 4 of gpiov2 and run 2 of xres4v2 on a loaded 8-core machine;
+`--jobs N` spreads them over N cores. `make samples` builds both into `lib/`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
