@@ -113,63 +113,72 @@ Results at tt
 -------------
 
 The figures below come from ``ampel compare kit LIB --cell CELL --corner
-tt_tt_025C_1v80_3v30`` on the libraries in ``lib/`` as ``make samples``
-wrote them (compare run 1). All three pass.
+tt_tt_025C_1v80_3v30`` on the CI sample's merged library and on the whole-pad
+libraries in ``lib/`` of commit 9627e35, as ``make checks`` runs it (compare
+run 2). All four pass the 25 % gate.
 
-.. list-table:: Median and worst error per quantity (compare run 1)
+.. list-table:: Median and worst error per quantity (compare run 2)
    :header-rows: 1
 
    * - quantity
-     - xres4v2, ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``
-     - xres4v2, ``lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``
-     - gpiov2, ``lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib``
+     - xres4v2, CI sample
+     - xres4v2, whole pad
+     - gpiov2, CI sample
+     - gpiov2, whole pad
    * - delay and slew, the gate
      - 392 points, 13.0 %, PASS
      - 980 points, 12.5 %, PASS
-     - 112 points, 19.1 %, PASS
+     - 36 points, 19.3 %, PASS
+     - 196 points, 19.1 %, PASS
    * - delay
      - 196 points, 13.0 %, worst -18.6 %
      - 490 points, 12.5 %, worst -18.9 %
-     - 56 points, 21.5 %, worst -30.3 %
+     - 18 points, 25.3 %, worst -30.3 %
+     - 98 points, 22.6 %, worst -30.3 %
    * - slew
      - 196 points, 13.4 %, worst -28.4 %
      - 490 points, 13.3 %, worst -28.6 %
-     - 56 points, 15.3 %, worst -33.6 %
+     - 18 points, 15.3 %, worst -33.6 %
+     - 98 points, 14.6 %, worst -35.5 %
    * - rise internal power
-     - 98 points, 510.5 %, worst +1104.0 %
-     - 252 points, 32.3 %, worst +1104.0 %
-     - 28 points, 69.3 %, worst -191.4 %
+     - 98 points, 11.1 %, worst +33.0 %
+     - 252 points, 28.4 %, worst +331.4 %
+     - 9 points, 55.6 %, worst -58.7 %
+     - 49 points, 55.6 %, worst +198.0 %
    * - fall internal power
-     - 98 points, 23.0 %, worst +36.3 %
-     - 252 points, 14.2 %, worst +36.3 %
-     - 28 points, 30.4 %, worst -43.5 %
+     - 98 points, 25.1 %, worst +33.9 %
+     - 252 points, 14.1 %, worst +33.9 %
+     - 9 points, 14.4 %, worst -42.1 %
+     - 49 points, 20.6 %, worst -43.4 %
    * - leakage per kit state
-     - 2 states, 31.5 %, worst +42.1 %
-     - 2 states, 31.5 %, worst +42.1 %
-     - 18 states, 6.1 %, worst +15.3 %
+     - 2 states, 31.7 %, worst +44.5 %
+     - 2 states, 31.7 %, worst +44.5 %
+     - 18 states, 7.7 %, worst +17.4 %
+     - 18 states, 7.8 %, worst +17.5 %
    * - pin capacitance
      - 8 pins, 59.7 %, worst -94.9 % (PULLUP_H)
      - 8 pins, 59.7 %, worst -94.9 % (PULLUP_H)
      - 20 pins, 45.2 %, worst -86.2 % (ANALOG_POL)
+     - 20 pins, 45.2 %, worst -86.2 % (ANALOG_POL)
 
 The written delays and slews of xres4v2 lie 10 % to 16 % below the kit's at
-the median of each table, and those of gpiov2's OUT to PAD 10 % to 23 %
-below. The gpiov2 CI sample carries no timing table, so the command fails on
-it as a pad that cannot be judged, and you compare gpiov2 in its whole-pad
-library.
+the median of each table, and those of gpiov2's OUT to PAD 15 % to 25 %
+below, most at the small loads, where the kit's own PAD capacitance and
+parasitics weigh most. The gpiov2 sample pairs only the points of its cut
+grid inside the kit's load index (2.963, 15.08 and 89.81 pF), which is why
+its cut reaches 89.19 pF of external load (*The general purpose pad*).
 
-The worst rise energies of xres4v2 are FILT_IN_H to XRES_H_N, where every
-entry of the kit's table is below zero (least -1.818 pJ) and the written
-energy is near 17 pJ. The sample's rise median is that table's, since the
-sample pairs only two rise tables. The whole pad adds the three other PAD to
-XRES_H_N states and the EN_VDDIO_SIG_H input table (+287 % at its median).
-The worst rise energies of gpiov2 lie at 550.618 pF, where the written OUT to
-PAD energy is near -3.0 pJ and the kit's between 3.3 and 5.3 pJ.
+The rise energies differ most. xres4v2's FILT_IN_H to XRES_H_N rise_power
+is below zero in the kit (least -0.042 pJ) and down to -1.888 pJ here, and
+the whole pad's EN_VDDIO_SIG_H input table lies +331 % above the kit's at
+0.01 ns. gpiov2's OUT to PAD rise_power at 550.618 pF is 9.96 pJ against the
+kit's 3.34 pJ. PAD to IN and IN_H do not pair (below), so the receiver's
+energy, which the kit writes on IN and IN_H alike, is not compared.
 
 Findings
 --------
 
-.. list-table:: Findings at tt (compare run 1)
+.. list-table:: Findings at tt (compare run 2)
    :header-rows: 1
 
    * - finding
@@ -197,9 +206,9 @@ Findings
        the xres4v2 sample leaves out.
    * - written points not counted
      - gpiov2
-     - 21 of the 49 points of each OUT to PAD table. The written PAD
-       capacitance of 0.618 pF puts the first three load columns at 0.628 to
-       0.998 pF, below the kit's 1.12721 pF.
+     - 21 of the 70 points of each whole-pad OUT to PAD table and 9 of the 18
+       of the sample's. The written PAD capacitance of 0.618 pF puts the first
+       three load columns at 0.628 to 0.998 pF, below the kit's 1.12721 pF.
    * - kit energies below zero
      - both
      - 12 kit tables of xres4v2, among them FILT_IN_H to XRES_H_N rise_power

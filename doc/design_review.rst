@@ -765,3 +765,14 @@ Found by building the drop-in pins and the revised method
      - The faults build with ``make sample INSTALLED=``, which runs each copy's own source and installs
        nothing.
      - signoff's faults check in CI.
+   * - W15
+     - In the whole-library configuration, signoff's run of INP_SEL_H falling in 10 ps into 0.165141 pF stops
+       with "Timestep too small" at 13.24 ns in four side states, on its retry too, and fails xres4v2's whole
+       arcs item.
+     - medium
+     - Not fixed. A one-cell configuration tried every subset of the project's own bench options as
+       ``spice.options`` (``itl4=100``, ``itl1=500 itl4=100``, ``abstol=1e-10``, ``reltol=1e-4``, the edge
+       set and the static set): the same four runs fail, or nine with ``reltol=1e-4``, because signoff's own
+       later ``.option`` line sets ``reltol``, ``method`` and ``abstol`` again. The row stands keyed to that
+       item.
+     - INP_SEL_H probe (seven signoff runs, ``--only arcs``); ``ampel check side-states`` stands in.
