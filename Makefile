@@ -72,7 +72,7 @@ checks-between: $(INSTALLED)
 	@mkdir -p build/checks
 	@{ $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair PAD-IN --library $(SAMPLE_LIB) \
 	  && $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair OUT-PAD \
-	    --at 0.01,0.628026 --at 1.13,0.65386 --library $(SAMPLE_LIB); \
+	    --at 0.01,0.679694 --at 1.13,1.9807775 --library $(SAMPLE_LIB); \
 	} > build/checks/between.log 2>&1; status=$$?; cat build/checks/between.log; exit $$status
 
 # a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA, against the sample's

@@ -776,3 +776,11 @@ Found by building the drop-in pins and the revised method
        later ``.option`` line sets ``reltol``, ``method`` and ``abstol`` again. The row stands keyed to that
        item.
      - INP_SEL_H probe (seven signoff runs, ``--only arcs``); ``ampel check side-states`` stands in.
+   * - W16
+     - With ``characterise`` stopping on an unlisted loss, the ``energy_keeps_leakage`` fault's build failed:
+       the kept static power makes the DISABLE_PULLUP_H fall grow by about 50 % a window step, so the window
+       rule left it out. signoff counts a failed build as no catch.
+     - low
+     - The fault names ``make sample`` as its command, which passes on a clean copy and prints "written
+       energy did not settle" with the fault.
+     - signoff's faults check in CI.

@@ -356,8 +356,9 @@ Checks
        representative, and with each open or analog pin held at each rail in
        the base state, against the pad's bound
 
-Four planted faults in ``signoff/sample.toml`` prove four of the checks,
-each a patch that signoff applies to a copy of the project:
+Four planted faults in ``signoff/sample.toml`` prove three of the checks
+and the window rule, each a patch that signoff applies to a copy of the
+project:
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +368,8 @@ each a patch that signoff applies to a copy of the project:
      - caught by
    * - ``energy_keeps_leakage``
      - leaves the entered state's static power in the dynamic energy
-     - ``check raw`` on xres4v2
+     - ``ampel characterise`` on xres4v2, whose window rule finds the
+       DISABLE_PULLUP_H fall never settling (+50 % a window step)
    * - ``pullup_when_swapped``
      - writes xres4v2's pull-up class under the opposite DISABLE_PULLUP_H
      - ``check static`` on xres4v2
