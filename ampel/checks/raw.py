@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks, static_decks
-from ampel.bench.runner import cache_read, deck_key
+from ampel.bench.runner import DeckError, cache_read, deck_key, run_all
 from ampel.checks import CheckError, as_characterised, report
 from ampel.checks import libtext
 from ampel.kit.corners import corner as corner_named
@@ -35,9 +35,28 @@ def raw_static_ports(pad, corner_name: str, kit: str, build: Path) -> dict[tuple
     """Each held port's static power in every swept state, by the state's logic input levels, from the raw cache."""
     bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{pad.cell}.sp", kit_header(corner_name, kit),
                   kit)
+    decks = static_decks(bench, pad.static_states(), "function and static sweep")
+    return _ports(bench, [(deck, _raw(deck, build)) for deck in decks])
+
+
+def simulated_static_ports(pad, corner_name: str, kit: str, build: Path, combos: list[dict[str, int]],
+                           label: str) -> dict[tuple, dict[str, float]]:
+    """Each held port's static power in the given states, from static decks run for them alone."""
+    bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{pad.cell}.sp", kit_header(corner_name, kit),
+                  kit)
+    decks = static_decks(bench, combos, label)
+    try:
+        results = run_all(decks, pad.peak_memory_mb, build, label=label)
+    except DeckError as error:
+        raise CheckError(str(error)) from None
+    return _ports(bench, [(result.deck, result.values) for result in results])
+
+
+def _ports(bench, runs) -> dict[tuple, dict[str, float]]:
+    pad = bench.pad
     ports = {}
-    for deck in static_decks(bench, pad.static_states(), "function and static sweep"):
-        for levels, values in zip(deck.points, _raw(deck, build)):
+    for deck, rows in runs:
+        for levels, values in zip(deck.points, rows):
             key = tuple(levels[name] for name in pad.logic_inputs)
             ports[key] = {port: v * -values[f"i_{net(port).lower()}"] for port, v in bench.held_volts(levels).items()}
     return ports

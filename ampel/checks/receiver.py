@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
 from ampel.characterise import share_pairs, supply_share_decks, supply_shares_of
-from ampel.checks.raw import raw_static_ports
+from ampel.checks.raw import simulated_static_ports
 from ampel.bench.runner import DeckError, run_all
 from ampel.checks import CheckError, report
 from ampel.kit.corners import corner as corner_named
@@ -88,8 +88,9 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
     unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     state = pad.full_levels(levels)
 
-    # the entered states' static power and PAD's capacitance to each supply, as the library's run had them
-    ports = raw_static_ports(pad, corner_name, kit, build)
+    # the entered states' static power, simulated here, and PAD's capacitance to each supply
+    entered_states = [pad.settled({**state, arc.related: level}) for level in (1, 0)]
+    ports = simulated_static_ports(pad, corner_name, kit, build, entered_states, "check receiver, entered states")
     statics = {key: sum(shares.values()) for key, shares in ports.items()}
     try:
         shares = supply_shares_of(bench, run_all(supply_share_decks(bench), pad.peak_memory_mb, build,
