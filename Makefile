@@ -4,7 +4,7 @@ PYTHON ?= python3
 AMPEL = $(PYTHON) -m ampel.cli
 CORNER ?= tt_tt_025C_1v80_3v30
 SAMPLE_CELLS = sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
-WHOLE_PADS = sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2
+WHOLE_PADS = sky130_fd_io__top_xres4v2 sky130_fd_io__top_gpiov2 sky130_fd_io__top_gpio_ovtv2
 INSTALLED = build/.installed
 
 .PHONY: sample samples views test checks checks-whole checks-between checks-padded roundtrip signoff clean install
@@ -62,6 +62,10 @@ checks-whole: $(INSTALLED)
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_xres4v2_$(CORNER).lib --cell sky130_fd_io__top_xres4v2 \
 	    --corner $(CORNER) -o build/compare/whole \
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_gpiov2_$(CORNER).lib --cell sky130_fd_io__top_gpiov2 \
+	    --corner $(CORNER) -o build/compare/whole \
+	  && $(AMPEL) check arcs sky130_fd_io__top_gpio_ovtv2 --corner $(CORNER) \
+	    --library lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib \
+	  && $(AMPEL) compare kit lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib --cell sky130_fd_io__top_gpio_ovtv2 \
 	    --corner $(CORNER) -o build/compare/whole; \
 	} > build/checks/whole.log 2>&1; status=$$?; cat build/checks/whole.log; exit $$status
 
@@ -76,7 +80,7 @@ checks-between: $(INSTALLED)
 	} > build/checks/between.log 2>&1; status=$$?; cat build/checks/between.log; exit $$status
 
 # a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA, against the sample's
-# library and against the two whole-pad libraries
+# library and against the whole-pad libraries
 checks-padded: $(INSTALLED)
 	@$(PYTHON) tests/padded_netlist.py build/lib/$(CORNER)/ampel_pads_$(CORNER).lib \
 	  && $(PYTHON) tests/padded_netlist.py $(WHOLE_PADS:%=lib/%_$(CORNER).lib)

@@ -243,7 +243,8 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                        help="pending list that names the arcs left out (check arcs)")
     check.add_argument("--related", help="related pin whose arcs are simulated in every side state (check side-states)")
-    check.add_argument("--library", type=Path, help="Liberty file that holds those arcs (check side-states)")
+    check.add_argument("--library", type=Path, help="Liberty file to check (side-states, receiver, sta-power, between, "
+                                                    "arcs; arcs reads build/cells/CORNER/CELL.lib without it)")
     check.add_argument("--pair", dest="pairs", action="append", metavar="FROM-TO",
                        help="only this arc of the pad file (check between; repeatable)")
     check.add_argument("--at", action="append", metavar="SLEW,LOAD",

@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import re
+from functools import lru_cache
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*(?:\[\d+\])?)|(.))")
 
@@ -81,12 +82,28 @@ def evaluate(text: str, levels: dict[str, int]) -> int:
 
 
 def input_space(names: list[str]) -> dict[str, "numpy.ndarray"]:
-    """Level arrays of every combination of the inputs, the first input as the most significant bit."""
+    """Level arrays of every combination of the inputs, the first input as the most significant bit.
+
+    The arrays are shared between calls and read-only.
+    """
+    return dict(_space(tuple(names)))
+
+
+# Keep the arrays of the last few input lists: 24 inputs take 400 MB, and
+# building them afresh for each of gpio_ovtv2's 50 classes left the process at
+# 11.4 GB, because the freed arrays were not handed back to the system.
+@lru_cache(maxsize=2)
+def _space(names: tuple[str, ...]) -> dict[str, "numpy.ndarray"]:
     import numpy
 
     count = len(names)
     index = numpy.arange(2 ** count, dtype=numpy.int64)
-    return {name: ((index >> (count - 1 - position)) & 1).astype(numpy.int8) for position, name in enumerate(names)}
+    space = {}
+    for position, name in enumerate(names):
+        levels = ((index >> (count - 1 - position)) & 1).astype(numpy.int8)
+        levels.flags.writeable = False
+        space[name] = levels
+    return space
 
 
 def combination(names: list[str], index: int) -> dict[str, int]:

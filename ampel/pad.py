@@ -97,6 +97,8 @@ class Pad:
     charge_arc: tuple[str, str] | None = None
     window_scale: dict[str, float] = field(default_factory=dict)
     supply_shares: dict[str, dict[str, int]] = field(default_factory=dict)
+    capacitance_lead_in: int = 0
+    euler_retry: bool = False
 
     def sampled(self) -> "Pad":
         """The pad with only the CI sample's arcs and input pins."""
@@ -233,11 +235,13 @@ def cut_grid(arc: Arc, slews: list[float], loads: list[float]) -> Arc:
 KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capacitance", "settle_ns", "legal",
               "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power", "mode", "driven",
               "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc",
-              "window_scale", "supply_shares"}
+              "window_scale", "supply_shares", "capacitance_lead_in",
+              "euler_retry"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
 PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog", "volts"}
 ARRAYS = ("arc", "state", "input_power", "mode", "leakage", "drive_mode", "pull")
+LEAD_IN_MOST = 5
 
 
 class _Source:
@@ -316,6 +320,19 @@ def _windows(value, source: _Source, index: int) -> int:
     """Candidate window ends of an arc's energy: at least the default seven, at most 20."""
     if not isinstance(value, int) or isinstance(value, bool) or not 7 <= value <= 20:
         raise source.error(f"{value!r} is not a count from 7 to 20", "windows", "arc", index)
+    return value
+
+
+def _lead_in(value, source: _Source) -> int:
+    """Ramps that each capacitance slot runs before the measured one: a count from 0 to 5."""
+    if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= LEAD_IN_MOST:
+        raise source.error(f"{value!r} is not a count from 0 to {LEAD_IN_MOST}", "capacitance_lead_in")
+    return value
+
+
+def _flag(value, key: str, source: _Source) -> bool:
+    if not isinstance(value, bool):
+        raise source.error(f"{value!r} is not true or false", key)
     return value
 
 
@@ -584,7 +601,9 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         legal=legal, sample=dict(sample), path=path, modes=modes, driven=driven, three_state=three_state,
         leakage=classes, members=members, seed=seed, drawn=members, pulls=[dict(p) for p in data.get("pull", [])],
         charge_arc=tuple(data["charge_arc"]) if "charge_arc" in data else None,
-        window_scale=_window_scale(data.get("window_scale", {}), source))
+        window_scale=_window_scale(data.get("window_scale", {}), source),
+        capacitance_lead_in=_lead_in(data.get("capacitance_lead_in", 0), source),
+        euler_retry=_flag(data.get("euler_retry", False), "euler_retry", source))
 
     # pins whose capacitance to each supply is measured, each in a state of its own
     shares = data.get("supply_shares", {})

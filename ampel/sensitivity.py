@@ -46,12 +46,17 @@ def flips(pad: Pad, start: dict[str, int]) -> list[tuple[str, dict[str, int]]]:
 
 
 def held_variant(pad: Pad, pin: str, level: int) -> Pad:
-    """The pad with an open or analog pin held at a rail of its domain (VDDIO and VSSIO for an open pin)."""
+    """The pad with an open or analog pin held at a rail of its domain (VDDIO and VSSIO for an open pin).
+
+    A pin that the pad file holds at a bias (VINREF) leaves its bias for the rail.
+    """
     pins = dict(pad.pins)
     if pin in pad.open:
         pins[pin] = dict(direction="inout", power="VDDIO", ground="VSSIO", analog=True)
     elif not pad.pins.get(pin, {}).get("analog") or pad.pins[pin]["direction"] == "output":
         raise PadError(f"{pin} is neither open nor an analog input of {pad.cell}")
+    else:
+        pins[pin] = {key: value for key, value in pad.pins[pin].items() if key != "volts"}
     base = dict(pad.base, **{pin: level})
     return replace(pad, pins=pins, open=[name for name in pad.open if name != pin], base=base)
 

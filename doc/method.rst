@@ -134,7 +134,11 @@ Edge decks run at reltol 1e-4 and abstol 0.1 nA, static decks at reltol
 20,000 accepted time points, and such a point fails. An edge point whose
 transient stops short of its end, as ngspice does on "Timestep too small", is
 run once more with a tenth of the largest internal step, and its raw values
-record the retry (``retries`` is 1). A point that still stops short fails.
+record the retry (``retries`` is 1). A point that still stops short fails,
+unless the pad file sets ``euler_retry``: the point then runs a third time with
+that step under backward Euler (gear of order 1, ``retries`` is 2), and gear's
+order goes back to 2 for the next point. *The over-voltage tolerant pad* gives
+the reason and what backward Euler moves.
 
 Functions and static power
 --------------------------
@@ -278,6 +282,10 @@ between the slew thresholds is the index slew times
 
 Pin capacitance is the charge of the pin's source over the swing, rise and
 fall apart, with the pad's base levels held. ``capacitance`` is their mean.
+A pad file's ``capacitance_lead_in`` (0 to 5) ramps each pin that many times
+before the measured ramp, for a pad with a node that floats in the held
+state and starts at its DC point. ``supply_shares`` decks take the same
+lead-in.
 
 Checks
 ------

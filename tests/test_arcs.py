@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ampel.checks import CheckError
-from ampel.checks.arcs import compare
+from ampel.checks.arcs import check, compare
 from ampel.pending import PendingError
 
 CASE = Path(__file__).parent / "cases" / "two_input_leakage.lib"
@@ -82,3 +82,16 @@ def test_function_naming_its_own_pin_fails(tmp_path):
     lines = compare(path, "P", INOUT_ROWS)
     assert "FAIL function of PAD names PAD itself, a loop that implies no arc" in lines
     assert not any("arc OUT to PAD" in line for line in lines)
+
+
+# the library a check reads
+def test_library_option_is_read(tmp_path):
+    report("--library names the file to check; without it the build folder's cell library is read")
+    pending = tmp_path / "pending"
+    pending.write_text(ROW)
+    lines = check("T", "tt_tt_025C_1v80_3v30", tmp_path, pending, CASE)
+    assert any(line.startswith("listed arc B to Y") for line in lines)
+    with pytest.raises(CheckError, match=r"cells/tt_tt_025C_1v80_3v30/T.lib does not exist"):
+        check("T", "tt_tt_025C_1v80_3v30", tmp_path, pending)
+    with pytest.raises(CheckError, match="missing.lib does not exist"):
+        check("T", "tt_tt_025C_1v80_3v30", tmp_path, pending, tmp_path / "missing.lib")

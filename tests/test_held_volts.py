@@ -1,6 +1,7 @@
 """Pins held at a fixed voltage"""
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ from ampel.kit.header import kit_header
 from ampel.measure.static import leakage_by_pg_pin, static_power
 from ampel.pad import PadError, load_pad
 from ampel.resources import data_folder
+from ampel.sensitivity import held_variant
 
 CELL = "sky130_fd_io__top_gpio_ovtv2"
 TEXT = (data_folder("pads") / f"{CELL}.toml").read_text()
@@ -60,7 +62,8 @@ def test_edge_and_capacitance_decks_hold_the_bias(bench):
 
 def test_biased_pin_capacitance_ramps_from_its_bias(bench):
     report("VINREF's capacitance ramps from 1.656 V to the farther limit, 10 % of VDDIO_Q, and back")
-    deck = capacitance_decks(bench, ["VINREF"], "t")[0]
+    single = Bench(replace(bench.pad, capacitance_lead_in=0), bench.corner, bench.netlist, bench.header)
+    deck = capacitance_decks(single, ["VINREF"], "t")[0]
     ramp = next(line for line in deck.text.splitlines() if line.startswith("VVINREF "))
     levels = [float(value) for value in ramp.split("PWL(")[1].rstrip(")").split()[1::2]]
     assert levels == [BIAS, BIAS, pytest.approx(0.1 * 3.3), pytest.approx(0.1 * 3.3), BIAS]
@@ -81,7 +84,8 @@ def test_bias_picks_the_farther_limit(tmp_path, bench, bias, top):
     assert deck.points[0]["pins"][0]["swing"] == pytest.approx(abs(top - bias))
     rising = top > bias
     rise = next(line for line in deck.text.splitlines() if line.startswith("meas tran q_rise_vinref"))
-    assert f"from={20 if rising else 30}n" in rise
+    last = 20 + 20 * pad.capacitance_lead_in
+    assert pad.capacitance_lead_in == 2 and f"from={last if rising else last + 10}n" in rise
 
 
 def test_share_of_static_power(bench):
@@ -141,3 +145,24 @@ def test_pad_file_limits(tmp_path, volts):
     report(f"volts = {volts} reads")
     pad = load_pad(written(tmp_path, TEXT.replace(f"volts = {BIAS}", f"volts = {volts}")))
     assert pad.fixed_volts("VINREF") == float(volts)
+
+
+# sensitivity of the biased pin
+@pytest.mark.parametrize("level, volts", [(0, 0.0), (1, 3.3)])
+def test_sensitivity_holds_the_biased_pin_at_each_rail(bench, level, volts):
+    report(f"ampel sensitivity holds VINREF at {volts:g} V, off its bias")
+    variant = held_variant(bench.pad, "VINREF", level)
+    assert variant.fixed_volts("VINREF") is None and bench.pad.fixed_volts("VINREF") == pytest.approx(BIAS)
+    held = Bench(variant, bench.corner, bench.netlist, bench.header)
+    deck = static_decks(held, [variant.full_levels({})], "t")[0]
+    lines = deck.text.splitlines()
+    assert f"VVINREF VINREF 0 {BIAS:g}" not in lines and "VVINREF VINREF 0 PWL(0 0 1n 0)" in lines
+    raised = [line for line in lines if line.startswith("alter @VVINREF[pwl]")]
+    assert len(raised) == 1 and raised[0].endswith(f" {volts:g} ]")
+    assert held.held_volts(variant.full_levels({}))["VINREF"] == pytest.approx(volts)
+
+
+def test_sensitivity_refuses_a_logic_pin(bench):
+    report("a logic input is not held as an analog pin")
+    with pytest.raises(PadError, match="neither open nor an analog input"):
+        held_variant(bench.pad, "INP_DIS", 1)

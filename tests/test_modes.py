@@ -225,6 +225,17 @@ def test_input_space_order():
     assert list(space["C"]) == [0, 1, 0, 1, 0, 1, 0, 1]
 
 
+def test_input_space_shared_and_read_only():
+    report("a second call hands back the same arrays in a dict of its own, and they cannot be written")
+    first, second = input_space(NAMES), input_space(NAMES)
+    assert first is not second and all(first[name] is second[name] for name in NAMES)
+    second["D"] = 0
+    assert "D" not in input_space(NAMES)
+    with pytest.raises(ValueError, match="read-only"):
+        first["A"][0] = 1
+    assert list(input_space(["C", "A"])["C"]) == [0, 0, 1, 1]
+
+
 def test_partition_with_a_gap_fails():
     report("A & B and !A leave A & !B uncovered")
     with pytest.raises(MeasureError, match=r"no class covers 2 input combinations, the first A & !B & !C"):

@@ -31,6 +31,10 @@ EDGE_OPTIONS = "method=gear abstol=1e-10 rshunt=1e15"
 WINDOWS = 7
 RETRY_STEP_DIVISOR = 10
 
+# ngspice's default order of gear, and backward Euler's
+GEAR_ORDER = 2
+EULER_ORDER = 1
+
 
 @dataclass
 class Deck:
@@ -144,20 +148,32 @@ def _print(names: list[str]) -> list[str]:
     return [f"print {name}" for name in names]
 
 
-def _transient(step: float, tstop: float, largest: float, suffix: str = "") -> list[str]:
+def _transient(step: float, tstop: float, largest: float, suffix: str = "", euler: bool = False) -> list[str]:
     """A transient that stops short (timestep too small) runs again with a tenth of the largest step.
 
-    The retry count and the last time point are printed with the point; the
-    runner fails a point whose retry stops short as well.
+    Where `euler` is set, a retry that stops short too runs a third time with
+    that step under backward Euler (gear of order 1), and the order goes back
+    to 2 for the next point. The retry count and the last time point are
+    printed with the point; the runner fails a point whose last try stops
+    short as well.
     """
-    return [f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
-            f"let retries{suffix} = 0",
-            f"if time[length(time) - 1] < {tstop * (1 - 1e-9) * 1e-9:.12g}",
-            "destroy all",
-            f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
-            f"let retries{suffix} = 1",
-            "end",
-            f"let tlast{suffix} = time[length(time) - 1]"]
+    short = f"if time[length(time) - 1] < {tstop * (1 - 1e-9) * 1e-9:.12g}"
+    lines = [f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
+             f"let retries{suffix} = 0",
+             short,
+             "destroy all",
+             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
+             f"let retries{suffix} = 1",
+             "end"]
+    if euler:
+        lines += [short,
+                  "destroy all",
+                  f"option maxord={EULER_ORDER}",
+                  f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
+                  f"option maxord={GEAR_ORDER}",
+                  f"let retries{suffix} = 2",
+                  "end"]
+    return lines + [f"let tlast{suffix} = time[length(time) - 1]"]
 
 
 # static bench
@@ -304,7 +320,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                     lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ns(lead)} {low:g} "
                                  f"{_ns(lead + ramp)} {high:g} ]")
                     lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
-                    lines += _transient(step, tstop, largest, suffix=f"_{edge}")
+                    lines += _transient(step, tstop, largest, suffix=f"_{edge}", euler=pad.euler_retry)
                     lines.append(f"let points_{edge} = length(time)")
                     lines += _energy_vectors(bench, related, sources, state)
                     body = _edge_measures(edge, lead, lead + window_ns, tail, related, outputs, vin, vout, sources,
@@ -327,7 +343,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                          f"{_ns(fall0)} {vin:g} {_ns(fall0 + ramp)} 0 ]")
             if output:
                 lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
-            lines += _transient(step, tstop, largest)
+            lines += _transient(step, tstop, largest, euler=pad.euler_retry)
             lines.append("let points = length(time)")
             lines += _energy_vectors(bench, related, sources, state)
             for edge, start in (("r", rise0), ("f", fall0)):
@@ -458,7 +474,13 @@ def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2
     for pin in pins:
         if pin not in held_all:
             raise ValueError(f"{pin} is not held by a source in the capacitance state, so it cannot be ramped")
-    slot = 2 * (ramp + settle)
+
+    # A pad file's lead-in ramps come first in each slot and the last ramp is
+    # measured: a node that floats in the state (gpio_ovtv2's disabled input
+    # buffer rail) starts at its DC point, and the first PAD ramp pumps charge
+    # between supplies until it reaches its periodic level.
+    cycle = 2 * (ramp + settle)
+    slot = cycle * (1 + pad.capacitance_lead_in)
     decks = []
     for group in chunks(pins):
         held = [p for p in held_all if p not in group]
@@ -474,10 +496,13 @@ def capacitance_decks(bench: Bench, pins: list[str], title: str, ramp: float = 2
             bias = pad.fixed_volts(pin)
             if bias is not None:
                 first, second = bias, (high_level if bias < 0.5 * high else low_level)
-            start = 20.0 + slot * position
-            back = start + ramp + settle
-            ramps.append(f"V{net(pin)} {net(pin)} 0 PWL(0 {first:g} {_ns(start)} {first:g} {_ns(start + ramp)} "
-                         f"{second:g} {_ns(back)} {second:g} {_ns(back + ramp)} {first:g})")
+            steps = [f"0 {first:g}"]
+            for count in range(1 + pad.capacitance_lead_in):
+                start = 20.0 + slot * position + cycle * count
+                back = start + ramp + settle
+                steps.append(f"{_ns(start)} {first:g} {_ns(start + ramp)} {second:g} {_ns(back)} {second:g} "
+                             f"{_ns(back + ramp)} {first:g}")
+            ramps.append(f"V{net(pin)} {net(pin)} 0 PWL({' '.join(steps)})")
             rise, fall = (start, back) if second > first else (back, start)
             key = net(pin).lower()
             measures += [f"meas tran q_rise_{key} integ i(V{net(pin)}) from={_ns(rise)} to={_ns(rise + ramp + settle)}",

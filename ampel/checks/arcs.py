@@ -83,8 +83,8 @@ def compare(library: Path, cell_name: str, pending_text: str) -> list[str]:
     return lines
 
 
-def check(cell: str, corner_name: str, build: Path, pending: Path) -> list[str]:
-    library = build / "cells" / corner_name / f"{cell}.lib"
+def check(cell: str, corner_name: str, build: Path, pending: Path, library: Path | None = None) -> list[str]:
+    library = library or build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
     if not pending.exists():
@@ -93,4 +93,4 @@ def check(cell: str, corner_name: str, build: Path, pending: Path) -> list[str]:
 
 
 def main(args) -> int:
-    return report("arcs", args, lambda: check(args.cell, args.corner, args.build, args.pending))
+    return report("arcs", args, lambda: check(args.cell, args.corner, args.build, args.pending, args.library))
