@@ -605,7 +605,8 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             misses.append(miss("input_power", entry.pin, str(error), f"ampel:power/{cell}/{entry.pin}"))
 
     # edge points whose transient ran a second time with a shorter largest step
-    retried = [dict(deck=result.deck.title, slew=meta["slew"], load=meta["load"])
+    retried = [dict(deck=result.deck.title, slew=meta["slew"], load=meta["load"],
+                    tries=1 + int(max(values.get(name, 0) for name in ("retries", "retries_r", "retries_f"))))
                for result in results for meta, values in zip(result.deck.points, result.values)
                if values.get("retries") or values.get("retries_r") or values.get("retries_f")]
 

@@ -22,14 +22,19 @@ class PaddedError(RuntimeError):
     pass
 
 
+def sdc_of(netlist: Path) -> Path:
+    """The constraints beside a netlist: the same name with .sdc."""
+    return Path(netlist).with_suffix(".sdc")
+
+
 def _run(command: list[str], libraries: list[Path], netlist: Path) -> str:
     if shutil.which(command[0]) is None:
         raise PaddedError(f"{command[0]} is not on PATH")
-    for library in libraries:
-        if not Path(library).is_file():
-            raise PaddedError(f"library {library} does not exist")
+    for path in [*libraries, netlist, sdc_of(netlist)]:
+        if not Path(path).is_file():
+            raise PaddedError(f"{path} does not exist")
     environment = dict(os.environ, AMPEL_LIBERTY=" ".join(str(Path(p).resolve()) for p in libraries),
-                       AMPEL_NETLIST=str(Path(netlist).resolve()))
+                       AMPEL_NETLIST=str(Path(netlist).resolve()), AMPEL_SDC=str(sdc_of(netlist).resolve()))
     try:
         done = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=TIME_OUT_S)
     except subprocess.TimeoutExpired:
@@ -74,11 +79,14 @@ def check(libraries: list[Path], netlist: Path = NETLIST) -> str:
 
 
 def main(argv: list[str]) -> int:
-    if not argv:
-        print("usage: padded_netlist.py LIBRARY...", file=sys.stderr)
+    netlist = NETLIST
+    if argv[:1] == ["--netlist"] and len(argv) > 1:
+        netlist, argv = Path(argv[1]), argv[2:]
+    if not argv or argv[0].startswith("-"):
+        print("usage: padded_netlist.py [--netlist FILE.v] LIBRARY...", file=sys.stderr)
         return 2
     try:
-        total = check([Path(arg) for arg in argv])
+        total = check([Path(arg) for arg in argv], netlist)
     except PaddedError as error:
         print(f"FAIL padded netlist: {error}")
         return 1

@@ -171,3 +171,11 @@ def test_pull_resistance_narrower_than_the_loss_fails(tmp_path):
 def test_kit_poly_width_loss():
     # poly_dw = -0.056u and sw_polycd = 0 at tt in the kit's continuous models
     assert hand.poly_width_loss("sky130A") == pytest.approx(0.056)
+
+
+def test_hand_reads_the_named_library(tmp_path):
+    print("checks: check hand reads --library where given and the build folder's cell library otherwise")
+    with pytest.raises(CheckError, match="missing.lib does not exist"):
+        hand.check("sky130_fd_io__top_gpio_ovtv2", "tt_tt_025C_1v80_3v30", "sky130A", tmp_path, tmp_path / "missing.lib")
+    with pytest.raises(CheckError, match="cells/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpio_ovtv2.lib does not exist"):
+        hand.check("sky130_fd_io__top_gpio_ovtv2", "tt_tt_025C_1v80_3v30", "sky130A", tmp_path)

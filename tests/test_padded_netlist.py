@@ -117,3 +117,37 @@ def test_silent_sta_fails(written, tmp_path):
     fake.chmod(0o755)
     with pytest.raises(PaddedError, match="report_checks"):
         run_sta([written], sta=str(fake))
+
+
+# the gpio_ovtv2 case, with its two-bit buses tied as the kit's Verilog writes them
+OVTV2_NETLIST = NETLIST.with_name("padded_ovtv2.v")
+
+
+@pytest.fixture(scope="module")
+def ovtv2_library(tmp_path_factory):
+    pads = [(dict(results(GPIO), cell=OVTV2), ovtv2_pad())]
+    return write_library(build_library("ovtv2", kit_header(CORNER), pads),
+                         tmp_path_factory.mktemp("ovtv2") / "ovtv2.lib")
+
+
+def test_ovtv2_case_links(ovtv2_library):
+    report("the gpio_ovtv2 case with .SLEW_CTL(2'b00), .IB_MODE_SEL(2'b00) and VINREF links with no warning")
+    text = OVTV2_NETLIST.read_text()
+    assert ".SLEW_CTL(2'b00)" in text and ".IB_MODE_SEL(2'b00)" in text and ".VINREF(" in text
+    total = check([ovtv2_library], OVTV2_NETLIST)
+    assert float(total.split()[4]) > 0
+    assert main(["--netlist", str(OVTV2_NETLIST), str(ovtv2_library)]) == 0
+
+
+def test_ovtv2_case_against_the_wrong_library_fails(written):
+    report("the gpio_ovtv2 case against the gpiov2 and xres4v2 library fails: no such cell")
+    assert main(["--netlist", str(OVTV2_NETLIST), str(written)]) == 1
+
+
+def test_netlist_without_constraints_fails(ovtv2_library, tmp_path):
+    report("a netlist with no .sdc beside it fails, naming the file; a bare --netlist is a usage error")
+    copy = tmp_path / "alone.v"
+    copy.write_text(OVTV2_NETLIST.read_text())
+    with pytest.raises(PaddedError, match="alone.sdc does not exist"):
+        run_sta([ovtv2_library], copy)
+    assert main(["--netlist"]) == 2 and main(["--netlist", str(copy)]) == 2

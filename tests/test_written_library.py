@@ -16,9 +16,11 @@ from ampel.pad import load_pad
 ROOT = Path(__file__).resolve().parent.parent
 XRES = "sky130_fd_io__top_xres4v2"
 GPIO = "sky130_fd_io__top_gpiov2"
+OVTV2 = "sky130_fd_io__top_gpio_ovtv2"
 CORNER = "tt_tt_025C_1v80_3v30"
 SAMPLES = sorted((ROOT / "lib").glob("*.lib"))
-CELLS = {f"ampel_pads_sample_{CORNER}.lib": [XRES, GPIO], f"{XRES}_{CORNER}.lib": [XRES], f"{GPIO}_{CORNER}.lib": [GPIO]}
+CELLS = {f"ampel_pads_sample_{CORNER}.lib": [XRES, GPIO], f"{XRES}_{CORNER}.lib": [XRES], f"{GPIO}_{CORNER}.lib": [GPIO],
+         f"{OVTV2}_{CORNER}.lib": [OVTV2]}
 PAIRS = [(path, cell) for path in SAMPLES for cell in CELLS.get(path.name, [])]
 
 
@@ -45,8 +47,14 @@ def test_partition_of_every_combination(written):
     assert partition_faults(leakage, inputs) == []
 
 
-def test_gap_and_overlap_are_found(written):
-    path, cell, leakage = written
+# the planted gap and overlap run on the xres4v2 and gpiov2 libraries only: on
+# gpio_ovtv2's 2^24 combinations they took 88 s
+PLANTED = [(path, cell) for path, cell in PAIRS if cell != OVTV2]
+
+
+@pytest.mark.parametrize("path, cell", PLANTED, ids=[f"{path.name}:{cell}" for path, cell in PLANTED])
+def test_gap_and_overlap_are_found(path, cell):
+    leakage = written_leakage(read_library(path), cell)
     inputs = load_pad(cell).logic_inputs
     report(f"{path.name}, {cell}: one VDDIO group dropped, then one repeated")
     groups = leakage.groups["VDDIO"]

@@ -105,13 +105,13 @@ def resistance(netlist: Path, names: list[str], sheet: float, loss: float = 0.0)
     return total
 
 
-def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
+def check(cell: str, corner_name: str, kit: str, build: Path, library: Path | None = None) -> list[str]:
     pad = load_pad(cell)
     corner = corner_named(corner_name)
     header = kit_header(corner_name, kit)
     netlist = build / "netlist" / f"{cell}.sp"
     bench = Bench(pad, corner, netlist, header, kit)
-    library = build / "cells" / corner_name / f"{cell}.lib"
+    library = library or build / "cells" / corner_name / f"{cell}.lib"
     if not library.exists():
         raise CheckError(f"{library} does not exist")
     text = libtext.cell_body(library.read_text(), cell)
@@ -194,4 +194,4 @@ def check(cell: str, corner_name: str, kit: str, build: Path) -> list[str]:
 
 
 def main(args) -> int:
-    return report("hand", args, lambda: check(args.cell, args.corner, args.kit, args.build))
+    return report("hand", args, lambda: check(args.cell, args.corner, args.kit, args.build, args.library))

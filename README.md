@@ -29,6 +29,7 @@ them into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 |---|---|---|
 | `sky130_fd_io__top_xres4v2` | the reset pad: every legal state, PAD, FILT_IN_H and INP_SEL_H to XRES_H_N, the input pins' own energy | `lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib` |
 | `sky130_fd_io__top_gpiov2` | the general purpose pad in DM 110 with SLOW low: OUT to PAD, PAD to IN and IN_H, 50 leakage classes | `lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` |
+| `sky130_fd_io__top_gpio_ovtv2` | the over-voltage tolerant pad in DM 110 with SLOW low and SLEW_CTL 00: OUT to PAD timing (its energy is left out, *The over-voltage tolerant pad*), PAD to IN and IN_H, 50 leakage classes; not in the CI sample | `lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib` |
 
 The corners are `tt_tt_025C_1v80_3v30`, `ss_ss_100C_1v60_3v00` and
 `ff_ff_n40C_1v95_5v50` (process, temperature, VCCD and VDDIO). Only tt is
@@ -38,8 +39,9 @@ part that `make sample` runs: fewer states and a cut grid, each left-out part
 named in the library's first lines); without it the whole pad runs. From a
 cold cache a whole gpiov2 takes about 132 CPU minutes of ngspice (54 decks)
 and a whole xres4v2 about 34 (79 decks), summed from the decks' own usage of
-whole-pad run 4 of gpiov2 and run 2 of xres4v2 on a loaded 8-core machine;
-`--jobs N` spreads them over N cores. `make samples` builds both into `lib/`.
+whole-pad run 4 of gpiov2 and run 2 of xres4v2 on a loaded 8-core machine; a
+whole gpio_ovtv2 about 287 (50 decks, whole-pad run 1 of gpio_ovtv2).
+`--jobs N` spreads them over N cores. `make samples` builds all three into `lib/`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
@@ -61,8 +63,10 @@ measurements from `build/cache/` and take seconds.
 Every package that the specification names is served by PyPI, so none is
 replaced.
 
-Sign-off is `signoff run signoff/sample.toml`. Only its last line
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item
+Sign-off is `signoff run signoff/sample.toml` in CI, and `signoff run
+signoff/pads.toml` for the committed whole-pad libraries in `lib/`, outside CI
+(*CI budget* gives its last verdict). Only the last line `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that every failing item
 stands in `signoff/pending`, which also lists every part of the
 specification that is not built yet. No release is cut while that file holds
 a row.
@@ -85,19 +89,20 @@ processes, which are otherwise one per core.
 | `ampel check static CELL` | re-simulates two states of each written leakage class |
 | `ampel check sta-leakage CELL` | OpenSTA's `report_power` leakage of the pad against the simulated static power, per class and at duty 0.5 |
 | `ampel check sta-power CELL [--library FILE]` | OpenSTA's `report_power` of gpiov2 with OUT toggling into 10 pF on PAD, and with the board toggling PAD, each without the second reading of PAD's groups, against one periodic ngspice transient within 5 % |
-| `ampel check hand CELL` | each pull state of the pad file against V^2/R of the kit's resistors (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
+| `ampel check hand CELL [--library FILE]` | each pull state of the pad file against V^2/R of the kit's resistors (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
+| `ampel check capacitance CELL --pin PIN --library FILE` | the pin's written rise and fall capacitance against a second simulation with a 10 ns ramp, within 10 % |
 | `ampel check receiver CELL --library FILE` | the receiver energy on one table per PAD edge, and one OUT to PAD point simulated again with the input buffer off against the written energy |
 | `ampel compare kit LIB --cell CELL --corner CORNER` | pairs every written table with the kit's and fails when the median delay and slew error passes 25 % (*Comparing with the kit*) |
-| `ampel drive-modes CELL` | simulates each DM code of gpiov2 and compares the strength of each side and the input buffer with the pad file's table |
+| `ampel drive-modes CELL` | simulates each DM code of gpiov2 or gpio_ovtv2 (and gpio_ovtv2's SLEW_CTL codes in DM 110) and compares the strength of each side and the input buffer with the pad file's table |
 | `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` (`--pending FILE` from another folder) |
 | `ampel check side-states CELL --related PIN --library FILE` | the arcs from PIN at their first slew in every side state that their `when` leaves free, against the library |
 | `ampel check between CELL --library FILE [--pair FROM-TO] [--at SLEW,LOAD]` | each table at the middle of every grid interval (or at the named points) against a direct ngspice run, 5 % or 2 ps |
 | `ampel check miss-rows` | no written library carries an item that a `miss:` row of `signoff/pending` names |
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
 | `ampel sensitivity CELL` | static power with one logic input changed from each class's representative, and each open or analog pin held at each rail |
-| `ampel verilog CELL... --library FILE` | writes `verilog/CELL.v`, signoff's Verilog view of each pad, from the kit's blackbox Verilog and the library's functions |
+| `ampel verilog CELL... --library FILE [-o DIR]` | writes `verilog/CELL.v` (or `DIR/CELL.v`), signoff's Verilog view of each pad, from the kit's blackbox Verilog and the library's functions |
 | `make checks` | every check above on the CI sample |
-| `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2 and gpiov2 pads at tt |
+| `make samples` | rebuilds the committed Liberty samples in `lib/`: the CI sample's merged library and the whole xres4v2, gpiov2 and gpio_ovtv2 pads at tt, and the Verilog views (`verilog/` from the sample, `verilog/whole/` from each whole pad) |
 | `make signoff` | `signoff run signoff/sample.toml` |
 | `ampel merge`, `subset`, `scale`, `edit` | Liberty edits on whole files; `edit --new` adds an attribute that Liberty does not define (*Liberty commands*) |
 | `make roundtrip` | reads, writes and reads back every kit sky130_fd_io Liberty, with OpenSTA and liberty-parser on each copy |
@@ -111,5 +116,5 @@ signoff fails or when an accuracy check stands on the pending list.
 The user guide lives in `doc/`: *Characterising a pad* gives the method and
 its figures, *The general purpose pad* what gpiov2 adds (modes, a PAD that
 the bench reads or holds, leakage classes named in the pad file, receiver
-energy), *Comparing with the kit* the kit-median gate and its findings, *Liberty commands* the reader, the edits and the round trip,
+energy), *The over-voltage tolerant pad* what gpio_ovtv2 adds, *Comparing with the kit* the kit-median gate and its findings, *Liberty commands* the reader, the edits and the round trip,
 *CI budget* the measured CI rows, and *Design review* the review table.
