@@ -49,9 +49,18 @@ kit's 18 states and the rest of the grid run in ``make samples``.
 
 ``make checks`` runs five streams, two at a time: one per sample pad, one for
 the checks on the committed whole-pad libraries (``check miss-rows``,
-``check side-states``, ``check receiver``, ``check sta-power`` and ``ampel
-compare kit``), one for ``check between`` on the sample's gpiov2 arcs, and
-one for the padded netlist in Yosys and OpenSTA.
+``check side-states``, ``check receiver``, ``check sta-power``, ``ampel
+compare kit``, and for gpio_ovtv2 ``check arcs`` and ``check capacitance``
+of PAD), one for ``check between`` on the sample's gpiov2 arcs, and one for
+the padded netlists in Yosys and OpenSTA.
+
+``sky130_fd_io__top_gpio_ovtv2`` is not in the sample. CI reads its
+committed library only: OpenSTA and Yosys link ``tests/cases/padded_ovtv2.v``
+against it, ``check arcs`` and ``check miss-rows`` read it, ``ampel compare
+kit`` reports it as not judged (the kit ships no Liberty for it), and
+``check capacitance`` simulates PAD once with a 10 ns ramp (one deck of
+about 70 s). xres2v2 and top_sio will enter the same way, so their reserve in
+CI is a few minutes of ``make checks``, which runs beside signoff.
 
 What signoff judges
 -------------------
@@ -83,6 +92,55 @@ What signoff judges
      - leakage, logic
      - three leakage states; every vector but PAD with OE_N high (a ``tool:`` row)
      - the same on the whole library
+   * - gpio_ovtv2
+     - arcs, leakage, logic
+     - not in CI
+     - OUT to PAD on its whole grid; leakage states; every vector but PAD with OE_N high (a ``tool:`` row)
+
+Whole-library sign-off
+----------------------
+
+``signoff run signoff/pads.toml`` signs off the committed whole-pad
+libraries of ``lib/`` at tt (xres4v2, gpiov2 and gpio_ovtv2) with the
+sample's limits file, each pad's Verilog view in ``verilog/whole/`` and the
+same bias and vectors. It is not a CI row. Whole-library run 1 ran on the libraries of commit
+4223982 (gpio_ovtv2 from its whole-pad run 1) in 73 min 39 s on five cores
+of the development machine, and ended in ``SIGNOFF FAIL``:
+
+.. list-table:: Whole-library run 1
+   :header-rows: 1
+
+   * - check
+     - result
+     - what failed
+   * - liberty
+     - 16 of 16 passed
+     -
+   * - logic
+     - 10 of 14 passed
+     - PAD with OE_N high on gpiov2 and gpio_ovtv2, Liberty and Verilog view:
+       signoff's pull (``tool:`` rows ``*:logic:...gpiov2.../PAD`` and
+       ``pads:logic:...gpio_ovtv2.../PAD``)
+   * - arcs
+     - 43 of 49 passed
+     - gpiov2 OUT to PAD fall_transition at 10 ps into 6.442 pF, -5.7 %
+       (PAD's capacitance counted twice; at the 7.06 pF that signoff
+       simulates the table and a direct run agree within 0.03 %);
+       gpio_ovtv2 OUT to PAD delay and slew between points at 1.159 pF,
+       -10.9 % to -22.5 % (the same double load, on the grid that was then
+       refined); xres4v2's run of INP_SEL_H, "Timestep too small" (the
+       ``tool:`` row ``pads:arcs:...xres4v2.../run``)
+   * - leakage, energy, capacitance
+     - judged within the arcs check
+     - none beyond the above
+
+Each failure stands on ``signoff/pending`` as a ``tool:`` row with its
+stand-in. PAD to IN and IN_H, their energy and OE_N's capacitance were not
+simulated on gpiov2 or gpio_ovtv2, because signoff's vectors cannot drive
+PAD.
+
+Whole-library run 2 runs on the libraries as committed, with gpio_ovtv2
+from its whole-pad run 2.
 
 Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 ``build/ci-figures.txt``.
@@ -92,67 +150,88 @@ Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 
    * - row
      - budget
+     - 2 cores, both pads, other work on six cores (CI run 10)
+     - the project's CI of b550aa9
      - 2 cores, both pads (CI run 8)
-     - 2 cores, both pads (CI run 7)
-     - 2 cores, xres4v2 alone (CI run 6)
    * - install (packages already present)
      -
-     - 12 s
+     - 8 s
      - 10 s
-     - 9 s
+     - 12 s
    * - tests (``make test``)
      - 5 min
+     - 115 s
+     - 140 s
      - 42 s
-     - 33 s
-     - 9 s
    * - round trip (``make roundtrip``)
      -
+     - 62 s
+     - 26 s
      - 99 s
-     - 82 s
-     - 85 s
    * - sample, wall
      -
+     - 2313 s
+     - 873 s
      - 1184 s
-     - 1328 s
-     - 565 s
    * - sample, ngspice CPU
      - 40 CPU min
+     - 73.1 CPU min over 60 decks, over its row
+     - 82.8 CPU min over 60 decks, over its row
      - 36.3 CPU min over 34 decks
-     - 40.7 CPU min over 35 decks, over its row
-     - 18.5 CPU min over 35 decks
-   * - own checks (``make checks``)
+   * - own checks (``make checks``, beside signoff)
      -
+     - 1263 s
+     - 280 s (failed, below)
      - 809 s
-     - 817 s
-     - 304 s
    * - installed command from an empty folder
      -
+     - 18 s
+     - 11 s
      - 3 s
-     - 2 s
-     - 0 s
    * - signoff with its faults
      - 20 min
+     - 2638 s (43 min 58 s), over its row
+     - 1681 s (28 min 1 s), over its row
      - 1505 s (25 min 5 s), over its row
-     - 1424 s (23 min 44 s), over its row
-     - 1544 s (25 min 44 s), over its row
    * - whole run
      - 60 min
+     - 85 min 54 s (sum of its rows), over its row
+     - 45 min 43 s
      - 60 min 54 s (sum of its rows), over its row
-     - 61 min 36 s (sum of its rows), over its row
-     - 41 min 56 s
+
+CI run 10 is ``taskset -c 6,7 bash .ci/run`` with an empty HOME in a fresh
+clone of commit 890556d on the 8-core development machine, so the runner and
+signoff see two cores, while the other six cores ran gpio_ovtv2's whole-pad
+runs, its between check and the whole-library sign-off (load average about
+7). It passed, ending in ``SIGNOFF OPEN`` with only rows of
+``signoff/pending`` open (logic, gpiov2's PAD; arcs, the four OUT to PAD
+items that signoff reads with PAD's capacitance twice), and its faults check
+caught all four faults. The sample's 60 decks took 73.1 CPU minutes against
+36.3 in run 8, because gpiov2's arcs and PAD's supply shares entered the
+sample and PULLUP_H doubled xres4v2's static sweep to 192 states; signoff's
+arcs check took 2584 s, of which gpiov2's OUT to PAD on the cut grid is one
+ngspice process of 1620 s. The run is 26 minutes over its 60-minute row,
+and the figures of CI run 8 show how much of that is the machine's other
+load; both overruns stand on ``signoff/pending`` (``ampel:budget/ci`` and
+``ampel:budget/signoff``). The project's CI of commit b550aa9 ran on a
+machine with more cores than two (873 s of wall time for 82.8 CPU minutes):
+it took 45 min 43 s and failed only because ``check receiver`` read the
+whole-pad run's static sweep from a cache that the sample does not fill,
+which commit 890556d repairs by simulating the two entered states.
+
+What was tried against the budget: the static decks spend most of their
+time on a few slowly settling states (xres4v2 with PULLUP_H and PAD high
+took 107 s for one state against under a second for most). A probe with
+``trtol=20`` on xres4v2's whole static sweep saved no CPU time (27.3 CPU
+minutes against 23.4) and moved static power by up to 64 pW, six times the
+class bound, so it was not taken. step_ns = 50 for gpiov2 in signoff stopped
+one OUT to PAD run with "Timestep too small" and a retry, so it was not
+taken either.
 
 CI runs 7 and 8 are ``taskset -c 4,5 bash .ci/run`` with an empty HOME in
 fresh clones of commits 8c29715 and e77beb5 on the 8-core development
-machine, so the runner and signoff see two cores. Run 7 failed: Yosys
-stopped on the unquoted ``DM[2]`` pins (design review row G12) and signoff's
-logic check could not judge PAD with OE_N high (row G13), and its sample
-overran its row, so the sampled leakage members left the sample (row G14).
-Run 8 passed, ending in ``SIGNOFF OPEN`` with only the rows of
-``signoff/pending`` open (logic, for gpiov2's PAD, and arcs, for xres4v2's
-leakage run). It ran 54 s over the 60-minute row: signoff took 81 s longer
-than in run 7 on the same decks, and its arcs check alone took 1342 s, of
-which 10 minutes is xres4v2's leakage run waiting out its time-out. The
-overrun stands on ``signoff/pending`` as ``ampel:budget/ci``.
+machine. Run 8 passed, ending in ``SIGNOFF OPEN`` with only the rows of
+``signoff/pending`` open.
 
 CI run 5 is ``bash .ci/run`` with an empty HOME in a fresh clone of commit
 23c3481 on the 8-core development machine, while other work shared the
@@ -163,12 +242,9 @@ see two cores. Both ended in ``SIGNOFF OPEN`` with only the rows of
 ngspice process was 134 MB. The CPU time of the same decks reads higher on
 the loaded 8-core machine than on two cores.
 
-signoff overruns its 20-minute row on two cores. Its arcs check took 1306 s,
-of which 10 minutes is its leakage run waiting out its time-out (the
-``tool:`` row for ``leakage/run`` on ``signoff/pending``), and the FILT_IN_H
-arc added side-state runs that retry after "Timestep too small" at 10 ps.
-The overrun stands on ``signoff/pending`` as ``ampel:budget/signoff``; the
-whole run stays inside 60 minutes.
+signoff overruns its 20-minute row on two cores: 1505 s in CI run 8 and
+2638 s in CI run 10 on a loaded machine. It stands on ``signoff/pending`` as
+``ampel:budget/signoff``.
 
 The static sweep is the largest share of the sample: at reltol 1e-4 it took
 53.6 CPU minutes, over the whole budget, and at reltol 1e-3 17 CPU minutes

@@ -623,9 +623,9 @@ gpiov2 runs that set its classes.
      - Two PAD slews (0.01 and 25 ns) in a cut grid miss between points by -13.4 %.
      - medium
      - The CI sample's PAD to IN grid keeps four slews (0.01, 2.09, 4.17 and 25 ns) and five loads, and OUT
-       to PAD three slews and five loads; each load was added where ``ampel check between`` on the sample
+       to PAD three slews and six loads; each load was added where ``ampel check between`` on the sample
        missed (*The general purpose pad*).
-     - The CI sample and ``ampel check between`` on it in ``make checks`` ({CI_RUN}).
+     - The CI sample and ``ampel check between`` on it in ``make checks`` (CI run 10).
 
 Review of the revised build
 ---------------------------

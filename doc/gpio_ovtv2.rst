@@ -18,7 +18,8 @@ part of the CI sample.
 The kit ships no Liberty for this pad at any corner, so every table is the
 project's own and ``ampel compare kit`` has nothing to pair: it reports the
 pad as not judged, which is neither a pass nor a miss. The grids are
-gpiov2's kit grids, as the pad file says.
+gpiov2's kit grids with points added where ``ampel check between`` missed,
+as the pad file says.
 
 What differs from gpiov2
 ------------------------
@@ -38,9 +39,12 @@ What differs from gpiov2
    * - deck load time, ``op`` of the base state (load run 1)
      - 46.9 s
      - 68.6 s
-   * - peak resident memory of one deck (drive, exploration and capacitance runs 1)
+   * - peak resident memory of one deck (drive, exploration and capacitance runs 1, recorded before ngspice's own peak was read, *Characterising a pad*)
      - 740 MB
      - 979 MB
+   * - ngspice CPU of the whole pad from a cold cache
+     - 132 CPU min (54 decks, whole-pad run 4)
+     - 339 CPU min (53 decks, whole-pad run 2)
    * - sink into a held PAD, DM 110 (drive run 2)
      - 76.2 mA
      - 130 mA
@@ -154,7 +158,7 @@ pumps 1.6e-14 C from VDDIO_Q to VSSD, whatever INP_DIS, DM or ENABLE_H say:
 after two lead-ins the rise and fall charges of VDDIO_Q agree within 0.3 %
 (share run 1). Every capacitance slot of this pad measures its third ramp.
 
-.. list-table:: Pin capacitance in pF (whole-pad run 1 of gpio_ovtv2)
+.. list-table:: Pin capacitance in pF (whole-pad run 2 of gpio_ovtv2)
    :header-rows: 1
 
    * - pin
@@ -188,9 +192,10 @@ runs a third time with that step under backward Euler (gear of order 1), and
 gear's order goes back to 2 for the next point. At the neighbouring point
 (IN_H at 0.0289 pF), which gear finishes, backward Euler moved the delays by
 2.5 to 6.4 ps and the supplies' energy by 1.6 % on the rise and 0.35 % on
-the fall (retry run 1). In whole-pad run 1 all 13 points at slew 0.01 ns ran
-again with a tenth of the step, and 7 of them went on to backward Euler;
-``characterise`` names each.
+the fall (retry run 1). In whole-pad run 2 all 13 PAD to IN points at slew
+0.01 ns ran again with a tenth of the step, and 7 of them went on to
+backward Euler, and one OUT to PAD point (1.5 ns into 222.4 pF) ran again
+with a tenth of the step; ``characterise`` names each.
 
 Leakage classes
 ---------------
@@ -212,7 +217,7 @@ driver's state (OE_N, OUT) moves it by 110 to 280 pW and HLD_OVR by 64 to
 71 pW. Each class is split on them, and on INP_DIS where ENABLE_H is low and
 ENABLE_INP_H high (61 pW).
 
-.. list-table:: Leakage classes (whole-pad run 1 of gpio_ovtv2, 3 sampled members a class)
+.. list-table:: Leakage classes (whole-pad run 2 of gpio_ovtv2, 3 sampled members a class)
    :header-rows: 1
 
    * - family
@@ -244,7 +249,7 @@ The pull states agree with V^2/R of the weak resistor and PAD's series
 resistor (4484 ohm with the kit's width loss, 2.429 mW) to -1.7 %
 (pull-down) and -2.7 % (pull-up), as written and as OpenSTA reads them
 (``ampel check hand sky130_fd_io__top_gpio_ovtv2 --library`` on the
-committed library; its charge part reads whole-pad run 1's OUT to PAD decks:
+committed library; its charge part reads whole-pad run 2's OUT to PAD decks:
 1815 pC through VSSIO between 0.948 and 550.9 pF, C V = 1815 pC).
 
 Sensitivity run 1 also held each pin that the benches leave open, and
@@ -277,9 +282,15 @@ OUT to PAD (DM 110, SLOW 0, SLEW_CTL 00) runs on gpiov2's kit grid: seven
 slews to 1.5 ns, and loads whose index is PAD's own capacitance plus the
 kit's external loads of gpiov2 (0.01 to 550 pF). PAD to IN and IN_H come from
 one transient with the driver off, slews to 25 ns and gpiov2's kit loads for
-each output.
+each output. On that grid ``ampel check between`` (between run 1, on
+whole-pad run 1) missed between the grid's points: OUT to PAD's
+rise_transition by -6.69 % at 9.342 pF, its fall_transition by +6.79 % at
+2.301 pF and +8.24 % at 320.5 pF, and PAD to IN's and IN_H's delays by
++5.10 % to +5.70 % at 2.09 ns. Whole-pad run 2 adds an external load at the
+geometric middle of each of those load intervals (0.9444, 5.824 and
+221.5 pF) and the PAD slew 2.09 ns, as gpiov2's grid did.
 
-.. list-table:: Arcs at the grid corners (whole-pad run 1 of gpio_ovtv2)
+.. list-table:: Arcs at the grid corners (whole-pad run 2 of gpio_ovtv2)
    :header-rows: 1
 
    * - table
@@ -322,8 +333,8 @@ each output.
      - 0 pJ
      - -0.155 pJ
 
-**OUT to PAD's energy is left out.** Its least slew at its greatest load
-runs a second time with a tenth of the largest step (5 ns to 0.5 ns). The
+**OUT to PAD's energy is left out.** In whole-pad runs 1 and 2, its least
+slew at its greatest load runs a second time with a tenth of the largest step (5 ns to 0.5 ns). The
 fall agrees (23.07 against 22.97 pJ, -0.42 %), but the rise reads -0.2496 pJ
 written against 11.90 pJ in the second run. The rising edge into 550.9 pF
 draws 5964 pJ through PAD's net, so the written value is the difference of
@@ -336,9 +347,47 @@ receiver for any PAD edge. In OpenSTA, OUT toggling PAD therefore charges
 the receiver's energy and PAD's net capacitance, but not the driver's own
 energy.
 
-{BETWEEN}
+``ampel check between`` on the committed library (between run 2, on
+whole-pad run 2) runs every table at the middle of each grid interval, at
+the least and greatest load and slew, against a direct ngspice run:
+
+.. list-table:: Between the grid's points (between run 2 of gpio_ovtv2)
+   :header-rows: 1
+
+   * - arc
+     - points a table
+     - worst table
+   * - OUT to PAD
+     - 30
+     - fall_transition +3.22 % at 0.01 ns, 386.7 pF
+   * - PAD to IN
+     - 26
+     - fall_power +3.88 % at 0.01 ns, 0.0164 pF
+   * - PAD to IN_H
+     - 26
+     - cell_fall +3.59 % at 1.05 ns, 0.01 pF
+
+Every table passes its bound (5 % or 2 ps for timing, 5 % for energy). OUT
+to PAD's energy is not written, so it has no between points.
 
 Sign-off
 --------
 
-{SIGNOFF}
+``signoff run signoff/pads.toml`` judges the three whole-pad libraries of
+``lib/`` together (*CI budget*, whole-library sign-off). Whole-library run 1
+ran on the library of whole-pad run 1, before the grid was refined. For this
+pad it found:
+
+* liberty: every item passed;
+* logic: PAD with OE_N high fails on the Liberty and on the Verilog view
+  (signoff's pull takes PAD through its 0.938 pF to 0.591 V and back to
+  0.478 V after 90 ns), as on gpiov2; the ``tool:`` row
+  ``pads:logic:sky130_fd_io__top_gpio_ovtv2/...`` stands, and the function
+  sweep by mode stands in;
+* arcs: OUT to PAD's delay and slew between the grid's points at index
+  1.159 pF failed by -10.9 % to -22.5 %, because signoff attaches the index
+  on top of PAD's own 0.938 pF, as it does for gpiov2; every other OUT to PAD
+  item passed. PAD to IN and IN_H were not simulated, because signoff's
+  vectors cannot drive PAD.
+
+Whole-library run 2 runs on the library as committed (*CI budget*).

@@ -99,7 +99,14 @@ What a run does
    points to a deck, and run one ngspice process per core, one thread each.
    A deck whose hash (its text, its netlist and the ngspice version) is in
    ``build/cache/`` is not run again. The cache holds raw ngspice values
-   only, so all processing below runs on every build.
+   only, so all processing below runs on every build, and each deck's CPU
+   time and peak resident memory (``usage.json``). The peak is ngspice's
+   own ``VmHWM``, read from ``/proc`` while it runs, because a child's
+   ``ru_maxrss`` starts from the resident set of the Python process that
+   forked it. Usage files written before the peak was read this way hold
+   the larger of the two: decks of gpio_ovtv2's whole-pad run 1 recorded
+   11.8 GB, about the size that its Python process had reached, and the
+   84 MB of xres4v2's run 2 below may be Python's too.
 #. The raw values are turned into figures, and the Liberty tree is written.
 
 .. list-table:: Deck templates
@@ -394,14 +401,15 @@ the processing.
 Figures
 -------
 
-The figures below come from {CI_RUN}: ``bash .ci/run`` in a fresh clone
-of commit {CI_COMMIT} on two cores of the 8-core development machine, whose
-``make sample`` and ``make checks`` built and checked the sample at
+The figures below come from CI run 10: ``taskset -c 6,7 bash .ci/run``
+with an empty HOME in a fresh clone of commit 890556d on two cores of the
+8-core development machine, whose ``make sample`` and ``make checks`` built
+and checked the sample at
 ``tt_tt_025C_1v80_3v30``. The kit's figures are those of
 ``sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``, read for comparison
 only. A leakage figure is the written class that holds the state.
 
-.. list-table:: sky130_fd_io__top_xres4v2, {CI_RUN}
+.. list-table:: sky130_fd_io__top_xres4v2, CI run 10
    :header-rows: 1
 
    * - figure

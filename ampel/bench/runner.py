@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from functools import lru_cache
@@ -133,7 +134,7 @@ def run_deck(deck: Deck, key: str, folder: Path) -> tuple[list[dict[str, float]]
     with open(log, "w") as out, open(errors, "w") as err:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=err,
                                    stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
+        status, usage, peak_kb = wait_with_peak(process.pid)
     returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text()
     messages = errors.read_text() + output
@@ -144,7 +145,34 @@ def run_deck(deck: Deck, key: str, folder: Path) -> tuple[list[dict[str, float]]
         tail = " | ".join(ngspice_errors(messages)[:4] or messages.strip().splitlines()[-4:])
         raise DeckError(f"{path}: ngspice exited with {returncode}: {tail}")
     values = parse_output(deck, path, output, messages)
-    return values, dict(cpu_s=usage.ru_utime + usage.ru_stime, peak_mb=usage.ru_maxrss / 1024)
+    return values, dict(cpu_s=usage.ru_utime + usage.ru_stime, peak_mb=peak_kb / 1024)
+
+
+# A child's ru_maxrss starts from the forking process's resident set (a 1.5 GB
+# Python parent gave 1513 MB for `true`), so the peak is ngspice's own VmHWM,
+# read from /proc while it runs.
+PEAK_POLL_S = 0.2
+
+
+def resident_peak_kb(pid: int) -> int:
+    """VmHWM of a running process in kB, 0 once it has exited."""
+    try:
+        text = Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return 0
+    found = re.search(r"^VmHWM:\s+(\d+) kB", text, re.M)
+    return int(found.group(1)) if found else 0
+
+
+def wait_with_peak(pid: int, poll_s: float = PEAK_POLL_S) -> tuple[int, "os.struct_rusage", int]:
+    """Wait for a child; its wait status, its resource usage and its own peak resident set in kB."""
+    peak = 0
+    while True:
+        done, status, usage = os.wait4(pid, os.WNOHANG)
+        if done:
+            return status, usage, peak
+        peak = max(peak, resident_peak_kb(pid))
+        time.sleep(poll_s)
 
 
 # cache

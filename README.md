@@ -40,7 +40,7 @@ named in the library's first lines); without it the whole pad runs. From a
 cold cache a whole gpiov2 takes about 132 CPU minutes of ngspice (54 decks)
 and a whole xres4v2 about 34 (79 decks), summed from the decks' own usage of
 whole-pad run 4 of gpiov2 and run 2 of xres4v2 on a loaded 8-core machine; a
-whole gpio_ovtv2 about 287 (50 decks, whole-pad run 1 of gpio_ovtv2).
+whole gpio_ovtv2 about 339 (53 decks, whole-pad run 2 of gpio_ovtv2).
 `--jobs N` spreads them over N cores. `make samples` builds all three into `lib/`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
