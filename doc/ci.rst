@@ -139,8 +139,20 @@ stand-in. PAD to IN and IN_H, their energy and OE_N's capacitance were not
 simulated on gpiov2 or gpio_ovtv2, because signoff's vectors cannot drive
 PAD.
 
-Whole-library run 2 runs on the libraries as committed, with gpio_ovtv2
-from its whole-pad run 2.
+Whole-library run 2 ran on the libraries as committed (commit 76ac422,
+gpio_ovtv2 from its whole-pad run 2 on the refined grid) in 32 min 29 s on
+four cores, and ended in ``SIGNOFF FAIL``: liberty passed (16 of 16), logic
+was open (10 of 14, the same four PAD items, each on its row), and arcs
+failed (31 of 37). The gpiov2 item at 6.442 pF and xres4v2's run failed as in
+run 1, each on its row. The four new failures are gpio_ovtv2's OUT to PAD
+between points, read with PAD's own capacitance twice: cell_fall -11.8 % and
+fall_transition -7.8 % at 135 ps into index 1.601 pF, cell_rise -5.5 % and
+rise_transition -7.2 % at 635 ps into 2.583 pF. At the loads that signoff
+simulates there (2.539 and 3.521 pF) the table and a direct run agree within
+1.5 % on all four tables (``ampel check between --pair OUT-PAD --at ...``),
+which stands in; the ``tool:`` row
+``pads:arcs:sky130_fd_io__top_gpio_ovtv2/.../between`` was added after run 2.
+Every other item of the arcs check passed. {PADS_RUN_3}
 
 Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 ``build/ci-figures.txt``.

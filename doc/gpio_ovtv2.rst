@@ -390,4 +390,13 @@ pad it found:
   item passed. PAD to IN and IN_H were not simulated, because signoff's
   vectors cannot drive PAD.
 
-Whole-library run 2 runs on the library as committed (*CI budget*).
+Whole-library run 2 ran on the library as committed, on the refined grid.
+Liberty and logic read as in run 1. In the arcs check every item of
+gpio_ovtv2 that failed was one of four OUT to PAD between points, at 135 ps into index
+1.601 pF (cell_fall -11.8 %, fall_transition -7.8 %) and at 635 ps into
+2.583 pF (cell_rise -5.5 %, rise_transition -7.2 %), again with PAD's
+capacitance counted twice. At the loads that signoff simulates there, 2.539
+and 3.521 pF, the table and a direct run agree within 1.5 % on every table
+(``ampel check between --pair OUT-PAD --at 0.135,2.5392 --at 0.635,3.5212``),
+which stands in for the four items under a ``tool:`` row. *CI budget* gives
+the whole run.
