@@ -152,7 +152,11 @@ simulates there (2.539 and 3.521 pF) the table and a direct run agree within
 1.5 % on all four tables (``ampel check between --pair OUT-PAD --at ...``),
 which stands in; the ``tool:`` row
 ``pads:arcs:sky130_fd_io__top_gpio_ovtv2/.../between`` was added after run 2.
-Every other item of the arcs check passed. {PADS_RUN_3}
+Every other item of the arcs check passed. Whole-library run 3,
+``signoff run signoff/pads.toml --only arcs`` with that row, ended the arcs
+check ``OPEN`` (31 of 37, every failure on its row) and the run ``SIGNOFF
+PARTIAL``; with logic open as in run 2, the whole run would end ``SIGNOFF
+OPEN`` at best, which is not signed off.
 
 Each row below prints as ``== ROW: figure`` in the CI log and is collected in
 ``build/ci-figures.txt``.
