@@ -485,7 +485,10 @@ Whole pad at tt
 ``make samples`` writes ``lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib``
 from a run of the whole pad file: the static sweep, the four PAD to XRES_H_N
 states, FILT_IN_H and the two INP_SEL_H arcs (7 x 7 points each), the input
-pins' own tables and the pin capacitances. It also copies the CI sample's
+pins' own tables and the pin capacitances. Each xres4v2 arc is characterised
+2 us after the edge before it, once the glitch filter has settled; after a
+closer edge the filter has not settled, and FILT_IN_H to XRES_H_N then
+switches faster than its table. It also copies the CI sample's
 merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
 signoff holds against every CI build. Whole-pad run 2 of xres4v2 is that
 target on the 8-core development machine, read from the cache of the runs
