@@ -49,7 +49,7 @@ checks-%: $(INSTALLED)
 checks-whole: $(INSTALLED)
 	@mkdir -p build/checks
 	@{ $(AMPEL) check miss-rows \
-	  && $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related INP_SEL_H \
+	  && $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related INP_SEL_H --arcs-only \
 	    --library lib/sky130_fd_io__top_xres4v2_$(CORNER).lib \
 	  && $(AMPEL) check receiver sky130_fd_io__top_gpiov2 --corner $(CORNER) \
 	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib \
@@ -68,17 +68,27 @@ checks-whole: $(INSTALLED)
 	  && $(AMPEL) check capacitance sky130_fd_io__top_gpio_ovtv2 --corner $(CORNER) --pin PAD \
 	    --library lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib \
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib --cell sky130_fd_io__top_gpio_ovtv2 \
-	    --corner $(CORNER) -o build/compare/whole; \
+	    --corner $(CORNER) -o build/compare/whole \
+	  && for cell in $(WHOLE_PADS); do \
+	    $(AMPEL) check settled $$cell --corner $(CORNER) --library lib/$${cell}_$(CORNER).lib || exit 1; \
+	  done \
+	  && for pin in EN_VDDIO_SIG_H ENABLE_VDDIO DISABLE_PULLUP_H; do \
+	    $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related $$pin \
+	      --library lib/sky130_fd_io__top_xres4v2_$(CORNER).lib || exit 1; \
+	  done; \
 	} > build/checks/whole.log 2>&1; status=$$?; cat build/checks/whole.log; exit $$status
 
-# gpiov2's PAD to IN and IN_H between the sample's cut grid points, which signoff cannot drive, and
-# OUT to PAD at the two points where signoff reads PAD's own capacitance twice
+# gpiov2's PAD to IN and IN_H between the sample's cut grid points, which signoff cannot drive,
+# OUT to PAD at the two points where signoff reads PAD's own capacitance twice, and the whole
+# library's OUT to PAD at 0.01 ns into 4.369 pF, where fall_transition bends
 SAMPLE_LIB = build/lib/$(CORNER)/ampel_pads_$(CORNER).lib
 checks-between: $(INSTALLED)
 	@mkdir -p build/checks
 	@{ $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair PAD-IN --library $(SAMPLE_LIB) \
 	  && $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair OUT-PAD \
-	    --at 0.01,0.679694 --at 1.13,1.9807775 --library $(SAMPLE_LIB); \
+	    --at 0.01,0.679694 --at 1.13,1.9807775 --library $(SAMPLE_LIB) \
+	  && $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair OUT-PAD --at 0.01,4.369 \
+	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib; \
 	} > build/checks/between.log 2>&1; status=$$?; cat build/checks/between.log; exit $$status
 
 # a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA, against the sample's

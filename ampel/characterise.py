@@ -72,7 +72,7 @@ def _outputs(arc) -> list[tuple[str, str]]:
 
 
 def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple[float, float], header,
-            floor: float, shares: dict | None = None) -> list[dict]:
+            floor: float) -> list[dict]:
     """Delay, slew and energy of every point of an arc's decks.
 
     Energy is taken once, on the arc's own output: the supplies' and held
@@ -105,14 +105,12 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
                         point[f"{pin}:slew_{edge}"] = slew / time_unit
                     own = pin_caps[0] if directions[arc.pin] == "rise" else pin_caps[1]
                     nets = [Output("", directions[arc.pin] == "rise", bench.pin_high(arc.pin), own * cap_unit,
-                                   meta["load"] * cap_unit, share_pairs(bench, shares or {}, arc.pin, header))]
+                                   meta["load"] * cap_unit)]
                     nets += [Output(prefix, directions[pin] == "rise", bench.pin_high(pin), 0.0,
                                     meta["also_loads"][pin] * cap_unit) for pin, prefix in outputs[1:]]
-                    swing = bench.pin_high(arc.related) if edge == "r" else -bench.pin_high(arc.related)
                     energy = edge_energy(values, bench.held_volts(levels, (arc.related, *[o[0] for o in outputs])),
                                          edge, start, quiet, entered, tuple(nets), windows=meta.get("windows", 7),
-                                         floor_j=floor, input_shares=share_pairs(bench, shares or {}, arc.related,
-                                                                                 header), input_swing=swing)
+                                         floor_j=floor)
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}, load {meta['load']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
@@ -221,8 +219,7 @@ def take_out_receiver(arc: dict, receivers: list[dict]) -> dict:
     return taken
 
 
-def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, floor: float,
-                 shares: dict | None = None) -> dict:
+def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, floor: float) -> dict:
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     points = []
     for result in results:
@@ -233,12 +230,9 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, 
                 levels[entry.pin] = after
                 entered = _entered(pad, statics, levels)
                 try:
-                    swing = bench.pin_high(entry.pin) if edge == "r" else -bench.pin_high(entry.pin)
                     energy = edge_energy(values, bench.held_volts(levels, (entry.pin,)), edge,
                                          meta[f"start_{edge}"] * 1e-9, (meta[f"end_{edge}"] - meta["tail"]) * 1e-9,
-                                         entered, windows=meta.get("windows", 7), floor_j=floor,
-                                         input_shares=share_pairs(bench, shares or {}, entry.pin, header),
-                                         input_swing=swing)
+                                         entered, windows=meta.get("windows", 7), floor_j=floor)
                 except MeasureError as error:
                     raise MeasureError(f"slew {meta['slew']:g}: {error}") from None
                 point[f"power_{edge}"] = energy.written / energy_unit
@@ -262,7 +256,8 @@ def sample_left_out(whole: Pad, sampled: Pad) -> list[dict]:
                                                 f"{len(whole_arc.slews)} slews ({', '.join(f'{s:g}' for s in arc.slews)}) "
                                                 f"and {len(arc.loads)} of {len(whole_arc.loads)} loads"))
     pins = [entry.pin for entry in sampled.input_power]
-    left += [dict(kind="input_power", name=entry.pin) for entry in whole.input_power if entry.pin not in pins]
+    left += [dict(kind="input_power", name=f"{entry.pin} when {whole.when(entry.levels, list(entry.levels))}"
+                  if entry.levels else entry.pin) for entry in whole.input_power if entry.pin not in pins]
     kept = [state.name for state in sampled.states]
     left += [dict(kind="state", name=state.name) for state in whole.states if state.name not in kept]
     if sampled.members != whole.members:
@@ -308,12 +303,6 @@ def supply_shares_of(bench: Bench, results, header) -> dict[str, dict[str, float
         farads = supply_shares(result.values[0], net(meta["pin"]).lower(), list(bench.pad.supplies), meta["swing"])
         found[meta["pin"]] = {supply: value / header.capacitance_unit_f for supply, value in farads.items()}
     return found
-
-
-def share_pairs(bench: Bench, shares: dict[str, dict[str, float]], pin: str, header) -> tuple:
-    """(supply voltage, farads) of a pin's capacitance to each supply that holds a voltage."""
-    return tuple((bench.supply_voltage(supply), value * header.capacitance_unit_f)
-                 for supply, value in shares.get(pin, {}).items() if bench.supply_voltage(supply))
 
 
 PARTS = ("arcs", "inputs")
@@ -479,6 +468,11 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             volts = bench.held_volts(levels)
             check_steady(values, list(volts), context)
             outputs = {o: level(values[f"v_{net(o).lower()}"], bench.pin_high(o), context) for o in pad.outputs}
+            entered = {o: level(values[f"vtail_{net(o).lower()}"], bench.pin_high(o), context) for o in pad.outputs}
+            if entered != outputs:
+                differ = ", ".join(f"{o} {entered[o]} entered, {outputs[o]} at the operating point"
+                                   for o in pad.outputs if entered[o] != outputs[o])
+                raise MeasureError(f"{context}: the operating point is another state than the one entered ({differ})")
             for pin in pad.outputs:
                 if pin in pad.logic_inputs and outputs[pin] != levels[pin]:
                     raise MeasureError(f"{context}: {pin} settled at {outputs[pin]} where the state says "
@@ -562,10 +556,10 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         position += len(decks) + len(second)
         name = f"{arc.related} to {arc.pin} when {pad.when(arc.levels, list(arc.levels))}"
         try:
-            points = _points(pad, bench, arc, group, statics, pin_caps, header, floor, shares)
+            points = _points(pad, bench, arc, group, statics, pin_caps, header, floor)
             by_index[index] = _arc(pad, arc, loads, points)
             if again:
-                seconds[index] = _points(pad, bench, arc, again, statics, pin_caps, header, floor, shares)[0]
+                seconds[index] = _points(pad, bench, arc, again, statics, pin_caps, header, floor)[0]
         except MeasureError as error:
             misses.append(miss("arc", name, str(error), arc_key(cell, arc)))
             by_index.pop(index, None)
@@ -600,7 +594,7 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
         group = results[position:position + len(decks)]
         position += len(decks)
         try:
-            inputs.append(_input_power(pad, bench, entry, group, statics, header, floor, shares))
+            inputs.append(_input_power(pad, bench, entry, group, statics, header, floor))
         except MeasureError as error:
             misses.append(miss("input_power", entry.pin, str(error), f"ampel:power/{cell}/{entry.pin}"))
 

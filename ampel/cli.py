@@ -161,12 +161,12 @@ def omissions(results: dict, dropped: list[str] = ()) -> list[str]:
 
 
 def command_check(args) -> int:
-    from ampel.checks import (arcs, between, capacitance, hand, miss_rows, raw, receiver, side_states, sta_leakage,
-                              sta_power, static)
+    from ampel.checks import (arcs, between, capacitance, hand, miss_rows, raw, receiver, settled, side_states,
+                              sta_leakage, sta_power, static)
     checks = {"raw": raw.main, "static": static.main, "hand": hand.main, "sta-leakage": sta_leakage.main,
               "arcs": arcs.main, "side-states": side_states.main, "sta-power": sta_power.main,
               "receiver": receiver.main, "miss-rows": miss_rows.main, "between": between.main,
-              "capacitance": capacitance.main}
+              "capacitance": capacitance.main, "settled": settled.main}
     if args.cell is None and args.check != "miss-rows":
         raise ValueError(f"check {args.check} needs a cell")
     return checks[args.check](args)
@@ -238,15 +238,18 @@ def main(argv: list[str] | None = None) -> int:
 
     check = commands.add_parser("check", help="own checks on a written library")
     check.add_argument("check", choices=["raw", "static", "hand", "sta-leakage", "arcs", "side-states", "sta-power",
-                                         "receiver", "miss-rows", "between", "capacitance"])
+                                         "receiver", "miss-rows", "between", "capacitance", "settled"])
     check.add_argument("cell", nargs="?")
     check.add_argument("--corner", default=DEFAULT_CORNER)
     check.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                        help="pending list that names the arcs left out (check arcs)")
-    check.add_argument("--related", help="related pin whose arcs are simulated in every side state (check side-states)")
-    check.add_argument("--library", type=Path, help="Liberty file to check (side-states, receiver, sta-power, between, "
+    check.add_argument("--related", help="related pin whose arcs, or input pin tables where it has no arc, are "
+                                         "simulated in every side state (check side-states)")
+    check.add_argument("--library", type=Path, help="Liberty file to check (side-states, receiver, sta-power, between, settled, "
                                                     "arcs, hand; arcs and hand read build/cells/CORNER/CELL.lib "
                                                     "without it)")
+    check.add_argument("--arcs-only", action="store_true",
+                       help="the arcs from --related alone, not its own internal power tables (check side-states)")
     check.add_argument("--pin", help="pin whose capacitance is simulated again with a slower ramp (check capacitance)")
     check.add_argument("--pair", dest="pairs", action="append", metavar="FROM-TO",
                        help="only this arc of the pad file (check between; repeatable)")

@@ -514,6 +514,14 @@ def load_pad(cell_or_path: str | Path) -> Pad:
                                           "input_power", index),
                                  _positive(_require(entry, "window_ns", source, "input_power", index), "window_ns",
                                            source, "input_power", index)))
+    # entries of one pin are written side by side, so no state may hold two of them
+    for index, entry in enumerate(inputs):
+        for other in range(index):
+            earlier = inputs[other]
+            if earlier.pin == entry.pin and not any(earlier.levels[name] != level for name, level in entry.levels.items()
+                                                    if name in earlier.levels):
+                raise source.error(f"{entry.pin}'s entry overlaps entry {other} of the same pin: no pin level tells "
+                                   f"them apart", "levels", "input_power", index)
 
     # modes, PAD drive and leakage classes
     def expression(text, key: str, section: str | None = None, index: int = 0) -> str:

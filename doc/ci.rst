@@ -15,20 +15,20 @@ are written whole or not at all.
 
 The CI sample holds two pads at ``tt_tt_025C_1v80_3v30``.
 ``sky130_fd_io__top_xres4v2`` runs its static sweep (192 legal states with
-PULLUP_H at both levels, which gives the functions and the 54 leakage
+PULLUP_H at both levels, which gives the functions and the 51 leakage
 classes), PAD to XRES_H_N with INP_SEL_H low and both enables high (7 x 7
-points), FILT_IN_H to XRES_H_N (7 x 7), the DISABLE_PULLUP_H edges (7 slews)
-and the pin capacitances. The other three PAD to XRES_H_N states, the two
+points), FILT_IN_H to XRES_H_N (7 x 7), the DISABLE_PULLUP_H edges with
+PULLUP_H low and high (7 slews each) and the pin capacitances. The other three PAD to XRES_H_N states, the two
 INP_SEL_H to XRES_H_N arcs and the other input pins are in the pad file and
 are built by ``make samples`` into the committed whole-pad library; ``make
-checks`` simulates the INP_SEL_H arcs in every side state against that
-library. ``sky130_fd_io__top_gpiov2`` runs the DM 110 static sweep (12
+checks`` simulates the INP_SEL_H arcs in every side state, and the other
+input pins' own energy in every legal state, against that library. ``sky130_fd_io__top_gpiov2`` runs the DM 110 static sweep (12
 states), each of its 50 leakage classes at its representative, the two pull
 states, every pin capacitance with PAD's supply shares, and both arcs on the
 cut grid of *The general purpose pad*. Its sampled members (150 states), the
 kit's 18 states and the rest of the grid run in ``make samples``.
 
-.. list-table:: ngspice CPU of the sample by pad and bench (summed from the cached decks' own usage on the 8-core development machine, the sample as committed)
+.. list-table:: ngspice CPU of the sample by pad and bench (summed from the cached decks' own usage on the 8-core development machine while the whole-pad runs of xres4v2, gpiov2 and gpio_ovtv2 ran beside it, 11 to 13 processes in all; the sample as committed)
    :header-rows: 1
 
    * - pad
@@ -37,22 +37,27 @@ kit's 18 states and the rest of the grid run in ``make samples``.
      - edge
      - total
    * - xres4v2
-     - 24 decks, 23.4 CPU min
+     - 24 decks, 32.7 CPU min
      - 1 deck, 0.1 CPU min
-     - 15 decks, 2.8 CPU min
-     - 26.2 CPU min
+     - 16 decks, 7.2 CPU min
+     - 40.0 CPU min
    * - gpiov2
-     - 7 decks, 14.7 CPU min
-     - 4 decks, 3.2 CPU min
-     - 9 decks, 22.6 CPU min
-     - 40.5 CPU min
+     - 7 decks, 19.0 CPU min
+     - 4 decks, 4.5 CPU min
+     - 9 decks, 45.8 CPU min
+     - 69.3 CPU min
+
+The static decks now read each state's operating point after its
+transient, and the edge decks run at trtol 1; before both changes the same
+table gave 66.7 CPU minutes (commit 1d8df82).
 
 ``make checks`` runs five streams, two at a time: one per sample pad, one for
 the checks on the committed whole-pad libraries (``check miss-rows``,
 ``check side-states``, ``check receiver``, ``check sta-power``, ``ampel
-compare kit``, and for gpio_ovtv2 ``check arcs`` and ``check capacitance``
-of PAD), one for ``check between`` on the sample's gpiov2 arcs, and one for
-the padded netlists in Yosys and OpenSTA.
+compare kit``, ``check settled`` on each pad, and for gpio_ovtv2 ``check
+arcs`` and ``check capacitance`` of PAD), one for ``check between`` on the
+sample's gpiov2 arcs and on the whole library's OUT to PAD at 0.01 ns into
+4.369 pF, and one for the padded netlists in Yosys and OpenSTA.
 
 ``sky130_fd_io__top_gpio_ovtv2`` is not in the sample. CI reads its
 committed library only: OpenSTA and Yosys link ``tests/cases/padded_ovtv2.v``

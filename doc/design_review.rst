@@ -11,7 +11,8 @@ The reviews are: the first review of the plan (rows O, L and B, whose
 cases are in the plan's review document), the second review of the plan
 (rows C), the review of leakage as OpenSTA reads it (rows S), the review of
 the first build's changes to the method (rows R), the review of the leakage
-build's changes (rows D) and what the builds found by simulation (rows W). CI run 1 is
+build's changes (rows D), the review of the settled-power amendment (rows M)
+and what the builds found by simulation (rows W). CI run 1 is
 ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the 8-core
 development machine; trial runs are single decks run outside make before it.
 
@@ -564,9 +565,8 @@ gpiov2 runs that set its classes.
        the board's energy.
      - high
      - The dynamic energy sums the supplies and held ports only; the switching input's source is never
-       counted and no 1/2 C V^2 is added or taken out. In whole-pad run 4, IN's rise_power at (0.01 ns,
-       0.01 pF) is 2.280 pJ and its fall_power 2.604 pJ; of each, 2.10 pJ is the share term of PAD's
-       capacitance to VDDIO, VDDIO_Q and VCCHIB (row W11), added on the rise and taken out on the fall.
+       counted and no 1/2 C V^2 is added or taken out. In whole-pad run 5, IN's rise_power at (0.01 ns,
+       0.01 pF) is 0.195 pJ and its fall_power 4.709 pJ, each edge's own supply energy (row W18).
      - ``test_input_source_energy_never_counted``; ``ampel check raw``.
    * - T3
      - The load term was V C dV with the nominal C: at 550.618 pF a 0.21 % quadrature difference is 12.7 pJ
@@ -680,8 +680,7 @@ comparison (A5), the between-points check (A6) and edge segments per corner
      - A share measured with the receiver on is accepted: VDDIO_Q reads -0.084 pF against +0.065 pF.
      - low
      - A share whose rise and fall charges do not mirror each other within 5 % is refused. gpiov2 and
-       gpio_ovtv2 carry shares; xres4v2's receiver cannot be turned off, so its PAD tables keep the plan's
-       split between the edges.
+       gpio_ovtv2 measure shares for ``check receiver``; xres4v2's receiver cannot be turned off.
      - ``test_share_refused_with_the_receiver_on``.
    * - A7-1
      - Stretching xres4v2's segment 1.5 times at ss also stretched the largest internal step to 15 ns, which
@@ -734,9 +733,9 @@ Found by building the drop-in pins and the revised method
        agreed within 0.03 %: a board edge on PAD exchanges PAD's capacitance to VDDIO (0.121 pF), VDDIO_Q
        (0.065 pF) and VCCHIB (0.012 pF) with those supplies, and a driven edge draws it on the fall.
      - high
-     - The energy that the supplies put into a pin's capacitance to them (-sum V C dV) is taken out of every
-       edge that moves the pin, for pins whose shares the pad file names (row A1-1). check receiver: +1.03 %
-       and -0.26 %.
+     - Superseded by row W18: each edge keeps its own supply energy, and check receiver takes PAD's exchange
+       with the supplies (-sum V C dV, 2.098 pJ) out of its input-off run instead: +0.21 % and -0.07 %
+       (whole-pad run 5).
      - ``test_second_output_in_the_same_transient``; ``ampel check receiver`` in ``make checks``.
    * - W12
      - Between the kit's grid points, OUT to PAD cell_fall missed by +9.1 % at 52.4 pF and rise_transition by
@@ -784,3 +783,74 @@ Found by building the drop-in pins and the revised method
      - The fault names ``make sample`` as its command, which passes on a clean copy and prints "written
        energy did not settle" with the fault.
      - signoff's faults check in CI.
+   * - W17
+     - Static power read 10 us after entry sat 0.4 to 1.1 nW above the operating point, 7 to 55 times the
+       bound.
+     - high
+     - The operating point at the entered levels, whose outputs must match the transient's.
+     - ``ampel check settled`` in ``make checks``; ``test_static_deck_reads_the_operating_point_after_the_entry``.
+   * - W18
+     - PAD's supply exchange moved between edges: PAD to IN at 0.01 ns read 2.280 and 2.604 pJ against the
+       supplies' 0.195 and 4.731 pJ.
+     - high
+     - Each edge writes its own supply energy.
+     - ``ampel check receiver`` own-energy rows; ``test_share_exchange_by_hand``, ``test_own_energy_by_hand``.
+   * - W19
+     - EN_VDDIO_SIG_H's table had no ``when`` but held only with PAD and ENABLE_H high.
+     - high
+     - One entry and ``when`` per group of states whose energy agrees.
+     - ``ampel check side-states`` on each xres4v2 input pin in ``make checks``.
+   * - W20
+     - OUT to PAD fall_transition missed +5.29 % at 4.369 pF: a bend, plus +0.89 % from the default trtol.
+     - medium
+     - 3.696 pF added; trtol 1, and 0.1 in reference runs.
+     - ``ampel check between --at 0.01,4.369`` in ``make checks``; between run 4 (within 1.32 %).
+
+Review of the settled-power amendment
+-------------------------------------
+
+A fresh reviewer read the specification, the plan and an amendment with
+three changes: static power from the DC operating point at the levels that a
+10 us transient entered (M1), each edge's own supply energy with PAD's
+exchange with the supplies kept in it (M2), and trtol 1 in edge decks, trtol
+0.1 in the between-points check's direct runs and input pin tables written
+under the ``when`` of the states where each holds (M3). The reviewer found no
+fault in M2 or in the trtol settings. Rows M1-1 and M1-2 give the operating
+point against a 1 ms hold of the same state, each hold settled within 1 pW
+over its last tenth.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - M1-1
+     - The operating point can settle in another internal state with the same outputs. gpio_ovtv2 with
+       ENABLE_H low and PAD held high (``disabled_pad_high``): 1 ms hold 8.529 nW, operating point 8.723 nW
+       (-195 pW, 2.7 times the bound); the PAD source gives 175 pA more at the operating point.
+     - high
+     - Not fixed. A transient of 1 ms costs too much in states where ngspice keeps a short step (an xres4v2
+       disabled state stopped at 20,000 time points), so the operating point stays. The state is a named
+       state of ``ampel check settled`` and stands on ``signoff/pending`` with its figure.
+     - ``ampel check settled`` on the whole gpio_ovtv2 library.
+   * - M1-2
+     - xres4v2's operating point lies below a settled 1 ms hold by 90 to 114 pW in the pull-up states and
+       above it by 19 to 21 pW with ENABLE_H low or EN_VDDIO_SIG_H high, the same at reltol 1e-3 and 1e-4;
+       VDDIO_Q differs by a steady 6.4 to 7.1 pA.
+     - medium
+     - Not fixed, for the reason of M1-1. ``check settled`` holds ``pullup_on``, ``disabled`` and
+       ``kit_lkg2`` as well as PAD low, and the states that miss stand on ``signoff/pending``.
+     - ``ampel check settled`` on the whole xres4v2 library.
+   * - M3-1
+     - An input pin's tables need not cover every state, and the side-states check walked each entry's own
+       states only: DISABLE_PULLUP_H's ``!PULLUP_H`` table left 48 of 96 legal states to no table, where
+       OpenSTA charges nothing (0.055 and 0.459 pJ simulated with PULLUP_H high).
+     - high
+     - ``check side-states --related PIN`` walks every legal state of the other logic inputs and holds each
+       to the one table that holds there, or to zero within the energy floor where none does.
+     - ``test_input_entry_side_states_are_legal_at_both_levels``, ``test_written_table_by_when``;
+       ``ampel check side-states`` on each xres4v2 input pin in ``make checks``.

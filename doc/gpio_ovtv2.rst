@@ -15,6 +15,15 @@ mode stands on ``signoff/pending`` as not built. The whole pad is committed
 as ``lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib``; it is not
 part of the CI sample.
 
+The committed library predates three changes of the method: static power
+from the operating point, each PAD edge's own supply energy and trtol 1 in
+the edge decks (*Characterising a pad*). Its static power is the 10 us
+transient reading, up to 4.14 nW above a 1 ms hold of the same state (``ampel
+check settled``), and its PAD to IN and IN_H tables still move PAD's exchange
+with the supplies from each fall to each rise. The figures on this page are
+those of that library, and ``signoff/pending`` lists it
+(``ampel:stale/sky130_fd_io__top_gpio_ovtv2``) until it is written again.
+
 The kit ships no Liberty for this pad at any corner, so every table is the
 project's own and ``ampel compare kit`` has nothing to pair: it reports the
 pad as not judged, which is neither a pass nor a miss. The grids are
@@ -189,7 +198,8 @@ PAD falling in 16.7 ps (slew 0.01 ns) stops gear at the end of the ramp in
 some PAD to IN points with "Timestep too small", in the retry with a tenth of
 the largest step as well. The pad file sets ``euler_retry``: such a point
 runs a third time with that step under backward Euler (gear of order 1), and
-gear's order goes back to 2 for the next point. At the neighbouring point
+gear's order goes back to 2 for the next point (the retries of the committed
+library's run; *Characterising a pad* gives today's). At the neighbouring point
 (IN_H at 0.0289 pF), which gear finishes, backward Euler moved the delays by
 2.5 to 6.4 ps and the supplies' energy by 1.6 % on the rise and 0.35 % on
 the fall (retry run 1). In whole-pad run 2 all 13 PAD to IN points at slew

@@ -172,7 +172,7 @@ and ENABLE_INP_H with ENABLE_H low) set the leakage to within a few nW;
 within those, the driver's state (OE_N, OUT) and HLD_OVR each move it by 50
 to 120 pW, past the bound. The nine classes of the first build became 50:
 
-.. list-table:: Leakage classes (whole-pad run 4 of gpiov2, 3 sampled members a class)
+.. list-table:: Leakage classes (whole-pad run 5 of gpiov2, 3 sampled members a class)
    :header-rows: 1
 
    * - family
@@ -185,20 +185,20 @@ to 120 pW, past the bound. The nine classes of the first build became 50:
      - no accuracy claimed (not DM 110)
    * - ENABLE_H high, PAD low, by INP_DIS, driver state and HLD_OVR
      - 12
-     - 8.560 to 9.017 nW
-     - 30.4 pW
+     - 8.032 to 8.457 nW
+     - 32.2 pW
    * - ENABLE_H high, PAD high, by INP_DIS, driver state and HLD_OVR
      - 12
-     - 9.441 to 10.12 nW
-     - 37.1 pW
+     - 9.152 to 9.550 nW
+     - 32.2 pW
    * - ENABLE_H low, PAD low, by ENABLE_INP_H, OUT, HLD_OVR and INP_DIS
      - 12
-     - 6.572 to 7.211 nW
-     - 69.9 pW
+     - 6.732 to 7.069 nW
+     - 38.6 pW
    * - ENABLE_H low, PAD high, by ENABLE_INP_H, OUT, HLD_OVR and INP_DIS
      - 12
-     - 7.623 to 8.140 nW
-     - 78.0 pW
+     - 7.851 to 8.157 nW
+     - 42.0 pW
 
 The widest class is the span of its simulated members (least to greatest);
 each lies within the bound of the written mean. ``characterise`` prints every
@@ -230,15 +230,15 @@ Arcs
 
 OUT to PAD is characterised on the kit's grid for that arc: seven slews to
 1.5 ns, and loads whose index is the measured PAD capacitance plus the kit's
-external loads (0.01 to 550 pF) with three loads added where interpolation
-missed (5.824, 26.52 and 48.64 pF, below). The kit's timing index already
+external loads (0.01 to 550 pF) with four loads added where interpolation
+missed (3.696, 5.824, 26.52 and 48.64 pF, below). The kit's timing index already
 holds the kit's own 1.117 pF, so its external loads are taken from its power
 index. The bench capacitor is the index less PAD's ``rise_capacitance`` on a
 rising edge and ``fall_capacitance`` on a falling one, so each edge runs in a
 transient of its own. A rising edge's energy takes out V times the charge
 that PAD's net took in (*Dynamic energy* in *Characterising a pad*), and the
 least slew at the greatest load runs a second time with a tenth of the
-largest step: in whole-pad run 4 it gave -1.00 % (rise) and -0.23 % (fall)
+largest step: in whole-pad run 5 it gave -0.07 % (rise) and -0.06 % (fall)
 at 550.6 pF, against the 5 % bound.
 
 PAD to IN and PAD to IN_H come from one transient with the driver off,
@@ -254,84 +254,87 @@ PAD energy has the receiver's energy taken out, read with OpenSTA's own
 lookup at the PAD transition that the point reached. At the greatest loads
 that transition (up to 44.6 ns) lies past IN's last slew of 25 ns, so the
 lookup extrapolates, as OpenSTA would: ``characterise`` reports 14 such
-points, where at most 31.2 pJ of a point's 75.6 pJ taken out is read past the
+points, where at most 31.2 pJ of a point's 73.6 pJ taken out is read past the
 table. ``ampel check receiver`` simulates one OUT to PAD point again with
-INP_DIS high and compares it with the written energy.
+INP_DIS high and compares it, less PAD's exchange with the supplies that the
+receiver's tables carry, with the written energy.
 
-.. list-table:: Arcs at the grid corners (whole-pad run 4 of gpiov2; the kit read at the same external load)
+.. list-table:: Arcs at the grid corners (whole-pad run 5 of gpiov2; the kit read at the same external load)
    :header-rows: 1
 
    * - table
      - least slew and load
      - greatest slew and load
    * - OUT to PAD cell_rise
-     - 1.777 ns (kit 3.091)
-     - 34.69 ns (kit 40.58)
+     - 1.776 ns (kit 3.091)
+     - 34.73 ns (kit 40.58)
    * - OUT to PAD cell_fall
-     - 1.84 ns (kit 3.307)
-     - 22.25 ns (kit 22.44)
+     - 1.839 ns (kit 3.307)
+     - 22.26 ns (kit 22.44)
    * - OUT to PAD rise_transition
-     - 0.592 ns (kit 1.204)
-     - 44.56 ns (kit 51.01)
+     - 0.5928 ns (kit 1.204)
+     - 44.59 ns (kit 51.01)
    * - OUT to PAD fall_transition
-     - 0.5137 ns (kit 0.8413)
-     - 21.86 ns (kit 17.87)
+     - 0.5139 ns (kit 0.8413)
+     - 21.87 ns (kit 17.87)
    * - OUT to PAD rise_power
-     - 13.5 pJ (kit 33.27)
-     - 9.956 pJ (kit 3.252)
+     - 13.51 pJ (kit 33.27)
+     - 9.826 pJ (kit 3.252)
    * - OUT to PAD fall_power
-     - 21.78 pJ (kit 20.63)
-     - 22.31 pJ (kit 39.29)
+     - 21.81 pJ (kit 20.63)
+     - 22.30 pJ (kit 39.29)
    * - PAD to IN cell_rise
-     - 0.7823 ns (kit 1.152)
-     - 5.958 ns (kit 6.444)
+     - 0.7814 ns (kit 1.152)
+     - 5.972 ns (kit 6.444)
    * - PAD to IN cell_fall
-     - 0.8912 ns (kit 1.31)
-     - 6.772 ns (kit 7.649)
+     - 0.8928 ns (kit 1.31)
+     - 6.778 ns (kit 7.649)
    * - PAD to IN rise_transition
-     - 0.02403 ns (kit 0.07483)
-     - 1.332 ns (kit 1.499)
+     - 0.02369 ns (kit 0.07483)
+     - 1.319 ns (kit 1.499)
    * - PAD to IN fall_transition
-     - 0.0345 ns (kit 0.08838)
-     - 0.8667 ns (kit 0.9277)
+     - 0.0338 ns (kit 0.08838)
+     - 0.8601 ns (kit 0.9277)
    * - PAD to IN rise_power
-     - 2.28 pJ (kit 3.224)
-     - 44.4 pJ (kit 38.48)
+     - 0.195 pJ (kit 3.224)
+     - 42.4 pJ (kit 38.48)
    * - PAD to IN fall_power
-     - 2.604 pJ (kit 3.535)
-     - 10.27 pJ (kit 14.95)
+     - 4.709 pJ (kit 3.535)
+     - 12.37 pJ (kit 14.95)
    * - PAD to IN_H cell_rise
-     - 0.8779 ns (kit 1.216)
-     - 7.508 ns (kit 8.031)
+     - 0.8774 ns (kit 1.216)
+     - 7.516 ns (kit 8.031)
    * - PAD to IN_H cell_fall
-     - 0.7274 ns (kit 1.029)
-     - 7.964 ns (kit 8.702)
+     - 0.7285 ns (kit 1.029)
+     - 7.969 ns (kit 8.702)
    * - PAD to IN_H rise_transition
-     - 0.07563 ns (kit 0.1228)
-     - 3.457 ns (kit 3.737)
+     - 0.0747 ns (kit 0.1228)
+     - 3.427 ns (kit 3.737)
    * - PAD to IN_H fall_transition
-     - 0.0593 ns (kit 0.1075)
-     - 2.614 ns (kit 2.701)
+     - 0.059 ns (kit 0.1075)
+     - 2.591 ns (kit 2.701)
    * - PAD to IN_H rise_power (what IN_H's load adds)
      - 0 pJ
-     - -0.317 pJ
+     - -0.313 pJ
    * - PAD to IN_H fall_power (what IN_H's load adds)
      - 0 pJ
-     - -0.2307 pJ
+     - -0.1972 pJ
 
 The kit's pad tables come from netlists with parasitics, which the kit's
 ``sky130_fd_io.spice`` lacks, so most delays come out below the kit's.
 *Comparing with the kit* gives the median errors of every table.
 
 ``ampel check between`` runs every table at the middle of each grid
-interval against a direct ngspice run. On the kit's grid, OUT to PAD's
-cell_fall missed by +9.1 % at 52.4 pF and rise_transition by -8.95 % at
-9.0 pF, and PAD to IN's cell_rise by +5.46 % at 2.09 ns (between run 1).
-With 8.404 and 51.82 pF added, OUT to PAD's transitions still missed by
-+8.01 % at 33.8 pF and -5.70 % at 6.0 pF (between run 2). With the final
-grid every table passes (between run 3):
+interval against a direct ngspice run at trtol 0.1. On the kit's grid, OUT
+to PAD's cell_fall missed by +9.1 % at 52.4 pF and rise_transition by
+-8.95 % at 9.0 pF, and PAD to IN's cell_rise by +5.46 % at 2.09 ns (between
+run 1). With 8.404 and 51.82 pF added, OUT to PAD's transitions still missed
+by +8.01 % at 33.8 pF and -5.70 % at 6.0 pF (between run 2). With 5.824,
+26.52 and 48.64 pF every table passed between run 3, on the library of
+whole-pad run 4, whose edge decks and direct runs both took ngspice's
+default trtol:
 
-.. list-table:: Between the grid's points (between run 3, whole-pad run 4)
+.. list-table:: Between the grid's points (between run 3, whole-pad run 4, trtol 7)
    :header-rows: 1
 
    * - arc
@@ -347,6 +350,16 @@ grid every table passes (between run 3):
      - 26
      - cell_rise +2.57 % at 1.05 ns, 0.01 pF
 
+Both sides of run 3 read OUT to PAD's transitions slow by the same amount.
+Against a direct run with a 10 ps largest step, fall_transition at 0.01 ns
+into 4.369 pF, between the grid's 2.963 and 6.442 pF, is 0.8901 ns where
+that library gave 0.9372 ns (+5.29 %; trtol probe of 2026-12-21): the table
+bends there, and trtol 7 read the edge +0.89 % slow. The library of whole-pad run 5 adds 3.696 pF,
+and its edge decks run at trtol 1. Between run 4 held its OUT to PAD tables
+at 0.01 ns into 3.639, 4.369 and 5.378 pF against direct runs at trtol 0.1:
+every table within 1.32 % (rise_transition -1.32 % at 5.378 pF). The other
+between points were not run again on this library.
+
 Capacitance
 -----------
 
@@ -356,7 +369,7 @@ charge over swing of a ramp from 10 % to 90 % of VDDIO. Every input pin is
 measured the same way in the base state, up to eight pins to a deck, each in
 a time slot of its own, each ramped away from its base level and back.
 
-.. list-table:: Pin capacitance in pF (whole-pad run 4 of gpiov2)
+.. list-table:: Pin capacitance in pF (whole-pad run 5 of gpiov2)
    :header-rows: 1
 
    * - pin
@@ -392,13 +405,15 @@ and a share whose rising and falling charges differ by more than 5 % is
 refused. PAD's shares are 0.121 pF to VDDIO, 0.0654 pF to VDDIO_Q and
 0.0116 pF to VCCHIB.
 
-A board edge on PAD charges these shares from the supplies, and the
-specification's dynamic energy would count that on the receiver's table
-although the board's driver pays for PAD's whole capacitance. Every edge that
-moves PAD therefore has -sum V C dV of the shares taken out: 2.10 pJ added to
-IN's rise_power and taken out of its fall_power, so that a rise and a fall
-together are unchanged. ``ampel check receiver`` reads the shares back from
-one simulated OUT to PAD edge.
+A board edge on PAD exchanges these shares with the supplies: they take the
+charge back on each rise and give it on each fall. Each edge's written energy
+is that edge's own supply energy, the share included, less the entered
+state's static power over the window and, on a rising output, V times its
+net's charge, so that a tool that reads a single edge sees what the supplies
+delivered for it. ``ampel check receiver`` reads the shares back from one
+simulated OUT to PAD edge, and holds one PAD to IN point (IN's and IN_H's
+tables added) and one OUT to PAD point (the receiver's tables added at the
+PAD transition reached) against each edge's own supply energy within 5 %.
 
 OpenSTA on an inout pin
 -----------------------

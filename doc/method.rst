@@ -117,9 +117,10 @@ What a run does
      - raw values
    * - ``static.sp``
      - every legal combination of the logic inputs, applied in the pad's
-       order, 10 us to settle
-     - each held source's current averaged over the last two 100 ns,
-       each output's level
+       order and held for 10 us, then the DC operating point at the same
+       levels
+     - each held source's current at the operating point and averaged over
+       the transient's last two 100 ns, each output's level in both
    * - ``edge.sp``
      - input slew and load of one arc or input pin, a rising and a falling
        edge in segments of ``window_ns``
@@ -136,16 +137,22 @@ What a run does
 
 Every load is a capacitor to node 0 with a current probe in series, so a
 falling output's discharge flows through the ground supply's source.
-Edge decks run at reltol 1e-4 and abstol 0.1 nA, static decks at reltol
-1e-3; the noise run below gives the reason. Every deck stops a point at
-20,000 accepted time points, and such a point fails. An edge point whose
-transient stops short of its end, as ngspice does on "Timestep too small", is
-run once more with a tenth of the largest internal step, and its raw values
-record the retry (``retries`` is 1). A point that still stops short fails,
-unless the pad file sets ``euler_retry``: the point then runs a third time with
-that step under backward Euler (gear of order 1, ``retries`` is 2), and gear's
-order goes back to 2 for the next point. *The over-voltage tolerant pad* gives
-the reason and what backward Euler moves.
+Edge decks run at reltol 1e-4, abstol 0.1 nA and trtol 1, static decks at
+reltol 1e-3; the noise run below gives the reason for the reltols. ngspice's
+default trtol of 7 read gpiov2's OUT to PAD fall_transition at 0.01 ns into
+4.369 pF as 0.8980 ns, against 0.8901 ns with a 10 ps largest step; trtol 1
+reads 0.8921 ns (+0.22 %) for 1.6 times the time points, and trtol 0.1, which
+the direct runs of ``ampel check between`` take, 0.8904 ns (trtol probe of
+2026-12-21). Every deck stops a point at 20,000 accepted time points, and
+such a point fails. An edge point whose transient stops short of its end, as
+ngspice does on "Timestep too small", runs again at trtol 7 (``retries`` is
+1), then with a tenth of the largest internal step as well (``retries`` is
+2): xres4v2's INP_SEL_H falling edge at 0.01 ns stops short at trtol 1 and 2
+and finishes at 3 and 7. A point that still stops short fails, unless the pad
+file sets ``euler_retry``: the point then runs a fourth time with that step
+under backward Euler (gear of order 1, ``retries`` is 3). Gear's order and
+the deck's trtol go back for the next point. *The over-voltage tolerant pad*
+gives the reason for backward Euler and what it moves.
 
 Functions and static power
 --------------------------
@@ -160,7 +167,20 @@ ENABLE_VDDIO low for 35 ns only.
 
 The static power of a state is the sum over every held port (supplies and
 held signal pins, PAD among them) of V times the current delivered into the
-pad. Each source's last two 100 ns averages must agree within 1 % or 10 pA.
+pad at the state's DC operating point. The transient enters the state from
+the pad's power-up levels, and each of its outputs must settle at the level
+that the operating point gives, or the run stops: a state with two settled
+solutions would be read at the wrong one. Each source's last two 100 ns
+averages in the transient must agree within 1 % or 10 pA. The transient
+alone is not the settled power: some currents decay over tens of
+microseconds. 10 us after entry, gpiov2 with OUT driving PAD low drew
+8.963 nW against 8.430 nW at the operating point, and xres4v2 with PAD held
+low 1.898 nW against 1.329 nW; gpio_ovtv2's library written from the 10 us
+reading gave that state 12.58 nW against 11.49 nW, 7 to 55 times each pad's
+class bound. Held for 1 ms the three states read 8.431, 11.49 and 1.327 nW
+(settling probe of 2026-12-21). ``ampel check settled`` holds one state of
+each written library for 1 ms, a second simulation of its settled power, and
+holds the written class to the last tenth of that hold within the pad's bound.
 A supply's share belongs to that supply, and a held pin's share to the pin's
 ``related_power_pin`` whatever its sign, because OpenSTA reads no
 ``leakage_power`` group under a ground pg pin.
@@ -490,38 +510,54 @@ pins' own tables and the pin capacitances. Each xres4v2 arc is characterised
 closer edge the filter has not settled, and FILT_IN_H to XRES_H_N then
 switches faster than its table. It also copies the CI sample's
 merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
-signoff holds against every CI build. Whole-pad run 2 of xres4v2 is that
-target on the 8-core development machine, read from the cache of the runs
-before it; its CPU time is the sum of the usage that each of its decks
+signoff holds against every CI build. Whole-pad run 3 of xres4v2 is that
+target on the 8-core development machine, with the gpiov2 and gpio_ovtv2
+runs beside it; its CPU time is the sum of the usage that each of its decks
 recorded when it ran.
 
-.. list-table:: Whole-pad run 2 of xres4v2
+.. list-table:: Whole-pad run 3 of xres4v2
    :header-rows: 1
 
    * - figure
      - value
    * - decks, ngspice CPU time
-     - 79 decks, 33.6 CPU min (static 23.4 over 24 decks, edge 10.2 over 54,
+     - 81 decks, 62.3 CPU min (static 32.7 over 24 decks, edge 29.5 over 56,
        capacitance 0.1), on the loaded 8-core machine
    * - peak resident memory of one ngspice process
-     - 84 MB
-   * - points run again with a tenth of the largest step
-     - one: INP_SEL_H falling at 0.01 ns into 2.72714 pF with PAD high
+     - 37 MB
+   * - points run again
+     - INP_SEL_H falling at 0.01 ns with PAD high: six loads at trtol 7 with
+       a tenth of the largest step, 2.72714 pF under backward Euler as well,
+       and INP_SEL_H's own table at 0.01 ns under backward Euler
    * - tables left out
-     - ENABLE_H internal power: its rising edge at 0.01 ns never settles in
-       2000 ns (window steps of +0.69 % to -46.5 %), listed on
+     - ENABLE_H internal power: its falling edge at 0.01 ns never settles in
+       2000 ns (window steps of +3.4 % to +5.9 %), listed on
        ``signoff/pending``
+   * - input pin tables, each under the ``when`` of its pad-file entry
+     - DISABLE_PULLUP_H with PULLUP_H low and high, INP_SEL_H with PAD and
+       FILT_IN_H both high and both low, EN_VDDIO_SIG_H with ENABLE_H and PAD
+       high, ENABLE_VDDIO with ENABLE_H low
    * - tables with negative values
-     - FILT_IN_H to XRES_H_N rise_power (49 of 49, least -1.888 pJ),
-       DISABLE_PULLUP_H fall_power (7 of 7, least -3.282 pJ), INP_SEL_H
-       rise_power (3 of 7, least -0.0426 pJ)
+     - FILT_IN_H to XRES_H_N rise_power (49 of 49, least -1.895 pJ),
+       DISABLE_PULLUP_H fall_power with PULLUP_H low (7 of 7, least
+       -3.288 pJ), INP_SEL_H rise_power (4 of 7 in each table, least
+       -0.042 pJ)
+
+An input pin table holds in every state that its ``when`` admits, so each
+pad-file entry names the pins whose levels change the pin's energy. Side-state
+run 1 (``ampel check side-states`` on each input pin, at 0.01 ns in every
+legal state of the other logic inputs) gave DISABLE_PULLUP_H's energy as a
+function of PULLUP_H alone, ENABLE_VDDIO's as one value wherever it may
+switch, and EN_VDDIO_SIG_H's a settled value only with ENABLE_H and PAD at the
+same level. Where an edge never settles no table claims the state, and
+``signoff/pending`` names each such pin (``ampel:input-states``).
 
 The sweep covers all 192 legal states, PULLUP_H at both levels, and forms
-54 classes within the pad's bound of 10.4 pW: 35 classes from 1.269 to
-2.940 nW, where the pull-up is off or PULLUP_H is high, and 19 classes at
+51 classes within the pad's bound of 10.4 pW: 33 classes from 1.278 to
+2.667 nW, where the pull-up is off or PULLUP_H is high, and 18 classes at
 2.291 mW, where the pull-up is on and PULLUP_H is held low. The widest class
-spans 10.3 pW between its least and greatest member. ``cell_leakage_power``
-is the base state's 2.702 nW. The ``when`` of each class is in the library.
+spans 10.1 pW between its least and greatest member. ``cell_leakage_power``
+is the base state's 2.664 nW. The ``when`` of each class is in the library.
 
 Leaving the switching input's source out of the edge energy (*Dynamic
 energy*) changed xres4v2's input-pin and FILT_IN_H tables, on the same raw

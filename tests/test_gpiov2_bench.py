@@ -283,3 +283,27 @@ def test_split_point_time_point_limit():
     assert math.isclose(parse_output(split_deck(names), Path("d.sp"), below)[0]["tlast_f"], 7e-8)
     with pytest.raises(DeckError, match="time points"):
         parse_output(split_deck(names), Path("d.sp"), below.replace(f"{MAX_TIME_POINTS - 1}", f"{MAX_TIME_POINTS}"))
+
+
+def test_reference_runs_take_the_tighter_truncation_tolerance(bench):
+    report("edge decks run at trtol 1, and direct reference runs at trtol 0.1")
+    default = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
+                         output_capacitance=(0.62, 0.616))[0]
+    reference = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
+                           output_capacitance=(0.62, 0.616), reference=True)[0]
+    options = [line for line in default.text.splitlines() if line.startswith(".options")][0]
+    assert "trtol=1 " in options + " " and "trtol=0.1" not in options
+    options = [line for line in reference.text.splitlines() if line.startswith(".options")][0]
+    assert "trtol=0.1" in options and "trtol=1 " not in options + " "
+
+
+def test_retry_takes_the_default_truncation_tolerance_and_restores_the_decks(bench):
+    report("a point that stops short retries at trtol 7, and the next point starts at the deck's own trtol again")
+    for reference, own in ((False, "1"), (True, "0.1")):
+        deck = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
+                          output_capacitance=(0.62, 0.616), reference=reference)[0]
+        lines = deck.text.splitlines()
+        retry = lines.index("option trtol=7")
+        assert lines[retry + 1].startswith("tran ") and lines[retry + 2] == "let retries_r = 1"
+        assert f"option trtol={own}" in lines[retry + 3:]
+        assert lines.index(f"option trtol={own}", retry) < lines.index("let tlast_r = time[length(time) - 1]")

@@ -149,23 +149,25 @@ def tries(deck) -> list[str]:
 
 
 def test_edge_point_without_euler_retry(netlist):
-    report("a pad without euler_retry tries twice, gear both times")
+    report("a pad without euler_retry tries three times, gear each time: trtol 1, trtol 7, then a tenth of the step")
     deck = edge_decks(bench_of(netlist, 0), "OUT", "PAD", {"OE_N": 0}, [0.1], [1.0], 50.0, "t",
                       output_capacitance=(0.5, 0.5))[0]
-    assert tries(deck) == ["tran 0.00333333n 120n 0 0.25n", "let retries = 0", "tran 0.00333333n 120n 0 0.025n",
-                           "let retries = 1"]
+    assert tries(deck) == ["tran 0.00333333n 120n 0 0.25n", "let retries = 0", "option trtol=7",
+                           "tran 0.00333333n 120n 0 0.25n", "let retries = 1", "tran 0.00333333n 120n 0 0.025n",
+                           "let retries = 2", "option trtol=1"]
 
 
 def test_edge_point_with_euler_retry(netlist):
-    report("euler_retry adds a third try under backward Euler and puts gear's order back for the next point")
+    report("euler_retry adds a fourth try under backward Euler and puts gear's order back for the next point")
     bench = bench_of(netlist, 0)
     bench.pad = replace(bench.pad, euler_retry=True)
     deck = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.1], [1.0, 2.0], 50.0, "t",
                       output_capacitance=(0.5, 0.6))[0]
     lines = tries(deck)
     third = ["option maxord=1", "tran 0.00333333n 70n 0 0.025n", "option maxord=2"]
-    assert lines[:8] == ["tran 0.00333333n 70n 0 0.25n", "let retries_r = 0", "tran 0.00333333n 70n 0 0.025n",
-                         "let retries_r = 1"] + third + ["let retries_r = 2"]
+    assert lines[:11] == ["tran 0.00333333n 70n 0 0.25n", "let retries_r = 0", "option trtol=7",
+                          "tran 0.00333333n 70n 0 0.25n", "let retries_r = 1", "tran 0.00333333n 70n 0 0.025n",
+                          "let retries_r = 2"] + third + ["let retries_r = 3"]
     assert sum(1 for line in lines if line == "option maxord=1") == 4
     assert sum(1 for line in lines if line == "option maxord=2") == 4
     text = deck.text.splitlines()

@@ -3,7 +3,9 @@
 import pytest
 
 from ampel.checks import CheckError
-from ampel.checks.receiver import listed
+from ampel.checks.receiver import listed, own_energy, relative, share_exchange
+from ampel.measure import MeasureError
+from ampel.measure.energy import Output
 
 CELL = "sky130_fd_io__top_gpiov2"
 LINES = ["pass internal_power related to PAD is written on IN (IN alone expected)",
@@ -97,3 +99,42 @@ def test_failed_static_deck_fails_the_check(monkeypatch, build):
     monkeypatch.setattr(raw, "run_all", run)
     with pytest.raises(CheckError, match="point 0 has no value for i_vddio"):
         raw.simulated_static_ports(pad, "tt_tt_025C_1v80_3v30", "sky130A", build, [pad.full_levels({})], "t")
+
+
+class _Supplies:
+    """A bench stand-in that knows the supply voltages."""
+
+    def supply_voltage(self, supply):
+        return {"VDDIO": 3.3, "VCCHIB": 1.8, "VSSD": 0.0}[supply]
+
+
+@pytest.mark.parametrize("swing, expected", [(3.3, -(3.3 * 0.121 + 1.8 * 0.0116) * 3.3e-12),
+                                             (-3.3, (3.3 * 0.121 + 1.8 * 0.0116) * 3.3e-12)])
+def test_share_exchange_by_hand(swing, expected):
+    report(f"PAD's exchange with VDDIO (0.121 pF) and VCCHIB (0.0116 pF) over a swing of {swing:+g} V")
+    found = share_exchange(_Supplies(), {"VDDIO": 0.121, "VCCHIB": 0.0116, "VSSD": 0.5}, 1e-12, swing)
+    assert found == pytest.approx(expected, rel=1e-12)
+
+
+def test_own_energy_by_hand():
+    report("own energy: 3.3 V x 2 pC from VDDIO to the last window end before the tail, less 1 nW over it, "
+           "less 1.8 V x 0.01 pC of the rising output's load and its 0.005 pF pin over 1.8 V")
+    values = {"tw0_r": 30e-9, "tw1_r": 60e-9, "tw2_r": 900e-9,
+              "q1_vddio_r": -2e-12, "q1_load_r": 0.01e-12, "v1_end_r": 1.8, "vstart_r": 0.0}
+    output = Output("", True, 1.8, 0.005e-12)
+    energy, window = own_energy(values, {"VDDIO": 3.3}, "r", 20e-9, 100e-9, 1e-9, (output,), 3)
+    assert window == pytest.approx(40e-9)
+    assert energy == pytest.approx(3.3 * 2e-12 - 1e-9 * 40e-9 - 1.8 * (0.01e-12 + 0.005e-12 * 1.8))
+
+
+def test_own_energy_without_a_window_fails():
+    report("an edge whose first window end lies in the quiet tail fails")
+    with pytest.raises(MeasureError, match="no window end"):
+        own_energy({"tw0_r": 200e-9}, {"VDDIO": 3.3}, "r", 20e-9, 100e-9, 0.0, (), 1)
+
+
+@pytest.mark.parametrize("found, reference, ok", [(1.049, 1.0, True), (0.951, 1.0, True), (1.051, 1.0, False),
+                                                  (0.949, 1.0, False), (-1.049, -1.0, True), (-1.051, -1.0, False)])
+def test_relative_bound_both_ways(found, reference, ok):
+    report(f"{found} against {reference} within 5 %: {ok}")
+    assert relative(found, reference, 0.05)[0] is ok

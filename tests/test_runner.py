@@ -109,7 +109,7 @@ def _retry_deck(extra: str, tstop_ns: float | None) -> Deck:
     return Deck("edge", "test", _rc_transient(extra), [], [meta], [["retries", "points", "tlast"]])
 
 
-@pytest.mark.parametrize("extra, retries", [("", 0), ("stop when time > 10n", 1)])
+@pytest.mark.parametrize("extra, retries", [("", 0), ("stop when time > 10n", 2)])
 def test_short_transient_runs_again(tmp_path, extra, retries):
     print(f"runner: a transient {'stopped at 10 ns' if retries else 'that reaches its end'} -> retries {retries}")
     values = run_all([_retry_deck(extra, None)], build=tmp_path)[0].values[0]
@@ -119,7 +119,7 @@ def test_short_transient_runs_again(tmp_path, extra, retries):
 def test_retry_that_stops_short_fails(tmp_path):
     print("runner: a retry that stops short as well fails its point; one that reaches 20 ns passes")
     assert run_all([_retry_deck("", 20.0)], build=tmp_path)[0].values[0]["tlast"] == pytest.approx(20e-9)
-    with pytest.raises(DeckError, match=r"stopped at 1\.0\d*e-08 s of 20 ns after 1 retries"):
+    with pytest.raises(DeckError, match=r"stopped at 1\.0\d*e-08 s of 20 ns after 2 retries"):
         run_all([_retry_deck("stop when time > 10n", 20.0)], build=tmp_path)
 
 

@@ -77,14 +77,14 @@ def test_missing_current():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_steady_just_inside(sign):
     report(f"tail averages {sign * 0.99:+.2f} % apart")
-    check_steady({"i_vddio": 1e-6, "iprev_vddio": 1e-6 * (1 + sign * 0.0099)}, ["VDDIO"], "state")
+    check_steady({"itail_vddio": 1e-6, "iprev_vddio": 1e-6 * (1 + sign * 0.0099)}, ["VDDIO"], "state")
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_steady_just_past(sign):
     report(f"tail averages {sign * 1.01:+.2f} % apart")
     with pytest.raises(MeasureError, match="VDDIO"):
-        check_steady({"i_vddio": 1e-6, "iprev_vddio": 1e-6 * (1 + sign * 0.0101)}, ["VDDIO"], "state")
+        check_steady({"itail_vddio": 1e-6, "iprev_vddio": 1e-6 * (1 + sign * 0.0101)}, ["VDDIO"], "state")
 
 
 @pytest.mark.parametrize("last", [0.0, 5 * STEADY_FLOOR_A])
@@ -93,14 +93,14 @@ def test_steady_floor(last):
     # 1 % of last stays under the floor
     assert STEADY_FRACTION * last < 0.1 * STEADY_FLOOR_A
     for sign in (1, -1):
-        check_steady({"i_vccd": last, "iprev_vccd": last + sign * 0.9 * STEADY_FLOOR_A}, ["VCCD"], "state")
+        check_steady({"itail_vccd": last, "iprev_vccd": last + sign * 0.9 * STEADY_FLOOR_A}, ["VCCD"], "state")
         with pytest.raises(MeasureError, match="VCCD"):
-            check_steady({"i_vccd": last, "iprev_vccd": last + sign * 1.1 * STEADY_FLOOR_A}, ["VCCD"], "state")
+            check_steady({"itail_vccd": last, "iprev_vccd": last + sign * 1.1 * STEADY_FLOOR_A}, ["VCCD"], "state")
 
 
 def test_steady_checks_every_port():
     report("second port unsteady")
-    values = {"i_vddio": 1e-6, "iprev_vddio": 1e-6, "i_a": 2e-6, "iprev_a": 2.1e-6}
+    values = {"itail_vddio": 1e-6, "iprev_vddio": 1e-6, "itail_a": 2e-6, "iprev_a": 2.1e-6}
     with pytest.raises(MeasureError, match="current of A "):
         check_steady(values, ["VDDIO", "A"], "state")
 
@@ -108,4 +108,4 @@ def test_steady_checks_every_port():
 def test_steady_missing_average():
     report("missing earlier tail average")
     with pytest.raises((MeasureError, KeyError)):
-        check_steady({"i_vddio": 1e-6}, ["VDDIO"], "state")
+        check_steady({"itail_vddio": 1e-6}, ["VDDIO"], "state")

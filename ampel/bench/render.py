@@ -27,7 +27,17 @@ STATIC_OPTIONS = "method=gear rshunt=1e15"
 
 # Edge decks take abstol 0.1 nA: the default 1 pA at reltol 1e-4 costs four times the
 # Newton iterations, for charges a thousand times below the energies' resolution.
-EDGE_OPTIONS = "method=gear abstol=1e-10 rshunt=1e15"
+# trtol 1 (ngspice's default is 7): at the default, gpiov2's OUT to PAD fall_transition
+# at 0.01 ns into 4.369 pF read 0.8980 ns against 0.8901 ns with a 10 ps largest step
+# (+0.89 %), and at trtol 1 0.8921 ns (+0.22 %) for 1.6 times the time points. A
+# retry goes back to the default: xres4v2's INP_SEL_H falling edge stops with
+# "Timestep too small" at trtol 1 and 2 and finishes at 3 and 7.
+EDGE_TRTOL = 1
+RETRY_TRTOL = 7
+EDGE_OPTIONS = f"method=gear abstol=1e-10 rshunt=1e15 trtol={EDGE_TRTOL}"
+# Direct reference runs take trtol 0.1: 0.8904 ns at that point, and trtol 0.25
+# with half the largest step moved it by 0.01 %.
+REFERENCE_TRTOL = 0.1
 WINDOWS = 7
 RETRY_STEP_DIVISOR = 10
 
@@ -141,6 +151,9 @@ def chunks(items: list, size: int = MAX_POINTS) -> list[list]:
 
 
 def _ns(value: float) -> str:
+    """A time in ns as ngspice reads it; from 1e5 ns on in seconds, as ngspice misreads 1e+06n."""
+    if abs(value) >= 1e5:
+        return f"{value * 1e-9:.9g}"
     return f"{value:.6g}n"
 
 
@@ -148,13 +161,15 @@ def _print(names: list[str]) -> list[str]:
     return [f"print {name}" for name in names]
 
 
-def _transient(step: float, tstop: float, largest: float, suffix: str = "", euler: bool = False) -> list[str]:
-    """A transient that stops short (timestep too small) runs again with a tenth of the largest step.
+def _transient(step: float, tstop: float, largest: float, suffix: str = "", euler: bool = False,
+               trtol: float = EDGE_TRTOL) -> list[str]:
+    """A transient that stops short (timestep too small) runs again at ngspice's default trtol, and once more
+    with a tenth of the largest step as well.
 
-    Where `euler` is set, a retry that stops short too runs a third time with
-    that step under backward Euler (gear of order 1), and the order goes back
-    to 2 for the next point. The retry count and the last time point are
-    printed with the point; the runner fails a point whose last try stops
+    Where `euler` is set, a last try that stops short too runs once more with
+    that step under backward Euler (gear of order 1). Order and trtol go back
+    to the deck's for the next point. The retry count and the last time point
+    are printed with the point; the runner fails a point whose last try stops
     short as well.
     """
     short = f"if time[length(time) - 1] < {tstop * (1 - 1e-9) * 1e-9:.12g}"
@@ -162,8 +177,14 @@ def _transient(step: float, tstop: float, largest: float, suffix: str = "", eule
              f"let retries{suffix} = 0",
              short,
              "destroy all",
-             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
+             f"option trtol={RETRY_TRTOL:g}",
+             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
              f"let retries{suffix} = 1",
+             "end",
+             short,
+             "destroy all",
+             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
+             f"let retries{suffix} = 2",
              "end"]
     if euler:
         lines += [short,
@@ -171,16 +192,28 @@ def _transient(step: float, tstop: float, largest: float, suffix: str = "", eule
                   f"option maxord={EULER_ORDER}",
                   f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
                   f"option maxord={GEAR_ORDER}",
-                  f"let retries{suffix} = 2",
+                  f"let retries{suffix} = 3",
                   "end"]
-    return lines + [f"let tlast{suffix} = time[length(time) - 1]"]
+    return lines + [f"option trtol={trtol:g}", f"let tlast{suffix} = time[length(time) - 1]"]
 
 
 # static bench
-def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list[Deck]:
-    """Static states, eight to a deck; states in one deck hold the same pins."""
+def static_decks(bench: Bench, combos: list[dict[str, int]], title: str, settle_ns: float | None = None,
+                 tail_ns: float = TAIL_NS) -> list[Deck]:
+    """Static states, eight to a deck; states in one deck hold the same pins.
+
+    Each state is entered by raising its pins in the pad's order and held for
+    the pad file's settle_ns; the transient's last two tail averages of each
+    source (itail_, iprev_) and each output's tail level (vtail_) show the
+    entered state. Its static power is the DC operating point at the same
+    levels (i_ and v_): currents that decay over tens of microseconds leave
+    a state held for 10 us up to 1.1 nW above it. `settle_ns` and `tail_ns`
+    replace the pad file's hold and the tail averages' span, for a longer
+    hold that stands as a second simulation.
+    """
     pad = bench.pad
-    tstop = 10.0 + 20.0 * len(pad.held_pins()) + pad.settle_ns
+    settle_ns = settle_ns or pad.settle_ns
+    tstop = 10.0 + 20.0 * len(pad.held_pins()) + settle_ns
     template = (data_folder("decks") / "static.sp").read_text()
     groups: dict[tuple, list] = {}
     for combo in combos:
@@ -200,20 +233,35 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str) -> list
                     volts = bench.pin_high(pin) if combo.get(pin, 0) else 0.0
                     start = 10.0 + 20.0 * position
                     lines.append(f"alter @V{net(pin)}[pwl] = [ 0 0 {_ns(start)} 0 {_ns(start + 1)} {volts:g} ]")
-                lines.append(f"tran {_ns(1)} {_ns(tstop)} 0 {_ns(pad.settle_ns / 200)}")
+                lines.append(f"tran {_ns(1)} {_ns(tstop)} 0 {_ns(settle_ns / 200)}")
                 lines.append(f"let points = length(time)")
                 names.append("points")
                 for source in sources:
                     name = net(source).lower()
-                    lines.append(f"meas tran i_{name} avg i(V{net(source)}) from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
-                    lines.append(f"meas tran iprev_{name} avg i(V{net(source)}) from={_ns(tstop - 2 * TAIL_NS)} "
-                                 f"to={_ns(tstop - TAIL_NS)}")
-                    names += [f"i_{name}", f"iprev_{name}"]
+                    lines.append(f"meas tran itail_{name} avg i(V{net(source)}) from={_ns(tstop - tail_ns)} "
+                                 f"to={_ns(tstop)}")
+                    lines.append(f"meas tran iprev_{name} avg i(V{net(source)}) from={_ns(tstop - 2 * tail_ns)} "
+                                 f"to={_ns(tstop - tail_ns)}")
+                    names += [f"itail_{name}", f"iprev_{name}"]
                 for output in pad.outputs:
-                    lines.append(f"meas tran v_{net(output).lower()} avg v({bench.node(output)}) "
-                                 f"from={_ns(tstop - TAIL_NS)} to={_ns(tstop)}")
-                    names.append(f"v_{net(output).lower()}")
+                    lines.append(f"meas tran vtail_{net(output).lower()} avg v({bench.node(output)}) "
+                                 f"from={_ns(tstop - tail_ns)} to={_ns(tstop)}")
+                    names.append(f"vtail_{net(output).lower()}")
+                # the operating point at the entered levels, in a plot of its own
                 lines += _print(names)
+                entered = len(names)
+                for pin in order:
+                    volts = bench.pin_high(pin) if combo.get(pin, 0) else 0.0
+                    lines.append(f"alter @V{net(pin)}[pwl] = [ 0 {volts:g} 1n {volts:g} ]")
+                lines.append("op")
+                for source in sources:
+                    name = net(source).lower()
+                    lines.append(f"let i_{name} = i(V{net(source)})")
+                    names.append(f"i_{name}")
+                for output in pad.outputs:
+                    lines.append(f"let v_{net(output).lower()} = v({bench.node(output)})")
+                    names.append(f"v_{net(output).lower()}")
+                lines += _print(names[entered:])
                 lines.append("destroy all")
                 expected.append(names)
             saved = " ".join(f"i(V{net(s)})" for s in sources) + " " + " ".join(f"v({bench.node(o)})"
@@ -249,7 +297,8 @@ def bench_load(index: float, pin_capacitance: float, pin: str) -> float:
 def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str, int], slews: list[float],
                loads: list[float], window_ns: float, title: str, also: dict[str, list[float]] | None = None,
                output_capacitance: tuple[float, float] = (0.0, 0.0), windows: int = WINDOWS,
-               step_divisor: float = 1.0, points: list[tuple[float, float, dict]] | None = None) -> list[Deck]:
+               step_divisor: float = 1.0, points: list[tuple[float, float, dict]] | None = None,
+               reference: bool = False) -> list[Deck]:
     """Rising then falling edge on `related`, each in a segment of window_ns.
 
     The pad file's window_scale of the bench's corner multiplies the segment.
@@ -262,10 +311,13 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     `step_divisor` shortens the largest internal step, for a second
     simulation of a point. `points` replaces the slew and load grid by a list
     of (slew, load, loads of the `also` outputs), for points between the grid's.
+    `reference` runs at REFERENCE_TRTOL, for direct runs that a table is held
+    against.
     """
     pad = bench.pad
     state = pad.full_levels(levels)
     also = dict(also or {})
+    trtol = REFERENCE_TRTOL if reference else EDGE_TRTOL
 
     # Stretch the segment at a corner where the pad file asks for it, and keep the
     # largest internal step that of the pad file's segment: a 1.5 times longer
@@ -320,7 +372,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                     lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ns(lead)} {low:g} "
                                  f"{_ns(lead + ramp)} {high:g} ]")
                     lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
-                    lines += _transient(step, tstop, largest, suffix=f"_{edge}", euler=pad.euler_retry)
+                    lines += _transient(step, tstop, largest, suffix=f"_{edge}", euler=pad.euler_retry, trtol=trtol)
                     lines.append(f"let points_{edge} = length(time)")
                     lines += _energy_vectors(bench, related, sources, state)
                     body = _edge_measures(edge, lead, lead + window_ns, tail, related, outputs, vin, vout, sources,
@@ -343,7 +395,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                          f"{_ns(fall0)} {vin:g} {_ns(fall0 + ramp)} 0 ]")
             if output:
                 lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
-            lines += _transient(step, tstop, largest, euler=pad.euler_retry)
+            lines += _transient(step, tstop, largest, euler=pad.euler_retry, trtol=trtol)
             lines.append("let points = length(time)")
             lines += _energy_vectors(bench, related, sources, state)
             for edge, start in (("r", rise0), ("f", fall0)):
@@ -370,7 +422,8 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             saved += [f"v({net(output)})", "i(Vload)"]
         for name in also:
             saved += [f"v({net(name)})", f"i(Vload_{net(name)})"]
-        text = template.format(**bench._fields(title, EDGE_OPTIONS), supplies=bench.supplies_text(),
+        options = EDGE_OPTIONS.replace(f"trtol={EDGE_TRTOL}", f"trtol={trtol:g}")
+        text = template.format(**bench._fields(title, options), supplies=bench.supplies_text(),
                                held="\n".join(f"V{net(pin)} {net(pin)} 0 {bench.pin_volts(pin, state):g}"
                                               for pin in held),
                                ramp=f"V{net(related)} {net(related)} 0 PWL(0 0 1n 0)",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
 from ampel.bench.runner import DeckError, run_all
-from ampel.characterise import _points, netlist_path, supply_share_decks, supply_shares_of
+from ampel.characterise import _points, netlist_path
 from ampel.checks import CheckError, as_characterised, report
 from ampel.checks.raw import raw_static_powers
 from ampel.kit.corners import corner as corner_named
@@ -87,11 +87,6 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
     time_unit_ps = header.time_unit_s / 1e-12
     floor = limits()["bounds"]["energy_window_j"]
     statics = {key: dict(power=power) for key, power in raw_static_powers(pad, corner_name, kit, build).items()}
-    try:
-        shares = supply_shares_of(bench, run_all(supply_share_decks(bench), pad.peak_memory_mb, build,
-                                                 label="check between"), header)
-    except DeckError as error:
-        raise CheckError(str(error)) from None
     lines = []
 
     chosen = [arc for arc in pad.arcs if pairs is None or f"{arc.related}-{arc.pin}" in pairs]
@@ -125,13 +120,14 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
         runs = list({(s, l, tuple(sorted(a.items()))): (s, l, a) for s, l, a in [t[4] for t in targets]}.values())
         title = f"check between, {arc.related} to {arc.pin} {pad.when(arc.levels, list(arc.levels))}"
         decks = edge_decks(bench, arc.related, arc.pin, arc.levels, [], [], arc.window_ns, title, also=arc.also,
-                           output_capacitance=(rise_cap, fall_cap), windows=arc.windows, points=runs)
+                           output_capacitance=(rise_cap, fall_cap), windows=arc.windows, points=runs,
+                           reference=True)
         try:
             results = run_all(decks, pad.peak_memory_mb, build, label="check between")
         except DeckError as error:
             raise CheckError(str(error)) from None
         simulated = {(p["slew"], p["load"], tuple(sorted(p["also_loads"].items()))): p
-                     for p in _points(pad, bench, arc, results, statics, (rise_cap, fall_cap), header, floor, shares)}
+                     for p in _points(pad, bench, arc, results, statics, (rise_cap, fall_cap), header, floor)}
 
         def point_at(at):
             return simulated[(at[0], at[1], tuple(sorted(at[2].items())))]

@@ -5,7 +5,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
-from ampel.characterise import share_pairs, supply_share_decks, supply_shares_of
+from ampel.characterise import supply_share_decks, supply_shares_of
 from ampel.checks.raw import simulated_static_ports
 from ampel.bench.runner import DeckError, run_all
 from ampel.checks import CheckError, report
@@ -16,7 +16,7 @@ from ampel.liberty.reader import read_library
 from ampel.liberty.table import Table
 from ampel.liberty.tree import unquote
 from ampel.measure import MeasureError
-from ampel.measure.energy import Output, edge_energy
+from ampel.measure.energy import Output, edge_energy, load_energies, supply_energy
 from ampel.measure.timing import delay_and_slew
 from ampel.pad import load_pad, net
 from ampel.pending import rows
@@ -107,22 +107,23 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
             direction, _, _ = delay_and_slew(values, edge, header.slew_derate, bench.pin_high(arc.pin))
             own = rise_cap if direction == "rise" else fall_cap
             output = Output("", direction == "rise", bench.pin_high(arc.pin), own * header.capacitance_unit_f,
-                            load * header.capacitance_unit_f, share_pairs(bench, shares, arc.pin, header))
+                            load * header.capacitance_unit_f)
             energy = edge_energy(values, volts, edge, meta[f"start_{edge}"] * 1e-9,
                                  (meta[f"end_{edge}"] - meta["tail"]) * 1e-9, static, (output,),
                                  windows=arc.windows)
         except (MeasureError, KeyError, TypeError) as error:
             raise CheckError(f"edge {edge}: {error}") from None
-        simulated = energy.written / unit
+        # the receiver's tables carry PAD's exchange with the supplies, which this run still makes
+        swing = values[f"v{energy.window_index}_end_{edge}"] - values[f"vstart_{edge}"]
+        exchange = share_exchange(bench, shares.get(arc.pin, {}), header.capacitance_unit_f, swing)
+        simulated = (energy.written - exchange) / unit
         stated = written[kind].lookup(slew, load)
-        error = (stated - simulated) / abs(simulated)
-        ok = abs(error) <= RELATIVE
+        ok, error = relative(stated, simulated, RELATIVE)
         lines.append(f"{'pass' if ok else 'FAIL'} {kind} at slew {slew:g}, load {load:g}: written with the receiver "
-                     f"taken out {stated:.5g}, simulated with {BUFFER_PIN} high {simulated:.5g} ({error:+.2%}, bound "
-                     f"{RELATIVE:.0%})")
+                     f"taken out {stated:.5g}, simulated with {BUFFER_PIN} high less PAD's exchange with the supplies "
+                     f"({exchange / unit:+.4g}) {simulated:.5g} ({error:+.2%}, bound {RELATIVE:.0%})")
 
         # PAD's share of a supply that neither the driver nor its input draws on, against that supply's charge
-        swing = values[f"v{energy.window_index}_end_{edge}"] - values[f"vstart_{edge}"]
         for supply, farads in sorted(shares.get(arc.pin, {}).items()):
             if supply in (pad.pins[arc.pin]["power"], pad.pins[arc.related]["power"]) or not farads \
                     or not bench.supply_voltage(supply):
@@ -131,12 +132,120 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
             held_current = ports[tuple(entered[name] for name in pad.logic_inputs)].get(supply, 0.0) / \
                 bench.supply_voltage(supply)
             found = -values[f"q{energy.window_index}_{net(supply).lower()}_{edge}"] - held_current * energy.window
-            error = (found - expected) / abs(expected)
-            ok = abs(error) <= SHARE_RELATIVE
+            ok, error = relative(found, expected, SHARE_RELATIVE)
             lines.append(f"{'pass' if ok else 'FAIL'} {arc.pin}'s share of {supply} on the driven "
                          f"{'rise' if edge == 'r' else 'fall'}: {supply} delivered {found * 1e12:.4g} pC, "
                          f"-C dV = {expected * 1e12:.4g} pC with C = {farads:.4g} pF ({error:+.1%}, bound "
                          f"{SHARE_RELATIVE:.0%})")
+    return lines + own_edge_rows(pad, bench, header, cell, templates, arc, receiver, build, corner_name, kit)
+
+
+def relative(found: float, reference: float, bound: float) -> tuple[bool, float]:
+    """Whether found lies within bound of reference, and its relative error."""
+    error = (found - reference) / abs(reference)
+    return abs(error) <= bound, error
+
+
+def share_exchange(bench, shares: dict[str, float], unit_f: float, swing: float) -> float:
+    """Energy the supplies deliver into a pin's capacitance to them while it moves by swing: -sum V C dV."""
+    return -sum(bench.supply_voltage(supply) * farads * unit_f for supply, farads in shares.items()) * swing
+
+
+def own_energy(values: dict[str, float], volts: dict[str, float], edge: str, start_s: float, quiet_s: float,
+               static_w: float, outputs: tuple[Output, ...], windows: int) -> tuple[float, float]:
+    """An edge's own supply energy to its last window end before the quiet tail, less the entered state's static
+    power over that window and V times the charge of each rising output's net; and that window."""
+    ends = [(k, values[f"tw{k}_{edge}"]) for k in range(windows) if f"tw{k}_{edge}" in values]
+    ends = [(k, end) for k, end in ends if end <= quiet_s]
+    if not ends:
+        raise MeasureError(f"edge {edge}: no window end before the quiet tail")
+    k, end = ends[-1]
+    window = end - start_s
+    load, _ = load_energies(values, edge, k, outputs)
+    return supply_energy(values, volts, edge, k) - static_w * window - load, window
+
+
+def own_edge_rows(pad, bench, header, cell, templates, arc, receiver, build: Path, corner_name: str,
+                  kit: str) -> list[str]:
+    """One PAD to IN point and one OUT to PAD point, each edge's own supply energy against what the library
+    charges for it: the receiver's IN and IN_H tables, and OUT to PAD's with them at the PAD transition reached."""
+    def table(pin: str, related: str, kind: str) -> Table:
+        for group in access.pin(cell, pin).groups("internal_power"):
+            if unquote(group.attribute("related_pin") or "") == related:
+                return Table(group.group(kind), templates)
+        raise CheckError(f"no internal_power of {pin} related to {related}")
+
+    def delays(pin: str, related: str, kind: str) -> Table:
+        for group in access.timings(access.pin(cell, pin)):
+            if unquote(group.attribute("related_pin") or "") == related:
+                return Table(group.group(kind), templates)
+        raise CheckError(f"no timing of {pin} related to {related}")
+
+    unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
+    receivers = [receiver.pin, *receiver.also]
+    least = {name: float(table(name, receiver.related, "rise_power").index_2[0]) for name in receivers}
+    slew = float(table(receiver.pin, receiver.related, "rise_power").index_1[0])
+    out_table = table(arc.pin, arc.related, "rise_power")
+    out_slew, out_load = float(out_table.index_1[0]), float(out_table.index_2[2])
+    pin = access.pin(cell, arc.pin)
+    caps = (float(pin.attribute("rise_capacitance")), float(pin.attribute("fall_capacitance")))
+    also = {name: least[name] for name in receivers}
+    pad_in = edge_decks(bench, receiver.related, receiver.pin, receiver.levels, [], [], receiver.window_ns,
+                        "check receiver, PAD edge's own energy", also={n: [v] for n, v in also.items()
+                                                                      if n != receiver.pin},
+                        windows=receiver.windows, points=[(slew, least[receiver.pin],
+                                                           {n: v for n, v in also.items() if n != receiver.pin})])
+    out_pad = edge_decks(bench, arc.related, arc.pin, arc.levels, [], [], arc.window_ns,
+                         "check receiver, OUT edge's own energy", also={n: [v] for n, v in also.items()},
+                         output_capacitance=caps, windows=arc.windows, points=[(out_slew, out_load, dict(also))])
+    runs = [(receiver, pad_in[0], ()), (arc, out_pad[0], tuple(receivers))]
+    entered = [pad.settled({**pad.full_levels(run.levels), run.related: level}) for run, _, _ in runs
+               for level in (1, 0)]
+    try:
+        results = run_all([deck for _, deck, _ in runs], pad.peak_memory_mb, build, label="check receiver, own energy")
+        ports = simulated_static_ports(pad, corner_name, kit, build, entered, "check receiver, PAD edges' states")
+    except DeckError as error:
+        raise CheckError(str(error)) from None
+    lines = []
+    for (run, deck, extra), result in zip(runs, results):
+        values, meta = result.values[0], deck.points[0]
+        outputs = [(run.pin, "")] + [(name, f"{net(name).lower()}_") for name in [*run.also, *extra]
+                                      if name != run.pin]
+        for edge, kind in (("r", "rise_power"), ("f", "fall_power")):
+            state = pad.settled({**pad.full_levels(run.levels), run.related: int(edge == "r")})
+            static = ports.get(tuple(state[name] for name in pad.logic_inputs))
+            if static is None:
+                raise CheckError(f"edge {edge}: the entered state {pad.when(state)} was not simulated")
+            try:
+                nets = []
+                for name, prefix in outputs:
+                    direction, _, _ = delay_and_slew(values, edge, header.slew_derate, bench.pin_high(name), prefix)
+                    own = (caps[0] if direction == "rise" else caps[1]) if name == arc.pin else 0.0
+                    nets.append(Output(prefix, direction == "rise", bench.pin_high(name),
+                                       own * header.capacitance_unit_f))
+                energy, window = own_energy(values, bench.held_volts(state, (run.related, *[n for n, _ in outputs])),
+                                            edge, meta[f"start_{edge}"] * 1e-9,
+                                            (meta[f"end_{edge}"] - meta["tail"]) * 1e-9, sum(static.values()),
+                                            tuple(nets), run.windows)
+            except (MeasureError, KeyError) as error:
+                raise CheckError(f"{run.related} edge {edge}: {error}") from None
+            if run is receiver:
+                parts = {name: table(name, run.related, kind).lookup(slew, least[name]) for name in receivers}
+                where = f"PAD to IN at slew {slew:g}, loads {', '.join(f'{least[n]:g}' for n in receivers)}"
+            else:
+                reached = delays(arc.pin, arc.related, kind.replace("_power", "_transition")).lookup(out_slew, out_load)
+                parts = {f"{arc.related} to {arc.pin}": table(arc.pin, arc.related, kind).lookup(out_slew, out_load)}
+                parts.update({name: table(name, receiver.related, kind).lookup(reached, least[name])
+                              for name in receivers})
+                where = (f"OUT to PAD at slew {out_slew:g}, load {out_load:g}, with {', '.join(receivers)} at the "
+                         f"PAD transition reached ({reached:.4g})")
+            stated = sum(parts.values())
+            simulated = energy / unit
+            ok, error = relative(stated, simulated, RELATIVE)
+            lines.append(f"{'pass' if ok else 'FAIL'} own energy of the {'rising' if edge == 'r' else 'falling'} "
+                         f"{run.related} edge, {where}: written {stated:.5g} "
+                         f"({' + '.join(f'{v:.5g}' for v in parts.values())}), the supplies over "
+                         f"{window * 1e9:.4g} ns {simulated:.5g} ({error:+.2%}, bound {RELATIVE:.0%})")
     return lines
 
 

@@ -116,7 +116,9 @@ def build_cell(results: dict, pad) -> Group:
     arcs_by_pin: dict[str, list] = {}
     for arc in results["arcs"]:
         arcs_by_pin.setdefault(arc["pin"], []).append(arc)
-    inputs = {entry["pin"]: entry for entry in results["inputs"]}
+    inputs: dict[str, list[dict]] = {}
+    for entry in results["inputs"]:
+        inputs.setdefault(entry["pin"], []).append(entry)
     related_slews = {}
     for arc in results["arcs"]:
         related_slews.setdefault(arc["related"], []).extend(arc["slews"])
@@ -167,8 +169,8 @@ def build_cell(results: dict, pad) -> Group:
                 for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                     timing.add(_table(kind, template_name(DELAY_TEMPLATE, arc["slews"], arc["loads"]), arc["slews"],
                                       arc["loads"], arc[kind]))
-        if name in inputs:
-            entry = inputs[name]
+        # one group for each pad-file entry of the pin, under the `when` of its levels
+        for entry in inputs.get(name, []):
             power = pin.add(Group("internal_power", []))
             if entry["when"]:
                 power.add(Attribute("when", quoted(entry["when"])))

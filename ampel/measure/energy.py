@@ -16,8 +16,7 @@ class Output:
 
     `prefix` names its values in the deck (empty for the arc's own output).
     The bench capacitor's charge is integrated by ngspice; the driving pin's
-    own capacitance is not on the bench and enters as C dV. `shares` holds
-    (supply voltage, the pin's capacitance to that supply) pairs.
+    own capacitance is not on the bench and enters as C dV.
     """
 
     prefix: str
@@ -25,7 +24,6 @@ class Output:
     volts: float
     pin_capacitance_f: float = 0.0
     net_capacitance_f: float = 0.0
-    shares: tuple[tuple[float, float], ...] = ()
 
 
 @dataclass
@@ -58,66 +56,46 @@ def supply_energy(values: dict[str, float], volts: dict[str, float], edge: str, 
     return total
 
 
-def share_energy(shares: tuple[tuple[float, float], ...], swing: float) -> float:
-    """Energy the supplies put into a pin's capacitance to them while the pin moves by swing.
-
-    A capacitance C from the pin to a supply at V hands C times the swing back
-    to that supply on a rise and draws it on a fall, whichever side drives the
-    pin; OpenSTA counts it in the net's switching energy.
-    """
-    return -sum(volts * farads for volts, farads in shares) * swing
-
-
 def load_energies(values: dict[str, float], edge: str, k: int, outputs: tuple[Output, ...]) -> tuple[float, float]:
     """The energy each output's net took from the supplies to window end k, and the same with V C dV.
 
     A rising output's net takes V times its charge, the bench capacitor's
-    as ngspice integrated it and the pin's own C dV; every output's net also
-    exchanges its share with the supplies its pin capacitance is tied to.
+    as ngspice integrated it and the pin's own C dV. What the supplies
+    exchange with a pin's capacitance to them stays in the edge's energy, as
+    it is that edge's own supply energy.
     """
     measured = nominal = 0.0
     for output in outputs:
-        if not output.rising and not output.shares:
+        if not output.rising:
             continue
         keys = [f"{output.prefix}q{k}_load_{edge}", f"{output.prefix}v{k}_end_{edge}", f"{output.prefix}vstart_{edge}"]
         missing = [key for key in keys if key not in values]
         if missing:
             raise MeasureError(f"no value {', '.join(missing)}")
         swing = values[keys[1]] - values[keys[2]]
-        shared = share_energy(output.shares, swing)
-        measured += shared
-        nominal += shared
-        if output.rising:
-            measured += output.volts * (values[keys[0]] + output.pin_capacitance_f * swing)
-            nominal += output.volts * output.net_capacitance_f * swing
+        measured += output.volts * (values[keys[0]] + output.pin_capacitance_f * swing)
+        nominal += output.volts * output.net_capacitance_f * swing
     return measured, nominal
 
 
 def written_value(values: dict[str, float], volts: dict[str, float], edge: str, k: int, start_s: float,
-                  static_power: float, outputs: tuple[Output, ...] = (),
-                  input_net: float = 0.0) -> tuple[float, float, float, float, float]:
-    """Dynamic energy to window end k, the written value, the window, and the measured and nominal load terms.
-
-    `input_net` is the energy the supplies put into the switching input's own
-    capacitance to them, which the written value leaves to the input net.
-    """
+                  static_power: float, outputs: tuple[Output, ...] = ()) -> tuple[float, float, float, float, float]:
+    """Dynamic energy to window end k, the written value, the window, and the measured and nominal load terms."""
     window = values[f"tw{k}_{edge}"] - start_s
     energy = supply_energy(values, volts, edge, k) - static_power * window
     load, nominal = load_energies(values, edge, k, outputs)
-    return energy, energy - load - input_net, window, load + input_net, nominal + input_net
+    return energy, energy - load, window, load, nominal
 
 
 def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, start_s: float, quiet_s: float,
                 static_power: float, outputs: tuple[Output, ...] = (), windows: int = 7,
-                floor_j: float = 0.0, input_shares: tuple[tuple[float, float], ...] = (),
-                input_swing: float = 0.0) -> Edge:
+                floor_j: float = 0.0) -> Edge:
     """Grow the window by 1.5 until the written value has settled.
 
     A window is taken when the next one moves the written value by at most
     0.5 % (or the class floor), and the tail still to come, estimated as a
     geometric series from the next two steps, is within the same bound.
     """
-    input_net = share_energy(input_shares, input_swing)
     written = []
     for k in range(windows):
         end = values.get(f"tw{k}_{edge}")
@@ -125,7 +103,7 @@ def edge_energy(values: dict[str, float], volts: dict[str, float], edge: str, st
             raise MeasureError(f"no window end tw{k}_{edge}")
         if end > quiet_s:
             break
-        written.append(written_value(values, volts, edge, k, start_s, static_power, outputs, input_net))
+        written.append(written_value(values, volts, edge, k, start_s, static_power, outputs))
     for k in range(len(written) - 1):
         value = written[k][1]
         bound = max(WINDOW_GROWTH_TOLERANCE * abs(value), floor_j)

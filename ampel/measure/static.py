@@ -34,9 +34,9 @@ def port_powers(values: dict[str, float], volts: dict[str, float]) -> list[PortP
 
 
 def check_steady(values: dict[str, float], ports: list[str], context: str):
-    """The last two tail averages of every source must agree."""
+    """The transient's last two tail averages of every source must agree."""
     for port in ports:
-        last, previous = values[f"i_{net(port).lower()}"], values[f"iprev_{net(port).lower()}"]
+        last, previous = values[f"itail_{net(port).lower()}"], values[f"iprev_{net(port).lower()}"]
         limit = max(STEADY_FRACTION * abs(last), STEADY_FLOOR_A)
         if abs(last - previous) > limit:
             raise MeasureError(f"{context}: current of {port} not steady: {previous:.4g} A then {last:.4g} A")

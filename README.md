@@ -37,10 +37,12 @@ built and committed; the other two run (`--corner`), and what they leave out
 stands on `signoff/pending`. `--sample` runs the pad file's CI sample (the
 part that `make sample` runs: fewer states and a cut grid, each left-out part
 named in the library's first lines); without it the whole pad runs. From a
-cold cache a whole gpiov2 takes about 132 CPU minutes of ngspice (54 decks)
-and a whole xres4v2 about 34 (79 decks), summed from the decks' own usage of
-whole-pad run 4 of gpiov2 and run 2 of xres4v2 on a loaded 8-core machine; a
-whole gpio_ovtv2 about 339 (53 decks, whole-pad run 2 of gpio_ovtv2).
+cold cache a whole gpiov2 took 231 CPU minutes of ngspice (55 decks) and a
+whole xres4v2 62 (81 decks), summed from the decks' own usage of whole-pad
+run 5 of gpiov2 and run 3 of xres4v2, which ran at once with the CI sample on
+an 8-core machine loaded to 12 processes; a whole gpio_ovtv2 took 339 (53
+decks, whole-pad run 2 of gpio_ovtv2, before the operating-point static power
+and trtol 1).
 `--jobs N` spreads them over N cores. `make samples` builds all three into `lib/`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
@@ -91,11 +93,12 @@ processes, which are otherwise one per core.
 | `ampel check sta-power CELL [--library FILE]` | OpenSTA's `report_power` of gpiov2 with OUT toggling into 10 pF on PAD, and with the board toggling PAD, each without the second reading of PAD's groups, against one periodic ngspice transient within 5 % |
 | `ampel check hand CELL [--library FILE]` | each pull state of the pad file against V^2/R of the kit's resistors (as written and as OpenSTA reads it) and a falling edge's ground charge against C V |
 | `ampel check capacitance CELL --pin PIN --library FILE` | the pin's written rise and fall capacitance against a second simulation with a 10 ns ramp, within 10 % |
-| `ampel check receiver CELL --library FILE` | the receiver energy on one table per PAD edge, and one OUT to PAD point simulated again with the input buffer off against the written energy |
+| `ampel check receiver CELL --library FILE` | the receiver energy on one table per PAD edge, one OUT to PAD point simulated again with the input buffer off against the written energy, and one PAD to IN point and one OUT to PAD point, the receiver's tables added, against each edge's own supply energy |
 | `ampel compare kit LIB --cell CELL --corner CORNER` | pairs every written table with the kit's and fails when the median delay and slew error passes 25 % (*Comparing with the kit*) |
 | `ampel drive-modes CELL` | simulates each DM code of gpiov2 or gpio_ovtv2 (and gpio_ovtv2's SLEW_CTL codes in DM 110) and compares the strength of each side and the input buffer with the pad file's table |
 | `ampel check arcs CELL` | every input of a written function has its arc, or the arc stands on `signoff/pending` (`--pending FILE` from another folder) |
-| `ampel check side-states CELL --related PIN --library FILE` | the arcs from PIN at their first slew in every side state that their `when` leaves free, against the library |
+| `ampel check side-states CELL --related PIN --library FILE` | the arcs from PIN at their first slew in every side state that their `when` leaves free, against the library, and PIN's own internal power tables at their first slew in every legal side state of each pad-file entry, against the written table whose `when` holds there (5 % or the energy floor) |
+| `ampel check settled CELL --library FILE` | one state of the pad (OUT driving PAD low, or xres4v2 with PAD held low) held for 1 ms, its last tenth against the written class within the pad's leakage bound, once it moved by less than that bound over that tenth |
 | `ampel check between CELL --library FILE [--pair FROM-TO] [--at SLEW,LOAD]` | each table at the middle of every grid interval (or at the named points) against a direct ngspice run, 5 % or 2 ps |
 | `ampel check miss-rows` | no written library carries an item that a `miss:` row of `signoff/pending` names |
 | `ampel noise CELL` | static power and input energies between reltol 1e-3 and 1e-4, the source of `spec/limits.toml` |
