@@ -803,7 +803,7 @@ Found by building the drop-in pins and the revised method
    * - W20
      - OUT to PAD fall_transition missed +5.29 % at 4.369 pF: a bend, plus +0.89 % from the default trtol.
      - medium
-     - 3.696 pF added; trtol 1, and 0.1 in reference runs.
+     - 3.696 pF added; trtol 1, and 0.25 in reference runs.
      - ``ampel check between --at 0.01,4.369`` in ``make checks``; between run 4 (within 1.32 %).
 
 Review of the settled-power amendment
@@ -813,8 +813,8 @@ A fresh reviewer read the specification, the plan and an amendment with
 three changes: static power from the DC operating point at the levels that a
 10 us transient entered (M1), each edge's own supply energy with PAD's
 exchange with the supplies kept in it (M2), and trtol 1 in edge decks, trtol
-0.1 in the between-points check's direct runs and input pin tables written
-under the ``when`` of the states where each holds (M3). The reviewer found no
+0.1 in the between-points check's direct runs (0.25 since, row W20) and input
+pin tables written under the ``when`` of the states where each holds (M3). The reviewer found no
 fault in M2 or in the trtol settings. Rows M1-1 and M1-2 give the operating
 point against a 1 ms hold of the same state, each hold settled within 1 pW
 over its last tenth.

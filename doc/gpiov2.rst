@@ -325,7 +325,7 @@ The kit's pad tables come from netlists with parasitics, which the kit's
 *Comparing with the kit* gives the median errors of every table.
 
 ``ampel check between`` runs every table at the middle of each grid
-interval against a direct ngspice run at trtol 0.1. On the kit's grid, OUT
+interval against a direct ngspice run at trtol 0.25. On the kit's grid, OUT
 to PAD's cell_fall missed by +9.1 % at 52.4 pF and rise_transition by
 -8.95 % at 9.0 pF, and PAD to IN's cell_rise by +5.46 % at 2.09 ns (between
 run 1). With 8.404 and 51.82 pF added, OUT to PAD's transitions still missed

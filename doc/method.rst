@@ -141,9 +141,9 @@ Edge decks run at reltol 1e-4, abstol 0.1 nA and trtol 1, static decks at
 reltol 1e-3; the noise run below gives the reason for the reltols. ngspice's
 default trtol of 7 read gpiov2's OUT to PAD fall_transition at 0.01 ns into
 4.369 pF as 0.8980 ns, against 0.8901 ns with a 10 ps largest step; trtol 1
-reads 0.8921 ns (+0.22 %) for 1.6 times the time points, and trtol 0.1, which
-the direct runs of ``ampel check between`` take, 0.8904 ns (trtol probe of
-2026-12-21). Every deck stops a point at 20,000 accepted time points, and
+reads 0.8921 ns (+0.22 %) for 1.6 times the time points, and trtol 0.25,
+which the direct runs of ``ampel check between`` take, 0.8908 ns, and
+0.8909 ns with half the largest step (trtol probe of 2026-12-21). Every deck stops a point at 20,000 accepted time points, and
 such a point fails. An edge point whose transient stops short of its end, as
 ngspice does on "Timestep too small", runs again at trtol 7 (``retries`` is
 1), then with a tenth of the largest internal step as well (``retries`` is

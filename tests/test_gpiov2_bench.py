@@ -286,20 +286,20 @@ def test_split_point_time_point_limit():
 
 
 def test_reference_runs_take_the_tighter_truncation_tolerance(bench):
-    report("edge decks run at trtol 1, and direct reference runs at trtol 0.1")
+    report("edge decks run at trtol 1, and direct reference runs at trtol 0.25")
     default = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
                          output_capacitance=(0.62, 0.616))[0]
     reference = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
                            output_capacitance=(0.62, 0.616), reference=True)[0]
     options = [line for line in default.text.splitlines() if line.startswith(".options")][0]
-    assert "trtol=1 " in options + " " and "trtol=0.1" not in options
+    assert "trtol=1 " in options + " " and "trtol=0.25" not in options
     options = [line for line in reference.text.splitlines() if line.startswith(".options")][0]
-    assert "trtol=0.1" in options and "trtol=1 " not in options + " "
+    assert "trtol=0.25" in options and "trtol=1 " not in options + " "
 
 
 def test_retry_takes_the_default_truncation_tolerance_and_restores_the_decks(bench):
     report("a point that stops short retries at trtol 7, and the next point starts at the deck's own trtol again")
-    for reference, own in ((False, "1"), (True, "0.1")):
+    for reference, own in ((False, "1"), (True, "0.25")):
         deck = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
                           output_capacitance=(0.62, 0.616), reference=reference)[0]
         lines = deck.text.splitlines()

@@ -35,9 +35,10 @@ STATIC_OPTIONS = "method=gear rshunt=1e15"
 EDGE_TRTOL = 1
 RETRY_TRTOL = 7
 EDGE_OPTIONS = f"method=gear abstol=1e-10 rshunt=1e15 trtol={EDGE_TRTOL}"
-# Direct reference runs take trtol 0.1: 0.8904 ns at that point, and trtol 0.25
-# with half the largest step moved it by 0.01 %.
-REFERENCE_TRTOL = 0.1
+# Direct reference runs take trtol 0.25: 0.8908 ns at that point, 0.8909 ns with half
+# the largest step. At trtol 0.1 (0.8904 ns) gpiov2's PAD falling at 0.01 ns into
+# 3.02 pF on IN_H ran on at the ramp's end for over 30 CPU minutes.
+REFERENCE_TRTOL = 0.25
 WINDOWS = 7
 RETRY_STEP_DIVISOR = 10
 
