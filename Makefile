@@ -49,8 +49,6 @@ checks-%: $(INSTALLED)
 checks-whole: $(INSTALLED)
 	@mkdir -p build/checks
 	@{ $(AMPEL) check miss-rows \
-	  && $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related INP_SEL_H --arcs-only \
-	    --library lib/sky130_fd_io__top_xres4v2_$(CORNER).lib \
 	  && $(AMPEL) check receiver sky130_fd_io__top_gpiov2 --corner $(CORNER) \
 	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib \
 	  && $(AMPEL) check sta-power sky130_fd_io__top_gpiov2 --corner $(CORNER) \

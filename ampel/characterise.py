@@ -71,13 +71,19 @@ def _outputs(arc) -> list[tuple[str, str]]:
     return [(arc.pin, "")] + [(name, f"{net(name).lower()}_") for name in arc.also]
 
 
+def failed(result) -> None:
+    """A deck that failed in ngspice measures nothing."""
+    if result.error:
+        raise MeasureError(f"the deck failed in ngspice: {result.error}")
+
+
 def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple[float, float], header,
-            floor: float) -> list[dict]:
+            floor: float, energy: bool = True) -> list[dict]:
     """Delay, slew and energy of every point of an arc's decks.
 
     Energy is taken once, on the arc's own output: the supplies' and held
     ports' energy with V times the charge of every rising output's net taken
-    out.
+    out. Without `energy` the points hold delays and slews alone.
     """
     time_unit = header.time_unit_s
     cap_unit = header.capacitance_unit_f
@@ -85,6 +91,7 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
     outputs = _outputs(arc)
     points = []
     for result in results:
+        failed(result)
         for meta, values in zip(result.deck.points, result.values):
             point = dict(slew=meta["slew"], load=meta["load"], also_loads=dict(meta.get("also_loads", {})),
                          deck=result.key)
@@ -103,6 +110,8 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
                         point[f"{pin}:dir_{edge}"] = direction
                         point[f"{pin}:delay_{edge}"] = delay / time_unit
                         point[f"{pin}:slew_{edge}"] = slew / time_unit
+                    if not energy:
+                        continue
                     own = pin_caps[0] if directions[arc.pin] == "rise" else pin_caps[1]
                     nets = [Output("", directions[arc.pin] == "rise", bench.pin_high(arc.pin), own * cap_unit,
                                    meta["load"] * cap_unit)]
@@ -187,6 +196,9 @@ def receiver_tables(receiver: dict) -> dict[str, Table]:
 def take_out_receiver(arc: dict, receivers: list[dict]) -> dict:
     """OUT to PAD energy less the receiver energy that the PAD to IN and IN_H tables charge for the same PAD edge.
 
+    What each receiver's table took is kept by its pin (`receiver_taken_by`),
+    so that a library that leaves a receiver's table out gives it back.
+
     Each receiver table is read at the PAD transition that the point reached
     and at no load, the bench's own, with OpenSTA's lookup: past the table's
     last slew the last interval's line carries on. The points that needed
@@ -200,21 +212,25 @@ def take_out_receiver(arc: dict, receivers: list[dict]) -> dict:
             raise MeasureError(f"{kind} and {slews} differ in shape")
     taken = dict(arc)
     extrapolated = []
+    by = {receiver["pin"]: {} for receiver in receivers}
     for kind, slews in (("rise_power", "rise_transition"), ("fall_power", "fall_transition")):
         rows = [list(row) for row in arc[kind]]
         for receiver in receivers:
             table = receiver_tables(receiver)[kind]
             last = max(receiver["slews"])
-            for row, slew_row, index_slew in zip(rows, arc[slews], arc["slews"]):
+            own = by[receiver["pin"]].setdefault(kind, [[0.0] * len(row) for row in rows])
+            for row, own_row, slew_row, index_slew in zip(rows, own, arc[slews], arc["slews"]):
                 for position, (pad_slew, load) in enumerate(zip(slew_row, arc["loads"])):
                     at = table.lookup(pad_slew, 0.0)
                     row[position] -= at
+                    own_row[position] = at
                     if pad_slew > last:
                         extrapolated.append(dict(kind=kind, table=receiver["pin"], slew=index_slew, load=load,
                                                  pad_slew=pad_slew, taken=at, past_last=at - table.lookup(last, 0.0)))
         taken[kind] = rows
     taken["receiver_taken"] = {kind: [[a - b for a, b in zip(r1, r2)] for r1, r2 in zip(arc[kind], taken[kind])]
                                for kind in ("rise_power", "fall_power")}
+    taken["receiver_taken_by"] = by
     taken["receiver_extrapolated"] = extrapolated
     return taken
 
@@ -223,6 +239,7 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, 
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     points = []
     for result in results:
+        failed(result)
         for meta, values in zip(result.deck.points, result.values):
             point = dict(slew=meta["slew"], deck=result.key)
             for edge, after in (("r", 1), ("f", 0)):
@@ -545,7 +562,8 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
                                                     entry.window_ns, f"{entry.pin} internal power")))
     ordered = [deck for *_, decks, second in arcs_run for deck in decks + second]
     ordered += [deck for *_, decks in inputs_run for deck in decks]
-    results = run_all(ordered, pad.peak_memory_mb, build, label=f"{label} edges")
+    # a deck whose point stops short at every try leaves its arc or table out
+    results = run_all(ordered, pad.peak_memory_mb, build, label=f"{label} edges", keep_going=True)
     position = 0
 
     # arcs: timing and internal power; an arc with a failed point is left out

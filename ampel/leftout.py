@@ -56,8 +56,10 @@ def drop(results: dict, patterns: list[str]) -> tuple[dict, list[str]]:
 
     An arc's key drops its timing and power, a power key its power alone.
     Where a receiver's energy was taken out of another arc's power
-    (`receiver_keys`), dropping the receiver's power drops that power too.
-    Static power goes for the whole cell.
+    (`receiver_keys`), dropping the receiver's power gives what its table
+    took back to that power (`receiver_taken_by`), or drops that power too
+    where the results do not say what it took. Static power goes for the
+    whole cell.
     """
     cell, corner = results["cell"], results["corner"]
     if named(f"ampel:corner/{corner}", patterns):
@@ -81,9 +83,17 @@ def drop(results: dict, patterns: list[str]) -> tuple[dict, list[str]]:
         pair = f"{arc['related']}-{arc['pin']}"
         if "rise_power" not in arc:
             continue
-        if f"ampel:power/{cell}/{pair}" in power_gone or power_gone & set(arc.get("receiver_keys", [])):
+        gone = [key for key in arc.get("receiver_keys", []) if key in power_gone]
+        by = arc.get("receiver_taken_by", {})
+        if f"ampel:power/{cell}/{pair}" in power_gone or any(key.rsplit("-", 1)[1] not in by for key in gone):
             del arc["rise_power"], arc["fall_power"]
             dropped.append(f"ampel:power/{cell}/{pair}")
+            continue
+        for key in gone:
+            arc.setdefault("receivers_given_back", []).append(key)
+            for kind in ("rise_power", "fall_power"):
+                arc[kind] = [[value + back for value, back in zip(row, back_row)]
+                             for row, back_row in zip(arc[kind], by[key.rsplit("-", 1)[1]][kind])]
     kept["arcs"] = arcs
 
     # input pin power

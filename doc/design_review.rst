@@ -805,6 +805,12 @@ Found by building the drop-in pins and the revised method
      - medium
      - 3.696 pF added; trtol 1, and 0.25 in reference runs.
      - ``ampel check between --at 0.01,4.369`` in ``make checks``; between run 4 (within 1.32 %).
+   * - W21
+     - PAD to IN rise_power at 0.01 ns read 0.196 pJ against a direct run's 0.146 pJ (CI run 14), and a 20 ps
+       largest step gives about 0.13 pJ: the ramp's two corners left too few time points within it.
+     - high
+     - Each input ramp in 20 equal PWL segments.
+     - ``ampel check between --pair PAD-IN`` in ``make checks``; ``test_input_ramp_takes_equal_segments``.
 
 Review of the settled-power amendment
 -------------------------------------

@@ -238,16 +238,20 @@ rising edge and ``fall_capacitance`` on a falling one, so each edge runs in a
 transient of its own. A rising edge's energy takes out V times the charge
 that PAD's net took in (*Dynamic energy* in *Characterising a pad*), and the
 least slew at the greatest load runs a second time with a tenth of the
-largest step: in whole-pad run 5 it gave -0.07 % (rise) and -0.06 % (fall)
-at 550.6 pF, against the 5 % bound.
+largest step: in whole-pad run 6 it gave -0.07 % on both edges at
+550.6 pF, against the 5 % bound.
 
 PAD to IN and PAD to IN_H come from one transient with the driver off,
 IB_MODE_SEL and VTRIP_SEL low, PAD slews to PAD's ``max_transition`` of
 25 ns (the kit's delay index runs to 1500 ns) with 2.09 ns added, and each
 output on its own load axis: IN's loads with IN_H at its least, then IN_H's
 loads with IN at its least. IN's table carries the receiver's whole energy
-at IN_H's least load, and IN_H's table what IN_H's own load adds, so OpenSTA,
-which adds both, charges each PAD edge once.
+at IN_H's least load. What IN_H's own load adds is not written: on a rising
+PAD at 0.01 ns it takes the edge's energy from +0.134 pJ at IN_H's least load
+through zero near 0.05 pF to -0.175 pJ at 3 pF, so that near zero no table
+holds the 5 % bound between its points (``ampel:power/sky130_fd_io__top_gpiov2/PAD-IN_H`` on
+``signoff/pending``). The library leaves IN_H's energy tables out, and OUT to
+PAD's energy keeps what they would have charged.
 
 OpenSTA charges IN's and IN_H's tables whenever PAD toggles, so the OUT to
 PAD energy has the receiver's energy taken out, read with OpenSTA's own
@@ -259,7 +263,7 @@ table. ``ampel check receiver`` simulates one OUT to PAD point again with
 INP_DIS high and compares it, less PAD's exchange with the supplies that the
 receiver's tables carry, with the written energy.
 
-.. list-table:: Arcs at the grid corners (whole-pad run 5 of gpiov2; the kit read at the same external load)
+.. list-table:: Arcs at the grid corners (whole-pad run 6 of gpiov2; the kit read at the same external load)
    :header-rows: 1
 
    * - table
@@ -270,55 +274,52 @@ receiver's tables carry, with the written energy.
      - 34.73 ns (kit 40.58)
    * - OUT to PAD cell_fall
      - 1.839 ns (kit 3.307)
-     - 22.26 ns (kit 22.44)
+     - 22.27 ns (kit 22.44)
    * - OUT to PAD rise_transition
      - 0.5928 ns (kit 1.204)
      - 44.59 ns (kit 51.01)
    * - OUT to PAD fall_transition
-     - 0.5139 ns (kit 0.8413)
+     - 0.514 ns (kit 0.8413)
      - 21.87 ns (kit 17.87)
    * - OUT to PAD rise_power
-     - 13.51 pJ (kit 33.27)
-     - 9.826 pJ (kit 3.252)
+     - 13.58 pJ (kit 33.27)
+     - 9.893 pJ (kit 3.252)
    * - OUT to PAD fall_power
-     - 21.81 pJ (kit 20.63)
-     - 22.30 pJ (kit 39.29)
+     - 21.76 pJ (kit 20.63)
+     - 22.33 pJ (kit 39.29)
    * - PAD to IN cell_rise
-     - 0.7814 ns (kit 1.152)
+     - 0.7816 ns (kit 1.152)
      - 5.972 ns (kit 6.444)
    * - PAD to IN cell_fall
-     - 0.8928 ns (kit 1.31)
+     - 0.893 ns (kit 1.31)
      - 6.778 ns (kit 7.649)
    * - PAD to IN rise_transition
-     - 0.02369 ns (kit 0.07483)
+     - 0.02371 ns (kit 0.07483)
      - 1.319 ns (kit 1.499)
    * - PAD to IN fall_transition
-     - 0.0338 ns (kit 0.08838)
-     - 0.8601 ns (kit 0.9277)
+     - 0.0337 ns (kit 0.08838)
+     - 0.8607 ns (kit 0.9277)
    * - PAD to IN rise_power
-     - 0.195 pJ (kit 3.224)
-     - 42.4 pJ (kit 38.48)
+     - 0.1344 pJ (kit 3.224)
+     - 42.39 pJ (kit 38.48)
    * - PAD to IN fall_power
-     - 4.709 pJ (kit 3.535)
-     - 12.37 pJ (kit 14.95)
+     - 4.781 pJ (kit 3.535)
+     - 12.36 pJ (kit 14.95)
    * - PAD to IN_H cell_rise
-     - 0.8774 ns (kit 1.216)
-     - 7.516 ns (kit 8.031)
+     - 0.8775 ns (kit 1.216)
+     - 7.517 ns (kit 8.031)
    * - PAD to IN_H cell_fall
-     - 0.7285 ns (kit 1.029)
+     - 0.7287 ns (kit 1.029)
      - 7.969 ns (kit 8.702)
    * - PAD to IN_H rise_transition
-     - 0.0747 ns (kit 0.1228)
-     - 3.427 ns (kit 3.737)
+     - 0.07471 ns (kit 0.1228)
+     - 3.43 ns (kit 3.737)
    * - PAD to IN_H fall_transition
      - 0.059 ns (kit 0.1075)
      - 2.591 ns (kit 2.701)
-   * - PAD to IN_H rise_power (what IN_H's load adds)
-     - 0 pJ
-     - -0.313 pJ
-   * - PAD to IN_H fall_power (what IN_H's load adds)
-     - 0 pJ
-     - -0.1972 pJ
+   * - PAD to IN_H rise_power and fall_power
+     - left out
+     - left out
 
 The kit's pad tables come from netlists with parasitics, which the kit's
 ``sky130_fd_io.spice`` lacks, so most delays come out below the kit's.
@@ -357,8 +358,15 @@ that library gave 0.9372 ns (+5.29 %; trtol probe of 2026-12-21): the table
 bends there, and trtol 7 read the edge +0.89 % slow. The library of whole-pad run 5 adds 3.696 pF,
 and its edge decks run at trtol 1. Between run 4 held its OUT to PAD tables
 at 0.01 ns into 3.639, 4.369 and 5.378 pF against direct runs at trtol 0.1:
-every table within 1.32 % (rise_transition -1.32 % at 5.378 pF). The other
-between points were not run again on this library.
+every table within 1.32 % (rise_transition -1.32 % at 5.378 pF).
+
+Between run 5 is ``make checks``' PAD to IN run on the CI sample's cut grid,
+with every input ramp in 20 segments on both sides: each of PAD to IN's
+tables within 3.45 % (rise_power at 1.05 ns into 1.404 pF) and each of PAD to
+IN_H's timing tables within 2.56 % over 14 points a table. Before the ramp
+segments, IN's rise_power at 0.01 ns read 0.196 pJ against 0.146 pJ (-25.4 %,
+CI run 14). The other between points were not run again on the library of
+whole-pad run 6.
 
 Capacitance
 -----------
@@ -411,9 +419,9 @@ is that edge's own supply energy, the share included, less the entered
 state's static power over the window and, on a rising output, V times its
 net's charge, so that a tool that reads a single edge sees what the supplies
 delivered for it. ``ampel check receiver`` reads the shares back from one
-simulated OUT to PAD edge, and holds one PAD to IN point (IN's and IN_H's
-tables added) and one OUT to PAD point (the receiver's tables added at the
-PAD transition reached) against each edge's own supply energy within 5 %.
+simulated OUT to PAD edge, and holds one PAD to IN point (IN's table, with
+IN_H at its least load) and one OUT to PAD point (IN's table added at the PAD
+transition reached) against each edge's own supply energy within 5 %.
 
 OpenSTA on an inout pin
 -----------------------

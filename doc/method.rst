@@ -147,12 +147,23 @@ which the direct runs of ``ampel check between`` take, 0.8908 ns, and
 such a point fails. An edge point whose transient stops short of its end, as
 ngspice does on "Timestep too small", runs again at trtol 7 (``retries`` is
 1), then with a tenth of the largest internal step as well (``retries`` is
-2): xres4v2's INP_SEL_H falling edge at 0.01 ns stops short at trtol 1 and 2
-and finishes at 3 and 7. A point that still stops short fails, unless the pad
-file sets ``euler_retry``: the point then runs a fourth time with that step
-under backward Euler (gear of order 1, ``retries`` is 3). Gear's order and
-the deck's trtol go back for the next point. *The over-voltage tolerant pad*
-gives the reason for backward Euler and what it moves.
+2). A point that still stops short fails, unless the pad file sets
+``euler_retry``: the point then runs a fourth time with that step under
+backward Euler (gear of order 1, ``retries`` is 3). Gear's order and the
+deck's trtol go back for the next point. *The over-voltage tolerant pad*
+gives the reason for backward Euler and what it moves. A deck with a failed
+point measures nothing, and the arc or input pin table that it belongs to
+is left out of the library; ``characterise`` writes no library unless a miss
+row of ``signoff/pending`` names each such item. xres4v2's INP_SEL_H falling
+at 0.01 ns is such an item (*Whole pad at tt* below).
+
+An edge deck writes each input ramp as 20 equal PWL segments, and ngspice
+takes a time point at each corner. With only the ramp's two ends, gpiov2's
+PAD rising at 0.01 ns into 0.01 pF on IN and IN_H took 0.336 pJ from the
+supplies over the 300 ns from the ramp's start, against 0.274 pJ with a
+20 ps largest step. All of the difference arose within the 17 ps ramp, and
+the written rise energy there is about 0.13 pJ. With 20 segments the same
+deck reads 0.275 pJ in the same CPU time (ramp probe of 2026-12-22).
 
 Functions and static power
 --------------------------
@@ -510,38 +521,38 @@ pins' own tables and the pin capacitances. Each xres4v2 arc is characterised
 closer edge the filter has not settled, and FILT_IN_H to XRES_H_N then
 switches faster than its table. It also copies the CI sample's
 merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
-signoff holds against every CI build. Whole-pad run 3 of xres4v2 is that
+signoff holds against every CI build. Whole-pad run 4 of xres4v2 is that
 target on the 8-core development machine, with the gpiov2 and gpio_ovtv2
 runs beside it; its CPU time is the sum of the usage that each of its decks
-recorded when it ran.
+recorded when it ran. Its static sweep and capacitance decks were read from
+the cache of run 3, whose decks they are.
 
-.. list-table:: Whole-pad run 3 of xres4v2
+.. list-table:: Whole-pad run 4 of xres4v2
    :header-rows: 1
 
    * - figure
      - value
    * - decks, ngspice CPU time
-     - 81 decks, 62.3 CPU min (static 32.7 over 24 decks, edge 29.5 over 56,
-       capacitance 0.1), on the loaded 8-core machine
+     - 79 decks, 61.3 CPU min (static 32.7 over 24 decks, edge 28.5 over 54,
+       capacitance 0.1), on the loaded 8-core machine; the two edge decks
+       that failed record no usage
    * - peak resident memory of one ngspice process
      - 37 MB
-   * - points run again
-     - INP_SEL_H falling at 0.01 ns with PAD high: six loads at trtol 7 with
-       a tenth of the largest step, 2.72714 pF under backward Euler as well,
-       and INP_SEL_H's own table at 0.01 ns under backward Euler
-   * - tables left out
-     - ENABLE_H internal power: its falling edge at 0.01 ns never settles in
-       2000 ns (window steps of +3.4 % to +5.9 %), listed on
-       ``signoff/pending``
+   * - points that failed
+     - INP_SEL_H falling at 0.01 ns with PAD high and FILT_IN_H low (7 of 8
+       loads) and INP_SEL_H's own falling edge at 0.01 ns with PAD and
+       FILT_IN_H high: "Timestep too small" at the ramp's start at every try
+   * - arcs and tables left out
+     - both INP_SEL_H to XRES_H_N arcs and both INP_SEL_H tables, for the
+       failed points; ENABLE_H internal power, whose rising edge at 0.01 ns
+       never settles in 2000 ns; each listed on ``signoff/pending``
    * - input pin tables, each under the ``when`` of its pad-file entry
-     - DISABLE_PULLUP_H with PULLUP_H low and high, INP_SEL_H with PAD and
-       FILT_IN_H both high and both low, EN_VDDIO_SIG_H with ENABLE_H and PAD
-       high, ENABLE_VDDIO with ENABLE_H low
+     - DISABLE_PULLUP_H with PULLUP_H low and high, EN_VDDIO_SIG_H with
+       ENABLE_H and PAD high, ENABLE_VDDIO with ENABLE_H low
    * - tables with negative values
      - FILT_IN_H to XRES_H_N rise_power (49 of 49, least -1.895 pJ),
        DISABLE_PULLUP_H fall_power with PULLUP_H low (7 of 7, least
-       -3.288 pJ), INP_SEL_H rise_power (4 of 7 in each table, least
-       -0.042 pJ)
+       -3.289 pJ)
 
 An input pin table holds in every state that its ``when`` admits, so each
 pad-file entry names the pins whose levels change the pin's energy. Side-state

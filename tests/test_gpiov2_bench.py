@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ampel.bench.render import MAX_POINTS, MAX_TIME_POINTS, Bench, Deck, bench_load, capacitance_decks, edge_decks
+from ampel.bench.render import (MAX_POINTS, MAX_TIME_POINTS, RAMP_SEGMENTS, Bench, Deck, _ramp, bench_load,
+                                capacitance_decks, edge_decks)
 from ampel.bench.runner import DeckError, parse_output
 from ampel.characterise import prepare_netlist
 from ampel.kit.corners import corner
@@ -307,3 +308,33 @@ def test_retry_takes_the_default_truncation_tolerance_and_restores_the_decks(ben
         assert lines[retry + 1].startswith("tran ") and lines[retry + 2] == "let retries_r = 1"
         assert f"option trtol={own}" in lines[retry + 3:]
         assert lines.index(f"option trtol={own}", retry) < lines.index("let tlast_r = time[length(time) - 1]")
+
+
+def ramp_points(ramp: str) -> list[tuple[float, float]]:
+    values = ramp.split("[")[2].split("]")[0].split()
+    return [(float(t.rstrip("n")) if t != "0" else 0.0, float(v)) for t, v in zip(values[::2], values[1::2])]
+
+
+@pytest.mark.parametrize("capacitance", [(0.62, 0.616), (0.5, 0.5)])
+def test_input_ramp_takes_equal_segments(bench, capacitance):
+    report("each input ramp, split or not, is written as RAMP_SEGMENTS equal segments, exact 1 us in")
+    deck = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
+                      output_capacitance=capacitance)[0]
+    ramps = [line for line in deck.text.splitlines() if line.startswith("alter @VOUT[pwl]")]
+    points = [point for ramp in ramps for point in ramp_points(ramp)]
+    moving = [(a, b) for a, b in zip(points, points[1:]) if a[1] != b[1]]
+    assert len(moving) == 2 * RAMP_SEGMENTS
+    full = 0.01 / 0.6
+    for (t0, v0), (t1, v1) in moving:
+        assert t1 - t0 == pytest.approx(full / RAMP_SEGMENTS, rel=1e-4)
+        assert abs(v1 - v0) == pytest.approx(1.8 / RAMP_SEGMENTS, rel=1e-6)
+    for ramp in ramps:
+        times = [t for t, _ in ramp_points(ramp)]
+        assert times == sorted(set(times))
+
+
+def test_ramp_points_by_hand():
+    report("a 1 ns ramp from 0 to 2 V at 1000 ns: 21 points 50 ps apart, 0.1 V apart")
+    text = _ramp(1000.0, 1.0, 0.0, 2.0).split()
+    assert text[0] == "1000n" and text[1] == "0" and text[-2] == "1001n" and text[-1] == "2"
+    assert text[2:4] == ["1000.05n", "0.1"] and len(text) == 2 * (RAMP_SEGMENTS + 1)

@@ -499,6 +499,9 @@ def test_receiver_energy_at_an_off_grid_point():
     assert taken["fall_power"][0][1] == pytest.approx(600.0 - fall, rel=1e-12)
     assert taken["receiver_taken"]["rise_power"][0][1] == pytest.approx(rise, rel=1e-12)
     assert taken["receiver_taken"]["fall_power"][0][1] == pytest.approx(fall, rel=1e-12)
+    by = taken["receiver_taken_by"][RECEIVER["pin"]]
+    assert by["rise_power"][0][1] == pytest.approx(rise, rel=1e-12)
+    assert by["fall_power"][0][1] == pytest.approx(fall, rel=1e-12)
 
 
 def test_receiver_energy_every_point():

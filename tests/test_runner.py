@@ -56,6 +56,19 @@ def test_failed_deck_names_path(tmp_path):
     assert not list((tmp_path / "cache").glob("*/raw.csv")) if (tmp_path / "cache").exists() else True
 
 
+def test_keep_going_returns_the_failed_deck_with_its_error(tmp_path):
+    print("runner: with keep_going a failed deck comes back with its error and no values, the good one with its own")
+    broken = _deck("* broken deck\nR1 a\n.control\ntran 1n 1n\n.endc\n.end\n", ["q"])
+    good = _deck((CASES / "rc_deck.sp").read_text(), ["q", "vout"])
+    for decks in ([broken, good], [good, broken]):
+        results = run_all(decks, build=tmp_path, keep_going=True)
+        by_text = {result.deck.text: result for result in results}
+        assert by_text[broken.text].error and by_text[broken.text].values == []
+        assert not by_text[good.text].error and by_text[good.text].values[0]["q"] == pytest.approx(-1.8e-12, rel=0.01)
+    with pytest.raises(DeckError):
+        run_all([good, broken], build=tmp_path)
+
+
 def test_uncovered_instance_stops_with_its_name():
     print("runner: an instance that no mend covers stops the run")
     output = ("Error on line 631 or its substitute:\n  m.xdut.xq0.xi1.msky130_fd_pr__esd_nfet_g5v0d10v5 a b c d "
@@ -150,3 +163,17 @@ def test_jobs_cap_workers():
             runner.use_jobs(-1)
     finally:
         runner.use_jobs(0)
+
+
+def test_failed_deck_measures_nothing():
+    print("runner: an arc's points from a deck that failed in ngspice raise, so the arc is left out")
+    from types import SimpleNamespace
+    from ampel.characterise import _input_power, _points
+    from ampel.measure import MeasureError
+    result = runner.Result(_deck("", ["q"]), "k", [], False, "point 0 stopped at 2.02e-06 s")
+    with pytest.raises(MeasureError, match="failed in ngspice: point 0 stopped"):
+        _points(None, None, SimpleNamespace(pin="Y", also={}), [result], {}, (0.0, 0.0),
+                SimpleNamespace(time_unit_s=1e-9, capacitance_unit_f=1e-12, voltage_unit_v=1.0), 0.0)
+    with pytest.raises(MeasureError, match="failed in ngspice"):
+        _input_power(None, None, None, [result], {},
+                     SimpleNamespace(capacitance_unit_f=1e-12, voltage_unit_v=1.0), 0.0)

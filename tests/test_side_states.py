@@ -6,7 +6,8 @@ import pytest
 
 from ampel.liberty.access import AccessError
 from ampel.checks import CheckError
-from ampel.checks.side_states import energy_within, holding, listed, side_states, written_input_energies
+from ampel.checks.side_states import energy_within, entry_for, holding, listed, side_states, written_input_energies
+from ampel.pad import InputPower
 from ampel.liberty.reader import parse_text as read_library_text
 from ampel.pad import load_pad
 
@@ -84,9 +85,10 @@ def test_unmeasured_states_are_listed_where_the_row_stands(tmp_path):
     lines = ["FAIL E rise_power at A & B: simulated 0.3 pJ, written 0.0000 pJ (no table holds) (slew 0.01)",
              "FAIL E internal power at A & !B: slew 0.01: edge f: written energy did not settle within 0.5 %",
              "FAIL E rise_power at !A: simulated 3.3 pJ, written 3.0 pJ (slew 0.01)",
-             "pass E fall_power at !A: simulated 0.1 pJ, written 0.1 pJ (slew 0.01)"]
+             "pass E fall_power at !A: simulated 0.1 pJ, written 0.1 pJ (slew 0.01)",
+             "FAIL E to Y at !A & B: the deck failed in ngspice (slew 0.01, load 0.1): Timestep too small"]
     marked = listed(lines, "pad", "E", pending)
-    assert [line.split(" ", 1)[0] for line in marked] == ["listed", "listed", "FAIL", "pass"]
+    assert [line.split(" ", 1)[0] for line in marked] == ["listed", "listed", "FAIL", "pass", "listed"]
     assert listed(lines, "pad", "F", pending) == lines
 
 
@@ -94,3 +96,15 @@ def test_listed_without_pending_list_fails(tmp_path):
     report("a missing pending list fails the check")
     with pytest.raises(CheckError, match="does not exist"):
         listed([], "pad", "E", tmp_path / "pending")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_entry_for_the_state(order):
+    short = InputPower("X", {"A": 1}, [0.01], 40.0)
+    long = InputPower("X", {"A": 0, "B": 1}, [0.26], 2000.0)
+    entries = [[short, long][i] for i in order]
+    assert entry_for(entries, {"A": 1, "B": 0}) is short
+    assert entry_for(entries, {"A": 0, "B": 1}) is long
+    # no entry holds (A low, B low): the longest window, in either order
+    assert entry_for(entries, {"A": 0, "B": 0}) is long
+    assert entry_for(entries, {"B": 1}) is long

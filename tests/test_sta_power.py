@@ -265,6 +265,9 @@ def test_check_without_library_fails(tmp_path):
     (-0.0682, True, "listed miss"), (0.0499, True, "pass")])
 def test_power_verdict_at_the_bound(error, listed, verdict):
     report(f"power error {error:+.2%}, row {'listed' if listed else 'absent'}: {verdict}")
-    pending = [("ampel:sta-power/sky130_fd_io__top_gpiov2", "miss: figures")] if listed else \
-        [("ampel:sta-power/nokit", "miss: another cell")]
-    assert sta_power.power_verdict(error, "sky130_fd_io__top_gpiov2", pending).startswith(verdict)
+    pending = [("ampel:sta-power/sky130_fd_io__top_gpiov2/input", "miss: figures")] if listed else \
+        [("ampel:sta-power/nokit/input", "miss: another cell")]
+    assert sta_power.power_verdict(error, "sky130_fd_io__top_gpiov2", pending, "input").startswith(verdict)
+    # the input case's row lists no miss of the output case
+    assert sta_power.power_verdict(error, "sky130_fd_io__top_gpiov2", pending, "output").startswith(
+        "pass" if abs(error) <= 0.05 else "FAIL")

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from ampel.checks import left_out_keys
 from ampel.checks.arcs import compare as compare_arcs
 from ampel.checks.receiver import receiver_groups
 from ampel.checks.sta_leakage import partition_faults, written_leakage
@@ -74,10 +75,14 @@ def test_every_implied_arc_written_or_listed():
 
 
 def test_receiver_energy_once_per_pad_edge():
-    report("gpiov2: PAD's receiver energy on IN's table, IN_H's table only what IN_H's load adds")
-    cell = access.cell(read_library(ROOT / "lib" / f"{GPIO}_{CORNER}.lib"), GPIO)
-    assert receiver_groups(cell, "PAD") == ["IN", "IN_H"]
-    for name in ("IN", "IN_H"):
+    report("gpiov2: PAD's receiver energy on IN's table, IN_H's table only what IN_H's load adds, or left out by "
+           "the key that the library's head names")
+    path = ROOT / "lib" / f"{GPIO}_{CORNER}.lib"
+    cell = access.cell(read_library(path), GPIO)
+    gone = left_out_keys(path.read_text())
+    carried = [name for name in ("IN", "IN_H") if f"ampel:power/{GPIO}/PAD-{name}" not in gone]
+    assert "IN" in carried and receiver_groups(cell, "PAD") == carried
+    for name in carried:
         groups = [group for group in access.pin(cell, name).groups("internal_power")
                   if unquote(group.attribute("related_pin") or "") == "PAD"]
         assert len(groups) == 1

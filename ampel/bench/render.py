@@ -41,6 +41,12 @@ EDGE_OPTIONS = f"method=gear abstol=1e-10 rshunt=1e15 trtol={EDGE_TRTOL}"
 REFERENCE_TRTOL = 0.25
 WINDOWS = 7
 RETRY_STEP_DIVISOR = 10
+# An edge's input ramp is written as equal PWL segments, each corner a time
+# point. With the two corners alone, gpiov2's PAD rising at 0.01 ns took its
+# supplies' energy 0.062 pJ high within the ramp (0.336 against 0.274 pJ over
+# 300 ns, the latter with a 20 ps largest step); with 20 segments it read 0.275 pJ
+# in the same CPU time.
+RAMP_SEGMENTS = 20
 
 # ngspice's default order of gear, and backward Euler's
 GEAR_ORDER = 2
@@ -156,6 +162,18 @@ def _ns(value: float) -> str:
     if abs(value) >= 1e5:
         return f"{value * 1e-9:.9g}"
     return f"{value:.6g}n"
+
+
+def _ramp(start: float, ramp: float, low: float, high: float) -> str:
+    """PWL points of a ramp from (start, low) to (start + ramp, high) in RAMP_SEGMENTS equal segments.
+
+    Times take 12 digits, so a 10 ps segment stays exact a microsecond in.
+    """
+    points = []
+    for step in range(RAMP_SEGMENTS + 1):
+        share = step / RAMP_SEGMENTS
+        points.append(f"{start + ramp * share:.12g}n {low + (high - low) * share:.9g}")
+    return " ".join(points)
 
 
 def _print(names: list[str]) -> list[str]:
@@ -370,8 +388,7 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                 for edge in ("r", "f"):
                     low, high = (0, vin) if edge == "r" else (vin, 0)
                     tstop = lead + window_ns
-                    lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ns(lead)} {low:g} "
-                                 f"{_ns(lead + ramp)} {high:g} ]")
+                    lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ramp(lead, ramp, low, high)} ]")
                     lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
                     lines += _transient(step, tstop, largest, suffix=f"_{edge}", euler=pad.euler_retry, trtol=trtol)
                     lines.append(f"let points_{edge} = length(time)")
@@ -392,8 +409,8 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             names, optional = ["points", "retries", "tlast"], []
             rise0, fall0 = lead, lead + window_ns
             tstop = lead + 2 * window_ns
-            lines.append(f"alter @V{net(related)}[pwl] = [ 0 0 {_ns(rise0)} 0 {_ns(rise0 + ramp)} {vin:g} "
-                         f"{_ns(fall0)} {vin:g} {_ns(fall0 + ramp)} 0 ]")
+            lines.append(f"alter @V{net(related)}[pwl] = [ 0 0 {_ramp(rise0, ramp, 0, vin)} "
+                         f"{_ramp(fall0, ramp, vin, 0)} ]")
             if output:
                 lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
             lines += _transient(step, tstop, largest, euler=pad.euler_retry, trtol=trtol)

@@ -33,6 +33,7 @@ class Result:
     key: str
     values: list[dict[str, float]]
     cached: bool
+    error: str = ""             # why the deck failed, where run_all kept going (values then empty)
 
 
 @lru_cache(maxsize=1)
@@ -227,8 +228,13 @@ def workers(peak_memory_mb: float) -> int:
     return max(1, min(cores, int(available // peak_memory_mb)))
 
 
-def run_all(decks: list[Deck], peak_memory_mb: float = 0, build: Path = BUILD, label: str = "decks") -> list[Result]:
-    """Run what the cache lacks; a failed deck raises after the others finish."""
+def run_all(decks: list[Deck], peak_memory_mb: float = 0, build: Path = BUILD, label: str = "decks",
+            keep_going: bool = False) -> list[Result]:
+    """Run what the cache lacks; a failed deck raises after the others finish.
+
+    With `keep_going` a failed deck is returned with its error and no values
+    instead, for a caller that leaves out what the deck measures.
+    """
     cache = build / "cache"
     keys = [deck_key(deck) for deck in decks]
     results: dict[int, Result] = {}
@@ -259,9 +265,10 @@ def run_all(decks: list[Deck], peak_memory_mb: float = 0, build: Path = BUILD, l
                 values, usage = future.result()
             except DeckError as error:
                 failures.append(str(error))
+                results[index] = Result(decks[index], keys[index], [], False, str(error))
                 continue
             cache_write(keys[index], cache, decks[index], values, usage)
             results[index] = Result(decks[index], keys[index], values, False)
-    if failures:
+    if failures and not keep_going:
         raise DeckError("\n".join(failures))
     return [results[index] for index in range(len(decks))]

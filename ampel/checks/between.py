@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+from dataclasses import replace
 from pathlib import Path
 
 from ampel.bench.render import Bench, edge_decks
-from ampel.bench.runner import DeckError, run_all
+from ampel.bench.runner import DeckError, Result, run_all
 from ampel.characterise import _points, netlist_path
-from ampel.checks import CheckError, as_characterised, report
+from ampel.checks import CheckError, as_characterised, left_out_keys, report
 from ampel.checks.raw import raw_static_powers
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
@@ -126,8 +127,17 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
             results = run_all(decks, pad.peak_memory_mb, build, label="check between")
         except DeckError as error:
             raise CheckError(str(error)) from None
-        simulated = {(p["slew"], p["load"], tuple(sorted(p["also_loads"].items()))): p
-                     for p in _points(pad, bench, arc, results, statics, (rise_cap, fall_cap), header, floor)}
+        # energy at the points where a written energy table is judged
+        judged = {(at[0], at[1], tuple(sorted(at[2].items()))) for name, *_, at in targets
+                  if "rise_power" in tables[name]}
+        simulated = {}
+        for result in results:
+            for index, meta in enumerate(result.deck.points):
+                key = (meta["slew"], meta["load"], tuple(sorted(meta.get("also_loads", {}).items())))
+                one = Result(replace(result.deck, points=[meta], expected=[result.deck.expected[index]]),
+                             result.key, [result.values[index]], result.cached)
+                simulated[key] = _points(pad, bench, arc, [one], statics, (rise_cap, fall_cap), header, floor,
+                                         energy=key in judged)[0]
 
         def point_at(at):
             return simulated[(at[0], at[1], tuple(sorted(at[2].items())))]
@@ -138,6 +148,9 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
             source_arc = pad.arcs[arc.receiver]
             for name in [source_arc.pin, *source_arc.also]:
                 found = arc_tables(cell_group, library, source_arc, name)
+                if (found is None or "rise_power" not in found) and \
+                        f"ampel:power/{cell}/{source_arc.related}-{name}" in left_out_keys(source):
+                    continue  # left out, what it took given back to the driver's table
                 if found is None or "rise_power" not in found:
                     raise CheckError(f"{arc.related} to {arc.pin} takes out a receiver energy of {name} that the "
                                      f"library lacks")
@@ -152,6 +165,10 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
                      "cell_fall": "f" if sense_rise else "r", "fall_transition": "f" if sense_rise else "r",
                      "rise_power": "r" if sense_rise else "f", "fall_power": "f" if sense_rise else "r"}
             kinds = list(KINDS) + (["rise_power", "fall_power"] if "rise_power" in tables[name] else [])
+            key = f"ampel:power/{cell}/{arc.related}-{name}"
+            if "rise_power" not in tables[name] and key in left_out_keys(source):
+                lines.append(f"listed {arc.related} to {name} rise_power and fall_power: the library leaves them "
+                             f"out by key {key}, so they are not judged")
             for kind in kinds:
                 worst, failed = None, []
                 judged = "energy" if kind.endswith("power") else "time"

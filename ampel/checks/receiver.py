@@ -8,7 +8,8 @@ from ampel.bench.render import Bench, edge_decks
 from ampel.characterise import supply_share_decks, supply_shares_of
 from ampel.checks.raw import simulated_static_ports
 from ampel.bench.runner import DeckError, run_all
-from ampel.checks import CheckError, report
+from ampel.checks import CheckError, left_out_keys, mark_listed, pending_keys, report
+from ampel.checks.between import arc_tables
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.liberty import access
@@ -19,7 +20,6 @@ from ampel.measure import MeasureError
 from ampel.measure.energy import Output, edge_energy, load_energies, supply_energy
 from ampel.measure.timing import delay_and_slew
 from ampel.pad import load_pad, net
-from ampel.pending import rows
 
 RELATIVE = 0.05
 BUFFER_PIN = "INP_DIS"
@@ -54,10 +54,13 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
 
     # receiver energy on the outputs of its own transient, once each
     carriers = receiver_groups(cell, receiver.related)
-    expected = [receiver.pin, *receiver.also]
-    ok = sorted(carriers) == sorted(expected)
+    gone = left_out_keys(library_path.read_text())
+    carried = [name for name in [receiver.pin, *receiver.also]
+               if f"ampel:power/{cell_name}/{receiver.related}-{name}" not in gone]
+    ok = sorted(carriers) == sorted(carried)
     lines.append(f"{'pass' if ok else 'FAIL'} internal_power related to {receiver.related} is written on "
-                 f"{', '.join(carriers) or 'no pin'} ({', '.join(expected)} expected, one group each)")
+                 f"{', '.join(carriers) or 'no pin'} ({', '.join(carried)} expected, one group each"
+                 f"{'; the rest left out by key' if len(carried) < 1 + len(receiver.also) else ''})")
 
     # written energy of the arc, the receiver taken out
     when = pad.when(arc.levels, list(arc.levels))
@@ -137,7 +140,8 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
                          f"{'rise' if edge == 'r' else 'fall'}: {supply} delivered {found * 1e12:.4g} pC, "
                          f"-C dV = {expected * 1e12:.4g} pC with C = {farads:.4g} pF ({error:+.1%}, bound "
                          f"{SHARE_RELATIVE:.0%})")
-    return lines + own_edge_rows(pad, bench, header, cell, templates, arc, receiver, build, corner_name, kit)
+    return lines + own_edge_rows(pad, bench, header, cell, library, arc, receiver, build, corner_name, kit,
+                                 carried)
 
 
 def relative(found: float, reference: float, bound: float) -> tuple[bool, float]:
@@ -165,27 +169,21 @@ def own_energy(values: dict[str, float], volts: dict[str, float], edge: str, sta
     return supply_energy(values, volts, edge, k) - static_w * window - load, window
 
 
-def own_edge_rows(pad, bench, header, cell, templates, arc, receiver, build: Path, corner_name: str,
-                  kit: str) -> list[str]:
+def own_edge_rows(pad, bench, header, cell, library, arc, receiver, build: Path, corner_name: str,
+                  kit: str, carried: list[str]) -> list[str]:
     """One PAD to IN point and one OUT to PAD point, each edge's own supply energy against what the library
     charges for it: the receiver's IN and IN_H tables, and OUT to PAD's with them at the PAD transition reached."""
-    def table(pin: str, related: str, kind: str) -> Table:
-        for group in access.pin(cell, pin).groups("internal_power"):
-            if unquote(group.attribute("related_pin") or "") == related:
-                return Table(group.group(kind), templates)
-        raise CheckError(f"no internal_power of {pin} related to {related}")
-
-    def delays(pin: str, related: str, kind: str) -> Table:
-        for group in access.timings(access.pin(cell, pin)):
-            if unquote(group.attribute("related_pin") or "") == related:
-                return Table(group.group(kind), templates)
-        raise CheckError(f"no timing of {pin} related to {related}")
+    def table(pin: str, of, kind: str) -> Table:
+        found = arc_tables(cell, library, of, pin) or {}
+        if kind not in found:
+            raise CheckError(f"no {kind} of {pin} related to {of.related}")
+        return found[kind]
 
     unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     receivers = [receiver.pin, *receiver.also]
-    least = {name: float(table(name, receiver.related, "rise_power").index_2[0]) for name in receivers}
-    slew = float(table(receiver.pin, receiver.related, "rise_power").index_1[0])
-    out_table = table(arc.pin, arc.related, "rise_power")
+    least = {name: float(table(name, receiver, "cell_rise").index_2[0]) for name in receivers}
+    slew = float(table(receiver.pin, receiver, "rise_power").index_1[0])
+    out_table = table(arc.pin, arc, "rise_power")
     out_slew, out_load = float(out_table.index_1[0]), float(out_table.index_2[2])
     pin = access.pin(cell, arc.pin)
     caps = (float(pin.attribute("rise_capacitance")), float(pin.attribute("fall_capacitance")))
@@ -230,14 +228,14 @@ def own_edge_rows(pad, bench, header, cell, templates, arc, receiver, build: Pat
             except (MeasureError, KeyError) as error:
                 raise CheckError(f"{run.related} edge {edge}: {error}") from None
             if run is receiver:
-                parts = {name: table(name, run.related, kind).lookup(slew, least[name]) for name in receivers}
+                parts = {name: table(name, receiver, kind).lookup(slew, least[name]) for name in carried}
                 where = f"PAD to IN at slew {slew:g}, loads {', '.join(f'{least[n]:g}' for n in receivers)}"
             else:
-                reached = delays(arc.pin, arc.related, kind.replace("_power", "_transition")).lookup(out_slew, out_load)
-                parts = {f"{arc.related} to {arc.pin}": table(arc.pin, arc.related, kind).lookup(out_slew, out_load)}
-                parts.update({name: table(name, receiver.related, kind).lookup(reached, least[name])
-                              for name in receivers})
-                where = (f"OUT to PAD at slew {out_slew:g}, load {out_load:g}, with {', '.join(receivers)} at the "
+                reached = table(arc.pin, arc, kind.replace("_power", "_transition")).lookup(out_slew, out_load)
+                parts = {f"{arc.related} to {arc.pin}": table(arc.pin, arc, kind).lookup(out_slew, out_load)}
+                parts.update({name: table(name, receiver, kind).lookup(reached, least[name])
+                              for name in carried})
+                where = (f"OUT to PAD at slew {out_slew:g}, load {out_load:g}, with {', '.join(carried)} at the "
                          f"PAD transition reached ({reached:.4g})")
             stated = sum(parts.values())
             simulated = energy / unit
@@ -251,14 +249,12 @@ def own_edge_rows(pad, bench, header, cell, templates, arc, receiver, build: Pat
 
 def listed(lines: list[str], cell: str, pending: Path) -> list[str]:
     """Energy comparisons that miss stay in as listed misses where the pending list names them."""
-    if not pending.exists():
-        raise CheckError(f"pending list {pending} does not exist")
     key = f"ampel:receiver/{cell}"
-    if key not in [row for row, _ in rows(pending.read_text())]:
+    keys = pending_keys(pending)
+    if key not in keys:
         return lines
-    marked = [f"listed miss ({key}): {line[5:]}" if line.startswith("FAIL ") and "_power at slew" in line else line
-              for line in lines]
-    return marked + [f"listed {key} stands on {pending}"]
+    return mark_listed(lines, lambda line: key if "_power at slew" in line else None, keys) + \
+        [f"listed {key} stands on {pending}"]
 
 
 def main(args) -> int:

@@ -7,13 +7,12 @@ from pathlib import Path
 from ampel.bench.render import Bench, static_decks
 from ampel.bench.runner import DeckError, run_all
 from ampel.characterise import state_key
-from ampel.checks import CheckError, as_characterised, libtext, report
+from ampel.checks import CheckError, as_characterised, libtext, mark_listed, pending_keys, report
 from ampel.checks.static import agree, owner, written_classes
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.measure.static import static_power
 from ampel.pad import load_pad
-from ampel.pending import rows
 
 # The written value comes from each state's DC operating point; the second
 # simulation holds the state for 1 ms after entry and reads its last tenth.
@@ -83,15 +82,8 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
 
 def listed(lines: list[str], cell: str, pending: Path) -> list[str]:
     """A named state that misses stays in as a listed miss where the pending list names it."""
-    if not pending.exists():
-        raise CheckError(f"pending list {pending} does not exist")
-    keys = {row for row, _ in rows(pending.read_text())}
-    marked = []
-    for line in lines:
-        name = line[5:].split(" ", 1)[0] if line.startswith("FAIL ") else ""
-        key = f"ampel:settled/{cell}/{name}"
-        marked.append(f"listed miss ({key}): {line[5:]}" if name and key in keys else line)
-    return marked
+    return mark_listed(lines, lambda line: f"ampel:settled/{cell}/{line[5:].split(' ', 1)[0]}",
+                       pending_keys(pending))
 
 
 def main(args) -> int:

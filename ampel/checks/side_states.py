@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 from ampel.bench.render import Bench, edge_decks
 from ampel.bench.runner import DeckError, run_all
-from ampel.checks import CheckError, report
+from ampel.checks import CheckError, mark_listed, pending_keys, report
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.liberty import access
@@ -18,13 +18,15 @@ from ampel.liberty.tree import unquote
 from ampel.measure import MeasureError
 from ampel.measure.timing import delay_and_slew
 from ampel.pad import load_pad
-from ampel.pending import rows
 from ampel.spec import limits
 
 RELATIVE = 0.05
 ABSOLUTE_S = 2e-12
 # the specification's energy bound on points that the tables never saw
 ENERGY_SHARE = 0.05
+
+
+FAILED_DECK = "the deck failed in ngspice"
 
 
 def side_states(pad, arc, related: str | None = None) -> list[dict[str, int]]:
@@ -77,6 +79,14 @@ def library_name(library) -> str:
     return unquote(library.args[0]) if library.args else "library"
 
 
+def entry_for(entries: list, levels: dict[str, int]):
+    """The pad file's entry of a pin whose levels hold in a state, else the one with the longest window."""
+    for entry in entries:
+        if all(levels.get(name) == level for name, level in entry.levels.items()):
+            return entry
+    return max(entries, key=lambda entry: entry.window_ns)
+
+
 def check_inputs(pad, bench, header, library, related: str, build: Path, corner_name: str, kit: str) -> list[str]:
     """`related`'s own energy at its first slew in every legal state of the other logic inputs, against the written
     table whose `when` holds there; where none holds OpenSTA charges nothing, so the energy must be within the
@@ -88,22 +98,23 @@ def check_inputs(pad, bench, header, library, related: str, build: Path, corner_
     entries = [e for e in pad.input_power if e.pin == related]
     if not groups or not entries:
         raise CheckError(f"no internal_power table of {related} in the library or no entry in the pad file")
-    entry = entries[0]
-    slew = entry.slews[0]
     plans = []
     for levels in side_states(pad, SimpleNamespace(levels={}), related):
+        entry = entry_for(entries, pad.full_levels(levels))
         title = f"side state {related} internal power {pad.when(levels, list(levels))}"
-        deck, = edge_decks(bench, related, None, levels, [slew], [], entry.window_ns, title)
-        plans.append((levels, deck))
+        deck, = edge_decks(bench, related, None, levels, [entry.slews[0]], [], entry.window_ns, title)
+        plans.append((levels, entry, deck))
     try:
-        results = run_all([deck for _, deck in plans], pad.peak_memory_mb, build, label="check side-states")
+        results = run_all([deck for _, _, deck in plans], pad.peak_memory_mb, build, label="check side-states",
+                          keep_going=True)
         statics = {key: dict(power=power) for key, power in raw_static_powers(pad, corner_name, kit, build).items()}
     except DeckError as error:
         raise CheckError(str(error)) from None
     floor_j = limits()["bounds"]["energy_window_j"]
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     lines = []
-    for (levels, deck), result in zip(plans, results):
+    for (levels, entry, deck), result in zip(plans, results):
+        slew = entry.slews[0]
         state = pad.when(levels, [name for name in pad.logic_inputs if name in levels])
         try:
             found = _input_power(pad, bench, SimpleNamespace(pin=related, levels=levels, slews=[slew],
@@ -153,14 +164,19 @@ def check(cell: str, corner_name: str, kit: str, build: Path, related: str, libr
             for deck in edge_decks(bench, related, arc.pin, levels, [slew], [load], arc.window_ns, title):
                 plans.append((arc, when, tables, slew, load, levels, deck))
     try:
-        results = run_all([plan[-1] for plan in plans], pad.peak_memory_mb, build, label="check side-states")
+        results = run_all([plan[-1] for plan in plans], pad.peak_memory_mb, build, label="check side-states",
+                          keep_going=True)
     except DeckError as error:
         raise CheckError(str(error)) from None
 
     lines = []
     for (arc, when, tables, slew, load, levels, deck), result in zip(plans, results):
-        values = result.values[0]
         state = pad.when(levels, [name for name in pad.logic_inputs if name in levels])
+        if result.error:
+            lines.append(f"FAIL {related} to {arc.pin} at {state}: {FAILED_DECK} (slew {slew:g}, load {load:g}): "
+                         f"{result.error}")
+            continue
+        values = result.values[0]
         for edge in ("r", "f"):
             try:
                 direction, delay, _ = delay_and_slew(values, edge, header.slew_derate, bench.pin_high(arc.pin))
@@ -180,14 +196,10 @@ def check(cell: str, corner_name: str, kit: str, build: Path, related: str, libr
 def listed(lines: list[str], cell: str, related: str, pending: Path) -> list[str]:
     """An input pin state with no table, or whose energy never settles, stays in as a listed miss where the
     pending list names the pin's states; a table that holds and misses stays a failure."""
-    if not pending.exists():
-        raise CheckError(f"pending list {pending} does not exist")
     key = f"ampel:input-states/{cell}/{related}"
-    if key not in {row for row, _ in rows(pending.read_text())}:
-        return lines
-    unmeasured = ("(no table holds)", "did not settle")
-    return [f"listed miss ({key}): {line[5:]}" if line.startswith(f"FAIL {related} ")
-            and any(mark in line for mark in unmeasured) else line for line in lines]
+    unmeasured = ("(no table holds)", "did not settle", FAILED_DECK)
+    return mark_listed(lines, lambda line: key if line.startswith(f"FAIL {related} ")
+                       and any(mark in line for mark in unmeasured) else None, pending_keys(pending))
 
 
 def main(args) -> int:

@@ -451,11 +451,12 @@ def simulate(cell: str, corner_name: str, kit: str, build: Path, case: Case) -> 
     return simulated
 
 
-def power_verdict(error: float, cell: str, pending_rows: list[tuple[str, str]]) -> str:
-    """pass within the bound; past it a listed miss where the pending list names the cell's row, else FAIL."""
+def power_verdict(error: float, cell: str, pending_rows: list[tuple[str, str]], case: str) -> str:
+    """pass within the bound; past it a listed miss where the pending list names the cell's row of that case,
+    else FAIL."""
     if abs(error) <= RELATIVE:
         return "pass"
-    row = f"ampel:sta-power/{cell}"
+    row = f"ampel:sta-power/{cell}/{case}"
     return f"listed miss ({row}):" if row in {key for key, _ in pending_rows} else "FAIL"
 
 
@@ -484,7 +485,7 @@ def check_case(cell: str, corner_name: str, kit: str, build: Path, library: Path
     # compare
     lines = []
     error = (compared - spice.power) / spice.power
-    verdict = power_verdict(error, cell, pending_rows)
+    verdict = power_verdict(error, cell, pending_rows, case.name)
     loads = ", ".join(f"{farads * 1e12:g} pF on {name}" for name, farads in case.loads_f.items())
     taken = f"less {pin}'s switching power {board:.6g} W (the board's) " if board else ""
     lines.append(f"{verdict} {case.name} case at {spice.state}: OpenSTA {compared:.6g} W (total {opensta.total:.6g} W "
