@@ -565,8 +565,8 @@ gpiov2 runs that set its classes.
        the board's energy.
      - high
      - The dynamic energy sums the supplies and held ports only; the switching input's source is never
-       counted and no 1/2 C V^2 is added or taken out. In whole-pad run 5, IN's rise_power at (0.01 ns,
-       0.01 pF) is 0.195 pJ and its fall_power 4.709 pJ, each edge's own supply energy (row W18).
+       counted and no 1/2 C V^2 is added or taken out. In whole-pad run 6, IN's rise_power at (0.01 ns,
+       0.01 pF) is 0.1344 pJ and its fall_power 4.781 pJ, each edge's own supply energy (rows W18, W21).
      - ``test_input_source_energy_never_counted``; ``ampel check raw``.
    * - T3
      - The load term was V C dV with the nominal C: at 550.618 pF a 0.21 % quadrature difference is 12.7 pJ
@@ -811,6 +811,12 @@ Found by building the drop-in pins and the revised method
      - high
      - Each input ramp in 20 equal PWL segments.
      - ``ampel check between --pair PAD-IN`` in ``make checks``; ``test_input_ramp_takes_equal_segments``.
+   * - W22
+     - IN's least-load rise energy plus what IN_H's load adds falls through zero near 0.05 pF at 0.01 ns, so
+       IN_H's rise_power cannot hold 5 % there (-23 % and -27 % at two points).
+     - high
+     - IN_H's tables left out by a miss row; what they took is given back to OUT to PAD's power.
+     - ``ampel check between --pair PAD-IN``; ``test_left_out_receiver_gives_its_energy_back``.
 
 Review of the settled-power amendment
 -------------------------------------

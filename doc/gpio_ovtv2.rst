@@ -15,13 +15,17 @@ mode stands on ``signoff/pending`` as not built. The whole pad is committed
 as ``lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib``; it is not
 part of the CI sample.
 
-The committed library predates three changes of the method: static power
-from the operating point, each PAD edge's own supply energy and trtol 1 in
-the edge decks (*Characterising a pad*). Its static power is the 10 us
-transient reading, up to 4.14 nW above a 1 ms hold of the same state (``ampel
-check settled``), and its PAD to IN and IN_H tables still move PAD's exchange
-with the supplies from each fall to each rise. The figures on this page are
-those of that library, and ``signoff/pending`` lists it
+The committed library predates four changes of the method: static power
+from the operating point, each PAD edge's own supply energy, trtol 1 and the
+input ramps in 20 segments in the edge decks (*Characterising a pad*). Its
+static power is the 10 us transient reading, up to 4.14 nW above a 1 ms hold
+of the same state (``ampel check settled``), and its PAD to IN and IN_H
+tables still move PAD's exchange with the supplies from each fall to each
+rise. Whole-pad run 3 with the new method was stopped with two PAD to IN
+decks left, whose points at slew 0.01 ns each run through every retry to
+backward Euler: after 51 and 32 CPU minutes each had finished one of its
+eight points. The figures on this
+page are those of the committed library, and ``signoff/pending`` lists it
 (``ampel:stale/sky130_fd_io__top_gpio_ovtv2``) until it is written again.
 
 The kit ships no Liberty for this pad at any corner, so every table is the

@@ -37,19 +37,21 @@ built and committed; the other two run (`--corner`), and what they leave out
 stands on `signoff/pending`. `--sample` runs the pad file's CI sample (the
 part that `make sample` runs: fewer states and a cut grid, each left-out part
 named in the library's first lines); without it the whole pad runs. From a
-cold cache a whole gpiov2 took 231 CPU minutes of ngspice (55 decks) and a
-whole xres4v2 62 (81 decks), summed from the decks' own usage of whole-pad
-run 5 of gpiov2 and run 3 of xres4v2, which ran at once with the CI sample on
-an 8-core machine loaded to 12 processes; a whole gpio_ovtv2 took 339 (53
-decks, whole-pad run 2 of gpio_ovtv2, before the operating-point static power
-and trtol 1).
+cold cache a whole gpiov2 took 244 CPU minutes of ngspice (55 decks) and a
+whole xres4v2 61 (79 decks, and two that failed record none), summed from the
+decks' own usage of whole-pad run 6 of gpiov2 and run 4 of xres4v2, which ran
+at once with the CI sample and gpio_ovtv2 on an 8-core machine loaded to 10
+processes; their static decks are those of the runs before, read from the
+cache. A whole gpio_ovtv2 took 339 (53 decks, whole-pad run 2 of gpio_ovtv2,
+before the operating-point static power and trtol 1).
 `--jobs N` spreads them over N cores. `make samples` builds all three into `lib/`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
 with its peer check, and `make roundtrip` (a CI row of its own) reads every
 one of the kit's 627 sky130_fd_io Liberty files.
-A cold `make sample` takes about 20 minutes on two cores and 36 CPU minutes of
-ngspice (*CI budget* gives the measured figures); later runs read the raw
+A cold `make sample` took 112 CPU minutes of ngspice (61 decks, summed from
+the decks' own usage in the sample run of 2026-12-22 on the loaded 8-core
+machine; *CI budget* gives the CI runs' figures); later runs read the raw
 measurements from `build/cache/` and take seconds.
 
 ## Tools the project needs
