@@ -365,8 +365,10 @@ with every input ramp in 20 segments on both sides: each of PAD to IN's
 tables within 3.45 % (rise_power at 1.05 ns into 1.404 pF) and each of PAD to
 IN_H's timing tables within 2.56 % over 14 points a table. Before the ramp
 segments, IN's rise_power at 0.01 ns read 0.196 pJ against 0.146 pJ (-25.4 %,
-CI run 14). The other between points were not run again on the library of
-whole-pad run 6.
+CI run 14). On the library of whole-pad run 6, OUT to PAD at 0.01 ns into
+4.369 pF holds every table within 0.28 % of a direct run (fall_transition
+0.8933 against 0.8908 ns; ``make checks`` runs this point). The other between
+points were not run again on that library.
 
 Capacitance
 -----------
