@@ -9,7 +9,7 @@ from ampel.bench.render import Bench, edge_decks
 from ampel.bench.runner import DeckError, Result, run_all
 from ampel.characterise import _points, netlist_path
 from ampel.checks import CheckError, as_characterised, left_out_keys, report
-from ampel.checks.raw import raw_static_powers
+from ampel.checks.raw import simulated_static_ports
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
 from ampel.liberty import access
@@ -87,12 +87,18 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
     bench = Bench(pad, corner_named(corner_name), netlist_path(cell, build), header, kit)
     time_unit_ps = header.time_unit_s / 1e-12
     floor = limits()["bounds"]["energy_window_j"]
-    statics = {key: dict(power=power) for key, power in raw_static_powers(pad, corner_name, kit, build).items()}
     lines = []
 
     chosen = [arc for arc in pad.arcs if pairs is None or f"{arc.related}-{arc.pin}" in pairs]
     if pairs and not chosen:
         raise CheckError(f"the pad file has no arc {', '.join(pairs)}")
+
+    # the entered states' static power, simulated here: a whole-pad library's sweep is not in a sample's cache
+    entered = list({tuple(sorted(state.items())): state for state in
+                    (pad.settled({**pad.full_levels(arc.levels), arc.related: level})
+                     for arc in chosen for level in (1, 0))}.values())
+    ports = simulated_static_ports(pad, corner_name, kit, build, entered, "check between, entered states")
+    statics = {key: dict(power=sum(shares.values())) for key, shares in ports.items()}
     for arc in chosen:
         own = arc_tables(cell_group, library, arc, arc.pin)
         if own is None:
