@@ -71,7 +71,7 @@ def _outputs(arc) -> list[tuple[str, str]]:
     return [(arc.pin, "")] + [(name, f"{net(name).lower()}_") for name in arc.also]
 
 
-def failed(result) -> None:
+def deck_failed(result) -> None:
     """A deck that failed in ngspice measures nothing."""
     if result.error:
         raise MeasureError(f"the deck failed in ngspice: {result.error}")
@@ -91,7 +91,7 @@ def _points(pad: Pad, bench: Bench, arc, results, statics: dict, pin_caps: tuple
     outputs = _outputs(arc)
     points = []
     for result in results:
-        failed(result)
+        deck_failed(result)
         for meta, values in zip(result.deck.points, result.values):
             point = dict(slew=meta["slew"], load=meta["load"], also_loads=dict(meta.get("also_loads", {})),
                          deck=result.key)
@@ -239,7 +239,7 @@ def _input_power(pad: Pad, bench: Bench, entry, results, statics: dict, header, 
     energy_unit = header.capacitance_unit_f * header.voltage_unit_v ** 2
     points = []
     for result in results:
-        failed(result)
+        deck_failed(result)
         for meta, values in zip(result.deck.points, result.values):
             point = dict(slew=meta["slew"], deck=result.key)
             for edge, after in (("r", 1), ("f", 0)):

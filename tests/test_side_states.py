@@ -88,7 +88,8 @@ def test_unmeasured_states_are_listed_where_the_row_stands(tmp_path):
              "pass E fall_power at !A: simulated 0.1 pJ, written 0.1 pJ (slew 0.01)",
              "FAIL E to Y at !A & B: the deck failed in ngspice (slew 0.01, load 0.1): Timestep too small"]
     marked = listed(lines, "pad", "E", pending)
-    assert [line.split(" ", 1)[0] for line in marked] == ["listed", "listed", "FAIL", "pass", "listed"]
+    # a deck that failed in ngspice stays a failure
+    assert [line.split(" ", 1)[0] for line in marked] == ["listed", "listed", "FAIL", "pass", "FAIL"]
     assert listed(lines, "pad", "F", pending) == lines
 
 

@@ -87,6 +87,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
     bench = Bench(pad, corner_named(corner_name), netlist_path(cell, build), header, kit)
     time_unit_ps = header.time_unit_s / 1e-12
     floor = limits()["bounds"]["energy_window_j"]
+    gone = left_out_keys(source)
     lines = []
 
     chosen = [arc for arc in pad.arcs if pairs is None or f"{arc.related}-{arc.pin}" in pairs]
@@ -155,7 +156,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
             for name in [source_arc.pin, *source_arc.also]:
                 found = arc_tables(cell_group, library, source_arc, name)
                 if (found is None or "rise_power" not in found) and \
-                        f"ampel:power/{cell}/{source_arc.related}-{name}" in left_out_keys(source):
+                        f"ampel:power/{cell}/{source_arc.related}-{name}" in gone:
                     continue  # left out, what it took given back to the driver's table
                 if found is None or "rise_power" not in found:
                     raise CheckError(f"{arc.related} to {arc.pin} takes out a receiver energy of {name} that the "
@@ -172,7 +173,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
                      "rise_power": "r" if sense_rise else "f", "fall_power": "f" if sense_rise else "r"}
             kinds = list(KINDS) + (["rise_power", "fall_power"] if "rise_power" in tables[name] else [])
             key = f"ampel:power/{cell}/{arc.related}-{name}"
-            if "rise_power" not in tables[name] and key in left_out_keys(source):
+            if "rise_power" not in tables[name] and key in gone:
                 lines.append(f"listed {arc.related} to {name} rise_power and fall_power: the library leaves them "
                              f"out by key {key}, so they are not judged")
             for kind in kinds:

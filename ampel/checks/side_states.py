@@ -197,7 +197,7 @@ def listed(lines: list[str], cell: str, related: str, pending: Path) -> list[str
     """An input pin state with no table, or whose energy never settles, stays in as a listed miss where the
     pending list names the pin's states; a table that holds and misses stays a failure."""
     key = f"ampel:input-states/{cell}/{related}"
-    unmeasured = ("(no table holds)", "did not settle", FAILED_DECK)
+    unmeasured = ("(no table holds)", "did not settle")
     return mark_listed(lines, lambda line: key if line.startswith(f"FAIL {related} ")
                        and any(mark in line for mark in unmeasured) else None, pending_keys(pending))
 
