@@ -241,6 +241,40 @@ it took 45 min 43 s and failed only because ``check receiver`` read the
 whole-pad run's static sweep from a cache that the sample does not fill,
 which commit 890556d repairs by simulating the two entered states.
 
+CI runs 18 and 19 are ``bash .ci/run`` with an empty HOME in fresh clones
+of commits 66e15d4 and ed53498 on the development machine: run 18 on five of
+its cores, run 19 with no core count recorded. Both passed, ending in
+``SIGNOFF OPEN`` with only the ``tool:`` rows of ``signoff/pending`` open
+(logic 6 of 8, arcs 49 of 53), and the faults check caught all four faults.
+
+.. list-table:: CI runs 18 and 19
+   :header-rows: 1
+
+   * - row
+     - CI run 18
+     - CI run 19
+   * - install
+     - 11 s
+     - 12 s
+   * - tests
+     - 98 s
+     - 98 s
+   * - round trip
+     - 32 s
+     - 22 s
+   * - sample, wall
+     - 1167 s
+     - 1110 s
+   * - sample, ngspice CPU
+     - 87.4 CPU min over 61 decks
+     - 111.1 CPU min over 61 decks
+   * - signoff with its faults
+     - 1328 s
+     - 1304 s
+   * - own checks, beside signoff
+     - 802 s
+     - 746 s
+
 What was tried against the budget: the static decks spend most of their
 time on a few slowly settling states (xres4v2 with PULLUP_H and PAD high
 took 107 s for one state against under a second for most). A probe with
