@@ -26,11 +26,11 @@ decks left, whose points at slew 0.01 ns each run through every retry to
 backward Euler: after 51 and 32 CPU minutes each had finished one of its
 eight points. A probe of one such point (IN and IN_H at 0.01 pF) shows
 the cause: with the ramp in 20 segments gear stops inside the ramp at every
-try and only backward Euler finishes (26.9 CPU minutes), while with 5
-segments gear finishes at trtol 7 in 0.4 CPU minutes. The energies of 3, 5
-and 10 segments lie within 1.1 % of each other and backward Euler's 1.3 %
-to 4.3 % from them (``signoff/pending`` gives the figures), so no segment
-count for this pad is chosen yet. The figures on this
+try and only backward Euler finishes (26.9 CPU minutes), while with 5, 10
+or 15 segments gear finishes at trtol 7 in under a CPU minute. The rise
+energies of 10 and 15 segments agree within 0.02 %, and backward Euler's
+lies 3.3 % from them (``signoff/pending`` gives the figures); no segment
+count or trtol for this pad is chosen yet. The figures on this
 page are those of the committed library, and ``signoff/pending`` lists it
 (``ampel:stale/sky130_fd_io__top_gpio_ovtv2``) until it is written again.
 
