@@ -70,7 +70,7 @@ checks-whole: $(INSTALLED)
 	  && for cell in $(WHOLE_PADS); do \
 	    $(AMPEL) check settled $$cell --corner $(CORNER) --library lib/$${cell}_$(CORNER).lib || exit 1; \
 	  done \
-	  && for pin in EN_VDDIO_SIG_H ENABLE_VDDIO DISABLE_PULLUP_H; do \
+	  && for pin in EN_VDDIO_SIG_H ENABLE_VDDIO DISABLE_PULLUP_H INP_SEL_H; do \
 	    $(AMPEL) check side-states sky130_fd_io__top_xres4v2 --corner $(CORNER) --related $$pin \
 	      --library lib/sky130_fd_io__top_xres4v2_$(CORNER).lib || exit 1; \
 	  done; \
@@ -78,7 +78,8 @@ checks-whole: $(INSTALLED)
 
 # gpiov2's PAD to IN and IN_H between the sample's cut grid points, which signoff cannot drive,
 # OUT to PAD at the two points where signoff reads PAD's own capacitance twice, and the whole
-# library's OUT to PAD at 0.01 ns into 4.369 pF, where fall_transition bends
+# library's OUT to PAD at 0.01 ns into 4.369 pF, where fall_transition bends, and the whole xres4v2
+# library's INP_SEL_H arcs, which the CI sample leaves out
 SAMPLE_LIB = build/lib/$(CORNER)/ampel_pads_$(CORNER).lib
 checks-between: $(INSTALLED)
 	@mkdir -p build/checks
@@ -86,7 +87,9 @@ checks-between: $(INSTALLED)
 	  && $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair OUT-PAD \
 	    --at 0.01,0.679694 --at 1.13,1.9807775 --library $(SAMPLE_LIB) \
 	  && $(AMPEL) check between sky130_fd_io__top_gpiov2 --corner $(CORNER) --pair OUT-PAD --at 0.01,4.369 \
-	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib; \
+	    --library lib/sky130_fd_io__top_gpiov2_$(CORNER).lib \
+	  && $(AMPEL) check between sky130_fd_io__top_xres4v2 --corner $(CORNER) --pair INP_SEL_H-XRES_H_N \
+	    --library lib/sky130_fd_io__top_xres4v2_$(CORNER).lib; \
 	} > build/checks/between.log 2>&1; status=$$?; cat build/checks/between.log; exit $$status
 
 # a kit-style padded netlist (tests/cases/padded_top.v) in Yosys and OpenSTA, against the sample's

@@ -44,6 +44,7 @@ def command_netlist(args) -> int:
 
 
 def command_characterise(args) -> int:
+    from ampel.bench.render import RETRY_HOWS
     from ampel.characterise import characterise
     from ampel.kit.header import kit_header
     from ampel.leftout import drop, miss_rows, named, pending_path
@@ -66,7 +67,7 @@ def command_characterise(args) -> int:
               f"{leakage['greatest_w']:.6g} W over {len(leakage['members'])} states{claim}, "
               f"when \"{leakage['when']}\"")
     for point in results["retried"]:
-        how = "under backward Euler" if point.get("tries", 2) > 2 else "with a tenth of the largest step"
+        how = RETRY_HOWS[point["tries"] - 1]
         print(f"retried {how}: {point['deck']}, slew {point['slew']:g}, load {point['load']:g}")
 
     # leave out what this run missed and what a miss row names

@@ -16,6 +16,13 @@ class PadError(ValueError):
     pass
 
 
+# edge decks' input ramps in this many PWL segments, first try at this trtol,
+# unless the pad file sets ramp_segments or edge_trtol (the edge bench's notes
+# give the runs behind each)
+RAMP_SEGMENTS = 20
+EDGE_TRTOL = 1
+
+
 def net(pin: str) -> str:
     """SPICE node and source name of a pin: DM[2] becomes DM_2."""
     return pin.replace("[", "_").replace("]", "")
@@ -99,6 +106,8 @@ class Pad:
     supply_shares: dict[str, dict[str, int]] = field(default_factory=dict)
     capacitance_lead_in: int = 0
     euler_retry: bool = False
+    ramp_segments: int = RAMP_SEGMENTS
+    edge_trtol: float = EDGE_TRTOL
 
     def sampled(self) -> "Pad":
         """The pad with only the CI sample's arcs and input pins."""
@@ -236,7 +245,7 @@ KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capa
               "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power", "mode", "driven",
               "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc",
               "window_scale", "supply_shares", "capacitance_lead_in",
-              "euler_retry"}
+              "euler_retry", "ramp_segments", "edge_trtol"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
 PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog", "volts"}
@@ -328,6 +337,20 @@ def _lead_in(value, source: _Source) -> int:
     if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= LEAD_IN_MOST:
         raise source.error(f"{value!r} is not a count from 0 to {LEAD_IN_MOST}", "capacitance_lead_in")
     return value
+
+
+def _segments(value, source: _Source) -> int:
+    """PWL segments of an edge deck's input ramp: a count from 1 to 50."""
+    if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= 50:
+        raise source.error(f"{value!r} is not a count from 1 to 50", "ramp_segments")
+    return value
+
+
+def _trtol(value, source: _Source) -> float:
+    """trtol of an edge deck's first try: ngspice's default 7 or a finer value down to 0.1."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.1 <= value <= 7:
+        raise source.error(f"{value!r} is not a number from 0.1 to 7", "edge_trtol")
+    return float(value)
 
 
 def _flag(value, key: str, source: _Source) -> bool:
@@ -611,7 +634,9 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         charge_arc=tuple(data["charge_arc"]) if "charge_arc" in data else None,
         window_scale=_window_scale(data.get("window_scale", {}), source),
         capacitance_lead_in=_lead_in(data.get("capacitance_lead_in", 0), source),
-        euler_retry=_flag(data.get("euler_retry", False), "euler_retry", source))
+        euler_retry=_flag(data.get("euler_retry", False), "euler_retry", source),
+        ramp_segments=_segments(data.get("ramp_segments", RAMP_SEGMENTS), source),
+        edge_trtol=_trtol(data.get("edge_trtol", EDGE_TRTOL), source))
 
     # pins whose capacitance to each supply is measured, each in a state of its own
     shares = data.get("supply_shares", {})

@@ -21,8 +21,8 @@ points), FILT_IN_H to XRES_H_N (7 x 7), the DISABLE_PULLUP_H edges with
 PULLUP_H low and high (7 slews each) and the pin capacitances. The other three PAD to XRES_H_N states, the two
 INP_SEL_H to XRES_H_N arcs and the other input pins are in the pad file and
 are built by ``make samples`` into the committed whole-pad library, which
-leaves out the INP_SEL_H arcs and tables (*Characterising a pad*, *Whole pad
-at tt*); ``make checks`` simulates the other input pins' own energy in every
+writes the INP_SEL_H arcs and tables (*Characterising a pad*, *Whole pad at
+tt*); ``make checks`` simulates the other input pins' own energy in every
 legal state against that library. ``sky130_fd_io__top_gpiov2`` runs the DM 110 static sweep (12
 states), each of its 50 leakage classes at its representative, the two pull
 states, every pin capacitance with PAD's supply shares, and both arcs on the

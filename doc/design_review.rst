@@ -817,6 +817,12 @@ Found by building the drop-in pins and the revised method
      - high
      - IN_H's tables left out by a miss row; what they took is given back to OUT to PAD's power.
      - ``ampel check between --pair PAD-IN``; ``test_left_out_receiver_gives_its_energy_back``.
+   * - W23
+     - xres4v2's INP_SEL_H falling at 0.01 ns stopped 4.9 ps into its 20-segment ramp at every try, so both
+       INP_SEL_H arcs and tables were left out.
+     - low
+     - A retry with the ramp in 5 segments at trtol 7.
+     - ``test_falling_edge_finishes_at_least_and_greatest_load``; between run 1 of INP_SEL_H.
 
 Review of the settled-power amendment
 -------------------------------------

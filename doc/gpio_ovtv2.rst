@@ -21,18 +21,23 @@ input ramps in 20 segments in the edge decks (*Characterising a pad*). Its
 static power is the 10 us transient reading, up to 4.14 nW above a 1 ms hold
 of the same state (``ampel check settled``), and its PAD to IN and IN_H
 tables still move PAD's exchange with the supplies from each fall to each
-rise. Whole-pad run 3 with the new method was stopped with two PAD to IN
-decks left, whose points at slew 0.01 ns each run through every retry to
-backward Euler: after 51 and 32 CPU minutes each had finished one of its
-eight points. A probe of one such point (IN and IN_H at 0.01 pF) shows
-the cause: with the ramp in 20 segments gear stops inside the ramp at every
-try and only backward Euler finishes (26.9 CPU minutes), while with 5, 10
-or 15 segments gear finishes at trtol 7 in under a CPU minute. The rise
-energies of 10 and 15 segments agree within 0.02 %, and backward Euler's
-lies 3.3 % from them (``signoff/pending`` gives the figures); no segment
-count or trtol for this pad is chosen yet. The figures on this
-page are those of the committed library, and ``signoff/pending`` lists it
-(``ampel:stale/sky130_fd_io__top_gpio_ovtv2``) until it is written again.
+rise. The figures on this page are those of the committed library, and
+``signoff/pending`` lists it (``ampel:stale/sky130_fd_io__top_gpio_ovtv2``)
+until it is written again.
+
+The pad file writes this pad's edge ramps in 15 segments and starts each
+edge deck at trtol 7 (``ramp_segments`` and ``edge_trtol``). In 20 segments
+PAD's edges at 0.01 ns stop gear inside the ramp at trtol 1, at trtol 7 and
+with a tenth of the step (ramp probe 1 of gpio_ovtv2); in 15 segments at
+trtol 7 every edge deck of whole-pad run 4 finished at its first try, in
+46.3 CPU minutes, where run 3 had spent 51 CPU minutes on one point. At
+0.01 ns into 3.283 pF, OUT to PAD at trtol 7 lies within 0.16 % of the
+reference trtol 0.25 on all four timing tables (trtol probe of gpio_ovtv2).
+Run 4 wrote no library, because its operating points put 9 sampled class
+members past the bound: one state with HLD_OVR and INP_DIS high settles at
+257.7 uW where its 10 us transient reads 14.2 nW, the operating point having
+found another internal state (design review M1-1). ``signoff/pending`` gives
+its figures.
 
 The kit ships no Liberty for this pad at any corner, so every table is the
 project's own and ``ampel compare kit`` has nothing to pair: it reports the

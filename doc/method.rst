@@ -143,19 +143,42 @@ default trtol of 7 read gpiov2's OUT to PAD fall_transition at 0.01 ns into
 4.369 pF as 0.8980 ns, against 0.8901 ns with a 10 ps largest step; trtol 1
 reads 0.8921 ns (+0.22 %) for 1.6 times the time points, and trtol 0.25,
 which the direct runs of ``ampel check between`` take, 0.8908 ns, and
-0.8909 ns with half the largest step (trtol probe of 2026-12-21). Every deck stops a point at 20,000 accepted time points, and
-such a point fails. An edge point whose transient stops short of its end, as
-ngspice does on "Timestep too small", runs again at trtol 7 (``retries`` is
-1), then with a tenth of the largest internal step as well (``retries`` is
-2). A point that still stops short fails, unless the pad file sets
-``euler_retry``: the point then runs a fourth time with that step under
-backward Euler (gear of order 1, ``retries`` is 3). Gear's order and the
-deck's trtol go back for the next point. *The over-voltage tolerant pad*
+0.8909 ns with half the largest step (trtol probe of 2026-12-21). A pad file
+may set ``edge_trtol`` (0.1 to 7) for its first try; gpio_ovtv2 sets 7 (*The
+over-voltage tolerant pad*). Every deck stops a point at 20,000 accepted
+time points, and such a point fails.
+
+An edge point whose transient stops short of its end, as ngspice does on
+"Timestep too small", runs again:
+
+.. list-table:: Tries of an edge point
+   :header-rows: 1
+
+   * - ``retries``
+     - what the try changes
+   * - 1
+     - trtol 7 (skipped where the deck's trtol is 7 already)
+   * - 2
+     - a tenth of the largest internal step as well
+   * - 3
+     - the first largest step again, at trtol 7, with the input ramp in 5
+       PWL segments instead of 20
+   * - 4
+     - where the pad file sets ``euler_retry``: a tenth of the step under
+       backward Euler (gear of order 1)
+
+A point that still stops short fails. Gear's order and the deck's trtol go
+back for the next point, and ``characterise`` prints each retried point with
+its last try. xres4v2's INP_SEL_H falling at 0.01 ns with PAD high and
+FILT_IN_H low stops with "Timestep too small" 4.9 ps into its 20-segment
+ramp at trtol 1 and 7, with a tenth of the step, with a largest step of 10
+or 20 ps and with a shunt capacitance of 1e-19 to 1e-16 F on every node; in
+5 segments at trtol 7 it finishes at each of its 7 loads in about 5 CPU
+seconds (INP_SEL_H probe of 2026-12-22). *The over-voltage tolerant pad*
 gives the reason for backward Euler and what it moves. A deck with a failed
 point measures nothing, and the arc or input pin table that it belongs to
 is left out of the library; ``characterise`` writes no library unless a miss
-row of ``signoff/pending`` names each such item. xres4v2's INP_SEL_H falling
-at 0.01 ns is such an item (*Whole pad at tt* below).
+row of ``signoff/pending`` names each such item.
 
 An edge deck writes each input ramp as 20 equal PWL segments, and ngspice
 takes a time point at each corner. With only the ramp's two ends, gpiov2's
@@ -163,7 +186,8 @@ PAD rising at 0.01 ns into 0.01 pF on IN and IN_H took 0.336 pJ from the
 supplies over the 300 ns from the ramp's start, against 0.274 pJ with a
 20 ps largest step. All of the difference arose within the 17 ps ramp, and
 the written rise energy there is about 0.13 pJ. With 20 segments the same
-deck reads 0.275 pJ in the same CPU time (ramp probe of 2026-12-22).
+deck reads 0.275 pJ in the same CPU time (ramp probe of 2026-12-22). A pad
+file may set another count with ``ramp_segments`` (1 to 50); gpio_ovtv2 sets 15.
 
 Functions and static power
 --------------------------
@@ -521,38 +545,43 @@ pins' own tables and the pin capacitances. Each xres4v2 arc is characterised
 closer edge the filter has not settled, and FILT_IN_H to XRES_H_N then
 switches faster than its table. It also copies the CI sample's
 merged library to ``lib/ampel_pads_sample_tt_tt_025C_1v80_3v30.lib``, which
-signoff holds against every CI build. Whole-pad run 4 of xres4v2 is that
-target on the 8-core development machine, with the gpiov2 and gpio_ovtv2
-runs beside it; its CPU time is the sum of the usage that each of its decks
-recorded when it ran. Its static sweep and capacitance decks were read from
-the cache of run 3, whose decks they are.
+signoff holds against every CI build. Whole-pad run 5 of xres4v2 is that
+target on the 8-core development machine from an empty cache, four ngspice
+processes at once, with probes of gpio_ovtv2 beside it; its CPU time is the
+sum of the usage that each of its decks recorded.
 
-.. list-table:: Whole-pad run 4 of xres4v2
+.. list-table:: Whole-pad run 5 of xres4v2
    :header-rows: 1
 
    * - figure
      - value
    * - decks, ngspice CPU time
-     - 79 decks, 61.3 CPU min (static 32.7 over 24 decks, edge 28.5 over 54,
-       capacitance 0.1), on the loaded 8-core machine; the two edge decks
-       that failed record no usage
+     - 81 decks, 21.6 CPU min (static 12.6 over 24 decks, edge 9.0 over 56,
+       capacitance 0.04 over 1)
    * - peak resident memory of one ngspice process
      - 37 MB
-   * - points that failed
-     - INP_SEL_H falling at 0.01 ns with PAD high and FILT_IN_H low (7 of 8
-       loads) and INP_SEL_H's own falling edge at 0.01 ns with PAD and
-       FILT_IN_H high: "Timestep too small" at the ramp's start at every try
-   * - arcs and tables left out
-     - both INP_SEL_H to XRES_H_N arcs and both INP_SEL_H tables, for the
-       failed points; ENABLE_H internal power, whose rising edge at 0.01 ns
-       never settles in 2000 ns; each listed on ``signoff/pending``
+   * - retried points
+     - INP_SEL_H falling at 0.01 ns with PAD high and FILT_IN_H low (all 7
+       loads) and INP_SEL_H's own edges at 0.01 ns with PAD and FILT_IN_H
+       low: finished with the ramp in 5 segments; ENABLE_H's own edges at
+       0.01 ns: finished at trtol 7
+   * - tables left out
+     - ENABLE_H internal power, whose rising edge at 0.01 ns never settles
+       in 2000 ns; listed on ``signoff/pending``
    * - input pin tables, each under the ``when`` of its pad-file entry
-     - DISABLE_PULLUP_H with PULLUP_H low and high, EN_VDDIO_SIG_H with
-       ENABLE_H and PAD high, ENABLE_VDDIO with ENABLE_H low
+     - DISABLE_PULLUP_H with PULLUP_H low and high, INP_SEL_H with PAD and
+       FILT_IN_H both high and both low, EN_VDDIO_SIG_H with ENABLE_H and
+       PAD high, ENABLE_VDDIO with ENABLE_H low
    * - tables with negative values
      - FILT_IN_H to XRES_H_N rise_power (49 of 49, least -1.895 pJ),
        DISABLE_PULLUP_H fall_power with PULLUP_H low (7 of 7, least
-       -3.289 pJ)
+       -3.289 pJ), INP_SEL_H rise_power (4 of 7 in each table, least
+       -0.0459 pJ)
+
+Between run 1 of INP_SEL_H (``ampel check between --pair INP_SEL_H-XRES_H_N``
+on that library, 24 direct runs between the grid's points for each arc)
+holds both INP_SEL_H arcs: delay and slew within 3.16 %, energy within
+3.11 %.
 
 An input pin table holds in every state that its ``when`` admits, so each
 pad-file entry names the pins whose levels change the pin's energy. Side-state

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from ampel.bench.render import (MAX_POINTS, MAX_TIME_POINTS, RAMP_SEGMENTS, Bench, Deck, _ramp, bench_load,
+from ampel.bench.render import (MAX_POINTS, MAX_TIME_POINTS, RAMP_SEGMENTS, RETRY_SEGMENTS, Bench, Deck, _ramp, bench_load,
                                 capacitance_decks, edge_decks)
 from ampel.bench.runner import DeckError, parse_output
 from ampel.characterise import prepare_netlist
@@ -317,20 +317,24 @@ def ramp_points(ramp: str) -> list[tuple[float, float]]:
 
 @pytest.mark.parametrize("capacitance", [(0.62, 0.616), (0.5, 0.5)])
 def test_input_ramp_takes_equal_segments(bench, capacitance):
-    report("each input ramp, split or not, is written as RAMP_SEGMENTS equal segments, exact 1 us in")
+    report("each input ramp, split or not, is written as RAMP_SEGMENTS equal segments, exact 1 us in, "
+           "and its retry, which runs the transient at once, as RETRY_SEGMENTS")
     deck = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.01], [4.369], 1000.0, "t",
                       output_capacitance=capacitance)[0]
-    ramps = [line for line in deck.text.splitlines() if line.startswith("alter @VOUT[pwl]")]
-    points = [point for ramp in ramps for point in ramp_points(ramp)]
-    moving = [(a, b) for a, b in zip(points, points[1:]) if a[1] != b[1]]
-    assert len(moving) == 2 * RAMP_SEGMENTS
+    lines = deck.text.splitlines()
     full = 0.01 / 0.6
-    for (t0, v0), (t1, v1) in moving:
-        assert t1 - t0 == pytest.approx(full / RAMP_SEGMENTS, rel=1e-4)
-        assert abs(v1 - v0) == pytest.approx(1.8 / RAMP_SEGMENTS, rel=1e-6)
-    for ramp in ramps:
-        times = [t for t, _ in ramp_points(ramp)]
-        assert times == sorted(set(times))
+    for retry, segments in ((False, RAMP_SEGMENTS), (True, RETRY_SEGMENTS)):
+        ramps = [line for index, line in enumerate(lines) if line.startswith("alter @VOUT[pwl]")
+                 and lines[index + 1].startswith("tran ") == retry]
+        points = [point for ramp in ramps for point in ramp_points(ramp)]
+        moving = [(a, b) for a, b in zip(points, points[1:]) if a[1] != b[1]]
+        assert len(moving) == 2 * segments
+        for (t0, v0), (t1, v1) in moving:
+            assert t1 - t0 == pytest.approx(full / segments, rel=1e-4)
+            assert abs(v1 - v0) == pytest.approx(1.8 / segments, rel=1e-6)
+        for ramp in ramps:
+            times = [t for t, _ in ramp_points(ramp)]
+            assert times == sorted(set(times))
 
 
 def test_ramp_points_by_hand():

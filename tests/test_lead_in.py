@@ -145,16 +145,42 @@ def test_third_ramp_share_taken():
 
 # third try of an edge transient
 def tries(deck) -> list[str]:
-    return [line for line in deck.text.splitlines() if line.startswith(("tran ", "option ", "let retries"))]
+    """The tries' lines; a ramp written again just before a transient reads "ramp N" for its N segments."""
+    lines = deck.text.splitlines()
+    found = []
+    for index, line in enumerate(lines):
+        if line.startswith("alter @V") and "[pwl]" in line and lines[index + 1].startswith("tran "):
+            values = line.split("[")[2].split("]")[0].split()[1::2]
+            moving = sum(1 for a, b in zip(values, values[1:]) if a != b)
+            found.append(f"ramp {moving // (2 if values[0] == values[-1] else 1)}")
+        elif line.startswith(("tran ", "option ", "let retries")):
+            found.append(line)
+    return found
 
 
 def test_edge_point_without_euler_retry(netlist):
-    report("a pad without euler_retry tries three times, gear each time: trtol 1, trtol 7, then a tenth of the step")
+    report("a pad without euler_retry tries four times, gear each time: trtol 1, trtol 7, then a tenth of the "
+           "step, then the first step with the ramp in 5 segments")
     deck = edge_decks(bench_of(netlist, 0), "OUT", "PAD", {"OE_N": 0}, [0.1], [1.0], 50.0, "t",
                       output_capacitance=(0.5, 0.5))[0]
     assert tries(deck) == ["tran 0.00333333n 120n 0 0.25n", "let retries = 0", "option trtol=7",
                            "tran 0.00333333n 120n 0 0.25n", "let retries = 1", "tran 0.00333333n 120n 0 0.025n",
-                           "let retries = 2", "option trtol=1"]
+                           "let retries = 2", "ramp 5", "tran 0.00333333n 120n 0 0.25n", "let retries = 3",
+                           "option trtol=1"]
+
+
+def test_pad_trtol_and_segments(netlist):
+    report("a pad with edge_trtol 7 and ramp_segments 15 starts at trtol 7, skips the trtol 7 retry and writes "
+           "15 segments")
+    bench = bench_of(netlist, 0)
+    bench.pad = replace(bench.pad, edge_trtol=7.0, ramp_segments=15)
+    deck = edge_decks(bench, "OUT", "PAD", {"OE_N": 0}, [0.1], [1.0], 50.0, "t", output_capacitance=(0.5, 0.5))[0]
+    assert "rshunt=1e15 trtol=7\n" in deck.text
+    assert tries(deck) == ["tran 0.00333333n 120n 0 0.25n", "let retries = 0", "tran 0.00333333n 120n 0 0.025n",
+                           "let retries = 2", "ramp 5", "tran 0.00333333n 120n 0 0.25n", "let retries = 3",
+                           "option trtol=7"]
+    first = next(line for line in deck.text.splitlines() if line.startswith("alter @VOUT[pwl]"))
+    assert len(first.split("[")[2].split("]")[0].split()) // 2 == 1 + 2 * 16
 
 
 def test_edge_point_with_euler_retry(netlist):
@@ -165,9 +191,10 @@ def test_edge_point_with_euler_retry(netlist):
                       output_capacitance=(0.5, 0.6))[0]
     lines = tries(deck)
     third = ["option maxord=1", "tran 0.00333333n 70n 0 0.025n", "option maxord=2"]
-    assert lines[:11] == ["tran 0.00333333n 70n 0 0.25n", "let retries_r = 0", "option trtol=7",
+    assert lines[:14] == ["tran 0.00333333n 70n 0 0.25n", "let retries_r = 0", "option trtol=7",
                           "tran 0.00333333n 70n 0 0.25n", "let retries_r = 1", "tran 0.00333333n 70n 0 0.025n",
-                          "let retries_r = 2"] + third + ["let retries_r = 3"]
+                          "let retries_r = 2", "ramp 5", "tran 0.00333333n 70n 0 0.25n",
+                          "let retries_r = 3"] + third + ["let retries_r = 4"]
     assert sum(1 for line in lines if line == "option maxord=1") == 4
     assert sum(1 for line in lines if line == "option maxord=2") == 4
     text = deck.text.splitlines()
@@ -186,3 +213,38 @@ def test_garbled_euler_retry_fails(tmp_path):
     with pytest.raises(PadError, match=rf"{CELL}.toml:{line}: euler_retry: 1 is not true or false"):
         load_pad(path)
     assert load_pad(CELL).euler_retry is False
+
+
+def _pad_with(tmp_path, line: str):
+    path = tmp_path / f"{CELL}.toml"
+    text = (data_folder("pads") / f"{CELL}.toml").read_text().replace("settle_ns = 10000\n",
+                                                                      f"settle_ns = 10000\n{line}\n", 1)
+    path.write_text(text)
+    return path
+
+
+LIMITS = {"ramp_segments": "is not a count from 1 to 50", "edge_trtol": "is not a number from 0.1 to 7"}
+
+
+@pytest.mark.parametrize("key, value, ok", [
+    ("ramp_segments", "1", True), ("ramp_segments", "50", True), ("ramp_segments", "0", False),
+    ("ramp_segments", "51", False), ("ramp_segments", "15.0", False), ("ramp_segments", "true", False),
+    ("ramp_segments", '"15"', False), ("edge_trtol", "0.1", True), ("edge_trtol", "7", True),
+    ("edge_trtol", "0.09", False), ("edge_trtol", "7.1", False), ("edge_trtol", "false", False),
+    ("edge_trtol", '"7"', False)])
+def test_ramp_settings_limits(tmp_path, key, value, ok):
+    report(f"{key} = {value}: {'taken' if ok else 'refused'} ({LIMITS[key].replace('is not ', '')})")
+    path = _pad_with(tmp_path, f"{key} = {value}")
+    if ok:
+        assert getattr(load_pad(path), key) == float(value)
+    else:
+        with pytest.raises(PadError, match=f"{key}: .* {LIMITS[key]}"):
+            load_pad(path)
+
+
+def test_pads_settings():
+    report("gpio_ovtv2 takes 15 segments at trtol 7; gpiov2 and xres4v2 the defaults, 20 at trtol 1")
+    for cell, settings in ((CELL, (20, 1.0)), ("sky130_fd_io__top_xres4v2", (20, 1.0)),
+                           ("sky130_fd_io__top_gpio_ovtv2", (15, 7.0))):
+        pad = load_pad(cell)
+        assert (pad.ramp_segments, pad.edge_trtol) == settings

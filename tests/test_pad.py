@@ -69,8 +69,8 @@ def test_decks_hold_at_most_eight_points(bench):
     for deck in decks + static_decks(bench, pad.sweep()[:3], "t"):
         assert deck.text.startswith("* AMPEL ")
         assert "set num_threads=1" in deck.text and "stop after" in deck.text
-        retries = deck.text.count("let retries = 1") + deck.text.count("let retries = 2")
-        assert retries == (2 * len(deck.points) if deck.kind == "edge" else 0)
+        retries = sum(deck.text.count(f"let retries = {count}") for count in (1, 2, 3))
+        assert retries == (3 * len(deck.points) if deck.kind == "edge" else 0)
         assert deck.text.count("destroy all") == len(deck.points) + retries
 
 

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ampel.kit.corners import Corner, model_section
-from ampel.pad import Pad, net
+from ampel.pad import EDGE_TRTOL, RAMP_SEGMENTS, Pad, net
 from ampel.resources import data_folder
 
 MAX_POINTS = 8
@@ -30,9 +30,7 @@ STATIC_OPTIONS = "method=gear rshunt=1e15"
 # trtol 1 (ngspice's default is 7): at the default, gpiov2's OUT to PAD fall_transition
 # at 0.01 ns into 4.369 pF read 0.8980 ns against 0.8901 ns with a 10 ps largest step
 # (+0.89 %), and at trtol 1 0.8921 ns (+0.22 %) for 1.6 times the time points. A
-# retry goes back to the default: xres4v2's INP_SEL_H falling edge stops with
-# "Timestep too small" at trtol 1 and 2 and finishes at 3 and 7.
-EDGE_TRTOL = 1
+# retry goes back to the default. A pad file's edge_trtol sets the first try's.
 RETRY_TRTOL = 7
 EDGE_OPTIONS = f"method=gear abstol=1e-10 rshunt=1e15 trtol={EDGE_TRTOL}"
 # Direct reference runs take trtol 0.25: 0.8908 ns at that point, 0.8909 ns with half
@@ -45,8 +43,19 @@ RETRY_STEP_DIVISOR = 10
 # point. With the two corners alone, gpiov2's PAD rising at 0.01 ns took its
 # supplies' energy 0.062 pJ high within the ramp (0.336 against 0.274 pJ over
 # 300 ns, the latter with a 20 ps largest step); with 20 segments it read 0.275 pJ
-# in the same CPU time.
-RAMP_SEGMENTS = 20
+# in the same CPU time. A pad file's ramp_segments sets another count.
+# A try that stops short runs again with the ramp in RETRY_SEGMENTS: xres4v2's
+# INP_SEL_H falling at 0.01 ns with PAD high and FILT_IN_H low stops with
+# "Timestep too small" 4.9 ps into its 20-segment ramp at trtol 1 and 7, with a
+# tenth of the step, with a largest step of 10 or 20 ps, and with cshunt 1e-19
+# to 1e-16 F, and finishes in 5 segments at trtol 7 at each of its 7 loads
+# (INP_SEL_H probe of 2026-12-22).
+RETRY_SEGMENTS = 5
+
+# what each retry of an edge transient changes, by its retry count
+RETRY_HOWS = {1: f"at trtol {RETRY_TRTOL}", 2: "with a tenth of the largest step",
+              3: f"with the ramp in {RETRY_SEGMENTS} segments at trtol {RETRY_TRTOL}",
+              4: "under backward Euler"}
 
 # ngspice's default order of gear, and backward Euler's
 GEAR_ORDER = 2
@@ -164,14 +173,14 @@ def _ns(value: float) -> str:
     return f"{value:.6g}n"
 
 
-def _ramp(start: float, ramp: float, low: float, high: float) -> str:
-    """PWL points of a ramp from (start, low) to (start + ramp, high) in RAMP_SEGMENTS equal segments.
+def _ramp(start: float, ramp: float, low: float, high: float, segments: int = RAMP_SEGMENTS) -> str:
+    """PWL points of a ramp from (start, low) to (start + ramp, high) in equal segments.
 
     Times take 12 digits, so a 10 ps segment stays exact a microsecond in.
     """
     points = []
-    for step in range(RAMP_SEGMENTS + 1):
-        share = step / RAMP_SEGMENTS
+    for step in range(segments + 1):
+        share = step / segments
         points.append(f"{start + ramp * share:.12g}n {low + (high - low) * share:.9g}")
     return " ".join(points)
 
@@ -181,37 +190,48 @@ def _print(names: list[str]) -> list[str]:
 
 
 def _transient(step: float, tstop: float, largest: float, suffix: str = "", euler: bool = False,
-               trtol: float = EDGE_TRTOL) -> list[str]:
-    """A transient that stops short (timestep too small) runs again at ngspice's default trtol, and once more
-    with a tenth of the largest step as well.
+               trtol: float = EDGE_TRTOL, coarse: str = "") -> list[str]:
+    """A transient that stops short (timestep too small) runs again at ngspice's default trtol (unless
+    the deck's trtol is that already), once more with a tenth of the largest step as well, and once
+    more at that trtol and the first step with `coarse`, the alter line of the same ramp in
+    RETRY_SEGMENTS segments, where given.
 
     Where `euler` is set, a last try that stops short too runs once more with
-    that step under backward Euler (gear of order 1). Order and trtol go back
-    to the deck's for the next point. The retry count and the last time point
-    are printed with the point; the runner fails a point whose last try stops
-    short as well.
+    a tenth of the step under backward Euler (gear of order 1). Order and
+    trtol go back to the deck's for the next point. The retry count and the
+    last time point are printed with the point; the runner fails a point
+    whose last try stops short as well.
     """
     short = f"if time[length(time) - 1] < {tstop * (1 - 1e-9) * 1e-9:.12g}"
     lines = [f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
-             f"let retries{suffix} = 0",
-             short,
-             "destroy all",
-             f"option trtol={RETRY_TRTOL:g}",
-             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
-             f"let retries{suffix} = 1",
-             "end",
-             short,
-             "destroy all",
-             f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
-             f"let retries{suffix} = 2",
-             "end"]
+             f"let retries{suffix} = 0"]
+    # a deck already at the retry's trtol skips that retry
+    if trtol != RETRY_TRTOL:
+        lines += [short,
+                  "destroy all",
+                  f"option trtol={RETRY_TRTOL:g}",
+                  f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
+                  f"let retries{suffix} = 1",
+                  "end"]
+    lines += [short,
+              "destroy all",
+              f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
+              f"let retries{suffix} = 2",
+              "end"]
+    if coarse:
+        lines += [short,
+                  "destroy all",
+                  coarse,
+                  f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest)}",
+                  f"let retries{suffix} = 3",
+                  "end"]
     if euler:
         lines += [short,
                   "destroy all",
                   f"option maxord={EULER_ORDER}",
                   f"tran {_ns(step)} {_ns(tstop)} 0 {_ns(largest / RETRY_STEP_DIVISOR)}",
                   f"option maxord={GEAR_ORDER}",
-                  f"let retries{suffix} = 3",
+                  f"let retries{suffix} = 4",
                   "end"]
     return lines + [f"option trtol={trtol:g}", f"let tlast{suffix} = time[length(time) - 1]"]
 
@@ -336,7 +356,8 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
     pad = bench.pad
     state = pad.full_levels(levels)
     also = dict(also or {})
-    trtol = REFERENCE_TRTOL if reference else EDGE_TRTOL
+    trtol = REFERENCE_TRTOL if reference else pad.edge_trtol
+    segments = pad.ramp_segments
 
     # Stretch the segment at a corner where the pad file asks for it, and keep the
     # largest internal step that of the pad file's segment: a 1.5 times longer
@@ -388,9 +409,12 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
                 for edge in ("r", "f"):
                     low, high = (0, vin) if edge == "r" else (vin, 0)
                     tstop = lead + window_ns
-                    lines.append(f"alter @V{net(related)}[pwl] = [ 0 {low:g} {_ramp(lead, ramp, low, high)} ]")
+                    alter = f"alter @V{net(related)}[pwl] = [ 0 {low:g} {{}} ]"
+                    lines.append(alter.format(_ramp(lead, ramp, low, high, segments)))
                     lines.append(f"alter Cload = {caps[edge] * cap_scale:.6g}")
-                    lines += _transient(step, tstop, largest, suffix=f"_{edge}", euler=pad.euler_retry, trtol=trtol)
+                    coarse = alter.format(_ramp(lead, ramp, low, high, RETRY_SEGMENTS))
+                    lines += _transient(step, tstop, largest, suffix=f"_{edge}", euler=pad.euler_retry, trtol=trtol,
+                                        coarse=coarse)
                     lines.append(f"let points_{edge} = length(time)")
                     lines += _energy_vectors(bench, related, sources, state)
                     body = _edge_measures(edge, lead, lead + window_ns, tail, related, outputs, vin, vout, sources,
@@ -409,11 +433,14 @@ def edge_decks(bench: Bench, related: str, output: str | None, levels: dict[str,
             names, optional = ["points", "retries", "tlast"], []
             rise0, fall0 = lead, lead + window_ns
             tstop = lead + 2 * window_ns
-            lines.append(f"alter @V{net(related)}[pwl] = [ 0 0 {_ramp(rise0, ramp, 0, vin)} "
-                         f"{_ramp(fall0, ramp, vin, 0)} ]")
+            def both(segments):
+                return (f"alter @V{net(related)}[pwl] = [ 0 0 {_ramp(rise0, ramp, 0, vin, segments)} "
+                        f"{_ramp(fall0, ramp, vin, 0, segments)} ]")
+            lines.append(both(segments))
             if output:
                 lines.append(f"alter Cload = {caps['r'] * cap_scale:.6g}")
-            lines += _transient(step, tstop, largest, euler=pad.euler_retry, trtol=trtol)
+            lines += _transient(step, tstop, largest, euler=pad.euler_retry, trtol=trtol,
+                                coarse=both(RETRY_SEGMENTS))
             lines.append("let points = length(time)")
             lines += _energy_vectors(bench, related, sources, state)
             for edge, start in (("r", rise0), ("f", fall0)):

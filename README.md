@@ -27,7 +27,7 @@ them into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 
 | pad | what the library carries | committed library |
 |---|---|---|
-| `sky130_fd_io__top_xres4v2` | the reset pad: every legal state, PAD and FILT_IN_H to XRES_H_N, the input pins' own energy; INP_SEL_H's arcs and energy are left out (its falling edge at 0.01 ns fails in ngspice, *Characterising a pad*) | `lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib` |
+| `sky130_fd_io__top_xres4v2` | the reset pad: every legal state, PAD, FILT_IN_H and INP_SEL_H to XRES_H_N, the input pins' own energy except ENABLE_H's, whose rising edge never settles (*Whole pad at tt*) | `lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib` |
 | `sky130_fd_io__top_gpiov2` | the general purpose pad in DM 110 with SLOW low: OUT to PAD, PAD to IN and IN_H, 50 leakage classes | `lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` |
 | `sky130_fd_io__top_gpio_ovtv2` | the over-voltage tolerant pad in DM 110 with SLOW low and SLEW_CTL 00: OUT to PAD timing (its energy is left out, *The over-voltage tolerant pad*), PAD to IN and IN_H, 50 leakage classes; not in the CI sample | `lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib` |
 
