@@ -65,6 +65,8 @@ checks-whole: $(INSTALLED)
 	    --library lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib \
 	  && $(AMPEL) check capacitance sky130_fd_io__top_gpio_ovtv2 --corner $(CORNER) --pin PAD \
 	    --library lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib \
+	  && $(AMPEL) check receiver sky130_fd_io__top_gpio_ovtv2 --corner $(CORNER) \
+	    --library lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib \
 	  && $(AMPEL) compare kit lib/sky130_fd_io__top_gpio_ovtv2_$(CORNER).lib --cell sky130_fd_io__top_gpio_ovtv2 \
 	    --corner $(CORNER) -o build/compare/whole \
 	  && for cell in $(WHOLE_PADS); do \

@@ -20,7 +20,7 @@ from ampel.measure.energy import Output, edge_energy
 from ampel.logic import evaluate
 from ampel.measure.function import level, minimise
 from ampel.measure.leakage import leakage_classes, named_classes
-from ampel.measure.static import check_steady, leakage_by_pg_pin, port_powers, static_power
+from ampel.measure.static import check_held, check_steady, leakage_by_pg_pin, port_powers, static_power
 from ampel.measure.timing import delay_and_slew
 from ampel.kit.verilog import port_directions
 from ampel.pad import Mode, Pad, check_ports, load_pad, net
@@ -484,6 +484,8 @@ def characterise(cell: str, corner_name: str, kit: str = "sky130A", build: Path 
             context = f"state {pad.when(levels)}"
             volts = bench.held_volts(levels)
             check_steady(values, list(volts), context)
+            if pad.static_power == "hold":
+                check_held(values, volts, bound, context)
             outputs = {o: level(values[f"v_{net(o).lower()}"], bench.pin_high(o), context) for o in pad.outputs}
             entered = {o: level(values[f"vtail_{net(o).lower()}"], bench.pin_high(o), context) for o in pad.outputs}
             if entered != outputs:

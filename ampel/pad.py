@@ -21,6 +21,7 @@ class PadError(ValueError):
 # give the runs behind each)
 RAMP_SEGMENTS = 20
 EDGE_TRTOL = 1
+STATIC_POWER_FROM = ("operating_point", "hold")
 
 
 def net(pin: str) -> str:
@@ -108,6 +109,7 @@ class Pad:
     euler_retry: bool = False
     ramp_segments: int = RAMP_SEGMENTS
     edge_trtol: float = EDGE_TRTOL
+    static_power: str = "operating_point"
 
     def sampled(self) -> "Pad":
         """The pad with only the CI sample's arcs and input pins."""
@@ -245,7 +247,7 @@ KNOWN_KEYS = {"cell", "peak_memory_mb", "open", "logic_inputs", "outputs", "capa
               "order", "sample", "supplies", "pins", "base", "state", "arc", "input_power", "mode", "driven",
               "three_state", "leakage", "members", "seed", "deck_load_s", "drive_mode", "pull", "charge_arc",
               "window_scale", "supply_shares", "capacitance_lead_in",
-              "euler_retry", "ramp_segments", "edge_trtol"}
+              "euler_retry", "ramp_segments", "edge_trtol", "static_power"}
 PG_TYPES = ("primary_power", "primary_ground")
 DIRECTIONS = ("input", "output", "inout")
 PIN_KEYS = {"direction", "power", "ground", "is_pad", "analog", "volts"}
@@ -351,6 +353,13 @@ def _trtol(value, source: _Source) -> float:
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0.1 <= value <= 7:
         raise source.error(f"{value!r} is not a number from 0.1 to 7", "edge_trtol")
     return float(value)
+
+
+def _static_power(value, source: _Source) -> str:
+    """Where a state's static power comes from: its operating point or the last tenth of its hold."""
+    if value not in STATIC_POWER_FROM:
+        raise source.error(f"{value!r} is not one of {', '.join(STATIC_POWER_FROM)}", "static_power")
+    return value
 
 
 def _flag(value, key: str, source: _Source) -> bool:
@@ -636,7 +645,8 @@ def load_pad(cell_or_path: str | Path) -> Pad:
         capacitance_lead_in=_lead_in(data.get("capacitance_lead_in", 0), source),
         euler_retry=_flag(data.get("euler_retry", False), "euler_retry", source),
         ramp_segments=_segments(data.get("ramp_segments", RAMP_SEGMENTS), source),
-        edge_trtol=_trtol(data.get("edge_trtol", EDGE_TRTOL), source))
+        edge_trtol=_trtol(data.get("edge_trtol", EDGE_TRTOL), source),
+        static_power=_static_power(data.get("static_power", "operating_point"), source))
 
     # pins whose capacitance to each supply is measured, each in a state of its own
     shares = data.get("supply_shares", {})

@@ -56,16 +56,18 @@ table gave 66.7 CPU minutes (commit 1d8df82).
 the checks on the committed whole-pad libraries (``check miss-rows``,
 ``check side-states``, ``check receiver``, ``check sta-power``, ``ampel
 compare kit``, ``check settled`` on each pad, and for gpio_ovtv2 ``check
-arcs`` and ``check capacitance`` of PAD), one for ``check between`` on the
-sample's gpiov2 arcs and on the whole library's OUT to PAD at 0.01 ns into
-4.369 pF, and one for the padded netlists in Yosys and OpenSTA.
+arcs``, ``check capacitance`` of PAD and ``check receiver``), one for
+``check between`` on the sample's gpiov2 arcs, on the whole gpiov2 library's
+OUT to PAD at 0.01 ns into 4.369 pF and on the whole xres4v2 library's
+INP_SEL_H arcs, and one for the padded netlists in Yosys and OpenSTA.
 
 ``sky130_fd_io__top_gpio_ovtv2`` is not in the sample. CI reads its
 committed library only: OpenSTA and Yosys link ``tests/cases/padded_ovtv2.v``
 against it, ``check arcs`` and ``check miss-rows`` read it, ``ampel compare
-kit`` reports it as not judged (the kit ships no Liberty for it), and
+kit`` reports it as not judged (the kit ships no Liberty for it),
 ``check capacitance`` simulates PAD once with a 10 ns ramp (one deck of
-about 70 s). xres2v2 and top_sio will enter the same way, so their reserve in
+about 70 s), ``check settled`` holds three states for 10 ms, and ``check
+receiver`` runs one PAD edge at 0.01 ns against its own supply energy. xres2v2 and top_sio will enter the same way, so their reserve in
 CI is a few minutes of ``make checks``, which runs beside signoff.
 
 What signoff judges
@@ -241,39 +243,48 @@ it took 45 min 43 s and failed only because ``check receiver`` read the
 whole-pad run's static sweep from a cache that the sample does not fill,
 which commit 890556d repairs by simulating the two entered states.
 
-CI runs 18 and 19 are ``bash .ci/run`` with an empty HOME in fresh clones
-of commits 66e15d4 and ed53498 on the development machine: run 18 on five of
-its cores, run 19 with no core count recorded. Both passed, ending in
-``SIGNOFF OPEN`` with only the ``tool:`` rows of ``signoff/pending`` open
-(logic 6 of 8, arcs 49 of 53), and the faults check caught all four faults.
+CI runs 18, 19 and 22 are ``bash .ci/run`` with an empty HOME in fresh
+clones of commits 66e15d4, ed53498 and b0d74e1 on the development machine:
+run 18 on five of its cores, runs 19 and 22 with no core count recorded, run
+22 while other runs kept up to six ngspice processes beside it. All three passed, ending in ``SIGNOFF
+OPEN`` with only the ``tool:`` rows of ``signoff/pending`` open (logic 6 of
+8, arcs 49 of 53), and the faults check caught all four faults.
 
-.. list-table:: CI runs 18 and 19
+.. list-table:: CI runs 18, 19 and 22
    :header-rows: 1
 
    * - row
      - CI run 18
      - CI run 19
+     - CI run 22
    * - install
      - 11 s
      - 12 s
+     - 6 s
    * - tests
      - 98 s
      - 98 s
+     - 58 s
    * - round trip
      - 32 s
      - 22 s
+     - 13 s
    * - sample, wall
      - 1167 s
      - 1110 s
+     - 488 s
    * - sample, ngspice CPU
      - 87.4 CPU min over 61 decks
      - 111.1 CPU min over 61 decks
+     - 40.5 CPU min over 61 decks
    * - signoff with its faults
      - 1328 s
      - 1304 s
+     - 899 s
    * - own checks, beside signoff
      - 802 s
      - 746 s
+     - 696 s
 
 What was tried against the budget: the static decks spend most of their
 time on a few slowly settling states (xres4v2 with PULLUP_H and PAD high

@@ -11,8 +11,9 @@ The reviews are: the first review of the plan (rows O, L and B, whose
 cases are in the plan's review document), the second review of the plan
 (rows C), the review of leakage as OpenSTA reads it (rows S), the review of
 the first build's changes to the method (rows R), the review of the leakage
-build's changes (rows D), the review of the settled-power amendment (rows M)
-and what the builds found by simulation (rows W). CI run 1 is
+build's changes (rows D), the review of the settled-power amendment (rows M),
+the review of the hold amendment (rows K) and what the builds found by
+simulation (rows W). CI run 1 is
 ``bash .ci/run`` in a fresh clone of commit 27f9f81 on the 8-core
 development machine; trial runs are single decks run outside make before it.
 
@@ -872,3 +873,56 @@ over its last tenth.
        to the one table that holds there, or to zero within the energy floor where none does.
      - ``test_input_entry_side_states_are_legal_at_both_levels``, ``test_written_table_by_when``;
        ``ampel check side-states`` on each xres4v2 input pin in ``make checks``.
+
+Review of the hold amendment
+----------------------------
+
+A fresh reviewer read the specification, the plan and an amendment that lets
+a pad take each state's static power from the last tenth of a hold instead
+of its DC operating point, with gpio_ovtv2 held 1 ms. The reviewer ran about
+3.5 CPU minutes of ngspice on decks rendered by the project's static bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - test or run
+   * - K1
+     - ngspice keeps 7 significant digits in a ``meas`` result, so a hold's tail average of a milliampere
+       source steps by 0.1 nA: gpio_ovtv2's pull_down_against_pad reads 2,387,455.129 nW against
+       2,387,455.283 nW at the operating point (-154 pW), and xres4v2's pull-up state in ``check settled``
+       137 pW from full precision.
+     - high
+     - Not fixed. Every claimed class is nanowatts, read to 1e-16 A; the pull classes claim no accuracy. The
+       finding stands on ``signoff/pending`` (``ampel:static/meas-digits``) and on xres4v2's ``pullup_on``
+       row.
+     - The reviewer's run on gpio_ovtv2's pull state.
+   * - K2
+     - A move of the whole bound over the last tenth can leave a slow decay far from settled: one disabled
+       state decays with about 1.3 ms, so some 12 times its last move is still to come.
+     - medium
+     - A hold is accepted when its last tenth moves by at most a tenth of the bound. All 194 states of
+       whole-pad run 5 of gpio_ovtv2 moved by at most 5.03 pW.
+     - ``test_hold_settled_within_a_tenth_of_the_bound``; whole-pad run 5 of gpio_ovtv2.
+   * - K3
+     - Nothing shows that the held state is a DC solution: a node held only by the 1 POhm shunts would move
+       by about 2e-5 of its offset a tenth, so a hold could settle on a floating node's drift.
+     - high
+     - Not fixed. Argued from the circuit, not reproduced: the four candidate states that the reviewer ran
+       read 9.2 to 10.7 nW at the operating point, near their holds. A seeded operating point
+       from the hold's node voltages is the proposed check.
+     - None yet.
+   * - K4
+     - For a pad whose static power is a 1 ms hold, ``check settled`` at 1 ms repeats the sweep's own deck.
+     - medium
+     - ``check settled`` holds such a pad ten times as long (10 ms for gpio_ovtv2).
+     - ``test_hold_pad_is_held_ten_times_its_own``; ``check settled`` on the whole gpio_ovtv2 library.
+   * - K5
+     - One state whose hold has not settled stops the whole pad run, arcs and capacitance included.
+     - low
+     - Kept: every edge energy subtracts the entered state's static power, and no failed run gets a default.
+     - ``test_hold_by_hand``.

@@ -15,29 +15,22 @@ mode stands on ``signoff/pending`` as not built. The whole pad is committed
 as ``lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib``; it is not
 part of the CI sample.
 
-The committed library predates four changes of the method: static power
-from the operating point, each PAD edge's own supply energy, trtol 1 and the
-input ramps in 20 segments in the edge decks (*Characterising a pad*). Its
-static power is the 10 us transient reading, up to 4.14 nW above a 1 ms hold
-of the same state (``ampel check settled``), and its PAD to IN and IN_H
-tables still move PAD's exchange with the supplies from each fall to each
-rise. The figures on this page are those of the committed library, and
-``signoff/pending`` lists it (``ampel:stale/sky130_fd_io__top_gpio_ovtv2``)
-until it is written again.
+The committed library is whole-pad run 5 of gpio_ovtv2. Two settings of the
+pad file differ from the other pads. The static power of each state is the
+last tenth of a 1 ms hold instead of the DC operating point
+(``static_power = "hold"``), because the operating point finds another
+internal state in some of this pad's states (*Leakage classes*). The edge
+decks write each input ramp in 15 segments and start at trtol 7
+(``ramp_segments`` and ``edge_trtol``), because in 20 segments PAD's edges at
+0.01 ns stop gear inside the ramp at trtol 1, at trtol 7 and with a tenth of
+the step (ramp probe 1 of gpio_ovtv2). In 15 segments at trtol 7 every edge
+deck finishes at its first try. At 0.01 ns into 3.283 pF, OUT to PAD at
+trtol 7 lies within 0.16 % of the reference trtol 0.25 on all four timing
+tables (trtol probe of gpio_ovtv2).
 
-The pad file writes this pad's edge ramps in 15 segments and starts each
-edge deck at trtol 7 (``ramp_segments`` and ``edge_trtol``). In 20 segments
-PAD's edges at 0.01 ns stop gear inside the ramp at trtol 1, at trtol 7 and
-with a tenth of the step (ramp probe 1 of gpio_ovtv2); in 15 segments at
-trtol 7 every edge deck of whole-pad run 4 finished at its first try, in
-46.3 CPU minutes, where run 3 had spent 51 CPU minutes on one point. At
-0.01 ns into 3.283 pF, OUT to PAD at trtol 7 lies within 0.16 % of the
-reference trtol 0.25 on all four timing tables (trtol probe of gpio_ovtv2).
-Run 4 wrote no library, because its operating points put 9 sampled class
-members past the bound: one state with HLD_OVR and INP_DIS high settles at
-257.7 uW where its 10 us transient reads 14.2 nW, the operating point having
-found another internal state (design review M1-1). ``signoff/pending`` gives
-its figures.
+The library carries this pad's timing, static power and pin capacitance. Its
+edges' energy tables are left out (*Arcs*), so OpenSTA charges a PAD edge
+for PAD's net capacitance only.
 
 The kit ships no Liberty for this pad at any corner, so every table is the
 project's own and ``ampel compare kit`` has nothing to pair: it reports the
@@ -68,7 +61,8 @@ What differs from gpiov2
      - 979 MB
    * - ngspice CPU of the whole pad from a cold cache
      - 132 CPU min (54 decks, whole-pad run 4)
-     - 339 CPU min (53 decks, whole-pad run 2)
+     - 110 CPU min (53 decks: the static decks of whole-pad run 5, 55.4 CPU min, and the edge and
+       capacitance decks of run 4, whose cache run 5 read)
    * - sink into a held PAD, DM 110 (drive run 2)
      - 76.2 mA
      - 130 mA
@@ -182,7 +176,7 @@ pumps 1.6e-14 C from VDDIO_Q to VSSD, whatever INP_DIS, DM or ENABLE_H say:
 after two lead-ins the rise and fall charges of VDDIO_Q agree within 0.3 %
 (share run 1). Every capacitance slot of this pad measures its third ramp.
 
-.. list-table:: Pin capacitance in pF (whole-pad run 2 of gpio_ovtv2)
+.. list-table:: Pin capacitance in pF (whole-pad run 5 of gpio_ovtv2)
    :header-rows: 1
 
    * - pin
@@ -209,18 +203,15 @@ and +0.02 % on the fall (``make checks`` runs it on the committed library).
 Transients that stop short
 --------------------------
 
-PAD falling in 16.7 ps (slew 0.01 ns) stops gear at the end of the ramp in
-some PAD to IN points with "Timestep too small", in the retry with a tenth of
-the largest step as well. The pad file sets ``euler_retry``: such a point
-runs a third time with that step under backward Euler (gear of order 1), and
-gear's order goes back to 2 for the next point (the retries of the committed
-library's run; *Characterising a pad* gives today's). At the neighbouring point
-(IN_H at 0.0289 pF), which gear finishes, backward Euler moved the delays by
-2.5 to 6.4 ps and the supplies' energy by 1.6 % on the rise and 0.35 % on
-the fall (retry run 1). In whole-pad run 2 all 13 PAD to IN points at slew
-0.01 ns ran again with a tenth of the step, and 7 of them went on to
-backward Euler, and one OUT to PAD point (1.5 ns into 222.4 pF) ran again
-with a tenth of the step; ``characterise`` names each.
+In 20 segments PAD falling in 16.7 ps (slew 0.01 ns) stopped gear in the PAD
+to IN points with "Timestep too small", in every retry, and only backward
+Euler finished them. The pad file still sets ``euler_retry``, so a point
+that stops short after the retry with the ramp in 5 segments runs once more
+under backward Euler (*Characterising a pad*). At the neighbouring point (IN_H
+at 0.0289 pF), which gear finished, backward Euler moved the delays by 2.5
+to 6.4 ps and the supplies' energy by 1.6 % on the rise and 0.35 % on the
+fall (retry run 1). With the ramps in 15 segments at trtol 7, no point of
+whole-pad run 4 ran a retry.
 
 Leakage classes
 ---------------
@@ -236,13 +227,26 @@ a disabled state with PAD high). Each class is simulated at its
 representative and three members drawn with the fixed seed, and a member
 past the bound stops the build.
 
+Each state is held for 1 ms after entry, and its static power is the
+average over the hold's last tenth. A hold whose last tenth moves by more
+than a tenth of the bound stops the run; in whole-pad run 5 the 194 states
+moved by at most 5.03 pW. Whole-pad run 4 took the operating point instead
+and wrote no library: with HLD_OVR and INP_DIS high and OUT driving PAD low,
+one state read 257.7 uW at its operating point, where a 1 ms hold reads
+10.93 nW, and within two other classes the operating points spread by 176
+and 188 pW where the holds spread by 12 and 36 pW (hold probe of
+gpio_ovtv2). ``ampel check settled`` holds three states for 10 ms, and the
+written class less the hold reads -7.1 pW with OUT driving PAD low, -49.3 pW
+with ENABLE_H low and PAD high and +64.8 pW with the input buffer off,
+within the 71.4 pW bound.
+
 The split follows sensitivity run 1 from the nine parent classes: PAD's
 level, ENABLE_H and the input buffer set the leakage, and within those the
 driver's state (OE_N, OUT) moves it by 110 to 280 pW and HLD_OVR by 64 to
 71 pW. Each class is split on them, and on INP_DIS where ENABLE_H is low and
 ENABLE_INP_H high (61 pW).
 
-.. list-table:: Leakage classes (whole-pad run 2 of gpio_ovtv2, 3 sampled members a class)
+.. list-table:: Leakage classes (whole-pad run 5 of gpio_ovtv2, 3 sampled members a class)
    :header-rows: 1
 
    * - family
@@ -255,26 +259,26 @@ ENABLE_INP_H high (61 pW).
      - no accuracy claimed (not DM 110)
    * - ENABLE_H high, PAD low, by INP_DIS, driver state and HLD_OVR
      - 12
-     - 12.12 to 15.17 nW
-     - 23.5 pW
+     - 10.68 to 11.49 nW
+     - 19.3 pW
    * - ENABLE_H high, PAD high, by INP_DIS, driver state and HLD_OVR
      - 12
-     - 11.34 to 14.86 nW
-     - 21.3 pW
+     - 10.71 to 11.23 nW
+     - 19.7 pW
    * - ENABLE_H low, PAD low, by ENABLE_INP_H, OUT, HLD_OVR and INP_DIS
      - 12
-     - 8.350 to 9.629 nW
-     - 60.3 pW
+     - 8.492 to 9.080 nW
+     - 35.8 pW
    * - ENABLE_H low, PAD high, by ENABLE_INP_H, OUT, HLD_OVR and INP_DIS
      - 12
-     - 8.719 to 8.986 nW
-     - 45.3 pW
+     - 8.520 to 8.815 nW
+     - 33.3 pW
 
 The pull states agree with V^2/R of the weak resistor and PAD's series
 resistor (4484 ohm with the kit's width loss, 2.429 mW) to -1.7 %
 (pull-down) and -2.7 % (pull-up), as written and as OpenSTA reads them
 (``ampel check hand sky130_fd_io__top_gpio_ovtv2 --library`` on the
-committed library; its charge part reads whole-pad run 2's OUT to PAD decks:
+committed library; its charge part reads whole-pad run 4's OUT to PAD decks:
 1815 pC through VSSIO between 0.948 and 550.9 pF, C V = 1815 pC).
 
 Sensitivity run 1 also held each pin that the benches leave open, and
@@ -315,68 +319,65 @@ rise_transition by -6.69 % at 9.342 pF, its fall_transition by +6.79 % at
 geometric middle of each of those load intervals (0.9444, 5.824 and
 221.5 pF) and the PAD slew 2.09 ns, as gpiov2's grid did.
 
-.. list-table:: Arcs at the grid corners (whole-pad run 2 of gpio_ovtv2)
+.. list-table:: Arcs at the grid corners (whole-pad run 5 of gpio_ovtv2)
    :header-rows: 1
 
    * - table
      - least slew and load
      - greatest slew and load
    * - OUT to PAD cell_rise
-     - 1.948 ns
+     - 1.949 ns
      - 36.02 ns
    * - OUT to PAD cell_fall
      - 1.977 ns
-     - 24.19 ns
+     - 24.21 ns
    * - OUT to PAD rise_transition
-     - 0.4817 ns
+     - 0.4816 ns
      - 49.12 ns
    * - OUT to PAD fall_transition
      - 0.5513 ns
-     - 26.36 ns
+     - 26.38 ns
    * - PAD to IN cell_rise
      - 0.6839 ns
-     - 7.668 ns
+     - 7.671 ns
    * - PAD to IN cell_fall
-     - 0.8168 ns
-     - 6.035 ns
-   * - PAD to IN rise_power
-     - 3.449 pJ
-     - 56.31 pJ
-   * - PAD to IN fall_power
-     - 3.609 pJ
-     - 14.27 pJ
+     - 0.8169 ns
+     - 6.028 ns
    * - PAD to IN_H cell_rise
      - 0.8554 ns
-     - 8.823 ns
+     - 8.822 ns
    * - PAD to IN_H cell_fall
      - 0.7111 ns
-     - 7.276 ns
-   * - PAD to IN_H rise_power (what IN_H's load adds)
-     - 0 pJ
-     - -0.0642 pJ
-   * - PAD to IN_H fall_power (what IN_H's load adds)
-     - 0 pJ
-     - -0.155 pJ
+     - 7.267 ns
 
-**OUT to PAD's energy is left out.** In whole-pad runs 1 and 2, its least
-slew at its greatest load runs a second time with a tenth of the largest step (5 ns to 0.5 ns). The
-fall agrees (23.07 against 22.97 pJ, -0.42 %), but the rise reads -0.2496 pJ
-written against 11.90 pJ in the second run. The rising edge into 550.9 pF
-draws 5964 pJ through PAD's net, so the written value is the difference of
-two figures some 500 times larger, and a 0.2 % error of the integrated
-charge moves it by 12 pJ. The table misses the specification's 5 % energy
-bound and is left out of the library; it stands on ``signoff/pending`` as
-``ampel:power/sky130_fd_io__top_gpio_ovtv2/OUT-PAD`` with both figures.
-PAD to IN's and IN_H's energy stay written, because they charge the
-receiver for any PAD edge. In OpenSTA, OUT toggling PAD therefore charges
-the receiver's energy and PAD's net capacitance, but not the driver's own
-energy.
+**No energy table is written.** Each PAD edge's energy is that edge's own
+supply energy, less the entered state's static power over the window: PAD
+rising at 0.01 ns into the least loads takes back 1.669 pJ and falling
+gives 8.694 pJ, and a second simulation of the edge by ``ampel check
+receiver`` agreed within +0.39 % and -0.67 % on whole-pad run 5. The rising
+energy crosses zero between the slews 0.01 and 2.09 ns (3.482 pJ there), so
+between them the table misses the specification's 5 % bound (between run 3
+below), and no relative bound can hold near the crossing. PAD to IN's and
+IN_H's energy are therefore left out of the library, and each stands on
+``signoff/pending`` with its figures.
 
-``ampel check between`` on the committed library (between run 2, on
-whole-pad run 2) runs every table at the middle of each grid interval, at
-the least and greatest load and slew, against a direct ngspice run:
+OUT to PAD's energy is left out as well. Its least slew at its greatest load
+runs a second time with a tenth of the largest step (5 ns to 0.5 ns). In
+whole-pad run 5 the fall agrees (23.11 against 23.02 pJ, -0.37 %), but the
+rise reads 0.903 pJ written against 12.23 pJ in the second run. The rising
+edge into 550.9 pF draws 5969 pJ through PAD's net, so the written value is
+the difference of two figures some 500 times larger, and a 0.2 % error of
+the integrated charge moves it by 12 pJ. It stands on ``signoff/pending`` as
+``ampel:power/sky130_fd_io__top_gpio_ovtv2/OUT-PAD`` with the figures of
+each run. In OpenSTA, a PAD edge of this pad is therefore charged for PAD's
+net capacitance only.
 
-.. list-table:: Between the grid's points (between run 2 of gpio_ovtv2)
+``ampel check between`` on the committed library (between run 3, on
+whole-pad run 5) runs every table at the middle of each grid interval, at
+the least and greatest load and slew, against a direct ngspice run at trtol
+0.25.
+
+.. list-table:: Between the grid's points (between run 3 of gpio_ovtv2)
    :header-rows: 1
 
    * - arc
@@ -384,16 +385,21 @@ the least and greatest load and slew, against a direct ngspice run:
      - worst table
    * - OUT to PAD
      - 30
-     - fall_transition +3.22 % at 0.01 ns, 386.7 pF
-   * - PAD to IN
+     - fall_transition +3.35 % at 1.5 ns, 386.7 pF
+   * - PAD to IN, timing
      - 26
-     - fall_power +3.88 % at 0.01 ns, 0.0164 pF
-   * - PAD to IN_H
+     - fall_transition -3.58 % at 1.05 ns, 0.01 pF
+   * - PAD to IN, energy (left out)
      - 26
-     - cell_fall +3.59 % at 1.05 ns, 0.01 pF
+     - rise_power -10.15 % at 1.05 ns, 0.01 pF; fall_power -0.72 %
+   * - PAD to IN_H, timing
+     - 26
+     - cell_fall +3.60 % at 1.05 ns, 0.01 pF
+   * - PAD to IN_H, energy (left out)
+     - 26
+     - rise_power -10.17 % at 1.05 ns, 5.80 pF; fall_power -0.74 %
 
-Every table passes its bound (5 % or 2 ps for timing, 5 % for energy). OUT
-to PAD's energy is not written, so it has no between points.
+Every timing table passes its bound (5 % or 2 ps).
 
 Sign-off
 --------
@@ -421,7 +427,7 @@ gpio_ovtv2 that failed was one of four OUT to PAD between points, at 135 ps into
 1.601 pF (cell_fall -11.8 %, fall_transition -7.8 %) and at 635 ps into
 2.583 pF (cell_rise -5.5 %, rise_transition -7.2 %), again with PAD's
 capacitance counted twice. At the loads that signoff simulates there, 2.539
-and 3.521 pF, the table and a direct run agree within 1.5 % on every table
-(``ampel check between --pair OUT-PAD --at 0.135,2.5392 --at 0.635,3.5212``),
-which stands in for the four items under a ``tool:`` row. *CI budget* gives
-the whole run.
+and 3.521 pF, the table and a direct run agree within 1.6 % on every table
+(``ampel check between --pair OUT-PAD --at 0.135,2.5392 --at 0.635,3.5212``
+on the library of whole-pad run 5), which stands in for the four items
+under a ``tool:`` row. *CI budget* gives the whole run.

@@ -118,9 +118,11 @@ What a run does
    * - ``static.sp``
      - every legal combination of the logic inputs, applied in the pad's
        order and held for 10 us, then the DC operating point at the same
-       levels
+       levels; on a pad whose static power is its hold, held for 1 ms with
+       no operating point
      - each held source's current at the operating point and averaged over
-       the transient's last two 100 ns, each output's level in both
+       the transient's last two 100 ns (the hold's last two tenths), each
+       output's level in both
    * - ``edge.sp``
      - input slew and load of one arc or input pin, a rising and a falling
        edge in segments of ``window_ns``
@@ -216,6 +218,19 @@ class bound. Held for 1 ms the three states read 8.431, 11.49 and 1.327 nW
 (settling probe of 2026-12-21). ``ampel check settled`` holds one state of
 each written library for 1 ms, a second simulation of its settled power, and
 holds the written class to the last tenth of that hold within the pad's bound.
+
+A pad file may set ``static_power = "hold"``, and gpio_ovtv2 does: each state
+is then held for the pad file's ``settle_ns`` (1 ms for gpio_ovtv2), no
+operating point is taken, and the static power is the average over the
+hold's last tenth. The run stops when that power differs from the tenth
+before by more than the pad's class bound. gpio_ovtv2's operating point
+finds another internal state in some states: with HLD_OVR and INP_DIS high
+and OUT driving PAD low it read 257.7 uW where a 1 ms hold reads 10.93 nW,
+and within two leakage classes the operating points spread by 176 and
+188 pW where the holds spread by 12 and 36 pW. The holds moved by at most
+5 pW over their last tenth and took about 20 CPU seconds a state, against
+14 for the 10 us entry and the operating point (hold probe of gpio_ovtv2).
+
 A supply's share belongs to that supply, and a held pin's share to the pin's
 ``related_power_pin`` whatever its sign, because OpenSTA reads no
 ``leakage_power`` group under a ground pg pin.

@@ -48,8 +48,9 @@ def test_static_deck_holds_the_bias(bench):
 
     # every logic pin is still raised by its own PWL source
     assert "VINP_DIS INP_DIS 0 PWL(0 0 1n 0)" in lines
-    # two states, each raised in its transient and held at its level for the operating point
-    assert sum(1 for line in lines if line.startswith("alter @VINP_DIS[pwl]")) == 4
+    # two states, each raised in its transient, which holds it: gpio_ovtv2 takes no operating point
+    assert pad.static_power == "hold" and "op" not in lines
+    assert sum(1 for line in lines if line.startswith("alter @VINP_DIS[pwl]")) == 2
 
 
 def test_edge_and_capacitance_decks_hold_the_bias(bench):
@@ -159,8 +160,8 @@ def test_sensitivity_holds_the_biased_pin_at_each_rail(bench, level, volts):
     lines = deck.text.splitlines()
     assert f"VVINREF VINREF 0 {BIAS:g}" not in lines and "VVINREF VINREF 0 PWL(0 0 1n 0)" in lines
     raised = [line for line in lines if line.startswith("alter @VVINREF[pwl]")]
-    # raised in the transient, then held there for the operating point
-    assert len(raised) == 2 and all(line.endswith(f" {volts:g} ]") for line in raised)
+    # raised in the transient, which holds it
+    assert len(raised) == 1 and raised[0].endswith(f" {volts:g} ]")
     assert held.held_volts(variant.full_levels({}))["VINREF"] == pytest.approx(volts)
 
 

@@ -138,3 +138,16 @@ def test_own_energy_without_a_window_fails():
 def test_relative_bound_both_ways(found, reference, ok):
     report(f"{found} against {reference} within 5 %: {ok}")
     assert relative(found, reference, 0.05)[0] is ok
+
+
+def test_left_out_driver_and_receiver_are_listed(tmp_path):
+    report("gpio_ovtv2's committed library leaves OUT to PAD's and both receiver tables out by key: each is listed, "
+           "none simulated")
+    from ampel.checks.receiver import check
+    from pathlib import Path
+    library = Path(__file__).parent.parent / "lib" / "sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib"
+    lines = check("sky130_fd_io__top_gpio_ovtv2", "tt_tt_025C_1v80_3v30", "sky130A", tmp_path, library)
+    assert lines[0].startswith("pass internal_power related to PAD is written on no pin (no pin expected")
+    assert lines[1].startswith("listed miss (ampel:power/sky130_fd_io__top_gpio_ovtv2/OUT-PAD)")
+    assert lines[2].startswith("listed miss: every internal_power of PAD to IN, IN_H is left out by key")
+    assert not any(line.startswith("FAIL") for line in lines) and not (tmp_path / "runs").exists()

@@ -1,5 +1,6 @@
 """check settled: the written class of a state against a 1 ms hold of it"""
 
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -108,3 +109,29 @@ def test_named_states_are_legal():
         pad = load_pad(cell)
         for name, levels in states.items():
             assert pad.is_legal(pad.full_levels({**pad.base, **levels})), f"{cell} {name}"
+
+
+def test_hold_pad_is_held_ten_times_its_own():
+    report("an operating-point pad is held 1 ms; a pad whose static power is a 1 ms hold is held 10 ms")
+    from dataclasses import replace
+    from ampel.checks.settled import hold_of
+    pad = load_pad(CELL)
+    assert hold_of(pad) == HOLD_NS
+    assert hold_of(replace(pad, static_power="hold", settle_ns=1e6)) == 1e7
+    assert hold_of(replace(pad, static_power="hold", settle_ns=1e4)) == HOLD_NS
+
+
+def test_held_deck_reads_its_last_tenth(bench):
+    report("static hold: a pad with static_power = hold takes no operating point; i_ and v_ are the last tenth's")
+    bench.pad = replace(load_pad(CELL), static_power="hold", settle_ns=1e6)
+    levels = bench.pad.full_levels({**bench.pad.base, "PAD": 0})
+    deck = static_decks(bench, [levels], "sweep")[0]
+    body = deck.text.split('echo "ampel point 0"')[1]
+    stop = 10.0 + 20.0 * len(bench.pad.held_pins()) + 1e6
+    assert "\nop\n" not in body
+    assert f"meas tran itail_vddio avg i(VVDDIO) from={(stop - 1e5) * 1e-9:.9g} to={stop * 1e-9:.9g}" in body
+    assert f"meas tran iprev_vddio avg i(VVDDIO) from={(stop - 2e5) * 1e-9:.9g} to={(stop - 1e5) * 1e-9:.9g}" in body
+    assert "let i_vddio = itail_vddio" in body and "let v_xres_h_n = vtail_xres_h_n" in body
+    assert {"i_vddio", "v_xres_h_n", "itail_vddio"} <= set(deck.expected[0])
+    bench.pad = load_pad(CELL)
+    assert "\nop\n" in static_decks(bench, [levels], "sweep")[0].text

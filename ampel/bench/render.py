@@ -19,6 +19,7 @@ ITL1 = 500
 ITL4 = 100
 MAX_TIME_POINTS = 20000
 TAIL_NS = 100.0
+HOLD_TAIL_SHARE = 0.1
 
 # Every node gets 1 POhm to ground (rshunt): a state with ENABLE_H low and
 # ENABLE_VDDIO high leaves an input-buffer node undriven, and its transient did
@@ -246,11 +247,16 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str, settle_
     source (itail_, iprev_) and each output's tail level (vtail_) show the
     entered state. Its static power is the DC operating point at the same
     levels (i_ and v_): currents that decay over tens of microseconds leave
-    a state held for 10 us up to 1.1 nW above it. `settle_ns` and `tail_ns`
+    a state held for 10 us up to 1.1 nW above it. A pad whose static_power
+    is "hold" takes no operating point: its tails are the hold's last two
+    tenths, and i_ and v_ are the last tenth's. `settle_ns` and `tail_ns`
     replace the pad file's hold and the tail averages' span, for a longer
     hold that stands as a second simulation.
     """
     pad = bench.pad
+    hold = pad.static_power == "hold"
+    if hold and settle_ns is None:
+        tail_ns = pad.settle_ns * HOLD_TAIL_SHARE
     settle_ns = settle_ns or pad.settle_ns
     tstop = 10.0 + 20.0 * len(pad.held_pins()) + settle_ns
     template = (data_folder("decks") / "static.sp").read_text()
@@ -286,20 +292,23 @@ def static_decks(bench: Bench, combos: list[dict[str, int]], title: str, settle_
                     lines.append(f"meas tran vtail_{net(output).lower()} avg v({bench.node(output)}) "
                                  f"from={_ns(tstop - tail_ns)} to={_ns(tstop)}")
                     names.append(f"vtail_{net(output).lower()}")
-                # the operating point at the entered levels, in a plot of its own
                 lines += _print(names)
                 entered = len(names)
-                for pin in order:
-                    volts = bench.pin_high(pin) if combo.get(pin, 0) else 0.0
-                    lines.append(f"alter @V{net(pin)}[pwl] = [ 0 {volts:g} 1n {volts:g} ]")
-                lines.append("op")
+
+                # static power: the hold's last tenth, or the operating point at the entered levels
+                if not hold:
+                    for pin in order:
+                        volts = bench.pin_high(pin) if combo.get(pin, 0) else 0.0
+                        lines.append(f"alter @V{net(pin)}[pwl] = [ 0 {volts:g} 1n {volts:g} ]")
+                    lines.append("op")
                 for source in sources:
                     name = net(source).lower()
-                    lines.append(f"let i_{name} = i(V{net(source)})")
+                    lines.append(f"let i_{name} = {f'itail_{name}' if hold else f'i(V{net(source)})'}")
                     names.append(f"i_{name}")
                 for output in pad.outputs:
-                    lines.append(f"let v_{net(output).lower()} = v({bench.node(output)})")
-                    names.append(f"v_{net(output).lower()}")
+                    name = net(output).lower()
+                    lines.append(f"let v_{name} = {f'vtail_{name}' if hold else f'v({bench.node(output)})'}")
+                    names.append(f"v_{name}")
                 lines += _print(names[entered:])
                 lines.append("destroy all")
                 expected.append(names)

@@ -59,8 +59,22 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
                if f"ampel:power/{cell_name}/{receiver.related}-{name}" not in gone]
     ok = sorted(carriers) == sorted(carried)
     lines.append(f"{'pass' if ok else 'FAIL'} internal_power related to {receiver.related} is written on "
-                 f"{', '.join(carriers) or 'no pin'} ({', '.join(carried)} expected, one group each"
+                 f"{', '.join(carriers) or 'no pin'} ({', '.join(carried) or 'no pin'} expected, one group each"
                  f"{'; the rest left out by key' if len(carried) < 1 + len(receiver.also) else ''})")
+
+    # a driver whose power a miss row leaves out: the receiver's own edge alone
+    key = f"ampel:power/{cell_name}/{arc.related}-{arc.pin}"
+    if key in gone:
+        header = kit_header(corner_name, kit)
+        bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell_name}.sp", header, kit)
+        lines.append(f"listed miss ({key}): {arc.related} to {arc.pin}'s internal_power is left out by key, so "
+                     f"neither its receiver items nor its own edge is simulated")
+        if not carried:
+            return lines + [f"listed miss: every internal_power of {receiver.related} to "
+                            f"{', '.join([receiver.pin, *receiver.also])} is left out by key, so no PAD edge's own "
+                            f"energy is judged"]
+        return lines + own_edge_rows(pad, bench, header, cell, library, arc, receiver, build, corner_name, kit,
+                                     carried, driver=False)
 
     # written energy of the arc, the receiver taken out
     when = pad.when(arc.levels, list(arc.levels))
@@ -170,9 +184,10 @@ def own_energy(values: dict[str, float], volts: dict[str, float], edge: str, sta
 
 
 def own_edge_rows(pad, bench, header, cell, library, arc, receiver, build: Path, corner_name: str,
-                  kit: str, carried: list[str]) -> list[str]:
-    """One PAD to IN point and one OUT to PAD point, each edge's own supply energy against what the library
-    charges for it: the receiver's IN and IN_H tables, and OUT to PAD's with them at the PAD transition reached."""
+                  kit: str, carried: list[str], driver: bool = True) -> list[str]:
+    """One PAD to IN point and one OUT to PAD point (none without `driver`), each edge's own supply energy against
+    what the library charges for it: the receiver's IN and IN_H tables, and OUT to PAD's with them at the PAD
+    transition reached."""
     def table(pin: str, of, kind: str) -> Table:
         found = arc_tables(cell, library, of, pin) or {}
         if kind not in found:
@@ -183,8 +198,6 @@ def own_edge_rows(pad, bench, header, cell, library, arc, receiver, build: Path,
     receivers = [receiver.pin, *receiver.also]
     least = {name: float(table(name, receiver, "cell_rise").index_2[0]) for name in receivers}
     slew = float(table(receiver.pin, receiver, "rise_power").index_1[0])
-    out_table = table(arc.pin, arc, "rise_power")
-    out_slew, out_load = float(out_table.index_1[0]), float(out_table.index_2[2])
     pin = access.pin(cell, arc.pin)
     caps = (float(pin.attribute("rise_capacitance")), float(pin.attribute("fall_capacitance")))
     also = {name: least[name] for name in receivers}
@@ -193,10 +206,14 @@ def own_edge_rows(pad, bench, header, cell, library, arc, receiver, build: Path,
                                                                       if n != receiver.pin},
                         windows=receiver.windows, points=[(slew, least[receiver.pin],
                                                            {n: v for n, v in also.items() if n != receiver.pin})])
-    out_pad = edge_decks(bench, arc.related, arc.pin, arc.levels, [], [], arc.window_ns,
-                         "check receiver, OUT edge's own energy", also={n: [v] for n, v in also.items()},
-                         output_capacitance=caps, windows=arc.windows, points=[(out_slew, out_load, dict(also))])
-    runs = [(receiver, pad_in[0], ()), (arc, out_pad[0], tuple(receivers))]
+    runs = [(receiver, pad_in[0], ())]
+    if driver:
+        out_table = table(arc.pin, arc, "rise_power")
+        out_slew, out_load = float(out_table.index_1[0]), float(out_table.index_2[2])
+        out_pad = edge_decks(bench, arc.related, arc.pin, arc.levels, [], [], arc.window_ns,
+                             "check receiver, OUT edge's own energy", also={n: [v] for n, v in also.items()},
+                             output_capacitance=caps, windows=arc.windows, points=[(out_slew, out_load, dict(also))])
+        runs.append((arc, out_pad[0], tuple(receivers)))
     entered = [pad.settled({**pad.full_levels(run.levels), run.related: level}) for run, _, _ in runs
                for level in (1, 0)]
     try:

@@ -14,10 +14,13 @@ from ampel.kit.header import kit_header
 from ampel.measure.static import static_power
 from ampel.pad import load_pad
 
-# The written value comes from each state's DC operating point; the second
-# simulation holds the state for 1 ms after entry and reads its last tenth.
+# The written value comes from each state's DC operating point, or from a hold;
+# the second simulation holds the state for 1 ms (ten times a pad's own hold)
+# after entry and reads its last tenth.
 HOLD_NS = 1e6
 TAIL_SHARE = 0.1
+# a pad whose written value is a hold is held ten times as long here
+HOLD_SCALE = 10
 
 # named states of each pad: OUT driving PAD low or xres4v2 with PAD held low,
 # and the disabled, input-off and pull-up states where the operating point and
@@ -39,8 +42,13 @@ def hold_power(values: dict[str, float], volts: dict[str, float], prefix: str) -
                         volts)
 
 
+def hold_of(pad) -> float:
+    """The second simulation's hold: 1 ms, or ten times the pad's own where its static power is a hold already."""
+    return max(HOLD_NS, HOLD_SCALE * pad.settle_ns) if pad.static_power == "hold" else HOLD_NS
+
+
 def compare(pad, levels: dict[str, int], last_w: float, previous_w: float, written: dict[str, dict[str, float]],
-            bound_w: float, name: str = "") -> str:
+            bound_w: float, name: str = "", hold_ns: float = HOLD_NS) -> str:
     """One line: the written class of a state against the last tenth of its hold, which must itself have moved
     by at most the pad's bound over that tenth."""
     when = owner(levels, list(written))
@@ -50,7 +58,7 @@ def compare(pad, levels: dict[str, int], last_w: float, previous_w: float, writt
         return (f"FAIL {state}: the hold has not settled, {previous_w:.6g} W then {last_w:.6g} W over its last two "
                 f"tenths (bound {bound_w:.3g} W)")
     verdict = "pass" if agree(last_w, stated, bound_w) else "FAIL"
-    return (f"{verdict} {state}: held {HOLD_NS * 1e-6:g} ms, {last_w:.6g} W over the last tenth, written "
+    return (f"{verdict} {state}: held {hold_ns * 1e-6:g} ms, {last_w:.6g} W over the last tenth, written "
             f"{stated:.6g} W for \"{when}\" ({stated - last_w:+.3g} W, bound {bound_w:.3g} W)")
 
 
@@ -66,7 +74,8 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
     written = written_classes(libtext.cell_body(source, cell), header.leakage_power_unit_w)
     names = {state_key(pad, pad.full_levels({**pad.base, **levels})): name for name, levels in STATES[cell].items()}
     combos = [pad.full_levels({**pad.base, **levels}) for levels in STATES[cell].values()]
-    decks = static_decks(bench, combos, "held 1 ms", settle_ns=HOLD_NS, tail_ns=HOLD_NS * TAIL_SHARE)
+    hold_ns = hold_of(pad)
+    decks = static_decks(bench, combos, f"held {hold_ns * 1e-6:g} ms", settle_ns=hold_ns, tail_ns=hold_ns * TAIL_SHARE)
     try:
         results = run_all(decks, pad.peak_memory_mb, build, label="check settled")
     except DeckError as error:
@@ -76,7 +85,7 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
         for levels, values in zip(result.deck.points, result.values):
             volts = bench.held_volts(levels)
             lines.append(compare(pad, levels, hold_power(values, volts, "itail_"), hold_power(values, volts, "iprev_"),
-                                 written, bound_w, names[state_key(pad, levels)]))
+                                 written, bound_w, names[state_key(pad, levels)], hold_ns))
     return lines
 
 

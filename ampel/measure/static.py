@@ -42,6 +42,28 @@ def check_steady(values: dict[str, float], ports: list[str], context: str):
             raise MeasureError(f"{context}: current of {port} not steady: {previous:.4g} A then {last:.4g} A")
 
 
+# A hold's last tenth may move by a tenth of the class bound: a decay of about
+# 1.3 ms, as in gpio_ovtv2's disabled states, still has some 12 times its last
+# move to go.
+HOLD_MOVE_SHARE = 0.1
+
+
+def check_held(values: dict[str, float], volts: dict[str, float], bound_w: float, context: str):
+    """A hold's static power over its last tenth must differ from the tenth before by at most HOLD_MOVE_SHARE of
+    the bound."""
+    def tenth(prefix: str) -> float:
+        found = {f"i_{net(port).lower()}": values.get(f"{prefix}{net(port).lower()}") for port in volts}
+        missing = [key for key, value in found.items() if value is None]
+        if missing:
+            raise MeasureError(f"{context}: no {prefix} current for {', '.join(missing)}")
+        return static_power(found, volts)
+
+    last, previous = tenth("itail_"), tenth("iprev_")
+    if not abs(last - previous) <= bound_w * HOLD_MOVE_SHARE:
+        raise MeasureError(f"{context}: the hold has not settled: {previous:.6g} W then {last:.6g} W over its last "
+                           f"two tenths, more than {HOLD_MOVE_SHARE:g} of the bound {bound_w:.3g} W")
+
+
 def static_power(values: dict[str, float], volts: dict[str, float]) -> float:
     return sum(p.power for p in port_powers(values, volts))
 

@@ -29,7 +29,7 @@ them into `build/lib/tt_tt_025C_1v80_3v30/ampel_pads_tt_tt_025C_1v80_3v30.lib`.
 |---|---|---|
 | `sky130_fd_io__top_xres4v2` | the reset pad: every legal state, PAD, FILT_IN_H and INP_SEL_H to XRES_H_N, the input pins' own energy except ENABLE_H's, whose rising edge never settles (*Whole pad at tt*) | `lib/sky130_fd_io__top_xres4v2_tt_tt_025C_1v80_3v30.lib` |
 | `sky130_fd_io__top_gpiov2` | the general purpose pad in DM 110 with SLOW low: OUT to PAD, PAD to IN and IN_H, 50 leakage classes | `lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib` |
-| `sky130_fd_io__top_gpio_ovtv2` | the over-voltage tolerant pad in DM 110 with SLOW low and SLEW_CTL 00: OUT to PAD timing (its energy is left out, *The over-voltage tolerant pad*), PAD to IN and IN_H, 50 leakage classes; not in the CI sample | `lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib` |
+| `sky130_fd_io__top_gpio_ovtv2` | the over-voltage tolerant pad in DM 110 with SLOW low and SLEW_CTL 00: OUT to PAD, PAD to IN and IN_H timing (their energy is left out, *The over-voltage tolerant pad*), 50 leakage classes from 1 ms holds; not in the CI sample | `lib/sky130_fd_io__top_gpio_ovtv2_tt_tt_025C_1v80_3v30.lib` |
 
 The corners are `tt_tt_025C_1v80_3v30`, `ss_ss_100C_1v60_3v00` and
 `ff_ff_n40C_1v95_5v50` (process, temperature, VCCD and VDDIO). Only tt is
@@ -37,13 +37,14 @@ built and committed; the other two run (`--corner`), and what they leave out
 stands on `signoff/pending`. `--sample` runs the pad file's CI sample (the
 part that `make sample` runs: fewer states and a cut grid, each left-out part
 named in the library's first lines); without it the whole pad runs. From a
-cold cache a whole gpiov2 took 244 CPU minutes of ngspice (55 decks) and a
-whole xres4v2 61 (79 decks, and two that failed record none), summed from the
-decks' own usage of whole-pad run 6 of gpiov2 and run 4 of xres4v2, which ran
-at once with the CI sample and gpio_ovtv2 on an 8-core machine loaded to 10
-processes; their static decks are those of the runs before, read from the
-cache. A whole gpio_ovtv2 took 339 (53 decks, whole-pad run 2 of gpio_ovtv2,
-before the operating-point static power and trtol 1).
+cold cache a whole gpiov2 took 244 CPU minutes of ngspice (55 decks), summed
+from the decks' own usage of whole-pad run 6 of gpiov2, which ran at once with
+the CI sample and gpio_ovtv2 on an 8-core machine loaded to 10 processes, its
+static decks read from the cache of the run before. A whole xres4v2 took 21.6
+(81 decks, whole-pad run 5 of xres4v2, from an empty cache with 4 processes
+on the 8-core machine beside other runs). A whole gpio_ovtv2 took 110
+(53 decks: the static decks of whole-pad run 5 of gpio_ovtv2 and the edge and
+capacitance decks of run 4, whose cache run 5 read).
 `--jobs N` spreads them over N cores. `make samples` builds all three into `lib/`.
 
 The round-trip proof is split for time: `make test` round-trips one kit file
