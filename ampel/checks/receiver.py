@@ -63,10 +63,10 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
                  f"{'; the rest left out by key' if len(carried) < 1 + len(receiver.also) else ''})")
 
     # a driver whose power a miss row leaves out: the receiver's own edge alone
+    header = kit_header(corner_name, kit)
+    bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell_name}.sp", header, kit)
     key = f"ampel:power/{cell_name}/{arc.related}-{arc.pin}"
     if key in gone:
-        header = kit_header(corner_name, kit)
-        bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell_name}.sp", header, kit)
         lines.append(f"listed miss ({key}): {arc.related} to {arc.pin}'s internal_power is left out by key, so "
                      f"neither its receiver items nor its own edge is simulated")
         if not carried:
@@ -91,8 +91,6 @@ def check(cell_name: str, corner_name: str, kit: str, build: Path, library_path:
     pin = access.pin(cell, arc.pin)
     rise_cap = float(pin.attribute("rise_capacitance"))
     fall_cap = float(pin.attribute("fall_capacitance"))
-    header = kit_header(corner_name, kit)
-    bench = Bench(pad, corner_named(corner_name), build / "netlist" / f"{cell_name}.sp", header, kit)
     levels = {**arc.levels, BUFFER_PIN: 1}
     decks = edge_decks(bench, arc.related, arc.pin, levels, [slew], [load], arc.window_ns,
                        f"check receiver, {BUFFER_PIN} high", output_capacitance=(rise_cap, fall_cap),

@@ -4,21 +4,20 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ampel.bench.render import Bench, static_decks
+from ampel.bench.render import HOLD_TAIL_SHARE, Bench, static_decks
 from ampel.bench.runner import DeckError, run_all
 from ampel.characterise import state_key
 from ampel.checks import CheckError, as_characterised, libtext, mark_listed, pending_keys, report
 from ampel.checks.static import agree, owner, written_classes
 from ampel.kit.corners import corner as corner_named
 from ampel.kit.header import kit_header
-from ampel.measure.static import static_power
+from ampel.measure.static import hold_power
 from ampel.pad import load_pad
 
 # The written value comes from each state's DC operating point, or from a hold;
 # the second simulation holds the state for 1 ms (ten times a pad's own hold)
 # after entry and reads its last tenth.
 HOLD_NS = 1e6
-TAIL_SHARE = 0.1
 # a pad whose written value is a hold is held ten times as long here
 HOLD_SCALE = 10
 
@@ -34,12 +33,6 @@ STATES = {
                                      "disabled_pad_high": {"ENABLE_H": 0, "PAD": 1},
                                      "input_off": {"INP_DIS": 1}},
 }
-
-
-def hold_power(values: dict[str, float], volts: dict[str, float], prefix: str) -> float:
-    """V times the current into the pad of every held source, from one of the hold's tail averages."""
-    return static_power({f"i_{key[len(prefix):]}": value for key, value in values.items() if key.startswith(prefix)},
-                        volts)
 
 
 def hold_of(pad) -> float:
@@ -75,7 +68,8 @@ def check(cell: str, corner_name: str, kit: str, build: Path, library_path: Path
     names = {state_key(pad, pad.full_levels({**pad.base, **levels})): name for name, levels in STATES[cell].items()}
     combos = [pad.full_levels({**pad.base, **levels}) for levels in STATES[cell].values()]
     hold_ns = hold_of(pad)
-    decks = static_decks(bench, combos, f"held {hold_ns * 1e-6:g} ms", settle_ns=hold_ns, tail_ns=hold_ns * TAIL_SHARE)
+    decks = static_decks(bench, combos, f"held {hold_ns * 1e-6:g} ms", settle_ns=hold_ns,
+                         tail_ns=hold_ns * HOLD_TAIL_SHARE)
     try:
         results = run_all(decks, pad.peak_memory_mb, build, label="check settled")
     except DeckError as error:

@@ -51,14 +51,11 @@ HOLD_MOVE_SHARE = 0.1
 def check_held(values: dict[str, float], volts: dict[str, float], bound_w: float, context: str):
     """A hold's static power over its last tenth must differ from the tenth before by at most HOLD_MOVE_SHARE of
     the bound."""
-    def tenth(prefix: str) -> float:
-        found = {f"i_{net(port).lower()}": values.get(f"{prefix}{net(port).lower()}") for port in volts}
-        missing = [key for key, value in found.items() if value is None]
+    for prefix in ("itail_", "iprev_"):
+        missing = [f"i_{net(port).lower()}" for port in volts if f"{prefix}{net(port).lower()}" not in values]
         if missing:
             raise MeasureError(f"{context}: no {prefix} current for {', '.join(missing)}")
-        return static_power(found, volts)
-
-    last, previous = tenth("itail_"), tenth("iprev_")
+    last, previous = hold_power(values, volts, "itail_"), hold_power(values, volts, "iprev_")
     if not abs(last - previous) <= bound_w * HOLD_MOVE_SHARE:
         raise MeasureError(f"{context}: the hold has not settled: {previous:.6g} W then {last:.6g} W over its last "
                            f"two tenths, more than {HOLD_MOVE_SHARE:g} of the bound {bound_w:.3g} W")
@@ -66,6 +63,12 @@ def check_held(values: dict[str, float], volts: dict[str, float], bound_w: float
 
 def static_power(values: dict[str, float], volts: dict[str, float]) -> float:
     return sum(p.power for p in port_powers(values, volts))
+
+
+def hold_power(values: dict[str, float], volts: dict[str, float], prefix: str) -> float:
+    """V times the current into the pad of every held source, from one of the hold's tail averages."""
+    return static_power({f"i_{key[len(prefix):]}": value for key, value in values.items() if key.startswith(prefix)},
+                        volts)
 
 
 def leakage_by_pg_pin(values: dict[str, float], volts: dict[str, float], supplies: list[str],
